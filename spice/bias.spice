@@ -1,0 +1,107 @@
+* Bias block: beta multiplier with start-up, PBIAS5 copy and cascode gate biases
+* Wire capacitance is not modelled here. The block testbench puts 50 fF on each output net.
+
+.subckt bias VDD VSS VSUB PBIAS PCAS NCAS PBIAS5 PCAS5
+
+* NMOS bodies sit in a p-well at VSS inside the deep n-well and the poly lies
+* over it, so no switching node couples into the substrate (VSUB unused).
+
+* PMOS mirror
+* the PBIAS unit itself, gm/ID 8 at 1 uA, L=4 for matching and output resistance
+xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS pair, 1 to 8
+* gm/ID 20 at 1 uA, L=4 for matching; the eight wide units sit at gm/ID 24
+xmn_unit NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide1 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide2 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide3 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide4 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide5 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide6 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide7 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide8 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source resistor, about 74 kohm for 1.0 uA at tt
+xr_degen1 DEGEN degen1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
+xr_degen2 degen1 degen2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
+xr_degen3 degen2 degen3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
+xr_degen4 degen3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
+
+* start-up
+* The pull-up's gate is on NCAS, which sits near 0 V until the loop runs and near 0.9 V after,
+* so its leakage once running stays in the nA range while it still pulls START high from cold.
+xmp5_start_pull START NCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense, a copy of the unit so it outsinks the pull-up at every corner
+xmn_start_sense START NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* injector, PBIAS into NBIAS, reverse biased once START is low
+xmn_start PBIAS START NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PBIAS5 copy
+* same device as the unit, so the 1 uA tracks over process and temperature
+xmn_copy PBIAS5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the ISINK cell of gate_driver: W=16 L=2 over 200 kohm, gm/ID 20, gm R near 4
+xmp5_diode PBIAS5 PBIAS5 pbias5_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr5_diode VDD pbias5_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+
+* PCAS
+* The resistor drop sets the tail's VSD, since the replica below it matches the cascode's VSG.
+xr_pcas1 VDD pcas_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xr_pcas2 pcas_r1 pcas_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xr_pcas3 pcas_r2 pcas_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xr_pcas4 pcas_r3 pcas_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xr_pcas5 pcas_r4 pcas_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=92
+xr_pcas6 pcas_r5 PCAS_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=92
+* cascode replica: eight W=8 L=1 in series carry 0.5 uA at the density of one W=8 L=1 at 4 uA.
+* A single narrow device would not do, because pfet_01v8 current per um changes with W.
+xmp_pcas1 PCAS PCAS pcas_s1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas2 pcas_s1 PCAS pcas_s2 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas3 pcas_s2 PCAS pcas_s3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas4 pcas_s3 PCAS pcas_s4 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas5 pcas_s4 PCAS pcas_s5 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas6 pcas_s5 PCAS pcas_s6 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas7 pcas_s6 PCAS pcas_s7 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pcas8 pcas_s7 PCAS PCAS_TOP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half-unit sink, two units in series
+xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NCAS
+* half-unit source, two PBIAS units in series
+xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode replica: eight W=4 L=1 in series at the density of one W=4 L=1 at 4 uA
+xmn_ncas1 NCAS NCAS ncas_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas2 ncas_s1 NCAS ncas_s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas3 ncas_s2 NCAS ncas_s3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas4 ncas_s3 NCAS ncas_s4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas5 ncas_s4 NCAS ncas_s5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas6 ncas_s5 NCAS ncas_s6 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas7 ncas_s6 NCAS ncas_s7 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn_ncas8 ncas_s7 NCAS NCAS_FOOT VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* foot resistor, set low in the VDS window to keep NCAS low
+xr_ncas1 NCAS_FOOT ncas_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xr_ncas2 ncas_r1 ncas_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xr_ncas3 ncas_r2 ncas_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xr_ncas4 ncas_r3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* PCAS5
+xr_pcas5_1 VDD pcas5_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_2 pcas5_r1 pcas5_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_3 pcas5_r2 pcas5_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_4 pcas5_r3 pcas5_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_5 pcas5_r4 pcas5_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_6 pcas5_r5 pcas5_r6 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_7 pcas5_r6 pcas5_r7 VSS sky130_fd_pr__res_high_po w=0.35 l=101
+xr_pcas5_8 pcas5_r7 PCAS5_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=101
+* cascode replica: four W=8 L=1 in series at the density of the W=8 L=1 cascode at 2 uA
+xmp5_pcas5_1 PCAS5 PCAS5 pcas5_s1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp5_pcas5_2 pcas5_s1 PCAS5 pcas5_s2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp5_pcas5_3 pcas5_s2 PCAS5 pcas5_s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp5_pcas5_4 pcas5_s3 PCAS5 PCAS5_TOP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half-unit sink; at ss_cold it runs with about 50 mV across it
+xmn_pcas5_1 PCAS5 NBIAS pcas5_n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_pcas5_2 pcas5_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends bias

@@ -1,0 +1,90 @@
+* gate_driver: class-A drive of the pass gate between VDD and VNEG
+.subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG
+
+* The driver's diode sets the IOUT node at VDD - VSG, and the error
+* amplifier's output mirror and its cascode must fit below it, so the diode
+* runs at low density (W=64 L=2, 62 nA/um, gm/ID 20, VSG 0.93 V at tt).
+* Driver cell: W=32 L=2 at 2 uA. No degeneration here, for the same reason.
+
+* PMOS diode, fed by the error amplifier's IOUT, two driver cells
+xdiode1 diode_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode2 diode_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode_cas IOUT PCAS5 diode_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* x2 mirror into GATE, four driver cells
+* The output cascode is kept narrow (W=8) because its drain junction to the
+* VDD n-well is GATE capacitance to a quiet node.
+xmirror1 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror2 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror3 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror4 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror_switch mirror_switch NOVNEG mirror_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_cas GATE PCAS5 mirror_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ISINK cell: W=16 L=2 over 200 kohm at 1 uA, the same cell as the PBIAS5
+* diode in bias. The 0.2 V drop gives gm R near 4, so the class-A balance at
+* GATE rests on resistor matching more than on the 5 V PMOS threshold.
+
+* ISINK, two ISINK cells, cascoded and switched
+xisink1 isink_drain PBIAS5 isink_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xisink2 isink_drain PBIAS5 isink_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrisink1 VDD isink_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xrisink2 VDD isink_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xisink_cas isink_switch PCAS5 isink_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xisink_switch SINK_REF NOVNEG isink_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ICAS, one ISINK cell, for the pass cascode's reference
+xicas icas_drain PBIAS5 icas_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xricas VDD icas_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xicas_cas icas_switch PCAS5 icas_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xicas_switch ICAS NOVNEG icas_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink reference diode, isolated, degenerated
+* W=4 L=2 at 2 uA keeps VDS(sat) near 0.1 V; 50 kohm drops 0.1 V.
+xsink_diode SINK_REF SINK_REF sink_ref_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsink_ref sink_ref_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+xcf SINK_REF VNEG sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+
+* sink x4, four copies of the diode and its resistor
+xsink1 GATE SINK_REF sink_source1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink2 GATE SINK_REF sink_source2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink3 GATE SINK_REF sink_source3 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink4 GATE SINK_REF sink_source4 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsink1 sink_source1 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrsink2 sink_source2 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrsink3 sink_source3 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrsink4 sink_source4 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+
+* compensation, Rz over the VNEG p-well, Cc bottom plate on VNEG
+xrz GATE zero VNEG sky130_fd_pr__res_high_po w=0.35 l=86
+xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* VNEG-present sense
+* The pull-up is a long 5 V PMOS with its gate on VSS (0.3 uA at 1.8 V), so it
+* works from VDD near 1 V, before the bias has started. The isolated NMOS with
+* its gate on VSS wins once VNEG is below about -0.7 V. NOVNEG is high while
+* VNEG is missing.
+xsense_load NOVNEG VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsense NOVNEG VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VDD-lost detector, powered from VSS and VNEG only
+* The isolated NMOS sees VDD against VSS (its p-well is on VNEG, so its
+* threshold is near 1.3 V); two long devices in series are the weak pull-down.
+xvdd_sense vdd_sense VDD VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvdd_weak1 vdd_sense VSS weak_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvdd_weak2 weak_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_p NOVDD vdd_sense VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert_n NOVDD vdd_sense VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE parked at VNEG while either supply is missing
+xpark_vneg GATE NOVNEG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_vdd GATE NOVDD VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates, GATE routed over the VNEG p-well
+cwire_gate GATE VNEG 8f
+cwire_gate_quiet GATE VSS 2f
+cwire_pgate IOUT VDD 10f
+cwire_iout IOUT VSS 5f
+cwire_ref SINK_REF VNEG 5f
+cwire_sense NOVNEG VSS 5f
+.ends gate_driver

@@ -1,0 +1,29 @@
+* pass_device: isolated 5 V NMOS pass device and cascode, VCAS reference, VOUT clamp
+.subckt pass_device VOUT GATE VNEG VSS VSUB ICAS NOVNEG
+
+* pass device, source and p-well on VNEG
+* W=100 L=0.5 nf=10: VGS 0.75 V at 15 uA, 1.0 V at 215 uA in ss_cold,
+* so the sink keeps 0.58 V of headroom at ff_hot with no load
+xpass drain GATE VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=210 ps=210
+
+* cascode, same p-well; its source follows VNEG through VCAS
+* Same size as the pass device, so both stay saturated in 0.62 V at 215 uA
+xcascode VOUT ICAS drain VNEG sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=210 ps=210
+
+* VCAS, on the ICAS node: ICAS into a narrow diode over a resistor
+* Diode W=0.42 L=1 runs near the cascode's current density at 215 uA;
+* 100 kohm adds 0.1 V for the pass device's drain.
+xdiode ICAS ICAS source_diode VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcas source_diode VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=107
+xccas ICAS VNEG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* VOUT clamp while VNEG is missing
+* Holds the divider current (9 uA from VREF) within 20 mV of VSS.
+* In regulation its gate sits at VNEG, 1 V below VOUT.
+xclamp VSS NOVNEG VOUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cwire_out VOUT VSS 20f
+cwire_drain drain VNEG 15f
+cwire_cas ICAS VNEG 5f
+.ends pass_device

@@ -1,0 +1,38 @@
+* wells: junctions to the deep n-well and the substrate that the devices' own models leave out
+.subckt wells VDD VSS VNEG VSUB NWELL GATE
+
+* isolated p-wells at VNEG inside the deep n-well (VSS)
+* 1500 um2 for pass, cascode, sink and sense, 220 um of edge
+xpwell VNEG VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=220
+
+* Vertical PNP of the p-well, deep n-well and substrate. Forward p-well
+* current reaches VSUB through these rather than returning to VSS.
+xpwell_pnp1 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpwell_pnp2 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpwell_pnp3 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpwell_pnp4 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* deep n-well to substrate
+* 24000 um2 under the core, the MIM capacitors and the divider
+xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=24000 perim=640
+
+* n-wells at VDD, 2000 um2
+xnwell_vdd VSUB VDD nwell_diode area=2000 perim=400
+
+* the pair's n-well on the tail, 150 um2
+xnwell_pair VSUB NWELL nwell_diode area=150 perim=50
+
+* GATE's p+ drain in the VDD n-well, vertical PNP to the substrate
+xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
+.ends wells
+
+* n-well to substrate diode, the kit's ps2nw model
+* The kit ships ps2nw as a bare .model whose two scale factors only its
+* ngspice corner files define (0.85 to 1.12), so they are nominal here at
+* every corner. This file is included as it stands, because signoff would
+* turn a D element with a kit model name into a subcircuit call.
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1.0
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 1.0
+.subckt nwell_diode anode cathode area=1 perim=1
+djunction anode cathode sky130_fd_pr__model__parasitic__diode_ps2nw area={area} pj={perim}
+.ends nwell_diode
