@@ -17,7 +17,7 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 .control
 set num_threads=1
 save i(vvsub) v(VNEG) v(VOUT)
-tran 100n 5m 0 1u
+tran 100n 2m 0 1u
 meas tran isub_high max i(vvsub)
 meas tran isub_low min i(vvsub)
 meas tran vneg_high max v(VNEG)

@@ -7,10 +7,10 @@
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one W=8 device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
-xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail3 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail4 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PBIAS filter, 4 pF to VDD
@@ -19,10 +19,10 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 xcbias PBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pair in its own n-well on the tail
-* W=24 L=1 at 2 uA (85 nA/um): gm/ID 17, just above the knee of the pfet_01v8
-* tables, 24 um2 each for offset
-xinput_tap load_tap TAP NWELL NWELL sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xinput_ground load_ground VSS NWELL NWELL sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* W=48 L=1 at 2 uA (42 nA/um): gm/ID 17.5, just above the knee of the pfet_01v8
+* tables, 48 um2 each for offset
+xinput_tap load_tap TAP NWELL NWELL sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinput_ground load_ground VSS NWELL NWELL sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * diode loads, W=8 L=4 at 2 uA: gm/ID 18, VGS near 0.6 V
 xload_tap load_tap load_tap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,24 +1,30 @@
 * gate_driver: class-A drive of the pass gate between VDD and VNEG
 .subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG
 
-* The driver's diode sets the IOUT node at VDD - VSG, and the error
-* amplifier's output mirror and its cascode must fit below it, so the diode
-* runs at low density (W=64 L=2, 62 nA/um, gm/ID 20, VSG 0.93 V at tt).
-* Driver cell: W=32 L=2 at 2 uA. No degeneration here, for the same reason.
+* The driver's diode sets the IOUT node at VDD - VSG - I R, and the error
+* amplifier's output mirror and its cascode must fit below it, so the cells
+* run at low density (W=32 L=2 at 2 uA, 62 nA/um, gm/ID 20, VSG 0.93 V at tt)
+* over only 50 kohm (0.1 V, gm R near 2).
 
 * PMOS diode, fed by the error amplifier's IOUT, two driver cells
-xdiode1 diode_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xdiode2 diode_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode1 diode_drain IOUT diode_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode2 diode_drain IOUT diode_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrdiode1 VDD diode_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrdiode2 VDD diode_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
 xdiode_cas IOUT PCAS5 diode_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * x2 mirror into GATE, four driver cells
 * The output cascode is kept narrow (W=8) because its drain junction to the
 * VDD n-well is GATE capacitance to a quiet node.
-xmirror1 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror2 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror3 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror4 mirror_drain IOUT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror_switch mirror_switch NOVNEG mirror_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror1 mirror_drain IOUT mirror_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror2 mirror_drain IOUT mirror_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror3 mirror_drain IOUT mirror_source3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror4 mirror_drain IOUT mirror_source4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrmirror1 VDD mirror_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror2 VDD mirror_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror3 VDD mirror_source3 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror4 VDD mirror_source4 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xmirror_switch mirror_switch READY mirror_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_cas GATE PCAS5 mirror_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ISINK cell: W=16 L=2 over 200 kohm at 1 uA, the same cell as the PBIAS5
@@ -67,14 +73,24 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xsense_load NOVNEG VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsense NOVNEG VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VDD-lost detector, powered from VSS and VNEG only
-* The isolated NMOS sees VDD against VSS (its p-well is on VNEG, so its
-* threshold is near 1.3 V); two long devices in series are the weak pull-down.
-xvdd_sense vdd_sense VDD VSS VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvdd_weak1 vdd_sense VSS weak_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvdd_weak2 weak_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvert_p NOVDD vdd_sense VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvert_n NOVDD vdd_sense VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sink-ready gate for the mirror
+* The mirror may only push GATE once the sink holds it. Cf takes about 4 us
+* to charge to its operating point after ISINK switches on, and a mirror that
+* ran first would slam GATE high and pull VOUT towards VNEG. READY falls once
+* SINK_REF is a threshold above VNEG.
+xready_load READY VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready READY SINK_REF VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias-present detector, powered from VSS and VNEG once VDD is gone
+* An ISINK cell pulls BIAS_OK up to VDD only while the bias runs; two long
+* isolated NMOS pull it towards VNEG otherwise. The inverter between VSS and
+* VNEG drives NOVDD, which parks GATE without needing VDD.
+xbias_ok BIAS_OK PBIAS5 bias_ok_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrbias_ok VDD bias_ok_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xbias_weak1 BIAS_OK VSS weak_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbias_weak2 weak_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvert_p NOVDD BIAS_OK VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvert_n NOVDD BIAS_OK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GATE parked at VNEG while either supply is missing
 xpark_vneg GATE NOVNEG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,4 +103,6 @@ cwire_pgate IOUT VDD 10f
 cwire_iout IOUT VSS 5f
 cwire_ref SINK_REF VNEG 5f
 cwire_sense NOVNEG VSS 5f
+cwire_ready READY VSS 3f
+cwire_bias_ok BIAS_OK VSS 3f
 .ends gate_driver

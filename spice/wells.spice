@@ -3,7 +3,7 @@
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
 * 1500 um2 for pass, cascode, sink and sense, 220 um of edge
-xpwell VNEG VSS sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=220
+xpwell VNEG VSS pwell_diode area=1500 perim=220
 
 * Vertical PNP of the p-well, deep n-well and substrate. Forward p-well
 * current reaches VSUB through these rather than returning to VSS.
@@ -26,13 +26,22 @@ xnwell_pair VSUB NWELL nwell_diode area=150 perim=50
 xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
 .ends wells
 
-* n-well to substrate diode, the kit's ps2nw model
-* The kit ships ps2nw as a bare .model whose two scale factors only its
-* ngspice corner files define (0.85 to 1.12), so they are nominal here at
-* every corner. This file is included as it stands, because signoff would
-* turn a D element with a kit model name into a subcircuit call.
+* Junction models from the kit's ngspice parasitics folder
+* These are bare .models whose scale factors only the kit's ngspice corner
+* files define (0.85 to 1.12), so they are nominal here at every corner. This
+* file is included as it stands, because signoff would turn a D element with a
+* kit model name into a subcircuit call. The combined library's pw2dn
+* subcircuit is not used: under the scale option it leaks about 10 kohm to
+* ground at -1.5 V in ngspice.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1.0
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 1.0
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = 1.0
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = 1.0
 .subckt nwell_diode anode cathode area=1 perim=1
 djunction anode cathode sky130_fd_pr__model__parasitic__diode_ps2nw area={area} pj={perim}
 .ends nwell_diode
+
+* isolated p-well to deep n-well diode, the kit's pw2dn model
+.subckt pwell_diode anode cathode area=1 perim=1
+djunction anode cathode sky130_fd_pr__model__parasitic__diode_pw2dn area={area} pj={perim}
+.ends pwell_diode
