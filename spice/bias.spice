@@ -40,7 +40,9 @@ xmn_start PBIAS START NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=
 
 * PBIAS5 copy
 * same device as the unit, so the 1 uA tracks over process and temperature
-xmn_copy PBIAS5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_copy copy_drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode, so PBIAS5's swing with VDD does not reach the copy's drain
+xmn_copy_cas PBIAS5 NCAS copy_drain VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the ISINK cell of gate_driver: W=16 L=2 over 200 kohm, gm/ID 20, gm R near 4
 xmp5_diode PBIAS5 PBIAS5 pbias5_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr5_diode VDD pbias5_source VDD sky130_fd_pr__res_high_po w=0.35 l=215

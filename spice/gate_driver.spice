@@ -1,5 +1,5 @@
 * gate_driver: class-A drive of the pass gate between VDD and VNEG
-.subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG
+.subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG BIAS_OK
 
 * The driver's diode sets the IOUT node at VDD - VSG - I R, and the error
 * amplifier's output mirror and its cascode must fit below it, so the cells
@@ -66,11 +66,11 @@ xrz GATE zero VNEG sky130_fd_pr__res_high_po w=0.35 l=86
 xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * VNEG-present sense
-* The pull-up is a long 5 V PMOS with its gate on VSS (0.3 uA at 1.8 V), so it
-* works from VDD near 1 V, before the bias has started. The isolated NMOS with
-* its gate on VSS wins once VNEG is below about -0.7 V. NOVNEG is high while
-* VNEG is missing.
-xsense_load NOVNEG VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pull-up is 1 Mohm of poly, so NOVNEG follows VDD from 0 V and the VOUT
+* clamp acts before any threshold is reached; it costs 1.8 uA while VNEG is
+* up. The isolated NMOS with its gate on VSS wins once VNEG is below about
+* -0.7 V. NOVNEG is high while VNEG is missing.
+xsense_load VDD NOVNEG VDD sky130_fd_pr__res_high_po w=0.35 l=1075
 xsense NOVNEG VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink-ready gate for the mirror

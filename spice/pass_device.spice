@@ -1,5 +1,5 @@
 * pass_device: isolated 5 V NMOS pass device and cascode, VCAS reference, VOUT clamp
-.subckt pass_device VOUT GATE VNEG VSS VSUB ICAS NOVNEG
+.subckt pass_device VOUT GATE VNEG VSS VSUB ICAS NOVNEG BIAS_OK
 
 * pass device, source and p-well on VNEG
 * W=100 L=0.5 nf=10: VGS 0.75 V at 15 uA, 1.0 V at 215 uA in ss_cold,
@@ -21,6 +21,12 @@ xccas ICAS VNEG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Holds the divider current (9 uA from VREF) within 20 mV of VSS.
 * In regulation its gate sits at VNEG, 1 V below VOUT.
 xclamp VSS NOVNEG VOUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VOUT clamp while VNEG is up but the regulator is not running
+* BIAS_OK sits at VNEG until the bias runs, so this PMOS holds VOUT near VSS
+* against the divider while VREF rises ahead of the loop. Once running its
+* gate goes to VDD. Its n-well is on VSS, the higher end in regulation.
+xclamp_idle VSS BIAS_OK VOUT VSS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire estimates
 cwire_out VOUT VSS 20f
