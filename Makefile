@@ -23,6 +23,8 @@ test:
 
 # build from source, unit tests, then every sign-off configuration
 check: gmid test
+	@echo "unmet and not yet built (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

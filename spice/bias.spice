@@ -1,5 +1,4 @@
 * Bias block: beta multiplier with start-up, PBIAS5 copy and cascode gate biases
-* Wire capacitance is not modelled here. The block testbench puts 50 fF on each output net.
 
 .subckt bias VDD VSS VSUB PBIAS PCAS NCAS PBIAS5 PCAS5
 
@@ -7,7 +6,7 @@
 * over it, so no switching node couples into the substrate (VSUB unused).
 
 * PMOS mirror
-* the PBIAS unit itself, gm/ID 8 at 1 uA, L=4 for matching and output resistance
+* the PBIAS unit itself, W=8 L=8 at 1 uA (125 nA/um, gm/ID 10), 64 um2 for matching against the tail
 xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -106,4 +105,10 @@ xmp5_pcas5_4 pcas5_s3 PCAS5 PCAS5_TOP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 a
 xmn_pcas5_1 PCAS5 NBIAS pcas5_n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_pcas5_2 pcas5_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* wire estimates, 200 um of metal 2 to the core on each output
+cwire_pbias PBIAS VDD 10f
+cwire_pcas PCAS VDD 10f
+cwire_ncas NCAS VSS 10f
+cwire_pbias5 PBIAS5 VDD 10f
+cwire_pcas5 PCAS5 VDD 10f
 .ends bias

@@ -32,6 +32,7 @@ xmirror_cas GATE PCAS5 mirror_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad
 * GATE rests on resistor matching more than on the 5 V PMOS threshold.
 
 * ISINK, two ISINK cells, cascoded and switched
+* The switches see 3.3 V of gate drive when on, so minimum size is enough.
 xisink1 isink_drain PBIAS5 isink_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xisink2 isink_drain PBIAS5 isink_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrisink1 VDD isink_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=215
@@ -49,6 +50,7 @@ xicas_switch ICAS NOVNEG icas_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 * W=4 L=2 at 2 uA keeps VDS(sat) near 0.1 V; 50 kohm drops 0.1 V.
 xsink_diode SINK_REF SINK_REF sink_ref_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsink_ref sink_ref_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
+* Cf 8.2 pF holds SINK_REF on VNEG at 1 MHz against ISINK's output conductance
 xcf SINK_REF VNEG sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * sink x4, four copies of the diode and its resistor
@@ -62,6 +64,7 @@ xrsink3 sink_source3 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrsink4 sink_source4 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
 
 * compensation, Rz over the VNEG p-well, Cc bottom plate on VNEG
+* 80 kohm and 20 pF put the zero near 100 kHz, below the 0.16 to 1.2 MHz UGF
 xrz GATE zero VNEG sky130_fd_pr__res_high_po w=0.35 l=86
 xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -93,6 +96,7 @@ xinvert_p NOVDD BIAS_OK VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 xinvert_n NOVDD BIAS_OK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GATE parked at VNEG while either supply is missing
+* Sized to hold GATE against a full 16 uA from the mirror with millivolts.
 xpark_vneg GATE NOVNEG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_vdd GATE NOVDD VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,6 +1,10 @@
-bias block testbench: operating point, then VDD ramps of 20 us and 1000 us
+bias block testbench
 
 .param ramp=20u
+
+* Gear integration, because trapezoidal rings on the 4 pF PBIAS filter and the
+* final currents of the ramps then alternate by about 1 % from step to step.
+.option method=gear
 
 * supplies, block and loads apart so the block's own current can be read
 vdd VDD 0 DC {vdd} PWL(0 0 {ramp} {vdd})
@@ -8,34 +12,41 @@ vdd_load VDDL 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 
 xbias VDD 0 0 PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 
-* route capacitance to the other blocks, assumed 50 fF a net
-cw_pbias PBIAS 0 50f
-cw_pcas PCAS 0 50f
-cw_ncas NCAS 0 50f
-cw_pbias5 PBIAS5 0 50f
-cw_pcas5 PCAS5 0 50f
-
 * PBIAS unit
-xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vunit UNIT 0 0.6
 
-* error amplifier tail and cascode, into the pair's common source
-xtail TAIL PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* error amplifier tail, four units and cascode
+* The cascode drain is held at 1.05 V, where the pair's n-well sits at ss_cold,
+* its highest and so the cascode's least headroom.
+xtail1 TAIL PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 TAIL PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 TAIL PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 TAIL PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas TAIL_OUT PCAS TAIL VDDL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vtail TAIL_OUT 0 0.7
+vtail TAIL_OUT 0 1.05
 
-* amplifier diode load fed 2 uA from PBIAS, its IOUT mirror and cascode
-* The cascode drain is held at 0.45 V, the lowest it sees at ss_cold.
-xfeed FEED PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload FEED FEED 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xiout IOUT FEED 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xiout_cas IOUT_OUT NCAS IOUT 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-viout IOUT_OUT 0 0.45
+* PBIAS filter of the error amplifier, 4 pF
+xcbias PBIAS VDDL sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* ISINK 5 V mirror and cascode into a load below ground
-xsink SINK PBIAS5 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* amplifier diode load fed 2 uA by two units, IOUT copies and cascode
+* IOUT is held at 0.34 V, the lowest it reaches, at ss_cold.
+xfeed1 FEED PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed2 FEED PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload FEED FEED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiout1 IOUT FEED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiout2 IOUT FEED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiout_cas IOUT_OUT NCAS IOUT 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+viout IOUT_OUT 0 0.34
+
+* ISINK, two ISINK cells and cascode
+* The cascode drain is held at 0.27 V, the highest it reaches, at ss_cold.
+xsink1 SINK PBIAS5 sink_source1 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsink2 SINK PBIAS5 sink_source2 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrsink1 VDDL sink_source1 VDDL sky130_fd_pr__res_high_po w=0.35 l=215
+xrsink2 VDDL sink_source2 VDDL sky130_fd_pr__res_high_po w=0.35 l=215
 xsink_cas SINK_OUT PCAS5 SINK VDDL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vsink SINK_OUT 0 -1
+vsink SINK_OUT 0 0.27
 
 .control
 set num_threads=1

@@ -1,0 +1,105 @@
+# ebewellbias
+
+ebewellbias is a negative linear regulator in SKY130 that holds the -0.50 V
+reverse body-bias rail of deep-n-well logic. It regulates from VNEG, a raw
+rail between -1.2 and -1.8 V below the substrate, and its main figure is the
+rejection of VNEG ripple at 1 MHz. Every device that goes below ground sits
+in an isolated p-well inside a deep n-well tied to VSS, so no junction to the
+substrate can forward-bias whichever supply comes first. Everything that
+spans VDD to VNEG is a 5 V g5v0d10v5 device.
+
+```
+ VREF --1k--+-- R1 --+-- R2 --+------------------------------+---- VOUT
+            divider  |TAP     |                              |     1 nF + load
+                     v        |                        cascode, gate on VCAS
+            VSS -> error_amp  |                              |     (follows VNEG)
+                     | IOUT   |                        pass device, isolated 5 V NMOS
+                     v        |                        gate  |  source on VNEG
+   VDD -> gate_driver: 5 V PMOS diode, x2 mirror ------------+
+                       isolated 5 V NMOS sink x4, degenerated, Cf
+                       Rz + Cc from GATE to VNEG            +---- VNEG (10 ohm, ripple)
+                       VNEG sense, sink-ready and bias-present logic park GATE
+   bias: beta multiplier -> PBIAS, PCAS, NCAS; nfet copy -> PBIAS5, PCAS5
+   wells: deep n-well on VSS, p-wells on VNEG, n-wells on VDD, substrate VSUB
+```
+
+The divider runs from VREF to VOUT and the loop holds its tap at VSS, so
+VOUT = -0.6 V x R2 / (R1 + 1 kohm) = -0.500 V with R1 = 35 kohm, R2 = 30 kohm
+and the reference's 1 kohm source. The PMOS-input pair compares TAP with VSS
+and its output current IOUT feeds the gate driver, a 5 V PMOS mirror from VDD
+working against a fixed sink referenced to VNEG. The pass device can only
+sink, and the cascode above it keeps its drain on VNEG's ripple. Rz and Cc tie
+GATE to VNEG at 1 MHz. The design and its review are in
+[doc/design_review.rst](doc/design_review.rst); each design failure met on the
+way has a short note in [doc/notes](doc/notes).
+
+## Results
+
+All figures are from the schematic netlists (transistors with junction areas
+and wire estimates, no layout), from one `signoff run signoff/ebewellbias.toml`
+as run by `make check`, worst case over the corners tt, ss_cold and ff_hot and
+every load, line and temperature point the row names.
+
+| Row | Limit | Result (schematic) | Worst at |
+|---|---|---|---|
+| Output in regulation with ripple, tt | -530 to -470 mV | -496.2 mV | tt, 200 uA |
+| Output in regulation with ripple, every corner | -530 to -470 mV | -493.4 to -501.7 mV | ff_hot, ss_cold |
+| VNEG rejection at 1 MHz | at least 45 dB | 51.4 dB | ss_cold, 200 uA, VNEG -1.2 V |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 51.4 dB (missed) | ss_cold, 200 uA |
+| VDD rejection at 100 kHz | at least 26 dB | 28.8 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -472.5 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -523.9 mV | ss_cold |
+| Phase margin, 0 to 200 uA | at least 45 deg | 54.4 deg | ff_hot, no load |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 44.1 mV | ff_hot |
+| Load step settling to 10 mV | at most 5 us | 3.46 us | ss_cold |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 82.1 nA | ff_hot, 20 us ramps, VNEG first |
+| Start-up to 10 mV, both orders | at most 50 us | 23.8 us | ss_cold, 20 us ramps, VNEG first |
+| Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 57.1 uA | tt |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 61.6 nA | tt |
+| VNEG with its source open (project row) | -100 to 50 mV | 0.53 mV | ff_hot |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 23.5 mV | ff_hot |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 328.4 mV (missed) | ss_cold, 1000 us, VNEG first |
+| Model rejection against transistors | at most 3 dB | not built | |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
+
+The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
+current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
+same run by `python3 tools/plots.py`:
+
+![start-up at tt](doc/plots/startup_tt.png)
+![ripple at tt](doc/plots/ripple_tt.png)
+
+Everything that is unmet or not built yet stands in
+[signoff/pending](signoff/pending) with its reason, and `make check` prints
+that list. The drawn core, the Python model, the datasheet and the planted
+faults are not built yet.
+
+## Set-up
+
+Two commands cover the work:
+
+    make typical    # whole regulator at tt: ripple, start-up in both orders, stability
+    make check      # gm/ID tables, pytest, then signoff run on every configuration
+
+`make check` needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+the packages in `requirements.txt`, and `signoff`, the sign-off tool that
+judges every row against the locked limits in `signoff/*.limits.toml`.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the last
+line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
+`.ci/run` installs what is missing and runs `make check`.
+
+`make gmid` builds the gm/ID tables that the sizes come from
+([doc/gmid.rst](doc/gmid.rst)), and `make test` runs the pytest cases of the
+measurement scripts in `measure/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: bias, error_amp, gate_driver, pass_device, divider, wells, and the levels core and ebewellbias |
+| benches/ | plain ngspice decks: dc, ripple, supply, stability, loadstep, startup, quiescent, undriven; benches/blocks for block benches |
+| measure/ | rejection, load-step and start-up measurements run after the decks |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the gm/ID table builder |
+| tests/ | pytest cases; tests/cases holds the generated inputs and their generator |
+| doc/ | design review, block notes and design-failure notes |
