@@ -82,12 +82,10 @@ def loadstep(t, out, load, band):
 
 
 def parse_args(argv):
-    parser = waveform.ArgumentParser(prog=PROG, description=__doc__.split("\n\n")[0])
-    parser.add_argument("file", help="wrdata table; relative paths resolve against $SIGNOFF_DIR if set")
+    parser = waveform.table_parser(PROG, __doc__)
     parser.add_argument("--output", required=True, help="column of the regulator output")
     parser.add_argument("--load", required=True, help="column of the load current")
     parser.add_argument("--band", type=float, default=0.010, help="settling band, V (default 0.010)")
-    parser.add_argument("--time", default="time", help="time column (default time)")
     args = parser.parse_args(argv)
     if not (math.isfinite(args.band) and args.band > 0):
         parser.error(f"--band must be a positive voltage, not {args.band}")

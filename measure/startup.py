@@ -95,8 +95,7 @@ def startup(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
 
 
 def parse_args(argv):
-    parser = waveform.ArgumentParser(prog=PROG, description=__doc__.split("\n\n")[0])
-    parser.add_argument("file", help="wrdata table; relative paths resolve against $SIGNOFF_DIR if set")
+    parser = waveform.table_parser(PROG, __doc__)
     parser.add_argument("--output", required=True, help="column of the regulator output")
     parser.add_argument("--substrate", required=True, help="column of the substrate current, A")
     parser.add_argument("--vdd", required=True, help="column of the programmed VDD ramp")
@@ -106,7 +105,6 @@ def parse_args(argv):
     parser.add_argument("--band", type=float, default=0.010, help="settling band, V (default 0.010)")
     parser.add_argument("--final-min", type=float, default=-0.530, help="lowest final output, V (default -0.530)")
     parser.add_argument("--final-max", type=float, default=-0.470, help="highest final output, V (default -0.470)")
-    parser.add_argument("--time", default="time", help="time column (default time)")
     args = parser.parse_args(argv)
     for name in ("vdd_edge", "vneg_edge", "band", "final_min", "final_max"):
         if not math.isfinite(getattr(args, name)):

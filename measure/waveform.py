@@ -20,6 +20,14 @@ class ArgumentParser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+def table_parser(prog, description):
+    """Parser with the table file and its time column, shared by the measure scripts."""
+    parser = ArgumentParser(prog=prog, description=description)
+    parser.add_argument("file", help="wrdata table; relative paths resolve against $SIGNOFF_DIR if set")
+    parser.add_argument("--time", default="time", help="time column (default time)")
+    return parser
+
+
 def resolve_path(path):
     """Resolve a relative path against SIGNOFF_DIR when that is set, else the current directory."""
     base = os.environ.get("SIGNOFF_DIR")
