@@ -5,7 +5,7 @@
 * over it, so no switching node couples into the substrate (VSUB unused).
 
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
-* Repeated units rather than one W=8 device, because current per micron
+* Repeated units rather than one wide device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
 xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
