@@ -21,11 +21,18 @@ tran 20n 150u 0 20n
 meas tran vout_powered find v(VOUT) at=150u
 meas tran ivdd_avg avg i(vvdd) from=145u to=150u
 meas tran ivneg_avg avg i(vvneg) from=145u to=150u
-let iq = (ivneg_avg - ivdd_avg)*1e6
-let ivdd = -ivdd_avg*1e6
-let ivneg = ivneg_avg*1e6
-echo "iq_ua = $&iq"
-echo "ivdd_ua = $&ivdd"
-echo "ivneg_ua = $&ivneg"
+
+* A regulator that never started would draw less, so no figure is printed
+* unless the output is in regulation.
+if vout_powered < -0.47 & vout_powered > -0.53
+  let iq = (ivneg_avg - ivdd_avg)*1e6
+  let ivdd = -ivdd_avg*1e6
+  let ivneg = ivneg_avg*1e6
+  echo "iq_ua = $&iq"
+  echo "ivdd_ua = $&ivdd"
+  echo "ivneg_ua = $&ivneg"
+else
+  echo "quiescent: output not in regulation after power-up"
+end
 .endc
 .end

@@ -9,5 +9,6 @@ displacement current into the substrate. The NMOS bodies of bias and
 error_amp now sit in a p-well at VSS inside the deep n-well and the poly over
 it, which left 0.43 uA from the pair's n-well, whose junction to the substrate
 charges when the tail turns on. A 4 pF MIM capacitor from PBIAS to VDD now
-slows the tail's turn-on; with 2 pF the tt figure was 97 nA on 20 us ramps
-and 14 nA on 1000 us ramps.
+slows the tail's turn-on. With 2 pF the tt figure was 97 nA on 20 us ramps
+and 14 nA on 1000 us ramps. With 4 pF, and the pw2dn leak mended, the last
+full run gave 71 nA at tt and 82 nA worst (ff_hot), both on 20 us ramps.
