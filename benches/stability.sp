@@ -18,8 +18,13 @@ xbias VDD 0 VSUB PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 xamp VDD 0 VSUB PBIAS PCAS NCAS tap_in IOUT NWELL error_amp
 xdriver VDD VNEG 0 VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG BIAS_OK gate_driver
 xpass VOUT GATE VNEG 0 VSUB ICAS NOVNEG BIAS_OK pass_device
-xdivider VREF TAP VOUT 0 divider
+xdivider VREF TAP VOUT 0 VSUB divider
 xwells VDD 0 VNEG VSUB NWELL GATE wells
+
+* route estimates of the divider nets, as in spice/core.spice
+cwire_ref VREF 0 6f
+cwire_tap TAP 0 6f
+cwire_out VOUT 0 6f
 
 * DC closed through the inductor, AC driven through the capacitor
 lbreak TAP tap_in 1e9

@@ -1,9 +1,10 @@
 * divider: VREF to TAP to VOUT, res_high_po units over the deep n-well
-.subckt divider VREF TAP VOUT VSS
+.subckt divider VREF TAP VOUT VSS VSUB
 
 * Unit 5 kohm, w=2.85 l=42.6 (135 um2 for matching, head 108 ohm included)
 * R1 = 7 units from VREF to TAP, R2 = 6 units from TAP to VOUT.
 * With the 1 kohm reference source, R1 + 1k = 1.2 R2 sets -0.500 V.
+* VSUB only reaches the substrate ring around the deep n-well.
 xr1a VREF n1 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 xr1b n1 n2 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 xr1c n2 n3 VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
@@ -21,9 +22,4 @@ xr2f m5 VOUT VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 * dummies at both ends
 xdummy1 VSS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 xdummy2 VSS VSS VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-
-* wire estimate: 120 um of metal 2 per end and on TAP
-cwire_ref VREF VSS 6f
-cwire_tap TAP VSS 6f
-cwire_out VOUT VSS 6f
 .ends divider

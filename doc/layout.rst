@@ -1,0 +1,216 @@
+Layout
+======
+
+The core (error_amp, gate_driver, pass_device and divider) is drawn by
+``layout/core.py`` with gdstk. We do not draw device interiors ourselves. The
+kit's own Magic generators draw every transistor, resistor and MIM capacitor,
+and our scripts place them, wire them on li1 to met3, add the wells and rings
+and label the ports. Each leaf cell is its own GDS with its ports labelled on
+metal in its top cell, and the core places the cells. Today only the divider is
+drawn.
+
+``make layout`` runs ``python3 layout/core.py`` in about 2 s and writes:
+
+=================================  ==================================================
+File                               Contents
+=================================  ==================================================
+build/layout/devices/NAME.gds      every generated device, from one Magic run
+build/layout/CELL.gds              each drawn leaf cell with its devices
+build/layout/core.gds              the core placing the drawn cells
+doc/plots/core_layout.png          picture of the core
+=================================  ==================================================
+
+.. image:: plots/core_layout.png
+
+Nothing under build/ is committed, and neither is any GDS, .mag or extraction
+output.
+
+Drawing a block
+---------------
+
+A block is a module beside ``core.py`` with a ``DEVICES`` table and a
+``draw(devices)`` function, and it is added to ``BLOCKS`` and ``PLACEMENT`` in
+``core.py``. ``core.py`` collects every block's ``DEVICES`` into one run of
+``devices.generate``, calls each ``draw`` with the cells that came back and
+writes the result. Device cell names must be unique over the whole core, so we
+prefix them with the block's name (``divider_units``). ``layout/divider.py`` is
+the example to copy.
+
+The shared helpers are in ``layout/devices.py``. Coordinates are in um and are
+snapped to the 5 nm grid. A box is ``(x0, y0, x1, y1)``.
+
+====================================================  ===========================================================
+Function                                              Use
+====================================================  ===========================================================
+``generate(devices, folder)``                         ``devices`` maps a cell name to ``(generator, parameters)``,
+                                                      and one batch Magic run returns gdstk cells by name
+``res_high_po(width)``                                generator name of a res_high_po of that width
+``shapes(cell, layer)``                               boxes of a generated device's shapes on one layer, to find
+                                                      its terminals
+``rect(cell, layer, x0, y0, x1, y1)``                 one rectangle
+``cuts(cell, layer, box, size, spacing, margin)``     array of square cuts centred in a box, ``margin`` inside its edge
+``stack(cell, box, bottom, top)``                     metal on every level from ``bottom`` to ``top`` (li1, met1,
+                                                      met2, met3, met4) over the box, with mcon and via arrays
+``label(cell, text, layer, x, y)``                    port label on li1 to met4
+``tap_ring(cell, box, kind)``                         contacted n (``"n"``) or p (``"p"``) tap ring with li1 and
+                                                      met1 over it
+``isolation(cell, inner, fill, margin)``              deep n-well, n-well ring with its n-tap and the substrate
+                                                      p-tap ring around ``inner``, and the boxes drawn
+``move(cell, dx, dy)``                                shift a cell's contents, to put its corner on the origin
+``write(path, cell)``                                 write a cell and its subcells to a GDS
+====================================================  ===========================================================
+
+``stack`` passed drc from li1 to met4 on boxes of 0.5 x 0.5 um and larger.
+A box too small for one cut of a level raises an error rather than drawing an
+unconnected stack.
+
+Generator parameters are merged into the generator's defaults and passed
+straight to its draw procedure, as Magic's own device menu would do, except
+that the menu's range check is skipped. Note that the generators' ``w`` is the
+width of one finger, while our schematics give the total width, so a
+schematic ``w=100 nf=10`` is ``w 10 nf 10``.
+
+Devices
+-------
+
+Each device below was generated alone through ``devices.generate``, placed in
+a top cell with its terminals labelled, and checked in a scratch
+configuration of kind analog with ``signoff run CONFIG --only drc,lvs,pex``.
+The nf=10 device was checked for drc only, because its fingers are not strapped
+by the generator.
+
+=====================================  ===============================  ===========  ===============
+Schematic device                       Generator parameters             Area (um2)   Checks passed
+=====================================  ===============================  ===========  ===============
+nfet_g5v0d10v5 w=4 l=2                 w 4 l 2                          28.3         drc, lvs, pex
+nfet_g5v0d10v5 w=100 l=0.5 nf=10       w 10 l 0.5 nf 10                 124.6        drc
+pfet_g5v0d10v5 w=32 l=2                w 32 l 2                         160.2        drc, lvs, pex
+nfet_01v8 w=8 l=4                      w 8 l 4                          58.4         drc, lvs, pex
+pfet_01v8 w=8 l=8                      w 8 l 8                          101.5        drc, lvs, pex
+pfet_01v8 w=48 l=1                     w 48 l 1                         148.6        drc, lvs, pex
+res_high_po w=0.35 l=53.5              w 0.35 l 53.5                    112.5        drc, lvs, pex
+res_high_po w=2.85 l=42.6, 15 units    w 2.85 l 42.6 nx 15 guard 0      2352         in the divider
+cap_mim_m3_1 w=45 l=45                 w 45 l 45                        2127         drc, lvs, pex
+isolated nfet_g5v0d10v5 w=4 l=2        w 4 l 2, inside ``isolation``    244.9        drc, lvs, pex
+=====================================  ===============================  ===========  ===============
+
+The generator names are ``sky130_fd_pr__`` followed by the device name, and
+``sky130_fd_pr__res_high_po_0p35`` or ``_2p85`` for the resistors, which
+``res_high_po(width)`` returns. The transistors and the 0.35 um resistor come
+with their guard ring (the default ``guard 1``). The ring is li1 only and
+carries the body, so the body label goes on li1. Magic extracts the
+resistors as ``res_high_po_0p35`` or ``_2p85`` and they match the schematic's
+``sky130_fd_pr__res_high_po`` with its w.
+
+The MIM generator's menu limits w and l to 30 um, but its draw procedure
+draws 45 um and that passes drc and lvs. Its bottom plate is met3, brought up
+to a met4 strip along one side, and its top plate is met4. Magic adds 175 fF
+of plate to plate wiring capacitance beside the 45 x 45 um device.
+
+Isolation rings
+---------------
+
+Every device that goes below VSS sits in an isolated p-well inside a deep
+n-well on VSS, and a p-tap ring on VSUB surrounds the deep n-well.
+``isolation`` draws these sizes, all of which passed drc, lvs and pex around
+the isolated 5 V nfet and around the divider.
+
+=============================  =============================================================
+Layer                          Size that passed
+=============================  =============================================================
+deep n-well (64/18)            3.0 um beyond the devices (the default), 2.0 um for the divider
+n-well (64/20)                 ring from 0.4 um outside to 1.03 um inside the deep n-well's
+                               edge, or with ``fill`` over the whole deep n-well
+n-tap to VSS                   0.6 um tap in the middle of that ring, licon 0.17 um on a
+                               0.34 um pitch, li1 and met1 0.6 um over it, nsdm 0.125 um
+                               beyond the tap
+p-tap to VSUB                  0.6 um tap 1.0 um outside the n-well's outer edge, contacted
+                               the same way, psdm 0.125 um beyond the tap
+cell outline                   the outer edge of the p-tap's psdm
+=============================  =============================================================
+
+A 0.46 um tap broke li.5 and licon.7 at the corners of such a ring in an
+earlier trial. Magic extracts the well junctions as capacitors between the
+port nets (12.5 fF from B to VSS for the isolated nfet, 359 fF from VSS to
+VSUB for the divider). A drawn block therefore carries its own deep n-well's
+capacitance, and the area given to ``spice/wells.spice`` must not count it a
+second time once that block is simulated from its layout.
+
+Port labels
+-----------
+
+Every port is a text label on the metal it names, in the cell's top cell.
+Magic attaches a label to the shape under its origin on the label's layer.
+
+=========  ===========  =========================================
+Metal      Label layer  Used for
+=========  ===========  =========================================
+li1        67/5         device bodies on generator guard rings
+met1       68/5         device terminals, VSS and VSUB rings
+met2       69/5
+met3       70/5         the divider's VREF, TAP and VOUT
+met4       71/5         MIM plates
+=========  ===========  =========================================
+
+Divider
+-------
+
+The divider holds 15 res_high_po units of w=2.85 l=42.6 drawn by one
+generator call (``nx 15``), so the kit spaces them and merges their rpm and psdm.
+The 13 active units are interleaved, R1 on the odd places and R2 on the even
+ones, with a dummy at each end::
+
+    dummy R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 R2 R1 dummy
+
+R1 runs from VREF on the top of the first unit to the right, and R2 runs back
+from TAP to VOUT, so the two chains meet at the right end and TAP stays short.
+The series links between non-adjacent units run on met2 tracks laid over the
+units' met1 end pads, two tracks at each end. The dummies are tied to the
+n-tap ring on met1. An n-well covers the whole deep n-well, so the units' body
+is the n-well on VSS, as in the schematic. W, L and the unit counts are the
+constants at the top of ``layout/divider.py``, and the tracks and ports follow
+them.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+VREF       met3   top edge, x = 9.08 um
+TAP        met3   bottom edge, x = 45.71 um
+VOUT       met3   bottom edge, x = 12.41 um
+VSS        met1   n-tap ring
+VSUB       met1   p-tap ring
+=========  =====  ======================================================
+
+The cell is 58.12 x 55.41 um (3220 um2, ``divider.area_um2``). Its extracted
+netlist carries 3.2 fF on TAP, 2.2 fF on VREF and 2.7 fF on VOUT, 400 fF of
+wiring in all, most of it the deep n-well from VSS to VSUB. The routes between
+the core's cells keep their estimates (6 fF on each divider net) in
+``spice/core.spice``.
+
+Checking a cell
+---------------
+
+A scratch configuration of kind analog under build/ lists the cells to check
+against their schematics::
+
+    include = "signoff/ebewellbias_core.limits.toml"
+
+    [library]
+    cells = ["divider"]
+    layout = "build/layout/{cell}.gds"
+    schematic = "spice/{cell}.spice"
+
+``signoff extract CONFIG divider`` runs the match and writes
+build/extracted/divider.spice, and ``signoff run CONFIG --only drc,lvs,pex``
+runs Magic's and KLayout's rules, the LVS and the extraction. The
+core_vneg_rejection row of the included limits does not run in such a
+configuration. These are the times on this machine:
+
+====================================================  ==========
+Run                                                   Time
+====================================================  ==========
+``make layout``                                       1.8 s
+``signoff extract CONFIG divider``                    1.2 s
+``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
+the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
+====================================================  ==========

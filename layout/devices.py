@@ -1,0 +1,253 @@
+# Kit devices from Magic's generators, and the drawing helpers shared by the core's blocks
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+MAGICRC = KIT / "libs.tech" / "magic" / "sky130A.magicrc"
+GRID = 0.005
+
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+LABELS = {
+    "li1": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
+METALS = ["li1", "met1", "met2", "met3", "met4"]
+
+# cut between a metal and the one above: size, spacing, enclosure below, enclosure above
+# The enclosures are the larger one-direction values, applied on every side.
+CUTS = {
+    "li1": ("mcon", 0.17, 0.19, 0.0, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085, 0.065),
+    "met3": ("via3", 0.20, 0.20, 0.09, 0.065),
+}
+
+TAP_WIDTH = 0.6
+IMPLANT_MARGIN = 0.125
+LICON = (0.17, 0.17)
+DNWELL_MARGIN = 3.0
+NWELL_OUTSIDE = 0.4
+NWELL_INSIDE = 1.03
+SUBSTRATE_GAP = 1.0
+
+RES_HIGH_PO = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def res_high_po(width):
+    """Generator of a res_high_po of this width, one of the five the kit draws."""
+    for size, suffix in RES_HIGH_PO.items():
+        if abs(size - width) < 1e-6:
+            return "sky130_fd_pr__res_high_po_" + suffix
+    raise ValueError(f"res_high_po has no {width} um generator")
+
+
+# device generation
+
+def generate(devices, folder="build/layout/devices"):
+    """Draw every device in one batch run of Magic and read each back as a gdstk cell.
+
+    devices maps a cell name, unique over the whole core, to (generator, parameters),
+    for example {"divider_units": ("sky130_fd_pr__res_high_po_2p85", {"l": 42.6, "nx": 15})}.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = ["drc off"]
+    for name, (generator, parameters) in devices.items():
+        for stale in (folder / f"{name}.gds", folder / f"{name}.mag"):
+            stale.unlink(missing_ok=True)
+        values = " ".join(f"{key} {value}" for key, value in parameters.items())
+        script += [
+            f"load {name} -silent",
+            f"set parameters [dict merge [sky130::{generator}_defaults] {{{values}}}]",
+            f"sky130::{generator}_draw $parameters",
+            f"save {name}",
+            f"gds write {name}.gds",
+        ]
+    script.append("quit -noprompt")
+    (folder / "generate.tcl").write_text("\n".join(script) + "\n")
+
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "generate.tcl"]
+    with open(folder / "generate.log", "w") as log:
+        subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                       stdin=subprocess.DEVNULL, check=True)
+
+    cells = {}
+    for name in devices:
+        path = folder / f"{name}.gds"
+        if not path.exists():
+            raise RuntimeError(f"Magic drew no {name}, see {folder / 'generate.log'}")
+        library = gdstk.read_gds(str(path))
+        for cell in library.cells:
+            if cell.name != name:
+                cell.name = f"{name}_{cell.name}"
+        cells[name] = next(cell for cell in library.cells if cell.name == name)
+    return cells
+
+
+def shapes(cell, layer):
+    """Bounding boxes of a device's shapes on one layer, flattened."""
+    number, datatype = LAYERS[layer]
+    found = cell.get_polygons(layer=number, datatype=datatype)
+    return [(*polygon.bounding_box()[0], *polygon.bounding_box()[1]) for polygon in found]
+
+
+def move(cell, dx, dy):
+    """Shift everything in a cell, for example to put its outline's corner on the origin."""
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        reference.origin = (snap(reference.origin[0] + dx), snap(reference.origin[1] + dy))
+    for text in cell.labels:
+        text.origin = (snap(text.origin[0] + dx), snap(text.origin[1] + dy))
+
+
+def write(path, cell):
+    """Write a cell and everything under it to its own GDS."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+# drawing
+
+def rect(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def grow(box, margin):
+    x0, y0, x1, y1 = box
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def cuts(cell, layer, box, size, spacing, margin):
+    """Fill a box with as many square cuts as fit inside its margin, centred."""
+    x0, y0, x1, y1 = grow(box, -margin)
+    pitch = size + spacing
+    columns = math.floor((x1 - x0 + spacing) / pitch + 1e-6)
+    rows = math.floor((y1 - y0 + spacing) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer} cut fits in {box}")
+    left = snap((x0 + x1 - columns * pitch + spacing) / 2)
+    bottom = snap((y0 + y1 - rows * pitch + spacing) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def stack(cell, box, bottom, top):
+    """Metal on every level from bottom to top over box, with the cuts between them."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for metal in levels:
+        rect(cell, metal, *box)
+    for metal in levels[:-1]:
+        layer, size, spacing, below, above = CUTS[metal]
+        cuts(cell, layer, box, size, spacing, max(below, above))
+
+
+def label(cell, text, layer, x, y):
+    """Port label on a metal, in the cell that is checked."""
+    number, texttype = LABELS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def ring(box, width):
+    """Four sides of a ring whose outer edge is box: bottom, top, left, right."""
+    x0, y0, x1, y1 = box
+    return [
+        (x0, y0, x1, y0 + width),
+        (x0, y1 - width, x1, y1),
+        (x0, y0 + width, x0 + width, y1 - width),
+        (x1 - width, y0 + width, x1, y1 - width),
+    ]
+
+
+def tap_ring(cell, box, kind, width=TAP_WIDTH):
+    """Contacted tap ring (kind "n" or "p") with local interconnect and metal 1 over it.
+
+    box is the outer edge of the tap. The ring's met1 is where its net is labelled.
+    """
+    implant = "nsdm" if kind == "n" else "psdm"
+    sides = ring(box, width)
+    for side in sides:
+        rect(cell, "tap", *side)
+        rect(cell, "li1", *side)
+        rect(cell, "met1", *side)
+    for side in ring(grow(box, IMPLANT_MARGIN), width + 2 * IMPLANT_MARGIN):
+        rect(cell, implant, *side)
+
+    # cuts along each side, the corners once
+    size, spacing = LICON
+    x0, y0, x1, y1 = box
+    runs = sides[:2] + [(x0, y0 + width, x0 + width, y1 - width),
+                        (x1 - width, y0 + width, x1, y1 - width)]
+    for run in runs:
+        cuts(cell, "licon", run, size, spacing, (width - size) / 2)
+    layer, size, spacing, below, above = CUTS["li1"]
+    for run in runs:
+        cuts(cell, layer, run, size, spacing, max((width - size) / 2, above))
+
+
+def isolation(cell, inner, fill=False, margin=DNWELL_MARGIN):
+    """Deep n-well around inner, its n-well ring with an n-tap, and a p-tap ring outside.
+
+    The n-tap carries the deep n-well's net (VSS here) and the p-tap the substrate
+    (VSUB). With fill the n-well covers the whole deep n-well, which makes it the
+    body of whatever sits inside, as for the divider's poly. Returns the boxes drawn.
+    """
+    dnwell = grow(inner, margin)
+    rect(cell, "dnwell", *dnwell)
+    nwell = grow(dnwell, NWELL_OUTSIDE)
+    if fill:
+        rect(cell, "nwell", *nwell)
+    else:
+        for side in ring(nwell, NWELL_OUTSIDE + NWELL_INSIDE):
+            rect(cell, "nwell", *side)
+
+    # n-tap in the middle of the n-well ring
+    band = NWELL_OUTSIDE + NWELL_INSIDE
+    ntap = grow(nwell, -(band - TAP_WIDTH) / 2)
+    tap_ring(cell, ntap, "n")
+
+    ptap = grow(nwell, SUBSTRATE_GAP + TAP_WIDTH)
+    tap_ring(cell, ptap, "p")
+    outline = tuple(snap(value) for value in grow(ptap, IMPLANT_MARGIN))
+    return {"dnwell": dnwell, "nwell": nwell, "ntap": ntap, "ptap": ptap, "outline": outline}

@@ -71,17 +71,18 @@ same run by `python3 tools/plots.py`:
 
 Everything that is unmet or not built yet stands in
 [signoff/pending](signoff/pending) with its reason, and `make check` prints
-that list. The drawn core, the Python model, the datasheet and the planted
-faults are not built yet.
+that list. The Python model, the datasheet and the planted faults are not built yet.
+Of the drawn core only the divider is drawn so far, clean in DRC, LVS and
+extraction on its own ([doc/layout.rst](doc/layout.rst)).
 
 ## Set-up
 
 Two commands cover the work:
 
     make typical    # whole regulator at tt: ripple, start-up in both orders, stability
-    make check      # gm/ID tables, pytest, then signoff run on every configuration
+    make check      # gm/ID tables, layout, pytest, then signoff run on every configuration
 
-`make check` needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with
+`make check` needs ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with
 the packages in `requirements.txt`, and `signoff`, the sign-off tool that
 judges every row against the locked limits in `signoff/*.limits.toml`.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the last
@@ -89,8 +90,9 @@ line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
 `.ci/run` installs what is missing and runs `make check`.
 
 `make gmid` builds the gm/ID tables that the sizes come from
-([doc/gmid.rst](doc/gmid.rst)), and `make test` runs the pytest cases of the
-measurement scripts in `measure/`.
+([doc/gmid.rst](doc/gmid.rst)), `make layout` draws the core into
+build/layout ([doc/layout.rst](doc/layout.rst)), and `make test` runs the
+pytest cases of the measurement scripts in `measure/`.
 
 ## Layout of the repository
 
@@ -100,6 +102,7 @@ measurement scripts in `measure/`.
 | benches/ | plain ngspice decks: dc, ripple, supply, stability, loadstep, startup, quiescent, undriven; benches/blocks for block benches |
 | measure/ | rejection, load-step and start-up measurements run after the decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | gdstk scripts of the drawn core: core.py, one file a leaf cell, and devices.py with the kit's generators and the ring and via helpers |
 | tools/ | the gm/ID table builder |
 | tests/ | pytest cases; tests/cases holds the generated inputs and their generator |
 | doc/ | design review, block notes and design-failure notes |
