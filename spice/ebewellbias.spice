@@ -2,5 +2,5 @@
 .subckt ebewellbias VDD VSS VSUB VNEG VREF VOUT
 xbias VDD VSS VSUB PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 xcore VDD VSS VSUB VNEG VREF VOUT PBIAS PCAS NCAS PBIAS5 PCAS5 GATE NWELL core
-xwells VDD VSS VNEG VSUB NWELL GATE wells
+xwells VDD VSS VNEG VSUB NWELL GATE VOUT wells
 .ends ebewellbias

@@ -7,16 +7,18 @@
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one wide device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
-xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail3 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail4 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PBIAS filter, 4 pF to VDD
+* PBIAS filter, 500 kohm and 4 pF to VDD
 * It slows the tail's turn-on when the bias starts, so the pair's n-well
-* charges over microseconds and its junction to the substrate injects little.
-xcbias PBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* charges over about 2 us and its junction to the substrate injects little
+* (24 nA at tt on a 20 us VDD ramp, against 71 nA with the capacitor alone).
+xrpbias PBIAS pbias_filtered VDD sky130_fd_pr__res_high_po w=0.35 l=537
+xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pair in its own n-well on the tail
 * W=48 L=1 at 2 uA (42 nA/um): gm/ID 17.5, just above the knee of the pfet_01v8

@@ -1,5 +1,5 @@
 * gate_driver: class-A drive of the pass gate between VDD and VNEG
-.subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG BIAS_OK
+.subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS PARK RUN BIAS_OK
 
 * The driver's diode sets the IOUT node at VDD - VSG - I R, and the error
 * amplifier's output mirror and its cascode must fit below it, so the cells
@@ -38,13 +38,13 @@ xisink2 isink_drain PBIAS5 isink_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l
 xrisink1 VDD isink_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=215
 xrisink2 VDD isink_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=215
 xisink_cas isink_switch PCAS5 isink_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xisink_switch SINK_REF NOVNEG isink_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisink_switch SINK_REF PARK isink_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ICAS, one ISINK cell, for the pass cascode's reference
 xicas icas_drain PBIAS5 icas_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xricas VDD icas_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
 xicas_cas icas_switch PCAS5 icas_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xicas_switch ICAS NOVNEG icas_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xicas_switch ICAS PARK icas_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink reference diode, isolated, degenerated
 * W=4 L=2 at 2 uA keeps VDS(sat) near 0.1 V; 50 kohm drops 0.1 V.
@@ -68,13 +68,43 @@ xrsink4 sink_source4 VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrz GATE zero VNEG sky130_fd_pr__res_high_po w=0.35 l=86
 xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* VNEG-present sense
-* The pull-up is 1 Mohm of poly, so NOVNEG follows VDD from 0 V and the VOUT
-* clamp acts before any threshold is reached; it costs 1.8 uA while VNEG is
-* up. The isolated NMOS with its gate on VSS wins once VNEG is below about
-* -0.7 V. NOVNEG is high while VNEG is missing.
-xsense_load VDD NOVNEG VDD sky130_fd_pr__res_high_po w=0.35 l=1075
-xsense NOVNEG VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* park decision
+* One signal, PARK, parks GATE, clamps VOUT and switches ISINK and ICAS off,
+* so GATE is never parked while VOUT is free. REQ asks for it: a 2 Mohm
+* pull-up makes REQ follow VDD from 0 V, and it is pulled low only through
+* both the VNEG sense and the headroom comparator. A Schmitt trigger between
+* VDD and VNEG makes PARK full swing, so the clamp's drive does not depend on
+* VOUT.
+xreq_load VDD REQ VDD sky130_fd_pr__res_high_po w=0.35 l=2150
+xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense sense_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driver headroom
+* The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
+* VDD less the driver's VSG, as IOUT does. Its copy lifts HEADROOM a threshold
+* above VNEG once VDD clears that VSG by about 0.3 V: 1.49 V at ss_cold,
+* 1.31 V at tt, 1.03 V at ff_hot, each above the VDD at which that corner's
+* loop lets go. While parked, xheadroom_hyst shorts part of the resistor, so
+* VDD must rise about 40 mV higher to release. The resistor returns through
+* the VNEG sense rather than to VNEG, so an undriven VNEG takes no current.
+xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+xheadroom_copy HEADROOM HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrheadroom HEADROOM headroom_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=2365
+xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=322
+xheadroom_hyst headroom_mid PARK sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Schmitt trigger, REQ to RUN
+xschmitt_p1 schmitt_p REQ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_p2 RUN REQ schmitt_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_pf VNEG RUN schmitt_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschmitt_n1 schmitt_n REQ VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_n2 RUN REQ schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_nf VDD RUN schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PARK buffer
+xpark_p PARK RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink-ready gate for the mirror
 * The mirror may only push GATE once the sink holds it. Cf takes about 4 us
@@ -97,7 +127,7 @@ xinvert_n NOVDD BIAS_OK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 
 * GATE parked at VNEG while either supply is missing
 * Sized to hold GATE against a full 16 uA from the mirror with millivolts.
-xpark_vneg GATE NOVNEG VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_vneg GATE PARK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_vdd GATE NOVDD VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates, GATE routed over the VNEG p-well
@@ -106,7 +136,9 @@ cwire_gate_quiet GATE VSS 2f
 cwire_pgate IOUT VDD 10f
 cwire_iout IOUT VSS 5f
 cwire_ref SINK_REF VNEG 5f
-cwire_sense NOVNEG VSS 5f
+cwire_req REQ VSS 3f
+cwire_park PARK VSS 5f
+cwire_run RUN VSS 5f
 cwire_ready READY VSS 3f
 cwire_bias_ok BIAS_OK VSS 3f
 .ends gate_driver

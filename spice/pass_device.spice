@@ -1,5 +1,5 @@
 * pass_device: isolated 5 V NMOS pass device and cascode, VCAS reference, VOUT clamp
-.subckt pass_device VOUT GATE VNEG VSS VSUB ICAS NOVNEG BIAS_OK
+.subckt pass_device VOUT GATE VNEG VSS VSUB ICAS PARK RUN BIAS_OK
 
 * pass device, source and p-well on VNEG
 * W=100 L=0.5 nf=10: VGS 0.75 V at 15 uA, 1.0 V at 215 uA in ss_cold,
@@ -17,10 +17,14 @@ xdiode ICAS ICAS source_diode VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.
 xrcas source_diode VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=107
 xccas ICAS VNEG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* VOUT clamp while VNEG is missing
-* Holds the divider current (9 uA from VREF) within 20 mV of VSS.
-* In regulation its gate sits at VNEG, 1 V below VOUT.
-xclamp VSS NOVNEG VOUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VOUT clamps while parked
+* The NMOS holds the divider current (9 uA from VREF) near VSS while VNEG is
+* missing, with PARK at VDD. Once VNEG is up its body sits below VOUT and the
+* body effect starves it at low VDD, so the PMOS on RUN takes over, with
+* RUN at VNEG and at least 1.2 V of drive. In regulation the NMOS gate sits at
+* VNEG and the PMOS gate at VDD, both well off.
+xclamp VSS PARK VOUT VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclamp_run VSS RUN VOUT VSS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VOUT clamp while VNEG is up but the regulator is not running
 * BIAS_OK sits at VNEG until the bias runs, so this PMOS holds VOUT near VSS

@@ -1,5 +1,5 @@
 * wells: junctions to the deep n-well and the substrate that the devices' own models leave out
-.subckt wells VDD VSS VNEG VSUB NWELL GATE
+.subckt wells VDD VSS VNEG VSUB NWELL GATE VOUT
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
 * 1500 um2 for pass, cascode, sink and sense, 220 um of edge
@@ -24,6 +24,9 @@ xnwell_pair VSUB NWELL nwell_diode area=150 perim=50
 
 * GATE's p+ drain in the VDD n-well, vertical PNP to the substrate
 xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* the VOUT clamps' p+ in their VSS n-well, vertical PNP to the substrate
+xvout_pnp VSUB VSS VOUT sky130_fd_pr__pnp_05v5_W0p68L0p68
 .ends wells
 
 * Junction models from the kit's ngspice parasitics folder

@@ -8,7 +8,14 @@ body and every resistor its body on VSUB, so their junctions carried the
 displacement current into the substrate. The NMOS bodies of bias and
 error_amp now sit in a p-well at VSS inside the deep n-well and the poly over
 it, which left 0.43 uA from the pair's n-well, whose junction to the substrate
-charges when the tail turns on. A 4 pF MIM capacitor from PBIAS to VDD now
-slows the tail's turn-on. With 2 pF the tt figure was 97 nA on 20 us ramps
-and 14 nA on 1000 us ramps. With 4 pF, and the pw2dn leak mended, the last
-full run gave 71 nA at tt and 82 nA worst (ff_hot), both on 20 us ramps.
+charges when the tail turns on. A 4 pF MIM capacitor from PBIAS to VDD then
+slowed the tail's turn-on to 71 nA at tt and 82 nA at ff_hot on 20 us ramps.
+
+The remaining peak was found by giving each element of the wells cell its own
+0 V source to VSUB in a scratch copy of the tt start-up run (20 us ramps,
+VDD first). All of the 71 nA at 20.9 us came from the pair's n-well, which
+rises from 0.15 to 0.9 V in about 0.4 us once the tail turns on. The drawn
+n-well is larger than the schematic's 150 um2, so this would grow on the
+extracted core. A 500 kohm resistor now sits between the bias block's PBIAS
+and the tail's filter capacitor, which makes a 2 us time constant, and the
+same run gives 24 nA.

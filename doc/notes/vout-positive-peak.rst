@@ -2,8 +2,8 @@ Output driven positive while the regulator is not running
 =========================================================
 
 Whenever VREF is up and the loop is not, the divider pulls VOUT towards
-VREF, which forward-biases the p-wells of the load. The start-up row
-startup_vout_peak limits that peak to 300 mV.
+VREF, which forward-biases the p-wells of the load. The rows
+startup_vout_peak and sweep_vout_peak limit that peak to 300 mV.
 
 First attempt. An isolated NMOS clamps VOUT to VSS while NOVNEG is high, with
 NOVNEG pulled up from PBIAS5. It only covered VNEG missing, and only once the
@@ -14,8 +14,27 @@ follows VDD from 0 V, and a 5 V PMOS from VOUT to VSS, gated by BIAS_OK,
 holds VOUT while VNEG is up and the bias is not. Worst case 328 mV at
 ss_cold, 1000 us ramps, VNEG first, during power-down: between VDD 1.35 V
 and 1.05 V the class-A driver has no headroom left and the loop lets go, but
-the bias still runs, so BIAS_OK stays high and neither clamp acts. The other
-eleven cases are at most 281 mV.
+the bias still runs, so BIAS_OK stays high and neither clamp acts. A DC sweep
+of VNEG with VDD up also showed a window (-0.975 to -0.905 V at ss_cold) in
+which the park had already pulled GATE to VNEG while the clamp, gated by the
+analog NOVNEG level with its source on VOUT, had lost its drive, so VOUT sat
+at +600 mV. The start-up bench's ripple had swept VNEG across that window
+and hidden it.
 
-A detector that tracks the driver's own headroom rather than the bias would
-close the gap. It is not built yet and the row stays on the pending list.
+Third attempt, now in the circuit. One full-swing signal, PARK, parks GATE,
+turns both VOUT clamps on and turns ISINK and ICAS off, so GATE is never
+parked while VOUT is free. A Schmitt trigger between VDD and VNEG makes PARK
+from REQ, which is pulled up by 2 Mohm and pulled down only while both the
+VNEG sense and a driver-headroom comparator conduct. The comparator copies
+the current of a 5 V PMOS diode, like the driver's, into a resistor to VNEG,
+and trips at VDD of 1.55 V at ss_cold (tt and ff_hot lower, each above the
+VDD at which its loop lets go). The NMOS clamp's body sits on VNEG, so once
+VNEG is up the body effect starves it at low VDD (556 mV at ss_cold, VDD
+near 1.1 V); a 5 V PMOS clamp gated by RUN, the Schmitt trigger's output,
+now takes over there with at least 1.2 V of drive. The headroom comparator's
+resistor first returned to VNEG directly and pulled an undriven VNEG up to
+391 mV (undriven_vneg, tt); it now returns through the VNEG sense device.
+
+With this, ``signoff sim signoff/ebewellbias.toml sweep`` gives at most
+34 mV at ss_cold and 11 mV at tt and ff_hot, and the start-up bench's worst
+peak is 266 mV (ss_cold, 1000 us ramps, VDD first), from the schematic.
