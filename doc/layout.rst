@@ -4,10 +4,10 @@ Layout
 The core (error_amp, gate_driver, pass_device and divider) is drawn by
 ``layout/core.py`` with gdstk. We do not draw device interiors ourselves. The
 kit's own Magic generators draw every transistor, resistor and MIM capacitor,
-and our scripts place them, wire them on li1 to met3, add the wells and rings
+and our scripts place them, wire them on li1 to met4, add the wells and rings
 and label the ports. Each leaf cell is its own GDS with its ports labelled on
-metal in its top cell, and the core places the cells. Today only the divider is
-drawn.
+metal in its top cell, and the core places the cells. Today the divider and the
+error amplifier are drawn.
 
 ``make layout`` runs ``python3 layout/core.py`` in about 2 s and writes:
 
@@ -146,9 +146,9 @@ Magic attaches a label to the shape under its origin on the label's layer.
 Metal      Label layer  Used for
 =========  ===========  =========================================
 li1        67/5         device bodies on generator guard rings
-met1       68/5         device terminals, VSS and VSUB rings
+met1       68/5         device terminals, the VDD, VSS, NWELL and VSUB rings
 met2       69/5
-met3       70/5         the divider's VREF, TAP and VOUT
+met3       70/5         the signal ports of the divider and error_amp
 met4       71/5         MIM plates
 =========  ===========  =========================================
 
@@ -187,6 +187,87 @@ wiring in all, most of it the deep n-well from VSS to VSUB. The routes between
 the core's cells keep their estimates (6 fF on each divider net) in
 ``spice/core.spice``.
 
+Error amplifier
+---------------
+
+The error amplifier uses three wells. The input pair has its own n-well on
+NWELL at the upper left. The NMOS diode loads, the IOUT copies and the IOUT
+cascode sit at the lower left in a p-well at VSS inside a deep n-well, which
+``isolation`` draws with its n-tap ring on VSS and its p-tap ring on VSUB. The
+tail and its cascode are in an n-well on VDD at the upper right, under the
+45 x 45 um PBIAS capacitor (xcbias). A p-tap ring on VSUB surrounds the cell and
+is joined to the deep n-well's own p-tap ring on met1. The two PMOS n-wells keep
+4.5 um from the deep n-well (nwell.7).
+
+Each side of the pair is split into four W=12 L=1 units, placed with a dummy
+at each end::
+
+    dummy A B B A A B B A dummy
+
+A is xinput_tap and B is xinput_ground. The B units are mirrored top to
+bottom, so a met1 bar joins the A gates to TAP along the top and another joins
+the B gates to VSS along the bottom. The dummies are tied to NWELL. LVS merges
+the units back into one W=48 device a side, but the extracted netlist keeps
+them as W=12 devices, and at 2 uA four W=12 units need 3.4 mV less VSG than one
+W=48 device (ngspice, tt). The shift is the same on both sides, so it moves the
+NWELL node and not the offset.
+
+The loads row holds the W=8 L=4 devices and the cascode at its right end::
+
+    dummy iout load_tap load_ground iout dummy  cascode
+
+The diode loads tie gate to drain on met1, and the pair's drains come straight
+down to them on met3. The tail is one generator call of six W=8 L=8 fingers
+whose sources and drains alternate VDD and tail_drain, with the outer two
+fingers as dummies on VDD. TAP leaves the pair's gate bar on met2 and reaches
+the left edge on met3 after about 4 um, away from every other signal route.
+The wire-estimate capacitors are gone from ``spice/error_amp.spice``, because
+LVS refuses ideal elements and the drawn cell is simulated from its extraction.
+
+W, L, unit and dummy counts are the constants at the top of
+``layout/error_amp.py``, and the placement follows them. A resized copy (pair
+W=64 L=2 in six units a side, loads W=10 L=6, two load dummies) passed
+``signoff run CONFIG --only drc,lvs,pex`` against a schematic of the same
+sizes.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+TAP        met3   left edge, y = 46.41 um
+PCAS       met3   top edge, x = 28.16 um
+PBIAS      met3   top edge, x = 38.35 um
+IOUT       met3   bottom edge, x = 38.29 um
+NCAS       met3   bottom edge, x = 40.22 um
+VDD        met1   the tail's n-tap ring
+VSS        met1   the deep n-well's n-tap ring
+NWELL      met1   the pair's n-tap ring
+VSUB       met1   outer p-tap ring
+=========  =====  ======================================================
+
+The cell is 94.43 x 49.65 um (4688 um2, ``error_amp.area_um2``). Its extracted
+netlist carries 521 fF of wiring in all. These are the signal nets that matter,
+from ``signoff run CONFIG --only drc,lvs,pex``:
+
+=========  =========  =====================================================
+Net        Extracted  Largest parts
+=========  =========  =====================================================
+TAP        10.7 fF    6.5 fF to NWELL, 3.1 fF to load_tap, 0.9 fF to VSS
+                      and VSUB
+IOUT       4.5 fF     1.9 fF to NCAS, 1.1 fF to iout_source
+NWELL      76.5 fF    40.5 fF to VSUB, the n-well junction
+=========  =========  =====================================================
+
+Most of TAP's capacitance couples inside the pair's units to their own sources
+and drains, and only 0.9 fF goes to the grounds.
+
+Like the divider, the cell carries its wells' junctions as capacitors: 40.5 fF
+from NWELL to VSUB (the pair's n-well, 348 um2 and 76 um of edge), 112.6 fF from
+VDD to VSUB (the tail's n-well, 648 um2 and 133 um, and the capacitor's bottom
+plate) and 76.5 fF from VSS to VSUB (the deep n-well, 555 um2 and 107 um). Once
+error_amp is simulated from its layout, ``spice/wells.spice`` must leave these
+areas out of its capacitance. Note that the pair's n-well is larger than the
+150 um2 that the wells cell now gives it.
+
 Checking a cell
 ---------------
 
@@ -209,8 +290,10 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``                                       1.8 s
+``make layout``, divider and error_amp                1.3 s
 ``signoff extract CONFIG divider``                    1.2 s
+``signoff extract CONFIG error_amp``                  1.2 s
 ``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
+the same on error_amp                                 4.4 s (drc 4.3 s, lvs 1.0 s, pex 1.0 s)
 the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
 ====================================================  ==========

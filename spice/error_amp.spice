@@ -1,8 +1,9 @@
 * error_amp: PMOS-input pair comparing TAP with VSS, IOUT sinks from the gate driver
 .subckt error_amp VDD VSS VSUB PBIAS PCAS NCAS TAP IOUT NWELL
 
-* NMOS bodies sit in a p-well at VSS inside the deep n-well and the poly lies
-* over it, so no switching node couples into the substrate (VSUB unused).
+* NMOS bodies sit in a p-well at VSS inside the deep n-well, so no switching
+* node couples into the substrate. VSUB reaches only the layout's p-tap rings.
+* No wire estimates here, because the drawn cell is simulated from its extraction.
 
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one wide device, because current per micron
@@ -32,8 +33,4 @@ xload_ground load_ground load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=
 xiout1 iout_source load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiout2 iout_source load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xiout_cas IOUT NCAS iout_source VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire estimates
-cwire_tap TAP VSS 4f
-cwire_load load_ground VSS 3f
 .ends error_amp

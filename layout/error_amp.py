@@ -1,0 +1,520 @@
+# Error amplifier: pair in its own n-well, loads in an isolated p-well, tail under PBIAS's capacitor
+
+import gdstk
+
+from devices import (IMPLANT_MARGIN, TAP_WIDTH, grow, isolation, label, move, rect, shapes, snap,
+                     stack, tap_ring)
+
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# schematic sizes in um, W per schematic device
+PAIR_WIDTH = 48
+PAIR_LENGTH = 1
+PAIR_UNITS = 4
+PAIR_DUMMIES = 1
+
+LOAD_WIDTH = 8
+LOAD_LENGTH = 4
+LOAD_UNITS = 1
+IOUT_COPIES = 2
+LOAD_DUMMIES = 1
+
+IOUT_CASCODE_WIDTH = 16
+IOUT_CASCODE_LENGTH = 1
+IOUT_CASCODE_FINGERS = 2
+
+TAIL_WIDTH = 8
+TAIL_LENGTH = 8
+TAIL_UNITS = 4
+TAIL_DUMMIES = 1
+TAIL_CASCODE_WIDTH = 8
+TAIL_CASCODE_LENGTH = 1
+
+CBIAS_SIDE = 45
+
+# Each side of the pair is drawn as PAIR_UNITS units for the common centroid, and LVS
+# merges them back into one device.
+DEVICES = {
+    "error_amp_pair": (PFET, {"w": PAIR_WIDTH / PAIR_UNITS, "l": PAIR_LENGTH,
+                              "guard": 0, "botc": 0}),
+    "error_amp_load": (NFET, {"w": LOAD_WIDTH / LOAD_UNITS, "l": LOAD_LENGTH,
+                              "guard": 0, "botc": 0}),
+    "error_amp_iout_cascode": (NFET, {"w": IOUT_CASCODE_WIDTH / IOUT_CASCODE_FINGERS,
+                                      "l": IOUT_CASCODE_LENGTH, "nf": IOUT_CASCODE_FINGERS,
+                                      "guard": 0, "botc": 0}),
+    "error_amp_tail": (PFET, {"w": TAIL_WIDTH, "l": TAIL_LENGTH,
+                              "nf": TAIL_UNITS + 2 * TAIL_DUMMIES, "guard": 0, "botc": 0}),
+    "error_amp_tail_cascode": (PFET, {"w": TAIL_CASCODE_WIDTH, "l": TAIL_CASCODE_LENGTH,
+                                      "guard": 0, "botc": 0}),
+    "error_amp_cbias": (MIM, {"w": CBIAS_SIDE, "l": CBIAS_SIDE}),
+}
+
+PORTS = ["VDD", "VSS", "VSUB", "PBIAS", "PCAS", "NCAS", "TAP", "IOUT", "NWELL"]
+
+UNIT_SPACE = 0.5
+TRACK = 0.5
+PAD_WIDTH = 0.32
+LANDING = 0.6
+LANDING_GAP = 0.3
+STUB = 0.8
+RING_GAP = 0.3
+NWELL_MARGIN = 0.2
+DNWELL_MARGIN = 1.5
+NWELL_SPACE = 1.5
+DNWELL_SPACE = 4.5
+OUTER_GAP = 1.0
+
+# unrelated met3 must stay 1.34 um from the MIM's capm layer (Magic's capm.11)
+CAPM = (89, 44)
+CAPM_SPACE = 1.5
+
+
+class Block:
+    """Shapes drawn in their own coordinates, with named boxes, moved into place as a whole."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.boxes = {}
+
+    def shift(self, dx, dy):
+        move(self.cell, dx, dy)
+        self.boxes = {key: shifted(box, dx, dy) for key, box in self.boxes.items()}
+
+    def merge(self, cell):
+        cell.add(*self.cell.polygons, *self.cell.references)
+
+
+def shifted(box, dx, dy):
+    return tuple(snap(value) for value in (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
+
+
+def bounds(boxes):
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def centre(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+def square(x, y, size=LANDING):
+    return (snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
+
+
+def distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+class Unit:
+    """A generated device with its diffusion centred on (x, y), flipped top to bottom if asked.
+
+    strips are the source and drain met1 strips from left to right, gates the met1 of
+    the poly contacts, one per finger.
+    """
+
+    def __init__(self, cell, device, x, y, flip=False):
+        diff = shapes(device, "diff")[0]
+        dx, dy = (diff[0] + diff[2]) / 2, (diff[1] + diff[3]) / 2
+        ox = snap(x - dx)
+        oy = snap(y + dy) if flip else snap(y - dy)
+        cell.add(gdstk.Reference(device, (ox, oy), x_reflection=flip))
+
+        def place(box):
+            x0, y0, x1, y1 = box
+            if flip:
+                y0, y1 = -y1, -y0
+            return shifted((x0, y0, x1, y1), ox, oy)
+
+        met1 = shapes(device, "met1")
+        self.strips = sorted(place(b) for b in met1 if b[3] - b[1] > b[2] - b[0])
+        self.gates = sorted(place(b) for b in met1 if b[3] - b[1] <= b[2] - b[0])
+        self.diff = place(diff)
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        self.outline = place((bx0, by0, bx1, by1))
+
+
+def row(cell, devices, y=0.0):
+    """Units side by side from x = 0, UNIT_SPACE between diffusions; devices is [(cell, flip)]."""
+    units = []
+    x = 0.0
+    for device, flip in devices:
+        diff = shapes(device, "diff")[0]
+        width = diff[2] - diff[0]
+        units.append(Unit(cell, device, x + width / 2, y, flip))
+        x += width + UNIT_SPACE
+    return units
+
+
+def common_centroid(units):
+    """ABBA order of two groups of units, mirrored about the middle of the row."""
+    if units % 2:
+        raise ValueError("a common-centroid pair needs an even number of units a side")
+    pattern = ["A", "B", "B", "A"]
+    half = [pattern[index % 4] for index in range(units)]
+    return half + half[::-1]
+
+
+def interleave(counts):
+    """Order of unit groups across a row, each spread as evenly as its count allows."""
+    keys = []
+    for rank, (group, count) in enumerate(counts):
+        keys += [((index + 0.5) / count, rank, group) for index in range(count)]
+    return [group for _, _, group in sorted(keys)]
+
+
+def connect(cell, strips, y):
+    """Met2 track at height y over some met1 strips, with a via on each; returns the track."""
+    xs = [centre(strip)[0] for strip in strips]
+    for x in xs:
+        stack(cell, (x - PAD_WIDTH / 2, y - TRACK / 2, x + PAD_WIDTH / 2, y + TRACK / 2),
+              "met1", "met2")
+    return track(cell, xs, y)
+
+
+def gate_pad(cell, gate):
+    """Via from a poly contact's met1 up to met2, centred on the contact."""
+    x, y = centre(gate)
+    box = (x - TRACK / 2, y - PAD_WIDTH / 2, x + TRACK / 2, y + PAD_WIDTH / 2)
+    stack(cell, box, "met1", "met2")
+    return box
+
+
+def track(cell, xs, y, width=TRACK):
+    """Horizontal met2 track at height y over every x in xs."""
+    half = width / 2
+    return rect(cell, "met2", min(xs) - half, y - half, max(xs) + half, y + half)
+
+
+def tie_gate(cell, unit, strips):
+    """Join a unit's gate contacts to some of its own strips on met1, above the diffusion."""
+    gate = bounds(unit.gates)
+    chosen = [unit.strips[index] for index in strips]
+    left = min([gate[0]] + [s[0] for s in chosen])
+    right = max([gate[2]] + [s[2] for s in chosen])
+    rect(cell, "met1", left, gate[1], right, gate[3])
+    for strip in chosen:
+        rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], gate[3])
+
+
+def ring_around(block, inner, kind):
+    """Tap ring RING_GAP outside inner; returns the ring's outer box."""
+    outer = grow(grow(inner, RING_GAP), TAP_WIDTH)
+    tap_ring(block.cell, outer, kind)
+    return tuple(snap(v) for v in outer)
+
+
+def side(ring, which):
+    """One side of a tap ring's met1, as a box."""
+    x0, y0, x1, y1 = ring
+    return {"bottom": (x0, y0, x1, y0 + TAP_WIDTH), "top": (x0, y1 - TAP_WIDTH, x1, y1),
+            "left": (x0, y0, x0 + TAP_WIDTH, y1), "right": (x1 - TAP_WIDTH, y0, x1, y1)}[which]
+
+
+# blocks
+
+def pair_block(devices):
+    """Input pair with dummies, gates TAP on top and VSS below, in the NWELL n-well."""
+    block = Block("error_amp_pair_block")
+    cell = block.cell
+    device = devices["error_amp_pair"]
+    order = ["dummy"] * PAIR_DUMMIES + common_centroid(PAIR_UNITS) + ["dummy"] * PAIR_DUMMIES
+    units = row(cell, [(device, group == "B") for group in order])
+
+    # left strip drain, right strip source, for both orientations
+    diff = units[0].diff
+    height = diff[3] - diff[1]
+    levels = {"NWELL": height / 4, "load_tap": 0.0, "load_ground": -height / 4}
+    nets = {"A": "load_tap", "B": "load_ground"}
+    strips = {net: [] for net in levels}
+    for unit, group in zip(units, order):
+        drain, source = unit.strips
+        if group == "dummy":
+            tie_gate(cell, unit, [0, 1])
+            strips["NWELL"] += [drain, source]
+        else:
+            strips[nets[group]].append(drain)
+            strips["NWELL"].append(source)
+
+    # gate bars, TAP over the A units and VSS under the B units, each leaving on met2
+    for group, net in (("A", "TAP"), ("B", "VSS")):
+        gates = [unit.gates[0] for unit, g in zip(units, order) if g == group]
+        rect(cell, "met1", *bounds(gates))
+        block.boxes[net] = gate_pad(cell, gates[0])
+
+    inner = bounds([unit.outline for unit in units] + [block.boxes["TAP"], block.boxes["VSS"]])
+    ring = ring_around(block, inner, "n")
+    nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
+    rect(cell, "psdm", *grow(bounds([unit.diff for unit in units]), IMPLANT_MARGIN))
+
+    # drain tracks, and the NWELL track out to both sides of the ring
+    for net in ("load_tap", "load_ground"):
+        block.boxes[net] = connect(cell, strips[net], levels[net])
+    y = levels["NWELL"]
+    left, right = side(ring, "left"), side(ring, "right")
+    connect(cell, strips["NWELL"], y)
+    block.boxes["NWELL"] = track(cell, [centre(left)[0], centre(right)[0]], y)
+    for ring_side in (left, right):
+        stack(cell, (ring_side[0], y - TRACK / 2, ring_side[2], y + TRACK / 2), "met1", "met2")
+
+    block.boxes.update({"ring": ring, "nwell": nwell})
+    return block
+
+
+def load_block(devices):
+    """Diode loads, IOUT copies and the IOUT cascode on a VSS p-tap ring, inside the deep n-well."""
+    block = Block("error_amp_load_block")
+    cell = block.cell
+    device = devices["error_amp_load"]
+    groups = [("iout", IOUT_COPIES * LOAD_UNITS), ("load_tap", LOAD_UNITS),
+              ("load_ground", LOAD_UNITS)]
+    order = ["dummy"] * LOAD_DUMMIES + interleave(groups) + ["dummy"] * LOAD_DUMMIES
+    cascode = devices["error_amp_iout_cascode"]
+    units = row(cell, [(device, False) for _ in order] + [(cascode, False)])
+    loads, cascode = units[:-1], units[-1]
+
+    diff = loads[0].diff
+    height = diff[3] - diff[1]
+    levels = {"load_tap": height / 5, "iout_source": -height / 10, "IOUT": -3 * height / 10}
+
+    # sources to the p-tap ring below, drains to their tracks, diodes tied on met1
+    sources = []
+    strips = {"iout_source": [], "load_tap": [], "IOUT": []}
+    gates = []
+    for unit, group in zip(loads, order):
+        drain, source = unit.strips
+        sources.append(source)
+        if group == "dummy":
+            tie_gate(cell, unit, [0, 1])
+            sources.append(drain)
+        elif group == "iout":
+            strips["iout_source"].append(drain)
+            gates.append(unit.gates[0])
+        else:
+            tie_gate(cell, unit, [0])
+            if group == "load_tap":
+                strips["load_tap"].append(drain)
+            else:
+                gates.append(unit.gates[0])
+
+    # load_ground on a met2 track over the gate contacts, met3 drops over the diodes
+    y = centre(gates[0])[1]
+    for gate in gates:
+        gate_pad(cell, gate)
+    track(cell, [centre(gate)[0] for gate in gates], y, PAD_WIDTH)
+    ground = loads[order.index("load_ground")]
+    drops = {"load_ground": square(centre(ground.gates[0])[0], y)}
+    y = levels["load_tap"]
+    connect(cell, strips["load_tap"], y)
+    drops["load_tap"] = square(centre(strips["load_tap"][0])[0], y)
+    for net, drop in drops.items():
+        stack(cell, drop, "met2", "met3")
+        block.boxes[net + "_drop"] = drop
+
+    # cascode: even strips iout_source, odd strips IOUT, gates joined to NCAS
+    for index, strip in enumerate(cascode.strips):
+        strips["IOUT" if index % 2 else "iout_source"].append(strip)
+    for net in ("iout_source", "IOUT"):
+        connect(cell, strips[net], levels[net])
+    iout = square(centre(strips["IOUT"][0])[0], levels["IOUT"])
+    stack(cell, iout, "met2", "met3")
+    bar = rect(cell, "met1", *bounds(cascode.gates))
+    ncas = square(bar[2] + STUB, bar[3] + LANDING_GAP + LANDING / 2)
+    rect(cell, "met1", ncas[0], bar[1], ncas[2], ncas[1])
+    rect(cell, "met1", bar[2], bar[1], ncas[2], bar[3])
+    stack(cell, ncas, "met1", "met3")
+
+    inner = bounds([unit.outline for unit in units] + [ncas])
+    ring = ring_around(block, inner, "p")
+    rect(cell, "nsdm", *grow(bounds([unit.diff for unit in units]), IMPLANT_MARGIN))
+    bottom = side(ring, "bottom")
+    for strip in sources:
+        rect(cell, "met1", strip[0], bottom[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
+
+    block.boxes.update({"IOUT": iout, "NCAS": ncas, "ptap": ring})
+    return block
+
+
+def tail_block(devices):
+    """Tail fingers and the tail cascode in the VDD n-well."""
+    block = Block("error_amp_tail_block")
+    cell = block.cell
+    if TAIL_UNITS % 2:
+        raise ValueError("the tail fingers need an even count to end on VDD")
+    cascode, tail = row(cell, [(devices["error_amp_tail_cascode"], False),
+                               (devices["error_amp_tail"], False)])
+
+    diff = tail.diff
+    height = diff[3] - diff[1]
+    levels = {"tail_drain": -height / 5, "NWELL": height / 5}
+
+    # fingers alternate VDD and tail_drain, dummies all VDD
+    supply = []
+    drains = []
+    for index, strip in enumerate(tail.strips):
+        active = TAIL_DUMMIES <= index <= TAIL_DUMMIES + TAIL_UNITS
+        if active and (index - TAIL_DUMMIES) % 2:
+            drains.append(strip)
+        else:
+            supply.append(strip)
+    connect(cell, drains + [cascode.strips[1]], levels["tail_drain"])
+
+    # gates: PBIAS bar over the active fingers, dummy gates tied to their outer strips
+    active_gates = tail.gates[TAIL_DUMMIES:TAIL_DUMMIES + TAIL_UNITS]
+    bar = rect(cell, "met1", *bounds(active_gates))
+    for index in range(TAIL_DUMMIES):
+        for gate, strip in ((tail.gates[index], tail.strips[index]),
+                            (tail.gates[-1 - index], tail.strips[-1 - index])):
+            rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
+            rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], gate[3])
+    pbias = square(bar[0] + LANDING / 2, bar[3] + LANDING_GAP + LANDING / 2)
+    rect(cell, "met1", pbias[0], bar[1], pbias[2], pbias[1])
+    stack(cell, pbias, "met1", "met4")
+
+    gate = cascode.gates[0]
+    pcas = square(centre(gate)[0], gate[3] + LANDING_GAP + LANDING / 2)
+    rect(cell, "met1", pcas[0], gate[1], pcas[2], pcas[1])
+    stack(cell, pcas, "met1", "met3")
+
+    inner = bounds([cascode.outline, tail.outline, pbias, pcas])
+    ring = ring_around(block, inner, "n")
+    nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
+    rect(cell, "psdm", *grow(bounds([cascode.diff, tail.diff]), IMPLANT_MARGIN))
+    bottom = side(ring, "bottom")
+    for strip in supply:
+        rect(cell, "met1", strip[0], bottom[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
+
+    # NWELL leaves the ring to the left on met2
+    drain = connect(cell, cascode.strips[:1], levels["NWELL"])
+    block.boxes["NWELL"] = rect(cell, "met2", ring[0] - NWELL_MARGIN, drain[1], drain[2], drain[3])
+    block.boxes.update({"PBIAS": pbias, "PCAS": pcas, "ring": ring, "nwell": nwell})
+    return block
+
+
+def draw(devices):
+    cell = gdstk.Cell("error_amp")
+
+    # loads at the origin, inside the deep n-well on VSS
+    loads = load_block(devices)
+    loads.merge(cell)
+    wells = isolation(cell, loads.boxes["ptap"], margin=DNWELL_MARGIN)
+    ntap = wells["ntap"]
+    ptap = loads.boxes["ptap"]
+
+    # the p-well's VSS taps joined to the deep n-well's n-tap ring
+    for which in ("left", "right"):
+        outer, inner = side(ntap, which), side(ptap, which)
+        y = centre(inner)[1]
+        x0, x1 = sorted((centre(outer)[0], centre(inner)[0]))
+        rect(cell, "met1", x0, y - LANDING, x1, y + LANDING)
+
+    # pair above, far enough from the deep n-well
+    pair = pair_block(devices)
+    nwell = pair.boxes["nwell"]
+    pair.shift(wells["outline"][0] - nwell[0], wells["dnwell"][3] + DNWELL_SPACE - nwell[1])
+    pair.merge(cell)
+
+    # tail beside the pair, its NWELL exit in line with the pair's NWELL track
+    tail = tail_block(devices)
+    tx = pair.boxes["nwell"][2] + NWELL_SPACE - tail.boxes["nwell"][0]
+    ty = centre(pair.boxes["NWELL"])[1] - centre(tail.boxes["NWELL"])[1]
+    tail.shift(tx, ty)
+    if distance(tail.boxes["nwell"], wells["dnwell"]) < DNWELL_SPACE:
+        raise RuntimeError("the tail's n-well is too close to the deep n-well")
+    tail.merge(cell)
+
+    # capacitor over the tail, clear of the met3 landings and of the loads
+    mim = devices["error_amp_cbias"]
+    plate = shapes(mim, "met3")[0]
+    capm = [p.bounding_box() for p in mim.get_polygons(layer=CAPM[0], datatype=CAPM[1])][0]
+    top_plate = max(shapes(mim, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    left = max(tail.boxes["PBIAS"][2], tail.boxes["PCAS"][2]) + CAPM_SPACE
+    left = max(left, wells["outline"][2] + OUTER_GAP)
+    ring_top = side(tail.boxes["ring"], "top")
+    mx = snap(left - capm[0][0])
+    my = snap(ring_top[1] - plate[3])
+    cell.add(gdstk.Reference(mim, (mx, my)))
+    plate = shifted(plate, mx, my)
+    top_plate = shifted(top_plate, mx, my)
+
+    # VDD to the bottom plate from the tail ring's top side, with a tab if the plate is beyond it
+    x = snap(min(max(plate[0] + 2.0, ring_top[0] + 1.0), ring_top[2] - 1.0))
+    stack(cell, (x - LANDING / 2, ring_top[1], x + LANDING / 2, ring_top[3]), "met1", "met3")
+    if x - LANDING / 2 < plate[0]:
+        rect(cell, "met3", x - LANDING / 2, ring_top[1] - STUB, plate[0] + STUB, ring_top[3])
+
+    # PBIAS from the top plate to the tail gates
+    landing = tail.boxes["PBIAS"]
+    rect(cell, "met4", landing[0], landing[1], top_plate[0] + 1.0, landing[3])
+
+    # NWELL: the pair's track runs on to the tail cascode
+    route = tail.boxes["NWELL"]
+    rect(cell, "met2", pair.boxes["NWELL"][2], route[1], route[2], route[3])
+
+    # pair drains straight down to the loads on met3
+    for net in ("load_tap", "load_ground"):
+        source = pair.boxes[net]
+        target = loads.boxes[net + "_drop"]
+        x = centre(target)[0]
+        y = centre(source)[1]
+        if not source[0] + TRACK / 2 <= x <= source[2] - TRACK / 2:
+            rect(cell, "met2", min(source[0], x - TRACK / 2), source[1],
+                 max(source[2], x + TRACK / 2), source[3])
+        stack(cell, square(x, y), "met2", "met3")
+        rect(cell, "met3", x - STUB / 2, target[1], x + STUB / 2, y + LANDING / 2)
+
+    # VSS from the pair's lower gates down to the n-tap ring on met2
+    vss = pair.boxes["VSS"]
+    top = side(ntap, "top")
+    rect(cell, "met2", vss[0], top[1], vss[2], vss[3])
+    stack(cell, (vss[0], top[1], vss[2], top[3]), "met1", "met2")
+
+    # substrate ring round everything, joined to the deep n-well's own p-tap ring
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    outer = tuple(snap(v) for v in grow((x0, y0, x1, y1), OUTER_GAP + TAP_WIDTH))
+    tap_ring(cell, outer, "p")
+    outline = tuple(snap(v) for v in grow(outer, IMPLANT_MARGIN))
+    sub = wells["ptap"]
+    for which in ("left", "bottom"):
+        a, b = side(outer, which), side(sub, which)
+        if which == "left":
+            y = centre(b)[1]
+            rect(cell, "met1", a[0], y - LANDING, b[2], y + LANDING)
+        else:
+            x = centre(b)[0]
+            rect(cell, "met1", x - LANDING, a[1], x + LANDING, b[3])
+
+    # signal ports out to the edges on met3
+    tap = pair.boxes["TAP"]
+    x, y = centre(side(pair.boxes["ring"], "left"))[0], centre(tap)[1]
+    rect(cell, "met2", x - LANDING / 2, tap[1], tap[2], tap[3])
+    stack(cell, square(x, y), "met2", "met3")
+    rect(cell, "met3", outline[0], y - STUB / 2, x + LANDING / 2, y + STUB / 2)
+    label(cell, "TAP", "met3", outline[0] + STUB / 2, y)
+    for net in ("PBIAS", "PCAS"):
+        box = tail.boxes[net]
+        x = centre(box)[0]
+        rect(cell, "met3", x - STUB / 2, box[1], x + STUB / 2, outline[3])
+        label(cell, net, "met3", x, outline[3] - STUB / 2)
+    for net in ("IOUT", "NCAS"):
+        box = loads.boxes[net]
+        x = centre(box)[0]
+        rect(cell, "met3", x - STUB / 2, outline[1], x + STUB / 2, box[3])
+        label(cell, net, "met3", x, outline[1] + STUB / 2)
+
+    # ring labels on met1, near each ring's lower left corner
+    for net, ring in (("VDD", tail.boxes["ring"]), ("VSS", ntap),
+                      ("NWELL", pair.boxes["ring"]), ("VSUB", outer)):
+        box = side(ring, "left")
+        label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
+
+    labelled = sorted(text.text for text in cell.labels)
+    if labelled != sorted(PORTS):
+        raise RuntimeError(f"error_amp labels {labelled}, ports {PORTS}")
+
+    move(cell, -outline[0], -outline[1])
+    return cell
