@@ -6,45 +6,49 @@
 * over it, so no switching node couples into the substrate (VSUB unused).
 
 * PMOS mirror
-* the PBIAS unit itself, W=8 L=8 at 1 uA (125 nA/um, gm/ID 10), 64 um2 for matching against the tail
-xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the PBIAS unit itself, W=16 L=16 at 1 uA (62 nA/um, gm/ID 10), 256 um2 for matching against the tail
+xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS pair, 1 to 8
-* gm/ID 20 at 1 uA, L=4 for matching; the eight wide units sit at gm/ID 24
-xmn_unit NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide1 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide2 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide3 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide4 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide5 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide6 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide7 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_wide8 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gm/ID 20 at 1 uA, W=12 L=6 for matching; the eight wide units sit at gm/ID 24
+* More area here costs VDD rejection (W=24 L=12 gave 25 dB at ss_cold).
+xmn_unit NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide1 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide2 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide3 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide4 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide5 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide6 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide7 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_wide8 PBIAS NBIAS DEGEN VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* source resistor, about 74 kohm for 1.0 uA at tt
-xr_degen1 DEGEN degen1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
-xr_degen2 degen1 degen2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
-xr_degen3 degen2 degen3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
-xr_degen4 degen3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.7
+* source resistor, about 75 kohm for 1.0 uA at tt
+xr_degen1 DEGEN degen1 VSS sky130_fd_pr__res_high_po w=0.35 l=17.95
+xr_degen2 degen1 degen2 VSS sky130_fd_pr__res_high_po w=0.35 l=17.95
+xr_degen3 degen2 degen3 VSS sky130_fd_pr__res_high_po w=0.35 l=17.95
+xr_degen4 degen3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.95
 
 * start-up
 * The pull-up's gate is on NCAS, which sits near 0 V until the loop runs and near 0.9 V after,
 * so its leakage once running stays in the nA range while it still pulls START high from cold.
 xmp5_start_pull START NCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sense, a copy of the unit so it outsinks the pull-up at every corner
-xmn_start_sense START NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_start_sense START NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * injector, PBIAS into NBIAS, reverse biased once START is low
 xmn_start PBIAS START NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PBIAS5 copy
 * same device as the unit, so the 1 uA tracks over process and temperature
-xmn_copy copy_drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_copy copy_drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cascode, so PBIAS5's swing with VDD does not reach the copy's drain
 xmn_copy_cas PBIAS5 NCAS copy_drain VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the ISINK cell of gate_driver: W=16 L=2 over 200 kohm, gm/ID 20, gm R near 4
-xmp5_diode PBIAS5 PBIAS5 pbias5_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp5_diode pbias5_drain PBIAS5 pbias5_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr5_diode VDD pbias5_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+* The diode is cascoded like ISINK's cells, so both see the same VSD. Without
+* it ISINK ran 1.8 to 2.9 percent below the diode.
+xmp5_diode_cas PBIAS5 PCAS5 pbias5_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PCAS
 * The resistor drop sets the tail's VSD, since the replica below it matches the cascode's VSG.
@@ -65,13 +69,13 @@ xmp_pcas6 pcas_s5 PCAS pcas_s6 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.
 xmp_pcas7 pcas_s6 PCAS pcas_s7 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_pcas8 pcas_s7 PCAS PCAS_TOP VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half-unit sink, two units in series
-xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * NCAS
 * half-unit source, two PBIAS units in series
-xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode replica: eight W=4 L=1 in series at the density of one W=4 L=1 at 4 uA
 xmn_ncas1 NCAS NCAS ncas_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_ncas2 ncas_s1 NCAS ncas_s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,8 +106,8 @@ xmp5_pcas5_2 pcas5_s1 PCAS5 pcas5_s2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad
 xmp5_pcas5_3 pcas5_s2 PCAS5 pcas5_s3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp5_pcas5_4 pcas5_s3 PCAS5 PCAS5_TOP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half-unit sink; at ss_cold it runs with about 50 mV across it
-xmn_pcas5_1 PCAS5 NBIAS pcas5_n1 VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_pcas5_2 pcas5_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_pcas5_1 PCAS5 NBIAS pcas5_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmn_pcas5_2 pcas5_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire estimates, 200 um of metal 2 to the core on each output
 cwire_pbias PBIAS VDD 10f

@@ -7,10 +7,10 @@
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one wide device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
-xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail3 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail4 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail2 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail3 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail4 tail_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PBIAS filter, 4 pF to VDD
@@ -19,14 +19,22 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 xcbias PBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pair in its own n-well on the tail
-* W=48 L=1 at 2 uA (42 nA/um): gm/ID 17.5, just above the knee of the pfet_01v8
-* tables, 48 um2 each for offset
-xinput_tap load_tap TAP NWELL NWELL sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xinput_ground load_ground VSS NWELL NWELL sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* W=96 L=1 at 2 uA (21 nA/um): gm/ID 17.5, just above the knee of the pfet_01v8
+* tables, 96 um2 each for offset
+xinput_tap load_tap TAP NWELL NWELL sky130_fd_pr__pfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xinput_ground load_ground VSS NWELL NWELL sky130_fd_pr__pfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * diode loads, W=8 L=4 at 2 uA: gm/ID 18, VGS near 0.6 V
-xload_tap load_tap load_tap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_ground load_ground load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Larger loads match better but move the load_ground pole into the loop
+* (W=12 L=12 left 38 deg at ff_hot, 200 uA), so these stay small.
+xload_tap load_tap_drain load_tap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ground load_ground_drain load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* load cascodes on NCAS
+* They give the loads the same VDS as the IOUT copies below xiout_cas, which
+* removes a 1 to 2 percent error in IOUT that moved with corner.
+xload_tap_cas load_tap NCAS load_tap_drain VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_ground_cas load_ground NCAS load_ground_drain VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IOUT, x2 of the ground side (two copies of the load), cascoded
 xiout1 iout_source load_ground VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -10,5 +10,8 @@ The cause is the pfet_01v8 model. Its gm/ID does not rise smoothly into weak
 inversion: at L=2 it stays at 13 to 17 per volt down to about 50 nA/um and
 only then jumps to 18 and above at a few nA/um (``python3 tools/gmid.py table
 pfet_01v8 --l 2``). The first pair (W=8 L=2 at 2 uA, 250 nA/um) sat at gm/ID
-13. The pair is now W=24 L=1 (85 nA/um, gm/ID 17), which gives 64 uS at tt.
-A higher Gm would need either more tail current or a pair near 1 nA/um.
+13. The pair then went to W=24 L=1 (85 nA/um, gm/ID 17), which gave 64 uS at
+tt. It is now W=96 L=1 (21 nA/um) for offset, where the table gives gm/ID
+17.5, so Gm barely moved. A higher Gm would need a pair near 1 nA/um, and
+more tail current would not help the output error, since the class-A
+currents grow with it.
