@@ -73,9 +73,11 @@ xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.4
 xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * NCAS
-* half-unit source, two PBIAS units in series
-xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about half a unit, two W=8 L=8 in series
+* NCAS needs no matching, and the smaller gates leave PBIAS lighter, which
+* shortens the bias start at ss_cold.
+xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode replica: eight W=4 L=1 in series at the density of one W=4 L=1 at 4 uA
 xmn_ncas1 NCAS NCAS ncas_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_ncas2 ncas_s1 NCAS ncas_s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -14,11 +14,12 @@ xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.
 xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PBIAS filter, 500 kohm and 4 pF to VDD
+* PBIAS filter, 150 kohm and 4 pF to VDD
 * It slows the tail's turn-on when the bias starts, so the pair's n-well
-* charges over about 2 us and its junction to the substrate injects little
-* (24 nA at tt on a 20 us VDD ramp, against 71 nA with the capacitor alone).
-xrpbias PBIAS pbias_filtered VDD sky130_fd_pr__res_high_po w=0.35 l=537
+* charges over about 2 us (with the tail's own gates) and its junction to the
+* substrate injects little. A larger resistor costs VDD rejection: 500 kohm
+* left 26.9 dB at ss_cold against 30.1 dB with 150 kohm.
+xrpbias PBIAS pbias_filtered VDD sky130_fd_pr__res_high_po w=0.35 l=161
 xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pair in its own n-well on the tail
