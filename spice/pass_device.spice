@@ -7,14 +7,15 @@
 xpass drain GATE VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=210 ps=210
 
 * cascode, same p-well; its source follows VNEG through VCAS
-* Same size as the pass device, so both stay saturated in 0.62 V at 215 uA
-xcascode VOUT ICAS drain VNEG sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=14.5 pd=210 ps=210
+* L=1 for gain: the pass current's ripple through its drain is the cascoded
+* output conductance, gds of the pass device times gds/gm of the cascode.
+xcascode VOUT ICAS drain VNEG sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=20 ad=29 as=29 pd=420 ps=420
 
 * VCAS, on the ICAS node: ICAS into a narrow diode over a resistor
-* Diode W=0.42 L=1 runs near the cascode's current density at 215 uA;
-* 100 kohm adds 0.1 V for the pass device's drain.
+* 250 kohm gives the pass device 0.23 to 0.39 V of VDS at 200 uA and VNEG
+* -1.2 V over the corners, and leaves the cascode 0.31 to 0.46 V.
 xdiode ICAS ICAS source_diode VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrcas source_diode VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=107
+xrcas source_diode VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=268
 xccas ICAS VNEG sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * VOUT clamp while VNEG is missing
