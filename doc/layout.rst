@@ -191,82 +191,119 @@ Error amplifier
 ---------------
 
 The error amplifier uses three wells. The input pair has its own n-well on
-NWELL at the upper left. The NMOS diode loads, the IOUT copies and the IOUT
-cascode sit at the lower left in a p-well at VSS inside a deep n-well, which
-``isolation`` draws with its n-tap ring on VSS and its p-tap ring on VSUB. The
-tail and its cascode are in an n-well on VDD at the upper right, under the
-45 x 45 um PBIAS capacitor (xcbias). A p-tap ring on VSUB surrounds the cell and
-is joined to the deep n-well's own p-tap ring on met1. The two PMOS n-wells keep
-4.5 um from the deep n-well (nwell.7).
+NWELL at the upper left. The NMOS diode loads, the IOUT copies and all three
+NMOS cascodes sit at the lower left in a p-well at VSS inside a deep n-well,
+which ``isolation`` draws with its n-tap ring on VSS and its p-tap ring on
+VSUB. The tail, its cascode and the PBIAS filter resistor (xrpbias) are in an
+n-well on VDD at the right, and the 45 x 45 um capacitor (xcbias) lies over the
+tail and the resistor. A p-tap ring on VSUB surrounds the cell and is joined to
+the deep n-well's own p-tap ring on met1. The two PMOS n-wells keep 4.5 um from
+the deep n-well (nwell.7), and it is this spacing, not the pair's, that sets
+how far right the tail sits.
 
-Each side of the pair is split into four W=12 L=1 units, placed with a dummy
+Each side of the pair is split into eight W=12 L=1 units, placed with a dummy
 at each end::
 
-    dummy A B B A A B B A dummy
+    dummy A B B A A B B A A B B A A B B A dummy
 
 A is xinput_tap and B is xinput_ground. The B units are mirrored top to
 bottom, so a met1 bar joins the A gates to TAP along the top and another joins
 the B gates to VSS along the bottom. The dummies are tied to NWELL. LVS merges
-the units back into one W=48 device a side, but the extracted netlist keeps
-them as W=12 devices, and at 2 uA four W=12 units need 3.4 mV less VSG than one
-W=48 device (ngspice, tt). The shift is the same on both sides, so it moves the
-NWELL node and not the offset.
+the units back into one W=96 device a side, but the extracted netlist keeps
+them as W=12 devices, and at 2 uA eight W=12 units need 4.0 mV less VSG than
+one W=96 device (ngspice operating point, tt, 27 C). The shift is the same on
+both sides, so it moves the NWELL node and not the offset. TAP leaves the A
+bar on met2 and reaches the left edge on met3 about 6.5 um later, away from
+every other signal route.
 
-The loads row holds the W=8 L=4 devices and the cascode at its right end::
+The loads block has two rows of six columns. Each cascode stands straight above
+the device it cascodes, and each row has a dummy at each end::
 
-    dummy iout load_tap load_ground iout dummy  cascode
+    dummy  iout_cas  load_tap_cas  load_ground_cas  iout_cas  dummy     W=8 L=1
+    dummy  iout      load_tap      load_ground      iout      dummy     W=8 L=4
 
-The diode loads tie gate to drain on met1, and the pair's drains come straight
-down to them on met3. The tail is one generator call of six W=8 L=8 fingers
-whose sources and drains alternate VDD and tail_drain, with the outer two
-fingers as dummies on VDD. TAP leaves the pair's gate bar on met2 and reaches
-the left edge on met3 after about 4 um, away from every other signal route.
-The wire-estimate capacitors are gone from ``spice/error_amp.spice``, because
-LVS refuses ideal elements and the drawn cell is simulated from its extraction.
+xiout_cas (W=16) is drawn as two W=8 units of the load cascodes' own cell, one
+above each IOUT copy, so the copies and the loads see identical cascodes at the
+same current. A load's drain reaches its cascode's source on a met1 link just
+beside the drain strip, because the strip itself ends 0.05 um from the gate
+contact's met1. The diode connection runs on met1 from each load's gate up to
+its cascode's drain, and the pair's drains come straight down on met3 onto those
+two cascode drains. Below the cascodes, load_ground runs on met2 over the gate
+contacts of load_ground and both IOUT copies, with iout_source on a second
+track above it. IOUT joins the two IOUT cascode drains on met2 and leaves on
+met3 from the right-hand one, and NCAS leaves the cascode gate bar on met3
+beside it.
+
+Each tail row is one generator call of three W=16 L=16 fingers, with the
+right-hand finger as a dummy on VDD. The lower row has its gates on top and the
+upper row is mirrored, so both gate bars face a channel between the rows. In
+that channel lie xrpbias and a VDD n-tap strip. xrpbias is four res_high_po
+units of w=0.35 l=40.25 in series, turned to run along the channel, and LVS
+merges them into the schematic's l=161. With an even count both of its ends
+come out at the left, where a met1 junction joins the two gate bars to the
+upper unit's end and a met1 to met4 stack takes pbias_filtered to the
+capacitor's top plate. PBIAS leaves the lower unit's end on met3 for the top
+edge. The tap strip is needed because each row is 16 um tall, and with taps
+only on the ring the far edge of each row was more than 15 um from an n-tap
+(LU.3). The tail cascode stands at the upper row's left end, next to the pair,
+and its drain reaches the pair's NWELL track after a few um of met2.
 
 W, L, unit and dummy counts are the constants at the top of
 ``layout/error_amp.py``, and the placement follows them. A resized copy (pair
-W=64 L=2 in six units a side, loads W=10 L=6, two load dummies) passed
-``signoff run CONFIG --only drc,lvs,pex`` against a schematic of the same
-sizes.
+W=96 in four units a side, loads W=10 L=6 with two dummies a side, tail W=12
+L=12 with two dummies a row) passed ``signoff run CONFIG --only drc,lvs,pex``
+against a schematic of the same sizes.
 
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
-TAP        met3   left edge, y = 46.41 um
-PCAS       met3   top edge, x = 28.16 um
-PBIAS      met3   top edge, x = 38.35 um
-IOUT       met3   bottom edge, x = 38.29 um
-NCAS       met3   bottom edge, x = 40.22 um
+TAP        met3   left edge, y = 46.81 um
+PCAS       met3   top edge, x = 45.78 um
+PBIAS      met3   top edge, x = 49.80 um
+IOUT       met3   bottom edge, x = 30.17 um
+NCAS       met3   bottom edge, x = 32.09 um
 VDD        met1   the tail's n-tap ring
 VSS        met1   the deep n-well's n-tap ring
 NWELL      met1   the pair's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 94.43 x 49.65 um (4688 um2, ``error_amp.area_um2``). Its extracted
-netlist carries 521 fF of wiring in all. These are the signal nets that matter,
-from ``signoff run CONFIG --only drc,lvs,pex``:
+The cell is 100.09 x 49.82 um (4986 um2, ``error_amp.area_um2``). Its
+extracted netlist carries 854 fF of wiring in all. Of that, 222 fF lies from
+pbias_filtered to VDD, 175 fF of it the capacitor's own plate to plate wiring
+(see Devices). These are the signal nets that matter, extracted by
+``signoff run CONFIG --only drc,lvs,pex``:
 
 =========  =========  =====================================================
 Net        Extracted  Largest parts
 =========  =========  =====================================================
-TAP        10.7 fF    6.5 fF to NWELL, 3.1 fF to load_tap, 0.9 fF to VSS
-                      and VSUB
-IOUT       4.5 fF     1.9 fF to NCAS, 1.1 fF to iout_source
-NWELL      76.5 fF    40.5 fF to VSUB, the n-well junction
+TAP        20.6 fF    12.4 fF to NWELL, 6.1 fF to load_tap, 0.8 fF to VSUB,
+                      0.7 fF to load_ground, 0.6 fF to VSS
+IOUT       8.0 fF     2.4 fF to VSS, 2.1 fF to NCAS, 1.6 fF to iout_source
+NWELL      136.5 fF   69.3 fF to VSUB (the n-well junction), 20.8 fF to
+                      load_tap, 20.0 fF to load_ground
 =========  =========  =====================================================
 
-Most of TAP's capacitance couples inside the pair's units to their own sources
-and drains, and only 0.9 fF goes to the grounds.
+Most of TAP's capacitance couples inside the pair's units to their own sources,
+drains and n-well. It doubled with the pair's width (10.7 fF at W=48), and only
+1.4 fF goes to VSUB and VSS.
 
-Like the divider, the cell carries its wells' junctions as capacitors: 40.5 fF
-from NWELL to VSUB (the pair's n-well, 348 um2 and 76 um of edge), 112.6 fF from
-VDD to VSUB (the tail's n-well, 648 um2 and 133 um, and the capacitor's bottom
-plate) and 76.5 fF from VSS to VSUB (the deep n-well, 555 um2 and 107 um). Once
+Like the divider, the cell carries its wells' junctions as capacitors. Once
 error_amp is simulated from its layout, ``spice/wells.spice`` must leave these
-areas out of its capacitance. Note that the pair's n-well is larger than the
-150 um2 that the wells cell now gives it.
+areas out of its capacitance:
+
+=====================  ==========  ==========  ======================================
+Junction               Area        Edge        Extracted
+=====================  ==========  ==========  ======================================
+NWELL n-well to VSUB   601 um2     109 um      69.3 fF
+VDD n-well to VSUB     2301 um2    193 um      287.1 fF with the capacitor's bottom
+                                               plate over the substrate
+deep n-well to VSUB    856 um2     119 um      113.6 fF from VSS
+=====================  ==========  ==========  ======================================
+
+Note that the pair's n-well is four times the 150 um2 that the wells
+cell gives it, and the tail's n-well is larger than the 2000 um2 it gives all
+the VDD n-wells together.
 
 Checking a cell
 ---------------
@@ -290,10 +327,10 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, divider and error_amp                1.3 s
+``make layout``, divider and error_amp                1.5 s
 ``signoff extract CONFIG divider``                    1.2 s
-``signoff extract CONFIG error_amp``                  1.2 s
+``signoff extract CONFIG error_amp``                  1.5 s
 ``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
-the same on error_amp                                 4.4 s (drc 4.3 s, lvs 1.0 s, pex 1.0 s)
+the same on error_amp                                 5.1 s (drc 4.6 s, lvs 1.3 s, pex 1.2 s)
 the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
 ====================================================  ==========

@@ -1,53 +1,72 @@
-# Error amplifier: pair in its own n-well, loads in an isolated p-well, tail under PBIAS's capacitor
+# Error amplifier: pair in its own n-well, cascoded loads in a p-well, tail and filter under the MIM
+
+import math
 
 import gdstk
 
-from devices import (IMPLANT_MARGIN, TAP_WIDTH, grow, isolation, label, move, rect, shapes, snap,
-                     stack, tap_ring)
+from devices import (CUTS, IMPLANT_MARGIN, LAYERS, LICON, TAP_WIDTH, cuts, grow, isolation, label,
+                     move, rect, res_high_po, shapes, snap, stack, tap_ring)
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # schematic sizes in um, W per schematic device
-PAIR_WIDTH = 48
+PAIR_WIDTH = 96
 PAIR_LENGTH = 1
-PAIR_UNITS = 4
+PAIR_UNITS = 8
 PAIR_DUMMIES = 1
 
 LOAD_WIDTH = 8
 LOAD_LENGTH = 4
-LOAD_UNITS = 1
 IOUT_COPIES = 2
 LOAD_DUMMIES = 1
 
+CASCODE_WIDTH = 8
+CASCODE_LENGTH = 1
 IOUT_CASCODE_WIDTH = 16
-IOUT_CASCODE_LENGTH = 1
-IOUT_CASCODE_FINGERS = 2
 
-TAIL_WIDTH = 8
-TAIL_LENGTH = 8
+TAIL_WIDTH = 16
+TAIL_LENGTH = 16
 TAIL_UNITS = 4
 TAIL_DUMMIES = 1
 TAIL_CASCODE_WIDTH = 8
 TAIL_CASCODE_LENGTH = 1
 
+RPBIAS_WIDTH = 0.35
+RPBIAS_LENGTH = 161
+RPBIAS_UNITS = 4
+
 CBIAS_SIDE = 45
 
-# Each side of the pair is drawn as PAIR_UNITS units for the common centroid, and LVS
-# merges them back into one device.
+# The IOUT cascode is split into load-cascode units, one above each IOUT copy.
+IOUT_CASCODE_UNITS = round(IOUT_CASCODE_WIDTH / CASCODE_WIDTH)
+if IOUT_CASCODE_UNITS != IOUT_COPIES:
+    raise ValueError("the IOUT cascode needs one unit above each IOUT copy")
+
+# The tail is two facing rows of fingers, each row ending in its dummies. An even count of
+# resistor units brings both ends of the PBIAS filter out on the same side.
+TAIL_ROW_UNITS = TAIL_UNITS // 2
+if TAIL_UNITS % 4:
+    raise ValueError("each tail row needs an even number of units to end on VDD")
+if RPBIAS_UNITS % 2:
+    raise ValueError("the PBIAS resistor needs an even number of units")
+
+# The pair sides, the tail, the IOUT cascode and the resistor are drawn as units, which LVS
+# merges back into the schematic devices.
 DEVICES = {
     "error_amp_pair": (PFET, {"w": PAIR_WIDTH / PAIR_UNITS, "l": PAIR_LENGTH,
                               "guard": 0, "botc": 0}),
-    "error_amp_load": (NFET, {"w": LOAD_WIDTH / LOAD_UNITS, "l": LOAD_LENGTH,
-                              "guard": 0, "botc": 0}),
-    "error_amp_iout_cascode": (NFET, {"w": IOUT_CASCODE_WIDTH / IOUT_CASCODE_FINGERS,
-                                      "l": IOUT_CASCODE_LENGTH, "nf": IOUT_CASCODE_FINGERS,
-                                      "guard": 0, "botc": 0}),
+    "error_amp_load": (NFET, {"w": LOAD_WIDTH, "l": LOAD_LENGTH, "guard": 0, "botc": 0}),
+    "error_amp_cascode": (NFET, {"w": CASCODE_WIDTH, "l": CASCODE_LENGTH,
+                                 "guard": 0, "botc": 0}),
     "error_amp_tail": (PFET, {"w": TAIL_WIDTH, "l": TAIL_LENGTH,
-                              "nf": TAIL_UNITS + 2 * TAIL_DUMMIES, "guard": 0, "botc": 0}),
+                              "nf": TAIL_ROW_UNITS + TAIL_DUMMIES, "guard": 0, "botc": 0}),
     "error_amp_tail_cascode": (PFET, {"w": TAIL_CASCODE_WIDTH, "l": TAIL_CASCODE_LENGTH,
                                       "guard": 0, "botc": 0}),
+    "error_amp_rpbias": (res_high_po(RPBIAS_WIDTH),
+                         {"w": RPBIAS_WIDTH, "l": RPBIAS_LENGTH / RPBIAS_UNITS,
+                          "nx": RPBIAS_UNITS, "guard": 0}),
     "error_amp_cbias": (MIM, {"w": CBIAS_SIDE, "l": CBIAS_SIDE}),
 }
 
@@ -65,6 +84,19 @@ DNWELL_MARGIN = 1.5
 NWELL_SPACE = 1.5
 DNWELL_SPACE = 4.5
 OUTER_GAP = 1.0
+
+# loads row to cascode row, diffusion to diffusion
+ROW_CHANNEL = 2.0
+# A load's drain climbs to its cascode beside the strip, not on it, because the strip
+# ends 0.05 um from the gate contact's met1.
+LINK_OFFSET = 0.1
+# The tail rows are too tall for latch-up (LU.3) with taps only on the ring, so a VDD tap
+# strip runs along the channel between them, below the resistor.
+CHANNEL_TAP_GAP = 0.5
+# resistor outline to the channel tap and to the upper gate bar, and its pads to the junction
+RESISTOR_GAP = 0.6
+JUNCTION_WIDTH = 0.6
+JUNCTION_GAP = 0.3
 
 # unrelated met3 must stay 1.34 um from the MIM's capm layer (Magic's capm.11)
 CAPM = (89, 44)
@@ -190,15 +222,28 @@ def track(cell, xs, y, width=TRACK):
     return rect(cell, "met2", min(xs) - half, y - half, max(xs) + half, y + half)
 
 
+def tie(cell, gate, strip):
+    """Join a gate contact to a strip on met1, past the end of the diffusion on either side."""
+    rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
+    rect(cell, "met1", strip[0], min(strip[1], gate[1]), strip[2], max(strip[3], gate[3]))
+
+
 def tie_gate(cell, unit, strips):
-    """Join a unit's gate contacts to some of its own strips on met1, above the diffusion."""
+    """Join a unit's gate contacts to some of its own strips on met1."""
     gate = bounds(unit.gates)
-    chosen = [unit.strips[index] for index in strips]
-    left = min([gate[0]] + [s[0] for s in chosen])
-    right = max([gate[2]] + [s[2] for s in chosen])
-    rect(cell, "met1", left, gate[1], right, gate[3])
-    for strip in chosen:
-        rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], gate[3])
+    for index in strips:
+        tie(cell, gate, unit.strips[index])
+
+
+def tap_strip(cell, box, kind):
+    """Straight contacted tap, TAP_WIDTH tall, with li1 and met1 over it."""
+    for layer in ("tap", "li1", "met1"):
+        rect(cell, layer, *box)
+    rect(cell, "nsdm" if kind == "n" else "psdm", *grow(box, IMPLANT_MARGIN))
+    size, spacing = LICON
+    cuts(cell, "licon", box, size, spacing, (TAP_WIDTH - size) / 2)
+    layer, size, spacing, below, above = CUTS["li1"]
+    cuts(cell, layer, box, size, spacing, max((TAP_WIDTH - size) / 2, above))
 
 
 def ring_around(block, inner, kind):
@@ -266,132 +311,205 @@ def pair_block(devices):
 
 
 def load_block(devices):
-    """Diode loads, IOUT copies and the IOUT cascode on a VSS p-tap ring, inside the deep n-well."""
+    """Diode loads and IOUT copies, their cascodes in a row above, on a VSS p-tap ring."""
     block = Block("error_amp_load_block")
     cell = block.cell
-    device = devices["error_amp_load"]
-    groups = [("iout", IOUT_COPIES * LOAD_UNITS), ("load_tap", LOAD_UNITS),
-              ("load_ground", LOAD_UNITS)]
+    groups = [("iout", IOUT_COPIES), ("load_tap", 1), ("load_ground", 1)]
     order = ["dummy"] * LOAD_DUMMIES + interleave(groups) + ["dummy"] * LOAD_DUMMIES
-    cascode = devices["error_amp_iout_cascode"]
-    units = row(cell, [(device, False) for _ in order] + [(cascode, False)])
-    loads, cascode = units[:-1], units[-1]
+    loads = row(cell, [(devices["error_amp_load"], False) for _ in order])
 
-    diff = loads[0].diff
-    height = diff[3] - diff[1]
-    levels = {"load_tap": height / 5, "iout_source": -height / 10, "IOUT": -3 * height / 10}
+    # cascodes, each with its source strip straight above a link beside its load's drain
+    cascode = devices["error_amp_cascode"]
+    probe = Unit(gdstk.Cell("probe"), cascode, 0, 0)
+    source_offset = probe.strips[1][0]
+    height = probe.diff[3] - probe.diff[1]
+    y = loads[0].diff[3] + ROW_CHANNEL + height / 2
+    cascodes = [Unit(cell, cascode, unit.strips[1][2] + LINK_OFFSET - source_offset, y)
+                for unit in loads]
 
-    # sources to the p-tap ring below, drains to their tracks, diodes tied on met1
+    # load sources and dummies to VSS, drains up to the cascodes, diodes from the cascode drains
     sources = []
-    strips = {"iout_source": [], "load_tap": [], "IOUT": []}
-    gates = []
-    for unit, group in zip(loads, order):
-        drain, source = unit.strips
+    links = {}
+    for index, (unit, upper, group) in enumerate(zip(loads, cascodes, order)):
+        source, drain = unit.strips
         sources.append(source)
         if group == "dummy":
             tie_gate(cell, unit, [0, 1])
+            tie_gate(cell, upper, [0, 1])
             sources.append(drain)
-        elif group == "iout":
-            strips["iout_source"].append(drain)
-            gates.append(unit.gates[0])
-        else:
-            tie_gate(cell, unit, [0])
-            if group == "load_tap":
-                strips["load_tap"].append(drain)
-            else:
-                gates.append(unit.gates[0])
+            continue
+        link = upper.strips[1]
+        rect(cell, "met1", drain[0], drain[3] - TRACK, link[2], drain[3])
+        links[index] = rect(cell, "met1", link[0], drain[3] - TRACK, link[2], link[1] + 0.01)
+        if group != "iout":
+            gate, diode = unit.gates[0], upper.strips[0]
+            rect(cell, "met1", diode[0], gate[1], diode[2], diode[1] + 0.01)
 
-    # load_ground on a met2 track over the gate contacts, met3 drops over the diodes
+    # load_ground on a met2 track over the gate contacts, iout_source on one above it
+    gates = [unit.gates[0] for unit, group in zip(loads, order) if group in ("iout", "load_ground")]
     y = centre(gates[0])[1]
     for gate in gates:
         gate_pad(cell, gate)
     track(cell, [centre(gate)[0] for gate in gates], y, PAD_WIDTH)
-    ground = loads[order.index("load_ground")]
-    drops = {"load_ground": square(centre(ground.gates[0])[0], y)}
-    y = levels["load_tap"]
-    connect(cell, strips["load_tap"], y)
-    drops["load_tap"] = square(centre(strips["load_tap"][0])[0], y)
-    for net, drop in drops.items():
-        stack(cell, drop, "met2", "met3")
-        block.boxes[net + "_drop"] = drop
+    y += PAD_WIDTH / 2 + LANDING_GAP + TRACK / 2
+    iout = [index for index, group in enumerate(order) if group == "iout"]
+    connect(cell, [links[index] for index in iout], y)
 
-    # cascode: even strips iout_source, odd strips IOUT, gates joined to NCAS
-    for index, strip in enumerate(cascode.strips):
-        strips["IOUT" if index % 2 else "iout_source"].append(strip)
-    for net in ("iout_source", "IOUT"):
-        connect(cell, strips[net], levels[net])
-    iout = square(centre(strips["IOUT"][0])[0], levels["IOUT"])
-    stack(cell, iout, "met2", "met3")
-    bar = rect(cell, "met1", *bounds(cascode.gates))
+    # cascode drains: IOUT on a low track, the pair's drains dropping in on met3 near the top
+    upper_diff = cascodes[0].diff
+    drains = [cascodes[index].strips[0] for index in iout]
+    y = upper_diff[1] + height / 5
+    connect(cell, drains, y)
+    iout_landing = square(centre(drains[-1])[0], y)
+    stack(cell, iout_landing, "met2", "met3")
+    y = upper_diff[3] - height / 5
+    for upper, group in zip(cascodes, order):
+        if group in ("load_tap", "load_ground"):
+            drop = square(centre(upper.strips[0])[0], y)
+            stack(cell, drop, "met1", "met3")
+            block.boxes[group + "_drop"] = drop
+
+    # NCAS bar over the active cascode gates, landing beyond its right end
+    active = [upper for upper, group in zip(cascodes, order) if group != "dummy"]
+    bar = rect(cell, "met1", *bounds([upper.gates[0] for upper in active]))
     ncas = square(bar[2] + STUB, bar[3] + LANDING_GAP + LANDING / 2)
     rect(cell, "met1", ncas[0], bar[1], ncas[2], ncas[1])
     rect(cell, "met1", bar[2], bar[1], ncas[2], bar[3])
     stack(cell, ncas, "met1", "met3")
 
-    inner = bounds([unit.outline for unit in units] + [ncas])
+    inner = bounds([unit.outline for unit in loads + cascodes] + [ncas])
     ring = ring_around(block, inner, "p")
-    rect(cell, "nsdm", *grow(bounds([unit.diff for unit in units]), IMPLANT_MARGIN))
+    rect(cell, "nsdm", *grow(bounds([unit.diff for unit in loads + cascodes]), IMPLANT_MARGIN))
     bottom = side(ring, "bottom")
     for strip in sources:
         rect(cell, "met1", strip[0], bottom[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
 
-    block.boxes.update({"IOUT": iout, "NCAS": ncas, "ptap": ring})
+    # dummy cascodes across to the ring's nearer side
+    for index, (upper, group) in enumerate(zip(cascodes, order)):
+        if group != "dummy":
+            continue
+        y = centre(upper.diff)[1]
+        if index < len(order) / 2:
+            x0, x1 = centre(side(ring, "left"))[0], upper.strips[1][2]
+        else:
+            x0, x1 = upper.strips[0][0], centre(side(ring, "right"))[0]
+        rect(cell, "met1", x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+    block.boxes.update({"IOUT": iout_landing, "NCAS": ncas, "ptap": ring})
     return block
 
 
+def placed(reference, layer):
+    """Boxes of a placed reference's shapes on one layer, in the parent's coordinates."""
+    number, datatype = LAYERS[layer]
+    found = reference.get_polygons(layer=number, datatype=datatype)
+    return [tuple(snap(v) for v in (*p.bounding_box()[0], *p.bounding_box()[1])) for p in found]
+
+
 def tail_block(devices):
-    """Tail fingers and the tail cascode in the VDD n-well."""
+    """Tail rows facing across the PBIAS resistor, with the tail cascode, in the VDD n-well."""
     block = Block("error_amp_tail_block")
     cell = block.cell
-    if TAIL_UNITS % 2:
-        raise ValueError("the tail fingers need an even count to end on VDD")
-    cascode, tail = row(cell, [(devices["error_amp_tail_cascode"], False),
-                               (devices["error_amp_tail"], False)])
+    tail = devices["error_amp_tail"]
+    diff = shapes(tail, "diff")[0]
+    lower = Unit(cell, tail, (diff[2] - diff[0]) / 2, 0)
+    reach = bounds(lower.gates)[3] - centre(lower.diff)[1]
 
-    diff = tail.diff
-    height = diff[3] - diff[1]
-    levels = {"tail_drain": -height / 5, "NWELL": height / 5}
+    # channel tap just over the lower gate bar, from the junction to the ring's right side
+    junction_x0 = lower.strips[0][0]
+    junction_x1 = junction_x0 + JUNCTION_WIDTH
+    tap_y0 = bounds(lower.gates)[3] + CHANNEL_TAP_GAP
+    tap_y1 = tap_y0 + TAP_WIDTH
+
+    # resistor turned along the channel above the tap, its pads clear of the junction
+    resistor = gdstk.Reference(devices["error_amp_rpbias"], (0, 0), rotation=math.pi / 2)
+    (x0, y0), _ = resistor.bounding_box()
+    pads = placed(resistor, "met1")
+    resistor.origin = (snap(junction_x1 + JUNCTION_GAP - min(p[0] for p in pads)),
+                       snap(tap_y1 + RESISTOR_GAP - y0))
+    cell.add(resistor)
+    (x0, y0), (x1, y1) = resistor.bounding_box()
+    outline = (x0, y0, x1, y1)
+    upper = Unit(cell, tail, centre(lower.diff)[0], y1 + RESISTOR_GAP + reach, flip=True)
 
     # fingers alternate VDD and tail_drain, dummies all VDD
-    supply = []
-    drains = []
-    for index, strip in enumerate(tail.strips):
-        active = TAIL_DUMMIES <= index <= TAIL_DUMMIES + TAIL_UNITS
-        if active and (index - TAIL_DUMMIES) % 2:
-            drains.append(strip)
-        else:
-            supply.append(strip)
-    connect(cell, drains + [cascode.strips[1]], levels["tail_drain"])
+    supply = {"lower": [], "upper": []}
+    drains = {"lower": [], "upper": []}
+    for name, unit in (("lower", lower), ("upper", upper)):
+        for index, strip in enumerate(unit.strips):
+            if index <= TAIL_ROW_UNITS and index % 2:
+                drains[name].append(strip)
+            else:
+                supply[name].append(strip)
+        dummies = bounds(unit.gates[TAIL_ROW_UNITS:])
+        for strip in unit.strips[TAIL_ROW_UNITS + 1:]:
+            tie(cell, dummies, strip)
 
-    # gates: PBIAS bar over the active fingers, dummy gates tied to their outer strips
-    active_gates = tail.gates[TAIL_DUMMIES:TAIL_DUMMIES + TAIL_UNITS]
-    bar = rect(cell, "met1", *bounds(active_gates))
-    for index in range(TAIL_DUMMIES):
-        for gate, strip in ((tail.gates[index], tail.strips[index]),
-                            (tail.gates[-1 - index], tail.strips[-1 - index])):
-            rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
-            rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], gate[3])
-    pbias = square(bar[0] + LANDING / 2, bar[3] + LANDING_GAP + LANDING / 2)
-    rect(cell, "met1", pbias[0], bar[1], pbias[2], pbias[1])
-    stack(cell, pbias, "met1", "met4")
+    # pbias_filtered: both gate bars out to a junction at the left end of the channel
+    bars = []
+    for unit in (lower, upper):
+        active = bounds(unit.gates[:TAIL_ROW_UNITS])
+        bars.append(rect(cell, "met1", junction_x0, active[1], active[2], active[3]))
+    junction = rect(cell, "met1", junction_x0, bars[0][1], junction_x1, bars[1][3])
+
+    # series links, alternating ends; the top unit's left end is pbias_filtered, the bottom's PBIAS
+    pads = placed(resistor, "met1")
+    middle = centre(outline)[0]
+    ends = {"left": sorted((p for p in pads if p[2] < middle), key=lambda p: -p[1]),
+            "right": sorted((p for p in pads if p[0] > middle), key=lambda p: -p[1])}
+    for index in range(RPBIAS_UNITS - 1):
+        end = ends["right" if index % 2 == 0 else "left"]
+        top, bottom = end[index], end[index + 1]
+        rect(cell, "met1", top[0], bottom[1], top[2], top[3])
+    first, last = ends["left"][0], ends["left"][-1]
+    rect(cell, "met1", junction[2], first[1], first[0], first[3])
+    pbias = square(last[2] - LANDING / 2, centre(last)[1])
+    stack(cell, pbias, "met1", "met3")
+    filtered = square(centre(junction)[0], centre(outline)[1])
+    stack(cell, filtered, "met1", "met4")
+
+    # tail cascode at the upper row's left end, sharing its top edge
+    device = devices["error_amp_tail_cascode"]
+    probe = Unit(gdstk.Cell("probe"), device, 0, 0)
+    width = probe.diff[2] - probe.diff[0]
+    height = probe.diff[3] - probe.diff[1]
+    cascode = Unit(cell, device, upper.diff[0] - UNIT_SPACE - width / 2,
+                   upper.diff[3] - height / 2)
+    levels = {"tail_drain": centre(cascode.diff)[1] - height / 4,
+              "NWELL": centre(cascode.diff)[1] + height / 4}
+
+    # tail_drain: lower drains climb on met2 to the track over the upper row
+    y = levels["tail_drain"]
+    connect(cell, drains["upper"] + [cascode.strips[1]], y)
+    low = centre(lower.diff)[1] + (lower.diff[3] - lower.diff[1]) / 4
+    for strip in drains["lower"]:
+        x = centre(strip)[0]
+        stack(cell, (x - PAD_WIDTH / 2, low - TRACK / 2, x + PAD_WIDTH / 2, low + TRACK / 2),
+              "met1", "met2")
+        rect(cell, "met2", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
 
     gate = cascode.gates[0]
     pcas = square(centre(gate)[0], gate[3] + LANDING_GAP + LANDING / 2)
     rect(cell, "met1", pcas[0], gate[1], pcas[2], pcas[1])
     stack(cell, pcas, "met1", "met3")
 
-    inner = bounds([cascode.outline, tail.outline, pbias, pcas])
+    inner = bounds([lower.outline, upper.outline, cascode.outline, outline, pcas, filtered])
     ring = ring_around(block, inner, "n")
     nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
-    rect(cell, "psdm", *grow(bounds([cascode.diff, tail.diff]), IMPLANT_MARGIN))
-    bottom = side(ring, "bottom")
-    for strip in supply:
+    rect(cell, "psdm", *grow(lower.diff, IMPLANT_MARGIN))
+    rect(cell, "psdm", *grow(bounds([upper.diff, cascode.diff]), IMPLANT_MARGIN))
+    bottom, top = side(ring, "bottom"), side(ring, "top")
+    tap_strip(cell, (junction_x1 + CHANNEL_TAP_GAP, tap_y0, side(ring, "right")[0], tap_y1), "n")
+    for strip in supply["lower"]:
         rect(cell, "met1", strip[0], bottom[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
+    for strip in supply["upper"]:
+        rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], top[1] + TAP_WIDTH / 2)
 
     # NWELL leaves the ring to the left on met2
     drain = connect(cell, cascode.strips[:1], levels["NWELL"])
     block.boxes["NWELL"] = rect(cell, "met2", ring[0] - NWELL_MARGIN, drain[1], drain[2], drain[3])
-    block.boxes.update({"PBIAS": pbias, "PCAS": pcas, "ring": ring, "nwell": nwell})
+    block.boxes.update({"PBIAS": pbias, "PCAS": pcas, "pbias_filtered": filtered,
+                        "ring": ring, "nwell": nwell})
     return block
 
 
@@ -418,9 +536,10 @@ def draw(devices):
     pair.shift(wells["outline"][0] - nwell[0], wells["dnwell"][3] + DNWELL_SPACE - nwell[1])
     pair.merge(cell)
 
-    # tail beside the pair, its NWELL exit in line with the pair's NWELL track
+    # tail beside the pair and clear of the deep n-well, its NWELL exit in line with the pair's
     tail = tail_block(devices)
-    tx = pair.boxes["nwell"][2] + NWELL_SPACE - tail.boxes["nwell"][0]
+    tx = max(pair.boxes["nwell"][2] + NWELL_SPACE,
+             wells["dnwell"][2] + DNWELL_SPACE) - tail.boxes["nwell"][0]
     ty = centre(pair.boxes["NWELL"])[1] - centre(tail.boxes["NWELL"])[1]
     tail.shift(tx, ty)
     if distance(tail.boxes["nwell"], wells["dnwell"]) < DNWELL_SPACE:
@@ -432,7 +551,8 @@ def draw(devices):
     plate = shapes(mim, "met3")[0]
     capm = [p.bounding_box() for p in mim.get_polygons(layer=CAPM[0], datatype=CAPM[1])][0]
     top_plate = max(shapes(mim, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    left = max(tail.boxes["PBIAS"][2], tail.boxes["PCAS"][2]) + CAPM_SPACE
+    left = max(centre(tail.boxes["PBIAS"])[0] + STUB / 2, tail.boxes["pbias_filtered"][2])
+    left += CAPM_SPACE
     left = max(left, wells["outline"][2] + OUTER_GAP)
     ring_top = side(tail.boxes["ring"], "top")
     mx = snap(left - capm[0][0])
@@ -447,8 +567,8 @@ def draw(devices):
     if x - LANDING / 2 < plate[0]:
         rect(cell, "met3", x - LANDING / 2, ring_top[1] - STUB, plate[0] + STUB, ring_top[3])
 
-    # PBIAS from the top plate to the tail gates
-    landing = tail.boxes["PBIAS"]
+    # pbias_filtered from the top plate to the tail's gate junction
+    landing = tail.boxes["pbias_filtered"]
     rect(cell, "met4", landing[0], landing[1], top_plate[0] + 1.0, landing[3])
 
     # NWELL: the pair's track runs on to the tail cascode
