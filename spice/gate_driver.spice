@@ -126,6 +126,10 @@ xready READY SINK_REF VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=
 * VNEG drives NOVDD, which parks GATE without needing VDD.
 xbias_ok BIAS_OK PBIAS5 bias_ok_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrbias_ok VDD bias_ok_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+* 0.8 pF holds BIAS_OK on VDD at 1 MHz. Without it BIAS_OK follows VNEG's
+* ripple by 6 to 21 %, and the pull-up's Cgd carries that onto PBIAS5 and
+* through ISINK into GATE: 52.0 against 58.2 dB at ss_cold, 200 uA, VNEG -1.8 V.
+xcbias_ok BIAS_OK VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbias_weak1 BIAS_OK VSS weak_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_weak2 weak_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvert_p NOVDD BIAS_OK VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
