@@ -19,7 +19,7 @@ xamp VDD 0 VSUB PBIAS PCAS NCAS tap_in IOUT NWELL error_amp
 xdriver VDD VNEG 0 VSUB PBIAS5 PCAS5 IOUT GATE ICAS PARK RUN BIAS_OK gate_driver
 xpass VOUT GATE VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
 xdivider VREF TAP VOUT 0 VSUB divider
-xwells VDD 0 VNEG VSUB NWELL GATE VOUT wells
+xwells VDD 0 VNEG VSUB GATE VOUT wells
 
 * route estimates of the divider nets, as in spice/core.spice
 cwire_ref VREF 0 6f

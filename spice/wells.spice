@@ -1,8 +1,11 @@
 * wells: junctions to the deep n-well and the substrate that the devices' own models leave out
-.subckt wells VDD VSS VNEG VSUB NWELL GATE VOUT
+.subckt wells VDD VSS VNEG VSUB GATE VOUT
+
+* Junctions of the blocks that are not drawn yet. A drawn block's extraction
+* already holds its wells' capacitance, so its areas leave this list.
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
-* 1500 um2 for pass, cascode, sink and sense, 220 um of edge
+* gate_driver 600 um2 and pass_device 900 um2, 220 um of edge
 xpwell VNEG VSS pwell_diode area=1500 perim=220
 
 * Vertical PNP of the p-well, deep n-well and substrate. Forward p-well
@@ -13,14 +16,11 @@ xpwell_pnp3 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp4 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * deep n-well to substrate
-* 24000 um2 under the core, the MIM capacitors and the divider
-xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=24000 perim=640
+* bias 3000 um2, gate_driver and its MIM capacitors 16000 um2, pass_device 3000 um2
+xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=22000 perim=600
 
-* n-wells at VDD, 2000 um2
-xnwell_vdd VSUB VDD nwell_diode area=2000 perim=400
-
-* the pair's n-well on the tail, 150 um2
-xnwell_pair VSUB NWELL nwell_diode area=150 perim=50
+* n-wells at VDD, bias 1200 um2 and gate_driver 1500 um2
+xnwell_vdd VSUB VDD nwell_diode area=2700 perim=420
 
 * GATE's p+ drain in the VDD n-well, vertical PNP to the substrate
 xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
