@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ebewellbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout typical test check clean
+.PHONY: all gmid layout typical corners test check clean
 
 all: check
 
@@ -21,6 +21,24 @@ typical:
 	signoff sim $(CONFIG) ripple --corner tt
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) stability --corner tt
+
+# crossings of the ranges and 300 mismatch samples, outside CI, into doc/corners.rst
+# The crossings run may miss rows; its figures are reported all the same.
+CROSSINGS := corners/crossings.toml
+CORNERS_RUN := signoff run $(CROSSINGS) --out build/corners/run
+CORNERS_MISMATCH := signoff sim $(CROSSINGS) dc --corner ss_cold,ff_hot --samples 300 --out build/corners/mismatch
+CORNERS_BIAS := signoff sim $(CROSSINGS) bias --corner ss_cold,ff_hot --out build/corners/bias
+
+corners: layout
+	mkdir -p build/corners
+	-$(CORNERS_RUN)
+	$(CORNERS_MISMATCH)
+	$(CORNERS_BIAS) > build/corners/bias.log
+	$(PYTHON) tools/corners_report.py build/corners/run build/corners/mismatch \
+		--bias-log build/corners/bias.log \
+		--run-command "$(CORNERS_RUN)" --mismatch-command "$(CORNERS_MISMATCH)" \
+		--bias-command "$(CORNERS_BIAS)" > build/corners/corners.rst
+	cp build/corners/corners.rst doc/corners.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -33,6 +33,8 @@ def read_table(folder):
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3:
         raise ReportError(f"{path} holds no row")
+    if "Row" not in lines[0] or "Status" not in lines[0]:
+        raise ReportError(f"{path} has no Row and Status columns")
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     return header, [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
 
@@ -56,13 +58,29 @@ def spread(rows):
 def rst_table(header, body):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)) for line in body]
+    def join(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    lines = [rule, join(header), rule] + [join(line) for line in body]
     lines.append(rule)
     return "\n".join(lines)
 
 
-def report(run, mismatch, run_command, mismatch_command):
+def read_bias(path):
+    """The bias bench's figure lines, one a run, as signoff sim prints them."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("bias ")]
+    if not lines:
+        raise ReportError(f"{path} holds no line of the bias bench")
+    body = []
+    for line in lines:
+        where, _, figures = line.partition(": ")
+        if not figures or "=" not in figures:
+            raise ReportError(f"{path}: no figures in {line!r}")
+        body.append([where.split()[1], figures])
+    return body
+
+
+def report(run, mismatch, bias, run_command, mismatch_command, bias_command):
     run_rows = read_values(run)
     header, statuses = read_table(run)
     mismatch_rows = read_values(mismatch)
@@ -100,6 +118,15 @@ def report(run, mismatch, run_command, mismatch_command):
     out += ["Output with 300 mismatch samples", "--------------------------------", ""]
     out.append(rst_table(keep, [[line[i] for i in index] for line in mismatch_statuses]))
     out.append("")
+
+    out += ["Bias start-up bench", "-------------------", ""]
+    out.append("The bias block's own testbench, on its schematic, by")
+    out.append("")
+    out.append(f"    {bias_command}")
+    out.append("")
+    for corner, figures in read_bias(bias):
+        out.append(f"{corner}: ``{figures}``")
+        out.append("")
     return "\n".join(out)
 
 
@@ -107,11 +134,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="spec folder parent of the crossings run")
     parser.add_argument("mismatch", help="spec folder parent of the 300-sample run")
+    parser.add_argument("--bias-log", required=True, help="output of signoff sim of the bias bench")
+    parser.add_argument("--bias-command", required=True)
     parser.add_argument("--run-command", required=True)
     parser.add_argument("--mismatch-command", required=True)
     args = parser.parse_args(argv)
     try:
-        text = report(args.run, args.mismatch, args.run_command, args.mismatch_command)
+        text = report(args.run, args.mismatch, args.bias_log, args.run_command, args.mismatch_command,
+                      args.bias_command)
     except ReportError as error:
         print(f"corners_report.py: {error}", file=sys.stderr)
         return 1
