@@ -76,9 +76,12 @@ quiet capacitance with GATE routed over the VNEG p-well. We assume 8 fF from
 GATE to quiet nets for such a route (cwire_gate_quiet), since GATE runs from
 the mirror in the VDD n-well to the pass gate and the sink in the p-well and
 cannot be shielded at its n-well end. The sink's share is real, so nothing
-capacitive cancels it, and at VNEG -1.8 V it sets the figure. The fix belongs
-to the bias-present section, which drives PBIAS5's ripple; a 0.8 pF capacitor
-from BIAS_OK to VDD, tried in a scratch copy, is described in the note.
+capacitive cancels it, and at VNEG -1.8 V it set the figure. It came from
+the bias-present section: BIAS_OK followed VNEG's ripple by 6 to 21 %, and the
+pull-up cell's Cgd carried that onto PBIAS5. A 0.8 pF MIM capacitor from
+BIAS_OK to VDD now holds BIAS_OK (xcbias_ok). A PCAS5 cascode on the pull-up
+cell instead, tried first, changed nothing (51.98 against 52.05 dB at
+ss_cold, 200 uA, VNEG -1.8 V), so the coupling is not the cell's Cgd alone.
 
 These are the currents into GATE per volt of VNEG at ss_cold, 200 uA, VNEG
 -1.8 V, with GATE's node free (loop open). The first cut had 2 fF of quiet
@@ -167,3 +170,18 @@ to 2.4 dB (tt). With the first cut and the same 8 fF the closed-loop .ac
 gives 48.8 to 53.8 dB at 200 uA. The changes are worth 2.4 to 9.7 dB at
 VNEG -1.2 V and within 1.1 dB either way at -1.8 V, where the sink path sets
 the figure.
+
+With the 0.8 pF on BIAS_OK, at 200 uA (``signoff sim signoff/ebewellbias.toml
+ripple --corner ss_cold,tt,ff_hot --at iload=2e-4 --at vneg=-1.2,-1.8``,
+schematic):
+
+=======  ===============  ===============
+Corner   -1.2 V, 200 uA   -1.8 V, 200 uA
+=======  ===============  ===============
+ss_cold  61.4 dB          58.2 dB
+tt       58.7 dB          54.9 dB
+ff_hot   56.6 dB          55.0 dB
+=======  ===============  ===============
+
+The 58 dB target is now met at ss_cold and missed by up to 3.1 dB at tt and
+ff_hot with VNEG -1.8 V.
