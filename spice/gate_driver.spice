@@ -82,20 +82,24 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * VDD and VNEG makes PARK full swing, so the clamp's drive does not depend on
 * VOUT.
 xreq_load VDD REQ VDD sky130_fd_pr__res_high_po w=0.35 l=2150
-xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense sense_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * driver headroom
 * The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
 * VDD less the driver's VSG, as IOUT does. Its copy lifts HEADROOM a threshold
-* above VNEG once VDD clears that VSG by about 0.3 V: 1.49 V at ss_cold,
-* 1.31 V at tt, 1.03 V at ff_hot, each above the VDD at which that corner's
-* loop lets go. While parked, xheadroom_hyst shorts part of the resistor, so
-* VDD must rise about 40 mV higher to release. The resistor returns through
-* the VNEG sense rather than to VNEG, so an undriven VNEG takes no current.
-xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* above VNEG once VDD clears that VSG by about 0.3 V. Replica and copy run
+* near weak inversion, so the resistor corner moves the threshold little, and
+* the comparator is wide enough to sink REQ's pull-up with little overdrive.
+* VDD releases the park near 1.50 V at ss_cold (below 1.56 V with low
+* passives) and about 1.0 V at ff_hot, where VOUT stays below 215 mV while
+* the loop lets go first. While parked, xheadroom_hyst shorts part of the
+* resistor, so VDD must rise about 40 mV higher to release. The resistor
+* returns through the VNEG sense rather than to VNEG, so an undriven VNEG
+* takes no current.
+xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1075
-xheadroom_copy HEADROOM HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xheadroom_copy HEADROOM HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrheadroom HEADROOM headroom_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=2365
 xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=322
 xheadroom_hyst headroom_mid PARK sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
