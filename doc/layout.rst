@@ -6,8 +6,8 @@ The core (error_amp, gate_driver, pass_device and divider) is drawn by
 kit's own Magic generators draw every transistor, resistor and MIM capacitor,
 and our scripts place them, wire them on li1 to met4, add the wells and rings
 and label the ports. Each leaf cell is its own GDS with its ports labelled on
-metal in its top cell, and the core places the cells. Today the divider and the
-error amplifier are drawn.
+metal in its top cell, and the core places the cells. Today the divider, the
+error amplifier and the pass device are drawn.
 
 ``make layout`` runs ``python3 layout/core.py`` in about 2 s and writes:
 
@@ -77,7 +77,8 @@ Each device below was generated alone through ``devices.generate``, placed in
 a top cell with its terminals labelled, and checked in a scratch
 configuration of kind analog with ``signoff run CONFIG --only drc,lvs,pex``.
 The nf=10 device was checked for drc only, because its fingers are not strapped
-by the generator.
+by the generator. Strapped in the pass device (see below), it passes lvs and
+pex as well.
 
 =====================================  ===============================  ===========  ===============
 Schematic device                       Generator parameters             Area (um2)   Checks passed
@@ -305,6 +306,129 @@ Note that the pair's n-well is four times the 150 um2 that the wells
 cell gives it, and the tail's n-well is larger than the 2000 um2 it gives all
 the VDD n-wells together.
 
+Pass device
+-----------
+
+The pass device, its cascode, the VCAS reference and the three VOUT clamps
+share one deep n-well on VSS, drawn by ``isolation``, and Ccas lies over most
+of it. An n-well strip across the deep n-well splits its p-well in two. The
+lower p-well holds the pass device and the cascode inside their own VNEG p-tap
+ring, and the upper one holds xrcas, the VCAS diode and the NMOS clamp inside a
+second VNEG ring. The rings are joined on met1 at their left sides. The two
+PMOS clamps lie along the top in an n-well that merges with the deep n-well's
+n-tap ring, so they need no ring of their own and their drains rise straight
+into it. Every device is a 5 V one, so a thick-oxide marker (hvi, 75/20)
+covers the whole cell and every tap in it counts as 5 V diffusion::
+
+    n-tap ring (VSS)
+    xclamp_run        xclamp_idle        PMOS, lying, in the VSS n-well
+    VOUT bus  ------------------------+
+    diode, xclamp     xrcas           |
+    n-well strip (VSS)                |  VOUT trunk
+    VNEG bus          ICAS bar        |
+    pass              cascode         |
+    GATE bar          VOUT bus  ------+-- VOUT
+
+The generator leaves the fingers unstrapped, so we strap them ourselves. The
+pass device (ten W=10 fingers) has its gates at the bottom and the cascode
+(twenty W=10 fingers) has them at the top. Both end strips of each device are
+sources. The pass device's sources rise into a met1 VNEG bus over the device,
+which also runs down its left side and meets the ring. Its drains and the
+cascode's sources share one 1 um met2 track across the middle of both
+devices, and that track and the strips under it are the whole drain net. The
+cascode's drains drop into a 2 um met1 and met2 VOUT bus below it. The bus
+leaves through the ring's right side into a 2 um met2 trunk that climbs to the
+PMOS clamps' VOUT bus, and VOUT leaves the trunk for the right edge on met3.
+GATE arrives on met3 at a landing just inside the ring and runs on met1 under
+the pass gates, over the VNEG p-well. Where it crosses the n-tap and p-tap
+rings a 3 um VNEG met2 strip, tied to the pass band's ring, lies under it.
+ICAS leaves the cascode's gate bar on met2 over the VNEG bus, and from its
+landing climbs the pass band's ring on met2 to the diode.
+
+xrcas is ten res_high_po units of w=0.35 l=26.8 turned to run along the band,
+which LVS merges into the schematic's l=268. With an even count both ends are
+on the left, where the lowest unit meets the diode's source and the top unit
+meets the ring on VNEG. The diode and the NMOS clamp stand in a column at the
+band's left end. The clamp's drain goes left to the n-tap ring and its source
+up to the PMOS clamps' VOUT bus. The PMOS clamps have one W=16 finger each and
+lie end to end with their gate contacts at their left ends. RUN reaches its
+clamp directly, and BIAS_OK crosses over the RUN clamp on met2 to the gap
+between the two.
+
+Ccas sits as far left as the met3 of the left ports allows (1.5 um from
+capm, for Magic's 1.34 um capm.11), which the GATE landing sets. Its top plate reaches the ICAS
+landing on met4, and its bottom plate meets the pass band's ring on VNEG
+through a via stack in the plate's right margin. That margin is 1.66 um of
+met3 beyond capm, which carries the generator's met4 strip, so the VOUT
+landing keeps 0.4 um from the plate's edge rather than 1.5 um from capm
+(notes/mim-plate-margin.rst). All the W, L, finger and unit counts are the
+constants at the top of ``layout/pass_device.py``.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+GATE       met3   left edge, y = 6.32 um
+VNEG       met3   left edge, y = 11.73 um, 2 um wide
+ICAS       met3   left edge, y = 17.14 um
+PARK       met3   left edge, y = 24.04 um
+RUN        met3   left edge, y = 34.15 um
+BIAS_OK    met3   left edge, y = 35.15 um
+VOUT       met3   right edge, y = 5.53 um, 2 um wide
+VSS        met1   the deep n-well's n-tap ring
+VSUB       met1   outer p-tap ring
+=========  =====  ======================================================
+
+The cell is 44.89 x 38.50 um (1728 um2, ``pass_device.area_um2``). Its
+extracted netlist carries 598.3 fF of wiring in all
+(``pass_device.wiring_fF``), of which 185.0 fF lies from VSS to VSUB, 149.6 fF
+from VNEG to VSS (the two p-wells) and 109.8 fF from ICAS to VNEG beside
+Ccas's own 2 pF. These are the nets that matter for VNEG rejection, extracted
+by ``signoff run CONFIG --only drc,lvs,pex``:
+
+=========  =========  =====================================================
+Net        Extracted  Parts
+=========  =========  =====================================================
+GATE       12.85 fF   8.15 fF to VNEG, 4.12 fF to drain, 0.26 fF to VSUB,
+                      0.22 fF to ICAS, 0.08 fF to VSS, 0.01 fF to VOUT
+drain      58.75 fF   26.98 fF to VNEG, 13.90 fF to VOUT, 13.76 fF to ICAS,
+                      4.12 fF to GATE
+ICAS       141.86 fF  109.83 fF to VNEG, 13.76 fF to drain, 13.53 fF to VOUT,
+                      2.75 fF to VSUB, 1.41 fF to VSS, 0.22 fF to GATE,
+                      0.18 fF to PARK
+VOUT       70.73 fF   31.29 fF to VNEG, 13.90 fF to drain, 13.53 fF to ICAS,
+                      9.05 fF to VSS, 1.31 fF to VSUB, 0.76 fF to BIAS_OK,
+                      0.57 fF to RUN, 0.15 fF to PARK
+=========  =========  =====================================================
+
+GATE has 0.36 fF to quiet nets here (VSUB, VSS and VOUT), against the 8 fF
+that doc/rejection.rst assumes for its whole route. An earlier version
+without the shield had 0.72 fF to VSUB and VSS alone. GATE's 4.12 fF to drain
+lies inside the pass device, between its poly and its drain strips. In the
+same way most of ICAS's capacitance to drain and to VOUT lies inside the
+cascode, and it adds to the cascode's Cgd, which sets VCAS's error against
+Ccas. About 1.6 fF of ICAS's 2.75 fF to VSUB comes with Ccas's top plate
+(notes/ccas-substrate.rst). The drain's capacitance to VOUT and ICAS is also
+mostly inside the cascode. A 2 um drain track gave it 2.0 fF more than the
+1 um one, and a 0.5 um track 1.0 fF less.
+
+The cell carries its wells' junctions as capacitors. Once pass_device is
+simulated from its layout, ``spice/wells.spice`` must leave these areas out of
+its p-well and deep n-well areas, while keeping the p-wells of the sink and
+the sense:
+
+=====================  ==========  ==========  ======================================
+Well                   Area        Edge        Extracted
+=====================  ==========  ==========  ======================================
+VNEG p-well (pass)     603 um2     108 um      149.6 fF from VNEG to VSS for both
+VNEG p-well (VCAS)     514 um2     104 um
+deep n-well            1392 um2    150 um      185.0 fF from VSS to VSUB, with the
+                                               n-well's outer edge
+VSS n-well             335 um2     371 um      275 um2 of it inside the deep n-well
+=====================  ==========  ==========  ======================================
+
+The two p-wells come to 1117 um2, against the 1500 um2 that the wells cell
+gives the pass device, the cascode, the sink and the sense together.
+
 Checking a cell
 ---------------
 
@@ -327,10 +451,12 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, divider and error_amp                1.5 s
+``make layout``, divider, error_amp and pass_device   2.4 s
 ``signoff extract CONFIG divider``                    1.2 s
 ``signoff extract CONFIG error_amp``                  1.5 s
+``signoff extract CONFIG pass_device``                1.5 s
 ``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
 the same on error_amp                                 5.1 s (drc 4.6 s, lvs 1.3 s, pex 1.2 s)
+the same on pass_device                               6.1 s (drc 5.5 s, lvs 0.9 s, pex 0.9 s)
 the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
 ====================================================  ==========

@@ -1,6 +1,8 @@
 * pass_device: isolated 5 V NMOS pass device and cascode, VCAS reference, VOUT clamp
 .subckt pass_device VOUT GATE VNEG VSS VSUB ICAS PARK RUN BIAS_OK
 
+* No wire estimates here, because the drawn cell is simulated from its extraction.
+
 * pass device, source and p-well on VNEG
 * W=100 L=0.5 nf=10: VGS 0.75 V at 15 uA, 1.0 V at 215 uA in ss_cold,
 * so the sink keeps 0.58 V of headroom at ff_hot with no load
@@ -32,9 +34,4 @@ xclamp_run VSS RUN VOUT VSS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4
 * against the divider while VREF rises ahead of the loop. Once running its
 * gate goes to VDD. Its n-well is on VSS, the higher end in regulation.
 xclamp_idle VSS BIAS_OK VOUT VSS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire estimates
-cwire_out VOUT VSS 20f
-cwire_drain drain VNEG 15f
-cwire_cas ICAS VNEG 5f
 .ends pass_device
