@@ -5,8 +5,8 @@
 * already holds its wells' capacitance, so its areas leave this list.
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
-* gate_driver 600 um2 and pass_device 900 um2, 220 um of edge
-xpwell VNEG VSS pwell_diode area=1500 perim=220
+* gate_driver 600 um2, 110 um of edge
+xpwell VNEG VSS pwell_diode area=600 perim=110
 
 * Vertical PNP of the p-well, deep n-well and substrate. Forward p-well
 * current reaches VSUB through these rather than returning to VSS.
@@ -16,8 +16,8 @@ xpwell_pnp3 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp4 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * deep n-well to substrate
-* bias 3000 um2, gate_driver and its MIM capacitors 16000 um2, pass_device 3000 um2
-xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=22000 perim=600
+* bias 3000 um2, gate_driver and its MIM capacitors 16000 um2
+xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=19000 perim=560
 
 * n-wells at VDD, bias 1200 um2 and gate_driver 1500 um2
 xnwell_vdd VSUB VDD nwell_diode area=2700 perim=420
