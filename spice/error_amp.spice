@@ -18,8 +18,9 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 * It slows the tail's turn-on when the bias starts, so the pair's n-well
 * charges over about 2 us (with the tail's own gates) and its junction to the
 * substrate injects little. A larger resistor costs VDD rejection: 500 kohm
-* left 26.9 dB at ss_cold against 30.1 dB with 150 kohm.
-xrpbias PBIAS pbias_filtered VDD sky130_fd_pr__res_high_po w=0.35 l=161
+* left 26.9 dB at ss_cold against 30.1 dB with 150 kohm. Its body is VSS, so
+* it lies over the deep n-well rather than the tail's VDD n-well.
+xrpbias PBIAS pbias_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=161
 xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * pair in its own n-well on the tail

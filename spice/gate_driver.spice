@@ -1,6 +1,10 @@
 * gate_driver: class-A drive of the pass gate between VDD and VNEG
 .subckt gate_driver VDD VNEG VSS VSUB PBIAS5 PCAS5 IOUT GATE ICAS PARK RUN BIAS_OK
 
+* The resistors of the VDD-side cells have their bodies on VSS and lie over
+* the deep n-well's VSS n-well. Over a VDD n-well their area would add to
+* the VDD junction to the substrate, which charges on every VDD ramp.
+
 * The driver's diode sets the IOUT node at VDD - VSG - I R, and the error
 * amplifier's output mirror and its cascode must fit below it, so the cells
 * run at low density (W=32 L=2 at 2 uA, 62 nA/um, gm/ID 20, VSG 0.93 V at tt)
@@ -9,8 +13,8 @@
 * PMOS diode, fed by the error amplifier's IOUT, two driver cells
 xdiode1 diode_drain IOUT diode_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xdiode2 diode_drain IOUT diode_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrdiode1 VDD diode_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
-xrdiode2 VDD diode_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrdiode1 VDD diode_source1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrdiode2 VDD diode_source2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xdiode_cas IOUT PCAS5 diode_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * x2 mirror into GATE, four driver cells
@@ -20,10 +24,10 @@ xmirror1 mirror_drain IOUT mirror_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 
 xmirror2 mirror_drain IOUT mirror_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmirror3 mirror_drain IOUT mirror_source3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmirror4 mirror_drain IOUT mirror_source4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrmirror1 VDD mirror_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
-xrmirror2 VDD mirror_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
-xrmirror3 VDD mirror_source3 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
-xrmirror4 VDD mirror_source4 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror1 VDD mirror_source1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror2 VDD mirror_source2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror3 VDD mirror_source3 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
+xrmirror4 VDD mirror_source4 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 
 * output switch and cascode
 * The switch's gate sits on READY, which follows VNEG, and its channel charge
@@ -41,14 +45,14 @@ xmirror_cas GATE PCAS5 mirror_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad
 * The switches see 3.3 V of gate drive when on, so minimum size is enough.
 xisink1 isink_drain PBIAS5 isink_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xisink2 isink_drain PBIAS5 isink_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrisink1 VDD isink_source1 VDD sky130_fd_pr__res_high_po w=0.35 l=215
-xrisink2 VDD isink_source2 VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xrisink1 VDD isink_source1 VSS sky130_fd_pr__res_high_po w=0.35 l=215
+xrisink2 VDD isink_source2 VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xisink_cas isink_switch PCAS5 isink_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xisink_switch SINK_REF PARK isink_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ICAS, one ISINK cell, for the pass cascode's reference
 xicas icas_drain PBIAS5 icas_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xricas VDD icas_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xricas VDD icas_source VSS sky130_fd_pr__res_high_po w=0.35 l=215
 xicas_cas icas_switch PCAS5 icas_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xicas_switch ICAS PARK icas_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -81,7 +85,7 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * both the VNEG sense and the headroom comparator. A Schmitt trigger between
 * VDD and VNEG makes PARK full swing, so the clamp's drive does not depend on
 * VOUT.
-xreq_load VDD REQ VDD sky130_fd_pr__res_high_po w=0.35 l=2150
+xreq_load VDD REQ VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense sense_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,7 +133,7 @@ xready READY SINK_REF VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=
 * isolated NMOS pull it towards VNEG otherwise. The inverter between VSS and
 * VNEG drives NOVDD, which parks GATE without needing VDD.
 xbias_ok BIAS_OK PBIAS5 bias_ok_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrbias_ok VDD bias_ok_source VDD sky130_fd_pr__res_high_po w=0.35 l=215
+xrbias_ok VDD bias_ok_source VSS sky130_fd_pr__res_high_po w=0.35 l=215
 * 0.8 pF holds BIAS_OK on VDD at 1 MHz. Without it BIAS_OK follows VNEG's
 * ripple by 6 to 21 %, and the pull-up's Cgd carries that onto PBIAS5 and
 * through ISINK into GATE: 52.0 against 58.2 dB at ss_cold, 200 uA, VNEG -1.8 V.
