@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import divider  # noqa: E402
 import error_amp  # noqa: E402
+import gate_driver  # noqa: E402
 from devices import LAYERS, generate, write  # noqa: E402
 
 BUILD = Path("build/layout")
 PICTURE = Path("doc/plots/core_layout.png")
-BLOCKS = [divider, error_amp]
-PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0)}
+BLOCKS = [divider, error_amp, gate_driver]
+PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0), "gate_driver": (175.0, 0.0)}
 
 COLOURS = {
     "dnwell": "#c8c8c8",

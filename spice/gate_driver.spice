@@ -28,8 +28,8 @@ xrmirror4 VDD mirror_source4 VDD sky130_fd_pr__res_high_po w=0.35 l=53.5
 * output switch and cascode
 * The switch's gate sits on READY, which follows VNEG, and its channel charge
 * feeds VNEG's ripple through the cascode into GATE. That current cancels the
-* one GATE loses to quiet nodes (cwire_gate_quiet and the mirror's own drain).
-* W=10 is sized for the 8 fF of cwire_gate_quiet, so change the two together.
+* one GATE loses to quiet nodes (its wiring and the mirror's own drain).
+* W=10 is sized for 8 fF of GATE wiring to quiet nets, so check the two together.
 xmirror_switch mirror_switch READY mirror_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirror_cas GATE PCAS5 mirror_switch VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -139,18 +139,4 @@ xinvert_n NOVDD BIAS_OK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 * Sized to hold GATE against a full 16 uA from the mirror with millivolts.
 xpark_vneg GATE PARK VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpark_vdd GATE NOVDD VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates, GATE routed over the VNEG p-well
-* The quiet share is what such a route is expected to leave (8 fF); see
-* doc/rejection.rst for how far it may move.
-cwire_gate GATE VNEG 8f
-cwire_gate_quiet GATE VSS 8f
-cwire_pgate IOUT VDD 10f
-cwire_iout IOUT VSS 5f
-cwire_ref SINK_REF VNEG 5f
-cwire_req REQ VSS 3f
-cwire_park PARK VSS 5f
-cwire_run RUN VSS 5f
-cwire_ready READY VSS 3f
-cwire_bias_ok BIAS_OK VSS 3f
 .ends gate_driver

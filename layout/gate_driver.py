@@ -1,0 +1,959 @@
+# Gate driver: 5 V PMOS driver and PBIAS5 cells in a VDD n-well, isolated sink, logic and MIMs over a deep n-well
+
+import gdstk
+
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, METALS, TAP_WIDTH, cuts, grow,
+                     isolation, label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
+from error_amp import bounds, centre, side, square
+
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+RESISTOR_WIDTH = 0.35
+
+# driver cells: xdiode1/2 and xmirror1..4, each with its source resistor
+DRIVER_WIDTH = 32
+DRIVER_LENGTH = 2
+DIODE_CELLS = 2
+MIRROR_CELLS = 4
+DRIVER_RESISTOR = 53.5
+DRIVER_DUMMIES = 1
+
+# PBIAS5 cells: xisink1/2, xicas and xbias_ok, each with its source resistor
+CELL_WIDTH = 16
+CELL_LENGTH = 2
+ISINK_CELLS = 2
+CELL_RESISTOR = 215
+CELL_RESISTOR_UNITS = 4
+CELL_DUMMIES = 1
+
+# sink: xsink1..4 around xsink_diode, each with its source resistor
+SINK_WIDTH = 4
+SINK_LENGTH = 2
+SINK_CELLS = 4
+SINK_RESISTOR = 53.5
+SINK_DUMMIES = 1
+
+# long resistors as series units
+RZ_LENGTH = 86
+RZ_UNITS = 2
+REQ_LOAD_LENGTH = 2150
+REQ_LOAD_UNITS = 40
+HEADROOM_LENGTH = 2365
+HEADROOM_UNITS = 44
+HYST_LENGTH = 322
+HYST_UNITS = 8
+HEADROOM_REF_LENGTH = 1075
+HEADROOM_REF_UNITS = 20
+
+CC_SIDE = 100
+CF_SIDE = 64
+CBIAS_OK_SIDE = 20
+
+# single transistors: type, W, L and (drain, gate, source) as in the schematic
+SINGLES = {
+    "diode_cas": ("p", 16, 1, ("IOUT", "PCAS5", "diode_drain")),
+    "mirror_switch": ("p", 10, 0.5, ("mirror_switch", "READY", "mirror_drain")),
+    "mirror_cas": ("p", 8, 1, ("GATE", "PCAS5", "mirror_switch")),
+    "isink_cas": ("p", 8, 1, ("isink_switch", "PCAS5", "isink_drain")),
+    "isink_switch": ("p", 2, 0.5, ("SINK_REF", "PARK", "isink_switch")),
+    "icas_cas": ("p", 4, 1, ("icas_switch", "PCAS5", "icas_drain")),
+    "icas_switch": ("p", 2, 0.5, ("ICAS", "PARK", "icas_switch")),
+    "headroom_replica": ("p", 4, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
+    "headroom_copy": ("p", 4, 2, ("HEADROOM", "HEADROOM_REF", "VDD")),
+    "schmitt_p1": ("p", 1, 1, ("schmitt_p", "REQ", "VDD")),
+    "schmitt_p2": ("p", 1, 1, ("RUN", "REQ", "schmitt_p")),
+    "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
+    "park_p": ("p", 2, 0.5, ("PARK", "RUN", "VDD")),
+    "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
+    "invert_p": ("p", 1, 0.5, ("NOVDD", "BIAS_OK", "VSS")),
+    "headroom_ok": ("n", 1, 1, ("REQ", "HEADROOM", "sense_mid")),
+    "sense": ("n", 2, 1, ("sense_mid", "VSS", "VNEG")),
+    "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "PARK", "sense_mid")),
+    "schmitt_n1": ("n", 1, 1, ("schmitt_n", "REQ", "VNEG")),
+    "schmitt_n2": ("n", 1, 1, ("RUN", "REQ", "schmitt_n")),
+    "schmitt_nf": ("n", 0.42, 1, ("VDD", "RUN", "schmitt_n")),
+    "park_n": ("n", 1, 0.5, ("PARK", "RUN", "VNEG")),
+    "ready": ("n", 1, 1, ("READY", "SINK_REF", "VNEG")),
+    "bias_weak1": ("n", 0.42, 20, ("BIAS_OK", "VSS", "weak_mid")),
+    "bias_weak2": ("n", 0.42, 20, ("weak_mid", "VSS", "VNEG")),
+    "invert_n": ("n", 0.42, 0.5, ("NOVDD", "BIAS_OK", "VNEG")),
+    "park_vneg": ("n", 1, 0.5, ("GATE", "PARK", "VNEG")),
+    "park_vdd": ("n", 1, 0.5, ("GATE", "NOVDD", "VNEG")),
+}
+
+
+def resistor(length, units):
+    unit = snap(length / units)
+    if abs(unit * units - length) > 0.01 * length:
+        raise ValueError(f"{units} units do not make {length} um")
+    return (res_high_po(RESISTOR_WIDTH),
+            {"w": RESISTOR_WIDTH, "l": unit, "nx": units, "guard": 0})
+
+
+def transistor(kind, width, length, gate="top"):
+    return (PFET if kind == "p" else NFET,
+            {"w": width, "l": length, "topc": int(gate == "top"), "botc": int(gate == "bottom")})
+
+
+DEVICES = {
+    "gate_driver_driver": transistor("p", DRIVER_WIDTH, DRIVER_LENGTH, "bottom"),
+    "gate_driver_driver_resistor": resistor(DRIVER_RESISTOR, 1),
+    "gate_driver_cell": transistor("p", CELL_WIDTH, CELL_LENGTH, "bottom"),
+    "gate_driver_cell_resistor": resistor(CELL_RESISTOR, CELL_RESISTOR_UNITS),
+    "gate_driver_sink": transistor("n", SINK_WIDTH, SINK_LENGTH, "top"),
+    "gate_driver_sink_resistor": resistor(SINK_RESISTOR, 1),
+    "gate_driver_rz": resistor(RZ_LENGTH, RZ_UNITS),
+    "gate_driver_req_load": resistor(REQ_LOAD_LENGTH, REQ_LOAD_UNITS),
+    "gate_driver_rheadroom": resistor(HEADROOM_LENGTH, HEADROOM_UNITS),
+    "gate_driver_rhyst": resistor(HYST_LENGTH, HYST_UNITS),
+    "gate_driver_rheadroom_ref": resistor(HEADROOM_REF_LENGTH, HEADROOM_REF_UNITS),
+    "gate_driver_cc": (MIM, {"w": CC_SIDE, "l": CC_SIDE}),
+    "gate_driver_cf": (MIM, {"w": CF_SIDE, "l": CF_SIDE}),
+    "gate_driver_cbias_ok": (MIM, {"w": CBIAS_OK_SIDE, "l": CBIAS_OK_SIDE}),
+}
+for _name, (_kind, _width, _length, _) in SINGLES.items():
+    DEVICES["gate_driver_" + _name] = transistor(_kind, _width, _length)
+
+PORTS = ["VDD", "VNEG", "VSS", "VSUB", "PBIAS5", "PCAS5", "IOUT", "GATE", "ICAS", "PARK", "RUN",
+         "BIAS_OK"]
+
+# placement
+RING_GAP = 1.0
+NWELL_MARGIN = 0.4
+HVI = (75, 20)
+HVI_MARGIN = 0.2
+NMOS_GAP = 0.7
+RPM_SPACE = 0.9
+RESISTOR_GAP = 1.0
+PAD = 0.32
+WIDE_PAD = 0.5
+RISER = 0.2
+STUB = 0.8
+LANDING = 0.6
+LANDING_GAP = 0.3
+
+
+def hvi(cell, box):
+    return rect_on(cell, HVI, box)
+
+
+def rect_on(cell, layer, box):
+    x0, y0, x1, y1 = (snap(value) for value in box)
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return (x0, y0, x1, y1)
+
+
+def shifted(box, dx, dy):
+    return tuple(snap(value) for value in (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
+
+
+def cut_size(bottom, top):
+    """Smallest square that holds one cut of every level from bottom to top."""
+    levels = METALS[METALS.index(bottom):METALS.index(top)]
+    return max(CUTS[metal][1] + 2 * max(CUTS[metal][3], CUTS[metal][4]) for metal in levels)
+
+
+def via(cell, x, y, bottom, top, width=None, height=None):
+    """Cut stack centred on (x, y), one cut wide unless the box is larger, from bottom to top."""
+    size = cut_size(bottom, top)
+    width = max(width or 0, size)
+    height = max(height or 0, size)
+    box = (snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
+    stack(cell, box, bottom, top)
+    # met3 and met4 need 0.24 um2 of their own, which one cut's pad does not give
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    wide = max(width, height, WIDE_PAD)
+    for metal in ("met3", "met4"):
+        if metal in levels:
+            rect(cell, metal, x - max(width, wide) / 2, y - max(height, wide) / 2,
+                 x + max(width, wide) / 2, y + max(height, wide) / 2)
+    return box
+
+
+def vertical(cell, layer, x, y0, y1, width=RISER):
+    return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def horizontal(cell, layer, y, x0, x1, width=RISER):
+    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+class Resistor:
+    """A generated res_high_po array placed with its lower left poly corner at (x, y).
+
+    units[i] holds the "top" and "bottom" met1 pads of unit i, from left to right.
+    """
+
+    def __init__(self, cell, device, x, y):
+        poly = bounds(shapes(device, "poly"))
+        ox, oy = snap(x - poly[0]), snap(y - poly[1])
+        cell.add(gdstk.Reference(device, (ox, oy)))
+        pads = sorted(shifted(box, ox, oy) for box in shapes(device, "met1"))
+        middle = (poly[1] + poly[3]) / 2 + oy
+        columns = sorted({centre(box)[0] for box in pads})
+        self.units = [{} for _ in columns]
+        for box in pads:
+            self.units[columns.index(centre(box)[0])]["top" if box[1] > middle else "bottom"] = box
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        self.outline = shifted((bx0, by0, bx1, by1), ox, oy)
+        self.poly = shifted(poly, ox, oy)
+
+    def x(self, index):
+        return centre(self.units[index]["top"])[0]
+
+    def chain(self, cell, start="bottom"):
+        """Join the units in series, alternating ends; returns the two free end pads."""
+        end = "top" if start == "bottom" else "bottom"
+        for index in range(len(self.units) - 1):
+            a, b = self.units[index][end], self.units[index + 1][end]
+            rect(cell, "met1", a[0], a[1], b[2], a[3])
+            end = "top" if end == "bottom" else "bottom"
+        return self.units[0][start], self.units[-1][end]
+
+
+def pad_on_strip(cell, strip, y, top="met2"):
+    """Cut stack from a source or drain strip to a higher metal at height y."""
+    return via(cell, centre(strip)[0], y, "met1", top)
+
+
+CAPM = (89, 44)
+
+
+def placed_shapes(device, layer):
+    return [(*p.bounding_box()[0], *p.bounding_box()[1])
+            for p in device.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+def outline_of(device):
+    (x0, y0), (x1, y1) = device.bounding_box()
+    return (x0, y0, x1, y1)
+
+
+class Transistor:
+    """A generated transistor with its guard ring, its outline's lower left corner at (x, y).
+
+    strips are the source and drain met1 strips from left to right, gates the met1 of the
+    poly contacts and ring the four li1 sides of the guard ring, which carries the body.
+    With flip the device is mirrored top to bottom, which moves its gate contact across.
+    """
+
+    def __init__(self, cell, device, x, y, flip=False):
+        x0, y0, x1, y1 = outline_of(device)
+        ox = snap(x - x0)
+        oy = snap(y + y1) if flip else snap(y - y0)
+        cell.add(gdstk.Reference(device, (ox, oy), x_reflection=flip))
+
+        def place(box):
+            bx0, by0, bx1, by1 = box
+            if flip:
+                by0, by1 = -by1, -by0
+            return shifted((bx0, by0, bx1, by1), ox, oy)
+
+        self.diff = place(shapes(device, "diff")[0])
+        met1 = [place(box) for box in shapes(device, "met1")]
+        self.strips = sorted(box for box in met1 if box[3] - box[1] > box[2] - box[0])
+        self.gates = sorted(box for box in met1 if box[3] - box[1] <= box[2] - box[0])
+        self.outline = place((x0, y0, x1, y1))
+        li1 = [place(box) for box in shapes(device, "li1")]
+        reach = grow(self.diff, 0.3)
+        self.ring = [box for box in li1 if box[0] < reach[0] or box[2] > reach[2]
+                     or box[1] < reach[1] or box[3] > reach[3]]
+
+    @property
+    def gate(self):
+        return self.gates[0]
+
+    def ring_side(self, which):
+        x0, y0, x1, y1 = bounds(self.ring)
+        pick = {"left": lambda b: b[0] == x0 and b[3] - b[1] > b[2] - b[0],
+                "right": lambda b: b[2] == x1 and b[3] - b[1] > b[2] - b[0],
+                "bottom": lambda b: b[1] == y0 and b[2] - b[0] >= b[3] - b[1],
+                "top": lambda b: b[3] == y1 and b[2] - b[0] >= b[3] - b[1]}[which]
+        return next(box for box in self.ring if pick(box))
+
+    def tie(self, cell, strip, y=None):
+        """Join a strip to the nearer side of the guard ring, through an mcon on the ring."""
+        x = centre(strip)[0]
+        which = "left" if x < centre(self.diff)[0] else "right"
+        ring = self.ring_side(which)
+        y = centre(strip)[1] if y is None else y
+        size = CUTS["li1"][1]
+        rect(cell, "mcon", ring[0], y - size / 2, ring[0] + size, y + size / 2)
+        x0 = min(ring[0] - 0.03, strip[0])
+        x1 = max(ring[2] + 0.03, strip[2])
+        rect(cell, "met1", x0, y - PAD / 2, x1, y + PAD / 2)
+
+    def tie_gate(self, cell, strips):
+        """Join the gate contact to some strips past the end of the diffusion."""
+        gate = self.gate
+        for strip in strips:
+            rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
+            rect(cell, "met1", strip[0], min(strip[1], gate[1]), strip[2], max(strip[3], gate[3]))
+
+
+class Block:
+    """Shapes drawn in their own coordinates, with named boxes, moved into place as a whole."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.boxes = {}
+        self.pins = []
+
+    def shift(self, dx, dy):
+        move(self.cell, dx, dy)
+        self.boxes = {key: shifted(box, dx, dy) for key, box in self.boxes.items()}
+        self.pins = [(net, snap(x + dx), snap(y + dy), layer) for net, x, y, layer in self.pins]
+
+    def merge(self, cell):
+        cell.add(*self.cell.polygons, *self.cell.references)
+
+
+def interleave(counts):
+    """Order of unit groups across a row, each spread as evenly as its count allows."""
+    keys = []
+    for rank, (group, count) in enumerate(counts):
+        keys += [((index + 0.5) / count, rank, group) for index in range(count)]
+    return [group for _, _, group in sorted(keys)]
+
+
+def named(order, dummies):
+    """Row order with dummies at both ends and each cell numbered, xmirror1 to xmirror4."""
+    seen = {}
+    names = []
+    for group in order:
+        seen[group] = seen.get(group, 0) + 1
+        names.append(f"{group}{seen[group]}")
+    return ["dummy"] * dummies + names + ["dummy"] * dummies
+
+
+class Column:
+    def __init__(self, name, transistor, resistor):
+        self.name = name
+        self.transistor = transistor
+        self.resistor = resistor
+
+
+def column_row(cell, names, device, resistor_device, x, y, gap=0.0):
+    """Transistors side by side from (x, y), each with its resistor straight above its source.
+
+    The source is the left strip. The first resistor unit sits over it, and the source climbs
+    to it on met1, or on met2 over the gate contact when that is on top.
+    """
+    probe = Transistor(gdstk.Cell("probe"), device, 0, 0)
+    width = probe.outline[2] - probe.outline[0]
+    poly = bounds(shapes(resistor_device, "poly"))
+    first = min(centre(box)[0] for box in shapes(resistor_device, "met1"))
+    resistor_width = outline_of(resistor_device)[2] - outline_of(resistor_device)[0]
+    pitch = max(width + gap, resistor_width + RPM_SPACE)
+    rows = []
+    for index, name in enumerate(names):
+        unit = Transistor(cell, device, x + index * pitch, y)
+        source = unit.strips[0]
+        base = unit.outline[3] + RESISTOR_GAP
+        res = Resistor(cell, resistor_device, centre(source)[0] - (first - poly[0]), base)
+        pad = res.units[0]["bottom"]
+        if unit.gates and unit.gate[1] > centre(unit.diff)[1]:
+            low = source[3] - PAD / 2
+            via(cell, centre(source)[0], low, "met1", "met2")
+            via(cell, centre(pad)[0], centre(pad)[1], "met1", "met2")
+            vertical(cell, "met2", centre(source)[0], low, centre(pad)[1], PAD)
+        else:
+            rect(cell, "met1", min(source[0], pad[0]), source[3] - 0.01,
+                 max(source[2], pad[2]), pad[1] + 0.01)
+        rows.append(Column(name, unit, res))
+    return rows
+
+
+def drain_tracks(cell, row, levels, layer="met3"):
+    """A track on layer at each net's height over the drains of its columns."""
+    tracks = {}
+    for net, y in levels.items():
+        xs = []
+        for column in row:
+            if column.name.rstrip("0123456789") == net:
+                strip = column.transistor.strips[1]
+                pad_on_strip(cell, strip, y, layer)
+                xs.append(centre(strip)[0])
+        if xs:
+            tracks[net] = horizontal(cell, layer, y, min(xs) - PAD / 2, max(xs) + PAD / 2, PAD)
+    return tracks
+
+
+def active(row):
+    return [column for column in row if column.name != "dummy"]
+
+
+def group(column):
+    return column.name.rstrip("0123456789")
+
+
+def tie_dummies(cell, row):
+    """Dummy gates to both strips, and the strips to the guard ring, so all sit on the body."""
+    for column in row:
+        if column.name != "dummy":
+            continue
+        unit = column.transistor
+        unit.tie_gate(cell, unit.strips)
+        for strip in unit.strips:
+            unit.tie(cell, strip)
+
+
+def gate_bar(cell, row):
+    gates = [column.transistor.gate for column in active(row)]
+    return rect(cell, "met1", *bounds(gates))
+
+
+def gate_stack(cell, unit, top):
+    """Cut stack over a gate contact, sitting on its lower edge so it keeps clear of the strips."""
+    gate = unit.gate
+    size = cut_size("met1", top)
+    x = centre(gate)[0]
+    if gate[1] > centre(unit.diff)[1]:
+        y = gate[1] + size / 2
+    else:
+        y = gate[3] - size / 2
+    return via(cell, x, y, "met1", top)
+
+ROW_GAP = 1.0
+GATE_REACH = 0.3
+
+
+def logic_row(block, devices, names, x, y, flip=False):
+    """Single transistors side by side from (x, y), every terminal a pin for the channel.
+
+    The gate contact runs past the drain to a pin just beyond the guard ring, so the three
+    risers of a device never crowd each other.
+    """
+    cell = block.cell
+    units = {}
+    for name in names:
+        unit = Transistor(cell, devices["gate_driver_" + name], x, y, flip)
+        drain, gate, source = SINGLES[name][3]
+        gate_box = unit.gate
+        for net, strip in ((source, unit.strips[0]), (drain, unit.strips[1])):
+            cx = centre(strip)[0]
+            cy = strip[3] - PAD / 2 if not flip else strip[1] + PAD / 2
+            via(cell, cx, cy, "met1", "met2")
+            block.pins.append((net, cx, cy, "met2"))
+        gx = unit.outline[2] + GATE_REACH
+        gy = centre(gate_box)[1]
+        rect(cell, "met1", gate_box[0], gate_box[1], gx + PAD / 2, gate_box[3])
+        via(cell, gx, gy, "met1", "met2")
+        block.pins.append((gate, gx, gy, "met2"))
+        units[name] = unit
+        x = unit.outline[2] + ROW_GAP
+    return units
+
+# VDD region heights, from the bottom of the driver row
+DIODE_DRAIN_LEVEL = 5.0
+MIRROR_DRAIN_LEVEL = 9.0
+CELL_DRAIN_OFFSETS = {"isink": 3.5, "icas": 7.5, "bias_ok": 11.5}
+CBIAS_OK_GAP = 1.6
+LOGIC_GAP = 1.5
+
+
+def vdd_region(devices):
+    """Driver and PBIAS5 cells over their resistors, the output mirror switch and cascode, the
+    2 Mohm REQ pull-up and the VDD logic row, all in one n-well on VDD."""
+    block = Block("gate_driver_vdd")
+    cell = block.cell
+    boxes = block.boxes
+
+    # driver cells, the diode cascode at their left end
+    cascode = Transistor(cell, devices["gate_driver_diode_cas"], 0, 0)
+    names = named(interleave([("mirror", MIRROR_CELLS), ("diode", DIODE_CELLS)]), DRIVER_DUMMIES)
+    driver = column_row(cell, names, devices["gate_driver_driver"],
+                        devices["gate_driver_driver_resistor"], cascode.outline[2], 0)
+    top = driver[0].transistor.outline[3]
+
+    # PBIAS5 cells, tops in line with the driver's
+    names = named(interleave([("isink", ISINK_CELLS), ("icas", 1), ("bias_ok", 1)]), CELL_DUMMIES)
+    cell_device = devices["gate_driver_cell"]
+    height = outline_of(cell_device)[3] - outline_of(cell_device)[1]
+    cells = column_row(cell, names, cell_device, devices["gate_driver_cell_resistor"],
+                       driver[-1].transistor.outline[2], top - height)
+    tie_dummies(cell, driver)
+    tie_dummies(cell, cells)
+
+    # REQ pull-up beside the cell resistors, the output switch and cascode under its right end
+    base = driver[0].resistor.poly[1]
+    device = devices["gate_driver_req_load"]
+    margin = bounds(shapes(device, "poly"))[0] - outline_of(device)[0]
+    req = Resistor(cell, device, cells[-1].resistor.outline[2] + RPM_SPACE + margin, base)
+    widths = [outline_of(devices["gate_driver_" + name])[2] - outline_of(devices["gate_driver_" + name])[0]
+              for name in ("mirror_switch", "mirror_cas")]
+    switch = Transistor(cell, devices["gate_driver_mirror_switch"], req.outline[2] - sum(widths), 0)
+    mirror = Transistor(cell, devices["gate_driver_mirror_cas"], switch.outline[2], 0)
+
+    # IOUT: driver gates, and the diode cascode's drain under the left dummy on met2
+    bar = gate_bar(cell, driver)
+    y = centre(bar)[1]
+    drain = cascode.strips[1]
+    rect(cell, "met1", drain[0], y - PAD / 2, drain[2], drain[1] + 0.01)
+    via(cell, centre(drain)[0], y, "met1", "met3")
+    via(cell, bar[0] + PAD, y, "met1", "met2")
+    horizontal(cell, "met2", y, centre(drain)[0], bar[0] + PAD, PAD)
+    boxes["IOUT"] = square(centre(drain)[0], y, cut_size("met1", "met3"))
+
+    # driver drains
+    low = driver[0].transistor.diff[1]
+    tracks = drain_tracks(cell, driver, {"diode": low + DIODE_DRAIN_LEVEL,
+                                         "mirror": low + MIRROR_DRAIN_LEVEL})
+    source = cascode.strips[0]
+    y = low + DIODE_DRAIN_LEVEL
+    pad_on_strip(cell, source, y, "met3")
+    horizontal(cell, "met3", y, centre(source)[0], tracks["diode"][2], PAD)
+    y = mirror_level = low + MIRROR_DRAIN_LEVEL
+    source = switch.strips[0]
+    pad_on_strip(cell, source, y, "met3")
+    horizontal(cell, "met3", y, tracks["mirror"][0], centre(source)[0], PAD)
+
+    # PBIAS5: cell gates, up past the diode cascode's gate and out to the left on met3
+    bar = gate_bar(cell, cells)
+    x = centre(active(cells)[0].transistor.gate)[0]
+    y = cascode.outline[3] + LANDING_GAP
+    via(cell, x, centre(bar)[1], "met1", "met2")
+    vertical(cell, "met2", x, centre(bar)[1], y, PAD)
+    via(cell, x, y, "met2", "met3")
+    boxes["PBIAS5"] = horizontal(cell, "met3", y, x, -RING_GAP, PAD)
+
+    # PBIAS5 cell drains, each climbing to the channel on met4 from one column
+    low = cells[0].transistor.diff[1]
+    levels = {name: low + value for name, value in CELL_DRAIN_OFFSETS.items()}
+    drain_tracks(cell, cells, levels)
+    for net, channel_net in (("isink", "isink_drain"), ("icas", "icas_drain"),
+                             ("bias_ok", "BIAS_OK")):
+        column = next(column for column in cells if group(column) == net)
+        strip = column.transistor.strips[1]
+        x, y = centre(strip)[0], levels[net]
+        via(cell, x, y, "met3", "met4")
+        block.pins.append((channel_net, x, y, "met4"))
+        boxes[channel_net] = (x, y)
+
+    # switch drain to cascode source beside it, cascode drain down to the GATE route
+    a, b = switch.strips[1], mirror.strips[0]
+    y = centre(switch.diff)[1]
+    rect(cell, "met1", a[0], y - PAD / 2, b[2], y + PAD / 2)
+    drain = mirror.strips[1]
+    boxes["GATE"] = rect(cell, "met1", drain[0], -RING_GAP / 2 - PAD / 2, drain[2], drain[1] + 0.01)
+    for unit, net in ((switch, "READY"), (mirror, "PCAS5"), (cascode, "PCAS5")):
+        stack_box = gate_stack(cell, unit, "met4")
+        block.pins.append((net, *centre(stack_box), "met4"))
+
+    # resistors: driver tops to the VDD bar, PBIAS5 chains end at the bottom on a met2 VDD track
+    ends = {id(column): column.resistor.chain(cell, "bottom") for column in driver + cells}
+    first, last = req.chain(cell, "top")
+    rail = max(column.resistor.poly[3] for column in driver + cells) + LANDING_GAP
+    rail = max(rail, req.poly[3] + LANDING_GAP)
+    boxes["vdd_bar"] = rail
+    for column in driver:
+        end = ends[id(column)][1]
+        rect(cell, "met1", end[0], end[3] - 0.01, end[2], rail + PAD)
+    rect(cell, "met1", last[0], last[3] - 0.01, last[2], rail + PAD)
+    lows = [ends[id(column)][1] for column in cells]
+    track_y = centre(lows[0])[1]
+    for end in lows:
+        via(cell, centre(end)[0], track_y, "met1", "met2")
+
+    # Cbias_ok between the cells and the switch, clear of the mirror track
+    mim = devices["gate_driver_cbias_ok"]
+    plate = shapes(mim, "met3")[0]
+    mx = snap(cells[-1].transistor.outline[2] + ROW_GAP + CBIAS_OK_GAP - plate[0])
+    my = snap(top - plate[3])
+    cell.add(gdstk.Reference(mim, (mx, my)))
+    plate = shifted(plate, mx, my)
+    if plate[1] < mirror_level + PAD / 2 + CBIAS_OK_GAP:
+        raise RuntimeError("Cbias_ok sits over the mirror track")
+    top_plate = max((shifted(box, mx, my) for box in shapes(mim, "met4")),
+                    key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    boxes["cbias_top"] = top_plate
+    boxes["cbias_bottom"] = plate
+
+    # VDD track along the PBIAS5 chain ends, down to the bottom plate beside the capm, where
+    # via2 may sit
+    capm = shifted(bounds(placed_shapes(mim, CAPM)), mx, my)
+    x = snap((capm[2] + plate[2]) / 2 - 0.2)
+    track = horizontal(cell, "met2", track_y, -RING_GAP, x, PAD)
+    via(cell, x, plate[3] - 1.0, "met2", "met3")
+    vertical(cell, "met2", x, track_y, plate[3] - 1.0, PAD)
+    boxes["vdd_track"] = track
+
+    # BIAS_OK: top plate over to the bias_ok column's climb
+    x, y = boxes["BIAS_OK"]
+    rect(cell, "met4", x - PAD / 2, top_plate[1] + 1.0, top_plate[0] + 1.0, top_plate[1] + 1.0 + STUB)
+    vertical(cell, "met4", x, y, top_plate[1] + 1.0 + STUB, STUB / 2)
+
+    # REQ pull-up's free end climbs on met4, past the logic row
+    via(cell, centre(first)[0], centre(first)[1], "met1", "met4")
+    block.pins.append(("REQ", *centre(first), "met4"))
+
+    # VDD logic row over the resistor band
+    row_y = rail + PAD + LOGIC_GAP
+    names = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
+             "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
+    units = logic_row(block, devices, names, 0, row_y)
+    boxes["logic"] = bounds([unit.outline for unit in units.values()])
+
+    # ring, n-well and thick-oxide marker over the whole region
+    inner = bounds([cascode.outline, mirror.outline, req.outline, boxes["logic"], bar]
+                   + [column.transistor.outline for column in driver + cells]
+                   + [column.resistor.outline for column in driver + cells])
+    ring = tuple(snap(v) for v in grow(grow(inner, RING_GAP), TAP_WIDTH))
+    tap_ring(cell, ring, "n")
+    nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
+    hvi(cell, grow(nwell, HVI_MARGIN))
+    boxes.update({"ring": ring, "nwell": nwell})
+
+    # VDD bar and track to both sides of the ring
+    left, right = side(ring, "left"), side(ring, "right")
+    rect(cell, "met1", left[0], rail, right[2], rail + PAD)
+    horizontal(cell, "met2", track_y, left[0], track[2], PAD)
+    via(cell, centre(left)[0], track_y, "met1", "met2")
+    return block
+
+# deep n-well region
+SPINE = 0.4
+SPINE_LEVEL = -0.8
+CAP_LEVEL = -1.6
+CAPM_CLEAR = 1.6
+BAND_MARGIN = 1.5
+ARRAY_GAP = 2.0
+
+
+def climb(block, net, x, y, top, bottom="met2"):
+    """Riser on met2 from (x, y) up to top, then a stack to met4 as the net's channel pin."""
+    cell = block.cell
+    if bottom != "met2":
+        via(cell, x, y, bottom, "met2")
+    vertical(cell, "met2", x, y, top, PAD)
+    via(cell, x, top, "met2", "met4")
+    block.pins.append((net, x, top, "met4"))
+
+
+def mim(cell, device, x, y):
+    """Place a MIM with its bottom plate's lower left corner at (x, y); returns its boxes."""
+    plate = shapes(device, "met3")[0]
+    ox, oy = snap(x - plate[0]), snap(y - plate[1])
+    cell.add(gdstk.Reference(device, (ox, oy)))
+    met4 = sorted((shifted(box, ox, oy) for box in shapes(device, "met4")),
+                  key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return {"plate": shifted(plate, ox, oy), "top": met4[-1], "strip": met4[0],
+            "capm": shifted(bounds(placed_shapes(device, CAPM)), ox, oy)}
+
+
+def dnwell_region(devices):
+    """Sink row under Cf, Rz between the capacitors, the headroom resistors under Cc, the VNEG
+    logic row above them, and the VSS-bodied parts in an n-well band at the right."""
+    block = Block("gate_driver_dnwell")
+    cell = block.cell
+    boxes = block.boxes
+
+    # sink row with the park pull-downs at its right end
+    names = named(interleave([("sink", SINK_CELLS), ("sink_diode", 1)]), SINK_DUMMIES)
+    sink = column_row(cell, names, devices["gate_driver_sink"],
+                      devices["gate_driver_sink_resistor"], 0, 0, NMOS_GAP)
+    tie_dummies(cell, sink)
+    x = sink[-1].transistor.outline[2] + NMOS_GAP
+    park = {}
+    for name in ("park_vneg", "park_vdd"):
+        park[name] = Transistor(cell, devices["gate_driver_" + name], x, 0)
+        x = park[name].outline[2] + NMOS_GAP
+
+    # GATE: sink, park and Rz drains straight down to the route along the bottom
+    drains = [column.transistor.strips[1] for column in active(sink) if group(column) == "sink"]
+    drains += [unit.strips[1] for unit in park.values()]
+    for strip in drains:
+        rect(cell, "met1", strip[0], SPINE_LEVEL - PAD / 2, strip[2], strip[1] + 0.01)
+        via(cell, centre(strip)[0], SPINE_LEVEL, "met1", "met2")
+
+    # SINK_REF: the gate bar, the reference diode's drain up into it
+    bar = gate_bar(cell, sink)
+    diode = next(column for column in sink if group(column) == "sink_diode").transistor
+    diode.tie_gate(cell, diode.strips[1:])
+
+    # sink resistors: tops on a VNEG bar
+    tops = [column.resistor.chain(cell, "bottom")[1] for column in sink]
+    rail = max(column.resistor.poly[3] for column in sink) + LANDING_GAP
+    for end in tops:
+        rect(cell, "met1", end[0], end[3] - 0.01, end[2], rail + PAD)
+    vneg_bar = rect(cell, "met1", sink[0].resistor.outline[0] - STUB, rail,
+                    park["park_vdd"].strips[0][2], rail + PAD)
+    x = vneg_bar[0] + WIDE_PAD / 2
+    via(cell, x, rail + PAD / 2, "met1", "met4")
+    block.pins.append(("VNEG", x, rail + PAD / 2, "met4"))
+
+    # Cf over the sink row and the GATE route, which it shields
+    cf = mim(cell, devices["gate_driver_cf"], sink[0].transistor.outline[0], CAP_LEVEL)
+    boxes["cf"] = cf["plate"]
+    clear = cf["plate"][3] + CAPM_CLEAR + WIDE_PAD / 2
+    if clear > rail - WIDE_PAD:
+        raise RuntimeError("no room for the climbs between Cf and the VNEG bar")
+
+    # SINK_REF climbs from the diode's gate past Cf's top edge to meet the top plate on met4,
+    # and the park gates climb the same way, since the VNEG logic row is in the way of met2
+    x = centre(diode.gate)[0]
+    climb(block, "SINK_REF", x, centre(bar)[1], clear, "met1")
+    vertical(cell, "met4", x, cf["top"][3] - 1.0, clear, STUB)
+    # The park pull-downs' sources reach the VNEG bar on met2, since a source fed only
+    # through the p-well counts as open.
+    for unit, net in ((park["park_vneg"], "PARK"), (park["park_vdd"], "NOVDD")):
+        gate = unit.gate
+        x = unit.outline[2] + GATE_REACH
+        rect(cell, "met1", gate[0], gate[1], x + PAD / 2, gate[3])
+        climb(block, net, x, centre(gate)[1], clear, "met1")
+        source = unit.strips[0]
+        y = source[3] - PAD / 2
+        via(cell, centre(source)[0], y, "met1", "met2")
+        vertical(cell, "met2", centre(source)[0], y, rail + PAD / 2, PAD)
+        via(cell, centre(source)[0], rail + PAD / 2, "met1", "met2")
+
+    # Rz between the capacitors: GATE on the first unit, zero on the last, both at the bottom
+    rz_device = devices["gate_driver_rz"]
+    margin = bounds(shapes(rz_device, "poly"))[0] - outline_of(rz_device)[0]
+    rz = Resistor(cell, rz_device, cf["plate"][2] + CAPM_CLEAR + margin, sink[0].resistor.poly[1])
+    head, zero = rz.chain(cell, "bottom")
+    rect(cell, "met1", head[0], SPINE_LEVEL - PAD / 2, head[2], head[1] + 0.01)
+    via(cell, centre(head)[0], SPINE_LEVEL, "met1", "met2")
+    zero_x = centre(zero)[0]
+    via(cell, zero_x, centre(zero)[1], "met1", "met4")
+
+    # Cc over the headroom resistors, its top plate reaching back to Rz
+    cc_device = devices["gate_driver_cc"]
+    cc = mim(cell, cc_device, zero_x + WIDE_PAD / 2 + CAPM_CLEAR, CAP_LEVEL)
+    rect(cell, "met4", zero_x - WIDE_PAD / 2, centre(zero)[1] - STUB / 2, cc["top"][0] + 1.0,
+         centre(zero)[1] + STUB / 2)
+    boxes["cc"] = cc["plate"]
+    if rz.outline[0] < cf["plate"][2] + 0.5:
+        raise RuntimeError("Rz is under Cf")
+
+    # headroom resistors right-aligned under Cc, the VSS reference resistor in its own band
+    base = sink[0].resistor.poly[1]
+    placed_arrays = {}
+    x = cc["plate"][2] - BAND_MARGIN
+    for name in ("rheadroom_ref", "rhyst", "rheadroom"):
+        device = devices["gate_driver_" + name]
+        width = outline_of(device)[2] - outline_of(device)[0]
+        margin = bounds(shapes(device, "poly"))[0] - outline_of(device)[0]
+        x -= width
+        placed_arrays[name] = Resistor(cell, device, x + margin, base)
+        x -= 2 * BAND_MARGIN + ARRAY_GAP if name == "rheadroom_ref" else ARRAY_GAP
+    ends = {}
+    for name, (first, last) in (("rheadroom", ("HEADROOM", "headroom_mid")),
+                                ("rhyst", ("headroom_mid", "sense_mid")),
+                                ("rheadroom_ref", ("HEADROOM_REF", "VSS"))):
+        a, b = placed_arrays[name].chain(cell, "top")
+        for net, pad in ((first, a), (last, b)):
+            via(cell, centre(pad)[0], centre(pad)[1], "met1", "met2")
+            block.pins.append((net, *centre(pad), "met2"))
+        ends[name] = (a, b)
+
+    # VNEG logic row over Cf and the left part of Cc
+    row_y = rail + PAD + LOGIC_GAP
+    names = ["headroom_ok", "sense", "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf",
+             "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
+    units = logic_row(block, devices, names, vneg_bar[0] + 2 * STUB, row_y)
+    logic = bounds([unit.outline for unit in units.values()])
+    if logic[2] > placed_arrays["rheadroom"].outline[0]:
+        raise RuntimeError("the VNEG logic row reaches the headroom resistor's pins")
+    for name in ("sense", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"):
+        strip = units[name].strips[0]
+        units[name].tie(cell, strip, strip[3] - PAD / 2)
+
+    # VSS band: the reference resistor and the inverter's PMOS, between the resistor's pins
+    ref = placed_arrays["rheadroom_ref"]
+    invert = logic_row(block, devices, ["invert_p"], ref.x(2), row_y)["invert_p"]
+    band = (ref.outline[0] - BAND_MARGIN, ref.outline[1] - BAND_MARGIN,
+            ref.outline[2], invert.outline[3] + BAND_MARGIN)
+
+    # bottom plates on VNEG: their met4 strips climb to the channel
+    for cap in (cf, cc):
+        strip = cap["strip"]
+        x = centre(strip)[0]
+        block.pins.append(("VNEG", x, strip[3], "met4"))
+    boxes.update({"cf_top": cf["top"], "cc_top": cc["top"], "cf_strip": cf["strip"],
+                  "cc_strip": cc["strip"], "band": band, "logic": logic})
+
+    # the content's extent, without the caps, for the deep n-well
+    inner = bounds([column.transistor.outline for column in sink]
+                   + [column.resistor.outline for column in sink]
+                   + [unit.outline for unit in park.values()] + [rz.outline, logic, invert.outline]
+                   + [array.outline for array in placed_arrays.values()])
+    boxes["inner"] = inner
+    boxes["spine"] = (min(centre(strip)[0] for strip in drains), SPINE_LEVEL,
+                      centre(head)[0], SPINE_LEVEL)
+    return block
+
+# channel of met3 tracks along the top, reached on met2 and met4 from below
+TRACK = 0.4
+TRACK_PITCH = 0.8
+TRACK_END = 0.4
+JUNCTION = 0.38
+SPACING = {"met2": 0.14, "met4": 0.3}
+
+
+class Channel:
+    def __init__(self, y0):
+        self.y0 = y0
+        self.pins = []
+        self.reaches = {}
+
+    def add(self, pins):
+        self.pins += pins
+
+    def reach(self, net, x):
+        self.reaches.setdefault(net, []).append(x)
+
+    def check(self):
+        """Verticals on the same metal must not meet, since they all run up into the channel."""
+        for layer, width in (("met2", PAD), ("met4", STUB / 2)):
+            xs = sorted((x, net) for net, x, _, pin_layer in self.pins if pin_layer == layer)
+            for (xa, a), (xb, b) in zip(xs, xs[1:]):
+                if a != b and xb - xa < JUNCTION / 2 + width / 2 + SPACING[layer]:
+                    raise RuntimeError(f"{layer} climbs of {a} and {b} at x = {xa}, {xb} collide")
+
+    def draw(self, cell):
+        self.check()
+        spans = {}
+        for net, x, _, _ in self.pins:
+            spans.setdefault(net, []).append(x)
+        for net, xs in self.reaches.items():
+            spans.setdefault(net, []).extend(xs)
+        order = sorted(spans, key=lambda net: (min(spans[net]), net))
+        tracks = []
+        for net in order:
+            x0, x1 = min(spans[net]) - TRACK_END, max(spans[net]) + TRACK_END
+            for track in tracks:
+                if track[-1][2] + TRACK_PITCH - TRACK < x0:
+                    track.append((net, x0, x1))
+                    break
+            else:
+                tracks.append([(net, x0, x1)])
+        levels = {}
+        boxes = {}
+        for index, track in enumerate(tracks):
+            y = self.y0 + TRACK / 2 + index * TRACK_PITCH
+            for net, x0, x1 in track:
+                levels[net] = y
+                boxes[net] = rect(cell, "met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        for net, x, y, layer in self.pins:
+            top = levels[net]
+            width = PAD if layer == "met2" else STUB / 2
+            vertical(cell, layer, x, y, top, width)
+            junction = (x - JUNCTION / 2, top - TRACK / 2, x + JUNCTION / 2, top + TRACK / 2)
+            if layer == "met2":
+                stack(cell, junction, "met2", "met3")
+            else:
+                stack(cell, junction, "met3", "met4")
+        self.top = self.y0 + len(tracks) * TRACK_PITCH
+        return boxes
+
+
+def free_x(pins, x0, x1, step=0.05):
+    """The x between x0 and x1 farthest from every pin."""
+    xs = [x for _, x, _, _ in pins]
+    best, clearance = x0, -1.0
+    x = x0
+    while x <= x1:
+        gap = min((abs(x - other) for other in xs), default=1e9)
+        if gap > clearance:
+            best, clearance = x, gap
+        x += step
+    return snap(best)
+
+
+OUTER_GAP = 1.0
+CHANNEL_GAP = 1.0
+DNWELL_SPACE = 4.5
+
+
+def draw(devices):
+    cell = gdstk.Cell("gate_driver")
+
+    vdd = vdd_region(devices)
+    vdd.merge(cell)
+    vdd_ring = vdd.boxes["ring"]
+
+    # deep n-well region to the right at the kit's spacing, its GATE route in line with the
+    # output cascode's drain
+    wells = dnwell_region(devices)
+    inner = bounds([wells.boxes["inner"], wells.boxes["cf"], wells.boxes["cc"]])
+    spine_y = -RING_GAP / 2
+    dx = vdd.boxes["nwell"][2] + DNWELL_SPACE + DNWELL_MARGIN - inner[0]
+    dy = spine_y - SPINE_LEVEL
+    wells.shift(dx, dy)
+    wells.merge(cell)
+    inner = shifted(inner, dx, dy)
+    rings = isolation(cell, inner)
+    nwell_band = wells.boxes["band"]
+    rect(cell, "nwell", nwell_band[0], nwell_band[1], rings["dnwell"][2], nwell_band[3])
+    hvi(cell, grow(rings["nwell"], HVI_MARGIN))
+
+    # GATE along the bottom, from the output cascode to the right edge
+    start = centre(vdd.boxes["GATE"])[0]
+    via(cell, start, spine_y, "met1", "met2")
+
+    # channel over both regions
+    channel_y = max(vdd_ring[3], rings["ptap"][3]) + CHANNEL_GAP
+    channel = Channel(channel_y)
+    channel.add(vdd.pins)
+    channel.add(wells.pins)
+
+    # supplies: VDD and VSS climb from the top sides of their rings, where nothing else does
+    for net, ring in (("VDD", vdd_ring), ("VSS", rings["ntap"])):
+        top = side(ring, "top")
+        x = free_x(channel.pins, top[0] + 2 * STUB, top[2] - 2 * STUB)
+        via(cell, x, centre(top)[1], "met1", "met4")
+        channel.add([(net, x, centre(top)[1], "met4")])
+
+    # the outer substrate ring's sides are known once the channel is drawn, its ports reaching
+    # both edges
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    outer = [snap(x0 - OUTER_GAP - TAP_WIDTH), snap(y0 - OUTER_GAP - TAP_WIDTH),
+             snap(x1 + OUTER_GAP + TAP_WIDTH), None]
+    left, right = snap(outer[0] - IMPLANT_MARGIN), snap(outer[2] + IMPLANT_MARGIN)
+    channel.reach("PCAS5", left)
+    for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
+        channel.reach(net, right)
+    tracks = channel.draw(cell)
+    outer[3] = snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH)
+    outer = tuple(outer)
+    tap_ring(cell, outer, "p")
+    outline = tuple(snap(value) for value in grow(outer, IMPLANT_MARGIN))
+
+    # substrate rings joined on met1 at the bottom and the right
+    sub = rings["ptap"]
+    x = centre(side(sub, "bottom"))[0]
+    rect(cell, "met1", x - LANDING, outer[1], x + LANDING, sub[1] + TAP_WIDTH)
+    y = centre(side(sub, "right"))[1]
+    rect(cell, "met1", sub[2] - TAP_WIDTH, y - LANDING, outer[2], y + LANDING)
+
+    # GATE out to the right edge
+    horizontal(cell, "met2", spine_y, start, outline[2], SPINE)
+    label(cell, "GATE", "met2", outline[2] - STUB / 2, spine_y)
+
+    # IOUT and PBIAS5 out to the left edge
+    iout = vdd.boxes["IOUT"]
+    horizontal(cell, "met3", centre(iout)[1], outline[0], centre(iout)[0], PAD)
+    label(cell, "IOUT", "met3", outline[0] + STUB / 2, centre(iout)[1])
+    pbias = vdd.boxes["PBIAS5"]
+    horizontal(cell, "met3", centre(pbias)[1], outline[0], pbias[2], PAD)
+    label(cell, "PBIAS5", "met3", outline[0] + STUB / 2, centre(pbias)[1])
+
+    # channel ports
+    for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
+        label(cell, net, "met3", outline[2] - STUB / 2, centre(tracks[net])[1])
+    label(cell, "PCAS5", "met3", outline[0] + STUB / 2, centre(tracks["PCAS5"])[1])
+
+    # ring labels on met1, near each ring's lower left corner
+    for net, ring in (("VDD", vdd_ring), ("VSS", rings["ntap"]), ("VSUB", outer)):
+        box = side(ring, "left")
+        label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
+
+    labelled = sorted(text.text for text in cell.labels)
+    if labelled != sorted(PORTS):
+        raise RuntimeError(f"gate_driver labels {labelled}, ports {PORTS}")
+
+    move(cell, -outline[0], -outline[1])
+    return cell
