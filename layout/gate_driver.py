@@ -2,7 +2,8 @@
 
 import gdstk
 
-from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, METALS, TAP_WIDTH, cuts, grow,
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, METALS, NWELL_INSIDE, TAP_WIDTH,
+                     cuts, grow,
                      isolation, label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
 from error_amp import bounds, centre, side, square
 
@@ -177,6 +178,9 @@ def vertical(cell, layer, x, y0, y1, width=RISER):
 
 
 def horizontal(cell, layer, y, x0, x1, width=RISER):
+    """Horizontal wire; with x1 None only the box is returned, to be drawn later."""
+    if x1 is None:
+        return (snap(x0), snap(y - width / 2), None, snap(y + width / 2))
     return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
@@ -532,12 +536,13 @@ def vdd_region(devices):
         block.pins.append((channel_net, x, y, "met4"))
         boxes[channel_net] = (x, y)
 
-    # switch drain to cascode source beside it, cascode drain down to the GATE route
+    # switch drain to cascode source beside it; GATE leaves the cascode's drain on met2 at
+    # mid-height, clear of the VDD ring's bottom side
     a, b = switch.strips[1], mirror.strips[0]
-    y = centre(switch.diff)[1]
+    y = centre(mirror.diff)[1]
     rect(cell, "met1", a[0], y - PAD / 2, b[2], y + PAD / 2)
     drain = mirror.strips[1]
-    boxes["GATE"] = rect(cell, "met1", drain[0], -RING_GAP / 2 - PAD / 2, drain[2], drain[1] + 0.01)
+    boxes["GATE"] = via(cell, centre(drain)[0], y, "met1", "met2")
     for unit, net in ((switch, "READY"), (mirror, "PCAS5"), (cascode, "PCAS5")):
         stack_box = gate_stack(cell, unit, "met4")
         block.pins.append((net, *centre(stack_box), "met4"))
@@ -615,8 +620,13 @@ def vdd_region(devices):
 
 # deep n-well region
 SPINE = 0.4
+SHIELD = 0.3
+SHIELD_GAP = 0.6
+CAPM_VIA = 0.5
+GUARD = 0.9
+GUARD_GAP = 0.4
 SPINE_LEVEL = -0.8
-CAP_LEVEL = -1.6
+CAP_LEVEL = -2.4
 CAPM_CLEAR = 1.6
 BAND_MARGIN = 1.5
 ARRAY_GAP = 2.0
@@ -695,7 +705,26 @@ def dnwell_region(devices):
     # and the park gates climb the same way, since the VNEG logic row is in the way of met2
     x = centre(diode.gate)[0]
     climb(block, "SINK_REF", x, centre(bar)[1], clear, "met1")
-    vertical(cell, "met4", x, cf["top"][3] - 1.0, clear, STUB)
+    vertical(cell, "met4", x, cf["top"][3] - 1.0, clear, STUB / 2)
+
+    # SINK_REF guard on VNEG: met2 beside its climb above the source hops, met4 beside its rise,
+    # and a met4 ring round Cf's top plate, closed on the bottom plate's own met4 strip
+    top, strip = cf["top"], cf["strip"]
+    ring_top = top[3] + GUARD_GAP + SHIELD / 2
+    low = max(column.resistor.units[0]["bottom"][3] for column in sink) + LANDING_GAP
+    for side_x in (x - GUARD, x + GUARD):
+        vertical(cell, "met2", side_x, low, clear, SHIELD)
+        via(cell, side_x, clear, "met2", "met4")
+        vertical(cell, "met4", side_x, ring_top, clear, SHIELD)
+        block.pins.append(("VNEG", side_x, clear, "met4"))
+    left = top[0] - GUARD_GAP - SHIELD / 2
+    bottom = top[1] - GUARD_GAP - SHIELD / 2
+    vertical(cell, "met4", left, bottom - SHIELD / 2, ring_top + SHIELD / 2, SHIELD)
+    horizontal(cell, "met4", bottom, left, strip[0] + SHIELD, SHIELD)
+    horizontal(cell, "met4", ring_top, left, x - GUARD + SHIELD / 2, SHIELD)
+    horizontal(cell, "met4", ring_top, x + GUARD - SHIELD / 2, strip[0] + SHIELD, SHIELD)
+    rect(cell, "met4", strip[0], bottom - SHIELD / 2, strip[2], ring_top + SHIELD / 2)
+
     # The park pull-downs' sources reach the VNEG bar on met2, since a source fed only
     # through the p-well counts as open.
     for unit, net in ((park["park_vneg"], "PARK"), (park["park_vdd"], "NOVDD")):
@@ -772,7 +801,8 @@ def dnwell_region(devices):
         strip = cap["strip"]
         x = centre(strip)[0]
         block.pins.append(("VNEG", x, strip[3], "met4"))
-    boxes.update({"cf_top": cf["top"], "cc_top": cc["top"], "cf_strip": cf["strip"],
+    boxes.update({"cf_top": cf["top"], "cc_top": cc["top"], "cf_capm": cf["capm"],
+                  "cc_capm": cc["capm"], "cf_strip": cf["strip"],
                   "cc_strip": cc["strip"], "band": band, "logic": logic})
 
     # the content's extent, without the caps, for the deep n-well
@@ -813,17 +843,23 @@ class Channel:
                 if a != b and xb - xa < JUNCTION / 2 + width / 2 + SPACING[layer]:
                     raise RuntimeError(f"{layer} climbs of {a} and {b} at x = {xa}, {xb} collide")
 
-    def draw(self, cell):
+    def draw(self, cell, groups=(), inside=None):
+        """Assign tracks. Each group (shield, nets) goes on top, every net of it between two
+        tracks of the shield net over a met1 plate of that net; the shield's own pins land on
+        the group's lowest track."""
         self.check()
         spans = {}
         for net, x, _, _ in self.pins:
             spans.setdefault(net, []).append(x)
         for net, xs in self.reaches.items():
             spans.setdefault(net, []).extend(xs)
-        order = sorted(spans, key=lambda net: (min(spans[net]), net))
+        extent = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in spans.items()}
+        grouped = {net for shield, nets in groups for net in (shield, *nets)}
+        order = sorted((net for net in spans if net not in grouped),
+                       key=lambda net: (extent[net][0], net))
         tracks = []
         for net in order:
-            x0, x1 = min(spans[net]) - TRACK_END, max(spans[net]) + TRACK_END
+            x0, x1 = extent[net]
             for track in tracks:
                 if track[-1][2] + TRACK_PITCH - TRACK < x0:
                     track.append((net, x0, x1))
@@ -832,11 +868,28 @@ class Channel:
                 tracks.append([(net, x0, x1)])
         levels = {}
         boxes = {}
-        for index, track in enumerate(tracks):
-            y = self.y0 + TRACK / 2 + index * TRACK_PITCH
+        plates = []
+        index = len(tracks)
+        for shield, nets in groups:
+            x0 = min(extent[net][0] for net in (shield, *nets))
+            x1 = max(extent[net][1] for net in (shield, *nets))
+            first = index
+            for net in (None, *nets):
+                if net:
+                    tracks.append([(net, *extent[net])])
+                tracks.append([(shield, x0, x1)])
+            plates.append((shield, first, len(tracks) - 1))
+            index = len(tracks)
+        drawn = []
+        for number, track in enumerate(tracks):
+            y = self.y0 + TRACK / 2 + number * TRACK_PITCH
+            drawn.append([])
             for net, x0, x1 in track:
-                levels[net] = y
-                boxes[net] = rect(cell, "met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+                box = rect(cell, "met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+                drawn[-1].append((net, box))
+                if net not in levels:
+                    levels[net] = y
+                    boxes[net] = box
         for net, x, y, layer in self.pins:
             top = levels[net]
             width = PAD if layer == "met2" else STUB / 2
@@ -846,6 +899,23 @@ class Channel:
                 stack(cell, junction, "met2", "met3")
             else:
                 stack(cell, junction, "met3", "met4")
+        for shield, first, last in plates:
+            lines = [box for number in range(first, last + 1)
+                     for net, box in drawn[number] if net == shield]
+            plate = bounds(lines)
+            plate = (plate[0], plate[1] - TRACK_PITCH / 2 + TRACK / 2 + SPACING["met2"],
+                     plate[2], plate[3] + TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"])
+            if inside:
+                plate = (max(plate[0], inside[0]), plate[1], min(plate[2], inside[1]), plate[3])
+            rect(cell, "met1", *plate)
+            group_nets = next(nets for net, nets in groups if net == shield)
+            crossing = [pin for pin in self.pins if pin[3] == "met2"
+                        and (pin[0] in group_nets or pin[0] == shield)]
+            for x in (free_x(crossing, plate[0] + STUB, plate[0] + 20),
+                      free_x(crossing, plate[2] - 20, plate[2] - STUB)):
+                for box in lines:
+                    if box[0] + PAD <= x <= box[2] - PAD:
+                        via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
         self.top = self.y0 + len(tracks) * TRACK_PITCH
         return boxes
 
@@ -890,10 +960,26 @@ def draw(devices):
     rect(cell, "nwell", nwell_band[0], nwell_band[1], rings["dnwell"][2], nwell_band[3])
     hvi(cell, grow(rings["nwell"], HVI_MARGIN))
 
-    # GATE along the bottom, from the output cascode to the right edge
-    start = centre(vdd.boxes["GATE"])[0]
-    via(cell, start, spine_y, "met1", "met2")
-
+    # GATE: from the output cascode into the p-well, down beside the sink row and along the
+    # bottom to the right edge, between two VNEG lines on met2. Magic gives a met2 line 17 aF
+    # per um to the substrate even over the VNEG p-well and under the caps, unless met2
+    # neighbours take its fringe.
+    start = centre(vdd.boxes["GATE"])
+    turn = snap(wells.boxes["inner"][0] - STUB)
+    horizontal(cell, "met2", start[1], start[0], turn + SPINE / 2, SPINE)
+    vertical(cell, "met2", turn, start[1] + SPINE / 2, spine_y - SPINE / 2, SPINE)
+    d = SPINE / 2 + SHIELD_GAP + SHIELD / 2
+    x0 = start[0] - SPINE / 2
+    upper = [horizontal(cell, "met2", start[1] + d, x0, turn + d + SHIELD / 2, SHIELD),
+             vertical(cell, "met2", turn + d, start[1] + d, spine_y + d, SHIELD),
+             horizontal(cell, "met2", spine_y + d, turn + d - SHIELD / 2, None, SHIELD)]
+    lower = [horizontal(cell, "met2", start[1] - d, x0, turn - d + SHIELD / 2, SHIELD),
+             vertical(cell, "met2", turn - d, start[1] - d, spine_y - d, SHIELD),
+             horizontal(cell, "met2", spine_y - d, turn - d - SHIELD / 2, None, SHIELD)]
+    for cap in ("cf", "cc"):
+        x = wells.boxes[cap + "_capm"][2] + CAPM_VIA
+        for y in (spine_y + d, spine_y - d):
+            via(cell, x, y, "met2", "met3")
     # channel over both regions
     channel_y = max(vdd_ring[3], rings["ptap"][3]) + CHANNEL_GAP
     channel = Channel(channel_y)
@@ -916,7 +1002,8 @@ def draw(devices):
     channel.reach("PCAS5", left)
     for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
         channel.reach(net, right)
-    tracks = channel.draw(cell)
+    inside = (outer[0] + TAP_WIDTH + OUTER_GAP / 2, outer[2] - TAP_WIDTH - OUTER_GAP / 2)
+    tracks = channel.draw(cell, [("VDD", ["BIAS_OK"]), ("VNEG", ["SINK_REF", "ICAS"])], inside)
     outer[3] = snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH)
     outer = tuple(outer)
     tap_ring(cell, outer, "p")
@@ -929,8 +1016,10 @@ def draw(devices):
     y = centre(side(sub, "right"))[1]
     rect(cell, "met1", sub[2] - TAP_WIDTH, y - LANDING, outer[2], y + LANDING)
 
-    # GATE out to the right edge
-    horizontal(cell, "met2", spine_y, start, outline[2], SPINE)
+    # GATE out to the right edge between its shields
+    horizontal(cell, "met2", spine_y, turn - SPINE / 2, outline[2], SPINE)
+    for line in (upper[2], lower[2]):
+        rect(cell, "met2", line[0], line[1], outline[2], line[3])
     label(cell, "GATE", "met2", outline[2] - STUB / 2, spine_y)
 
     # IOUT and PBIAS5 out to the left edge
