@@ -1,10 +1,9 @@
-# Gate driver: 5 V PMOS driver and PBIAS5 cells in a VDD n-well, isolated sink, logic and MIMs over a deep n-well
+# Gate driver: 5 V PMOS cells in a VDD n-well, isolated sink, VNEG logic and MIMs over a deep n-well
 
 import gdstk
 
-from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, METALS, NWELL_INSIDE, TAP_WIDTH,
-                     cuts, grow,
-                     isolation, label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, METALS, TAP_WIDTH, grow, isolation,
+                     label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
 from error_amp import bounds, centre, side, square
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -13,7 +12,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 RESISTOR_WIDTH = 0.35
 
-# driver cells: xdiode1/2 and xmirror1..4, each with its source resistor
+# driver cells: xdiode1/2 and xmirror1..4, each over its source resistor
 DRIVER_WIDTH = 32
 DRIVER_LENGTH = 2
 DIODE_CELLS = 2
@@ -21,7 +20,7 @@ MIRROR_CELLS = 4
 DRIVER_RESISTOR = 53.5
 DRIVER_DUMMIES = 1
 
-# PBIAS5 cells: xisink1/2, xicas and xbias_ok, each with its source resistor
+# PBIAS5 cells: xisink1/2, xicas and xbias_ok, each over its source resistor
 CELL_WIDTH = 16
 CELL_LENGTH = 2
 ISINK_CELLS = 2
@@ -29,7 +28,7 @@ CELL_RESISTOR = 215
 CELL_RESISTOR_UNITS = 4
 CELL_DUMMIES = 1
 
-# sink: xsink1..4 around xsink_diode, each with its source resistor
+# sink: xsink1..4 around xsink_diode, each under its source resistor
 SINK_WIDTH = 4
 SINK_LENGTH = 2
 SINK_CELLS = 4
@@ -84,6 +83,14 @@ SINGLES = {
     "park_vdd": ("n", 1, 0.5, ("GATE", "NOVDD", "VNEG")),
 }
 
+# rows of single transistors under the channel, left to right
+VDD_LOGIC = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
+             "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
+VNEG_LOGIC = ["headroom_ok", "sense", "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf",
+              "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
+# sources on VNEG tied to their guard rings, which holds the p-well to VNEG on metal
+VNEG_TIES = ["sense", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
+
 
 def resistor(length, units):
     unit = snap(length / units)
@@ -114,40 +121,85 @@ DEVICES = {
     "gate_driver_cf": (MIM, {"w": CF_SIDE, "l": CF_SIDE}),
     "gate_driver_cbias_ok": (MIM, {"w": CBIAS_OK_SIDE, "l": CBIAS_OK_SIDE}),
 }
-for _name, (_kind, _width, _length, _) in SINGLES.items():
-    DEVICES["gate_driver_" + _name] = transistor(_kind, _width, _length)
+DEVICES.update({"gate_driver_" + name: transistor(kind, width, length)
+                for name, (kind, width, length, _) in SINGLES.items()})
 
 PORTS = ["VDD", "VNEG", "VSS", "VSUB", "PBIAS5", "PCAS5", "IOUT", "GATE", "ICAS", "PARK", "RUN",
          "BIAS_OK"]
 
-# placement
+HVI = (75, 20)
+CAPM = (89, 44)
+
+# spacings in um
 RING_GAP = 1.0
 NWELL_MARGIN = 0.4
-HVI = (75, 20)
 HVI_MARGIN = 0.2
 NMOS_GAP = 0.7
 RPM_SPACE = 0.9
 RESISTOR_GAP = 1.0
+ROW_GAP = 1.0
+GATE_REACH = 0.3
+LOGIC_GAP = 1.5
 PAD = 0.32
 WIDE_PAD = 0.5
-RISER = 0.2
 STUB = 0.8
 LANDING = 0.6
 LANDING_GAP = 0.3
+OUTER_GAP = 1.0
+CHANNEL_GAP = 1.0
+DNWELL_SPACE = 4.5
+
+# VDD region: drain tracks above the bottom of each row's diffusion
+DIODE_DRAIN_LEVEL = 5.0
+MIRROR_DRAIN_LEVEL = 9.0
+CELL_DRAIN_LEVELS = {"isink": 3.5, "icas": 7.5, "bias_ok": 11.5}
+CBIAS_OK_GAP = 1.6
+
+# deep n-well region
+SPINE = 0.4
+SPINE_LEVEL = -0.8
+SHIELD = 0.3
+SHIELD_GAP = 0.6
+GUARD = 0.9
+GUARD_GAP = 0.4
+CAP_LEVEL = -2.4
+CAPM_CLEAR = 1.6
+CAPM_VIA = 0.5
+BAND_MARGIN = 1.5
+ARRAY_GAP = 2.0
+
+# channel of met3 tracks along the top, reached on met2 and met4 from below
+TRACK = 0.4
+TRACK_PITCH = 0.8
+TRACK_END = 0.4
+JUNCTION = 0.38
+SPACING = {"met2": 0.14, "met4": 0.3}
 
 
-def hvi(cell, box):
-    return rect_on(cell, HVI, box)
-
-
-def rect_on(cell, layer, box):
-    x0, y0, x1, y1 = (snap(value) for value in box)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-    return (x0, y0, x1, y1)
-
+# drawing helpers
 
 def shifted(box, dx, dy):
     return tuple(snap(value) for value in (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
+
+
+def outline_of(device):
+    (x0, y0), (x1, y1) = device.bounding_box()
+    return (x0, y0, x1, y1)
+
+
+def width_of(device):
+    x0, _, x1, _ = outline_of(device)
+    return x1 - x0
+
+
+def layer_boxes(device, layer):
+    return [(*p.bounding_box()[0], *p.bounding_box()[1])
+            for p in device.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+def hvi(cell, box):
+    x0, y0, x1, y1 = (snap(value) for value in box)
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=HVI[0], datatype=HVI[1]))
 
 
 def cut_size(bottom, top):
@@ -165,27 +217,38 @@ def via(cell, x, y, bottom, top, width=None, height=None):
     stack(cell, box, bottom, top)
     # met3 and met4 need 0.24 um2 of their own, which one cut's pad does not give
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    wide = max(width, height, WIDE_PAD)
+    wide_x, wide_y = max(width, WIDE_PAD), max(height, WIDE_PAD)
     for metal in ("met3", "met4"):
         if metal in levels:
-            rect(cell, metal, x - max(width, wide) / 2, y - max(height, wide) / 2,
-                 x + max(width, wide) / 2, y + max(height, wide) / 2)
+            rect(cell, metal, x - wide_x / 2, y - wide_y / 2, x + wide_x / 2, y + wide_y / 2)
     return box
 
 
-def vertical(cell, layer, x, y0, y1, width=RISER):
+def vertical(cell, layer, x, y0, y1, width=PAD):
     return rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
 
-def horizontal(cell, layer, y, x0, x1, width=RISER):
-    """Horizontal wire; with x1 None only the box is returned, to be drawn later."""
-    if x1 is None:
-        return (snap(x0), snap(y - width / 2), None, snap(y + width / 2))
+def horizontal(cell, layer, y, x0, x1, width=PAD):
     return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
 
 
+def pad_on_strip(cell, strip, y, top="met2"):
+    return via(cell, centre(strip)[0], y, "met1", top)
+
+
+def mim(cell, device, x, y):
+    """Place a MIM with its bottom plate's lower left corner at (x, y); returns its boxes."""
+    plate = shapes(device, "met3")[0]
+    ox, oy = snap(x - plate[0]), snap(y - plate[1])
+    cell.add(gdstk.Reference(device, (ox, oy)))
+    met4 = sorted((shifted(box, ox, oy) for box in shapes(device, "met4")),
+                  key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return {"plate": shifted(plate, ox, oy), "top": met4[-1], "strip": met4[0],
+            "capm": shifted(bounds(layer_boxes(device, CAPM)), ox, oy)}
+
+
 class Resistor:
-    """A generated res_high_po array placed with its lower left poly corner at (x, y).
+    """A generated res_high_po array with its lower left poly corner at (x, y).
 
     units[i] holds the "top" and "bottom" met1 pads of unit i, from left to right.
     """
@@ -200,9 +263,13 @@ class Resistor:
         self.units = [{} for _ in columns]
         for box in pads:
             self.units[columns.index(centre(box)[0])]["top" if box[1] > middle else "bottom"] = box
-        (bx0, by0), (bx1, by1) = device.bounding_box()
-        self.outline = shifted((bx0, by0, bx1, by1), ox, oy)
+        self.outline = shifted(outline_of(device), ox, oy)
         self.poly = shifted(poly, ox, oy)
+
+    @staticmethod
+    def margin(device):
+        """From the outline's left edge to the first poly."""
+        return bounds(shapes(device, "poly"))[0] - outline_of(device)[0]
 
     def x(self, index):
         return centre(self.units[index]["top"])[0]
@@ -217,77 +284,45 @@ class Resistor:
         return self.units[0][start], self.units[-1][end]
 
 
-def pad_on_strip(cell, strip, y, top="met2"):
-    """Cut stack from a source or drain strip to a higher metal at height y."""
-    return via(cell, centre(strip)[0], y, "met1", top)
-
-
-CAPM = (89, 44)
-
-
-def placed_shapes(device, layer):
-    return [(*p.bounding_box()[0], *p.bounding_box()[1])
-            for p in device.get_polygons(layer=layer[0], datatype=layer[1])]
-
-
-def outline_of(device):
-    (x0, y0), (x1, y1) = device.bounding_box()
-    return (x0, y0, x1, y1)
-
-
 class Transistor:
     """A generated transistor with its guard ring, its outline's lower left corner at (x, y).
 
-    strips are the source and drain met1 strips from left to right, gates the met1 of the
-    poly contacts and ring the four li1 sides of the guard ring, which carries the body.
-    With flip the device is mirrored top to bottom, which moves its gate contact across.
+    strips are the source and drain met1 strips from left to right, gates the met1 of the poly
+    contacts and ring the li1 sides of the guard ring, which carries the body.
     """
 
-    def __init__(self, cell, device, x, y, flip=False):
-        x0, y0, x1, y1 = outline_of(device)
-        ox = snap(x - x0)
-        oy = snap(y + y1) if flip else snap(y - y0)
-        cell.add(gdstk.Reference(device, (ox, oy), x_reflection=flip))
-
-        def place(box):
-            bx0, by0, bx1, by1 = box
-            if flip:
-                by0, by1 = -by1, -by0
-            return shifted((bx0, by0, bx1, by1), ox, oy)
-
-        self.diff = place(shapes(device, "diff")[0])
-        met1 = [place(box) for box in shapes(device, "met1")]
+    def __init__(self, cell, device, x, y):
+        x0, y0, _, _ = outline_of(device)
+        ox, oy = snap(x - x0), snap(y - y0)
+        cell.add(gdstk.Reference(device, (ox, oy)))
+        self.diff = shifted(shapes(device, "diff")[0], ox, oy)
+        met1 = [shifted(box, ox, oy) for box in shapes(device, "met1")]
         self.strips = sorted(box for box in met1 if box[3] - box[1] > box[2] - box[0])
         self.gates = sorted(box for box in met1 if box[3] - box[1] <= box[2] - box[0])
-        self.outline = place((x0, y0, x1, y1))
-        li1 = [place(box) for box in shapes(device, "li1")]
+        self.outline = shifted(outline_of(device), ox, oy)
         reach = grow(self.diff, 0.3)
-        self.ring = [box for box in li1 if box[0] < reach[0] or box[2] > reach[2]
+        self.ring = [box for box in (shifted(b, ox, oy) for b in shapes(device, "li1"))
+                     if box[0] < reach[0] or box[2] > reach[2]
                      or box[1] < reach[1] or box[3] > reach[3]]
 
     @property
     def gate(self):
         return self.gates[0]
 
-    def ring_side(self, which):
-        x0, y0, x1, y1 = bounds(self.ring)
-        pick = {"left": lambda b: b[0] == x0 and b[3] - b[1] > b[2] - b[0],
-                "right": lambda b: b[2] == x1 and b[3] - b[1] > b[2] - b[0],
-                "bottom": lambda b: b[1] == y0 and b[2] - b[0] >= b[3] - b[1],
-                "top": lambda b: b[3] == y1 and b[2] - b[0] >= b[3] - b[1]}[which]
-        return next(box for box in self.ring if pick(box))
+    def gate_on_top(self):
+        return self.gate[1] > centre(self.diff)[1]
 
     def tie(self, cell, strip, y=None):
         """Join a strip to the nearer side of the guard ring, through an mcon on the ring."""
-        x = centre(strip)[0]
-        which = "left" if x < centre(self.diff)[0] else "right"
-        ring = self.ring_side(which)
+        x0, _, x1, _ = bounds(self.ring)
+        left = centre(strip)[0] < centre(self.diff)[0]
+        ring = next(box for box in self.ring if box[3] - box[1] > box[2] - box[0]
+                    and (box[0] == x0 if left else box[2] == x1))
         y = centre(strip)[1] if y is None else y
         size = CUTS["li1"][1]
         rect(cell, "mcon", ring[0], y - size / 2, ring[0] + size, y + size / 2)
-        x0 = min(ring[0] - 0.03, strip[0])
-        x1 = max(ring[2] + 0.03, strip[2])
-        rect(cell, "met1", x0, y - PAD / 2, x1, y + PAD / 2)
+        rect(cell, "met1", min(ring[0] - 0.03, strip[0]), y - PAD / 2,
+             max(ring[2] + 0.03, strip[2]), y + PAD / 2)
 
     def tie_gate(self, cell, strips):
         """Join the gate contact to some strips past the end of the diffusion."""
@@ -296,9 +331,17 @@ class Transistor:
             rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
             rect(cell, "met1", strip[0], min(strip[1], gate[1]), strip[2], max(strip[3], gate[3]))
 
+    def gate_stack(self, cell, top):
+        """Cut stack on the gate contact's inner edge, so it keeps clear of the strips."""
+        gate = self.gate
+        size = cut_size("met1", top)
+        y = gate[1] + size / 2 if self.gate_on_top() else gate[3] - size / 2
+        return via(cell, centre(gate)[0], y, "met1", top)
+
 
 class Block:
-    """Shapes drawn in their own coordinates, with named boxes, moved into place as a whole."""
+    """Shapes drawn in their own coordinates, with named boxes and the pins it gives the
+    channel, (net, x, y, metal) for a riser from (x, y) up to the net's track."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -313,6 +356,24 @@ class Block:
     def merge(self, cell):
         cell.add(*self.cell.polygons, *self.cell.references)
 
+    def climb(self, net, x, y, top, bottom="met2"):
+        """Riser on met2 from (x, y) up to top, then a stack to met4 as the net's pin."""
+        if bottom != "met2":
+            via(self.cell, x, y, bottom, "met2")
+        vertical(self.cell, "met2", x, y, top)
+        via(self.cell, x, top, "met2", "met4")
+        self.pins.append((net, x, top, "met4"))
+
+
+# rows
+
+class Column:
+    def __init__(self, name, transistor, resistor):
+        self.name = name
+        self.group = name.rstrip("0123456789")
+        self.transistor = transistor
+        self.resistor = resistor
+
 
 def interleave(counts):
     """Order of unit groups across a row, each spread as evenly as its count allows."""
@@ -323,7 +384,7 @@ def interleave(counts):
 
 
 def named(order, dummies):
-    """Row order with dummies at both ends and each cell numbered, xmirror1 to xmirror4."""
+    """Row order with dummies at both ends and each cell numbered, mirror1 to mirror4."""
     seen = {}
     names = []
     for group in order:
@@ -332,11 +393,8 @@ def named(order, dummies):
     return ["dummy"] * dummies + names + ["dummy"] * dummies
 
 
-class Column:
-    def __init__(self, name, transistor, resistor):
-        self.name = name
-        self.transistor = transistor
-        self.resistor = resistor
+def active(row):
+    return [column for column in row if column.name != "dummy"]
 
 
 def column_row(cell, names, device, resistor_device, x, y, gap=0.0):
@@ -345,86 +403,56 @@ def column_row(cell, names, device, resistor_device, x, y, gap=0.0):
     The source is the left strip. The first resistor unit sits over it, and the source climbs
     to it on met1, or on met2 over the gate contact when that is on top.
     """
-    probe = Transistor(gdstk.Cell("probe"), device, 0, 0)
-    width = probe.outline[2] - probe.outline[0]
-    poly = bounds(shapes(resistor_device, "poly"))
+    width = width_of(device)
     first = min(centre(box)[0] for box in shapes(resistor_device, "met1"))
-    resistor_width = outline_of(resistor_device)[2] - outline_of(resistor_device)[0]
-    pitch = max(width + gap, resistor_width + RPM_SPACE)
-    rows = []
+    offset = first - bounds(shapes(resistor_device, "poly"))[0]
+    pitch = max(width + gap, width_of(resistor_device) + RPM_SPACE)
+    row = []
     for index, name in enumerate(names):
         unit = Transistor(cell, device, x + index * pitch, y)
         source = unit.strips[0]
-        base = unit.outline[3] + RESISTOR_GAP
-        res = Resistor(cell, resistor_device, centre(source)[0] - (first - poly[0]), base)
+        res = Resistor(cell, resistor_device, centre(source)[0] - offset,
+                       unit.outline[3] + RESISTOR_GAP)
         pad = res.units[0]["bottom"]
-        if unit.gates and unit.gate[1] > centre(unit.diff)[1]:
+        if unit.gate_on_top():
             low = source[3] - PAD / 2
             via(cell, centre(source)[0], low, "met1", "met2")
             via(cell, centre(pad)[0], centre(pad)[1], "met1", "met2")
-            vertical(cell, "met2", centre(source)[0], low, centre(pad)[1], PAD)
+            vertical(cell, "met2", centre(source)[0], low, centre(pad)[1])
         else:
             rect(cell, "met1", min(source[0], pad[0]), source[3] - 0.01,
                  max(source[2], pad[2]), pad[1] + 0.01)
-        rows.append(Column(name, unit, res))
-    return rows
+        row.append(Column(name, unit, res))
+
+    # dummy gates to both strips and the strips to the guard ring, all on the body
+    for column in row:
+        if column.name == "dummy":
+            unit = column.transistor
+            unit.tie_gate(cell, unit.strips)
+            for strip in unit.strips:
+                unit.tie(cell, strip)
+    return row
 
 
-def drain_tracks(cell, row, levels, layer="met3"):
-    """A track on layer at each net's height over the drains of its columns."""
+def drain_tracks(cell, row, levels):
+    """A met3 track at each group's height over the drains of its columns."""
     tracks = {}
-    for net, y in levels.items():
+    for group, y in levels.items():
         xs = []
         for column in row:
-            if column.name.rstrip("0123456789") == net:
+            if column.group == group:
                 strip = column.transistor.strips[1]
-                pad_on_strip(cell, strip, y, layer)
+                pad_on_strip(cell, strip, y, "met3")
                 xs.append(centre(strip)[0])
-        if xs:
-            tracks[net] = horizontal(cell, layer, y, min(xs) - PAD / 2, max(xs) + PAD / 2, PAD)
+        tracks[group] = horizontal(cell, "met3", y, min(xs) - PAD / 2, max(xs) + PAD / 2)
     return tracks
 
 
-def active(row):
-    return [column for column in row if column.name != "dummy"]
-
-
-def group(column):
-    return column.name.rstrip("0123456789")
-
-
-def tie_dummies(cell, row):
-    """Dummy gates to both strips, and the strips to the guard ring, so all sit on the body."""
-    for column in row:
-        if column.name != "dummy":
-            continue
-        unit = column.transistor
-        unit.tie_gate(cell, unit.strips)
-        for strip in unit.strips:
-            unit.tie(cell, strip)
-
-
 def gate_bar(cell, row):
-    gates = [column.transistor.gate for column in active(row)]
-    return rect(cell, "met1", *bounds(gates))
+    return rect(cell, "met1", *bounds([column.transistor.gate for column in active(row)]))
 
 
-def gate_stack(cell, unit, top):
-    """Cut stack over a gate contact, sitting on its lower edge so it keeps clear of the strips."""
-    gate = unit.gate
-    size = cut_size("met1", top)
-    x = centre(gate)[0]
-    if gate[1] > centre(unit.diff)[1]:
-        y = gate[1] + size / 2
-    else:
-        y = gate[3] - size / 2
-    return via(cell, x, y, "met1", top)
-
-ROW_GAP = 1.0
-GATE_REACH = 0.3
-
-
-def logic_row(block, devices, names, x, y, flip=False):
+def logic_row(block, devices, names, x, y):
     """Single transistors side by side from (x, y), every terminal a pin for the channel.
 
     The gate contact runs past the drain to a pin just beyond the guard ring, so the three
@@ -433,34 +461,27 @@ def logic_row(block, devices, names, x, y, flip=False):
     cell = block.cell
     units = {}
     for name in names:
-        unit = Transistor(cell, devices["gate_driver_" + name], x, y, flip)
+        unit = Transistor(cell, devices["gate_driver_" + name], x, y)
         drain, gate, source = SINGLES[name][3]
-        gate_box = unit.gate
         for net, strip in ((source, unit.strips[0]), (drain, unit.strips[1])):
-            cx = centre(strip)[0]
-            cy = strip[3] - PAD / 2 if not flip else strip[1] + PAD / 2
+            cx, cy = centre(strip)[0], strip[3] - PAD / 2
             via(cell, cx, cy, "met1", "met2")
             block.pins.append((net, cx, cy, "met2"))
-        gx = unit.outline[2] + GATE_REACH
-        gy = centre(gate_box)[1]
-        rect(cell, "met1", gate_box[0], gate_box[1], gx + PAD / 2, gate_box[3])
+        contact = unit.gate
+        gx, gy = unit.outline[2] + GATE_REACH, centre(contact)[1]
+        rect(cell, "met1", contact[0], contact[1], gx + PAD / 2, contact[3])
         via(cell, gx, gy, "met1", "met2")
         block.pins.append((gate, gx, gy, "met2"))
         units[name] = unit
         x = unit.outline[2] + ROW_GAP
     return units
 
-# VDD region heights, from the bottom of the driver row
-DIODE_DRAIN_LEVEL = 5.0
-MIRROR_DRAIN_LEVEL = 9.0
-CELL_DRAIN_OFFSETS = {"isink": 3.5, "icas": 7.5, "bias_ok": 11.5}
-CBIAS_OK_GAP = 1.6
-LOGIC_GAP = 1.5
 
+# regions
 
 def vdd_region(devices):
-    """Driver and PBIAS5 cells over their resistors, the output mirror switch and cascode, the
-    2 Mohm REQ pull-up and the VDD logic row, all in one n-well on VDD."""
+    """Driver and PBIAS5 cells over their resistors, the output switch and cascode, the REQ
+    pull-up, Cbias_ok and the VDD logic row, all in one n-well on VDD."""
     block = Block("gate_driver_vdd")
     cell = block.cell
     boxes = block.boxes
@@ -474,21 +495,18 @@ def vdd_region(devices):
 
     # PBIAS5 cells, tops in line with the driver's
     names = named(interleave([("isink", ISINK_CELLS), ("icas", 1), ("bias_ok", 1)]), CELL_DUMMIES)
-    cell_device = devices["gate_driver_cell"]
-    height = outline_of(cell_device)[3] - outline_of(cell_device)[1]
-    cells = column_row(cell, names, cell_device, devices["gate_driver_cell_resistor"],
+    device = devices["gate_driver_cell"]
+    height = outline_of(device)[3] - outline_of(device)[1]
+    cells = column_row(cell, names, device, devices["gate_driver_cell_resistor"],
                        driver[-1].transistor.outline[2], top - height)
-    tie_dummies(cell, driver)
-    tie_dummies(cell, cells)
 
     # REQ pull-up beside the cell resistors, the output switch and cascode under its right end
-    base = driver[0].resistor.poly[1]
     device = devices["gate_driver_req_load"]
-    margin = bounds(shapes(device, "poly"))[0] - outline_of(device)[0]
-    req = Resistor(cell, device, cells[-1].resistor.outline[2] + RPM_SPACE + margin, base)
-    widths = [outline_of(devices["gate_driver_" + name])[2] - outline_of(devices["gate_driver_" + name])[0]
-              for name in ("mirror_switch", "mirror_cas")]
-    switch = Transistor(cell, devices["gate_driver_mirror_switch"], req.outline[2] - sum(widths), 0)
+    req = Resistor(cell, device, cells[-1].resistor.outline[2] + RPM_SPACE
+                   + Resistor.margin(device), driver[0].resistor.poly[1])
+    x = req.outline[2] - sum(width_of(devices["gate_driver_" + name])
+                             for name in ("mirror_switch", "mirror_cas"))
+    switch = Transistor(cell, devices["gate_driver_mirror_switch"], x, 0)
     mirror = Transistor(cell, devices["gate_driver_mirror_cas"], switch.outline[2], 0)
 
     # IOUT: driver gates, and the diode cascode's drain under the left dummy on met2
@@ -498,111 +516,93 @@ def vdd_region(devices):
     rect(cell, "met1", drain[0], y - PAD / 2, drain[2], drain[1] + 0.01)
     via(cell, centre(drain)[0], y, "met1", "met3")
     via(cell, bar[0] + PAD, y, "met1", "met2")
-    horizontal(cell, "met2", y, centre(drain)[0], bar[0] + PAD, PAD)
+    horizontal(cell, "met2", y, centre(drain)[0], bar[0] + PAD)
     boxes["IOUT"] = square(centre(drain)[0], y, cut_size("met1", "met3"))
 
-    # driver drains
+    # driver drains, on to the diode cascode and the output switch on met3
     low = driver[0].transistor.diff[1]
-    tracks = drain_tracks(cell, driver, {"diode": low + DIODE_DRAIN_LEVEL,
-                                         "mirror": low + MIRROR_DRAIN_LEVEL})
+    diode_y, mirror_y = low + DIODE_DRAIN_LEVEL, low + MIRROR_DRAIN_LEVEL
+    tracks = drain_tracks(cell, driver, {"diode": diode_y, "mirror": mirror_y})
     source = cascode.strips[0]
-    y = low + DIODE_DRAIN_LEVEL
-    pad_on_strip(cell, source, y, "met3")
-    horizontal(cell, "met3", y, centre(source)[0], tracks["diode"][2], PAD)
-    y = mirror_level = low + MIRROR_DRAIN_LEVEL
+    pad_on_strip(cell, source, diode_y, "met3")
+    horizontal(cell, "met3", diode_y, centre(source)[0], tracks["diode"][2])
     source = switch.strips[0]
-    pad_on_strip(cell, source, y, "met3")
-    horizontal(cell, "met3", y, tracks["mirror"][0], centre(source)[0], PAD)
+    pad_on_strip(cell, source, mirror_y, "met3")
+    horizontal(cell, "met3", mirror_y, tracks["mirror"][0], centre(source)[0])
 
     # PBIAS5: cell gates, up past the diode cascode's gate and out to the left on met3
     bar = gate_bar(cell, cells)
     x = centre(active(cells)[0].transistor.gate)[0]
     y = cascode.outline[3] + LANDING_GAP
     via(cell, x, centre(bar)[1], "met1", "met2")
-    vertical(cell, "met2", x, centre(bar)[1], y, PAD)
+    vertical(cell, "met2", x, centre(bar)[1], y)
     via(cell, x, y, "met2", "met3")
-    boxes["PBIAS5"] = horizontal(cell, "met3", y, x, -RING_GAP, PAD)
+    boxes["PBIAS5"] = horizontal(cell, "met3", y, x, -RING_GAP)
 
-    # PBIAS5 cell drains, each climbing to the channel on met4 from one column
+    # cell drains, each group climbing to the channel on met4 from one column
     low = cells[0].transistor.diff[1]
-    levels = {name: low + value for name, value in CELL_DRAIN_OFFSETS.items()}
+    levels = {group: low + value for group, value in CELL_DRAIN_LEVELS.items()}
     drain_tracks(cell, cells, levels)
-    for net, channel_net in (("isink", "isink_drain"), ("icas", "icas_drain"),
-                             ("bias_ok", "BIAS_OK")):
-        column = next(column for column in cells if group(column) == net)
-        strip = column.transistor.strips[1]
-        x, y = centre(strip)[0], levels[net]
+    climbs = {}
+    for group, net in (("isink", "isink_drain"), ("icas", "icas_drain"), ("bias_ok", "BIAS_OK")):
+        column = next(column for column in cells if column.group == group)
+        x, y = centre(column.transistor.strips[1])[0], levels[group]
         via(cell, x, y, "met3", "met4")
-        block.pins.append((channel_net, x, y, "met4"))
-        boxes[channel_net] = (x, y)
+        block.pins.append((net, x, y, "met4"))
+        climbs[net] = (x, y)
 
     # switch drain to cascode source beside it; GATE leaves the cascode's drain on met2 at
-    # mid-height, clear of the VDD ring's bottom side
-    a, b = switch.strips[1], mirror.strips[0]
+    # mid-height, clear of the ring's bottom side
     y = centre(mirror.diff)[1]
-    rect(cell, "met1", a[0], y - PAD / 2, b[2], y + PAD / 2)
-    drain = mirror.strips[1]
-    boxes["GATE"] = via(cell, centre(drain)[0], y, "met1", "met2")
+    rect(cell, "met1", switch.strips[1][0], y - PAD / 2, mirror.strips[0][2], y + PAD / 2)
+    boxes["GATE"] = via(cell, centre(mirror.strips[1])[0], y, "met1", "met2")
     for unit, net in ((switch, "READY"), (mirror, "PCAS5"), (cascode, "PCAS5")):
-        stack_box = gate_stack(cell, unit, "met4")
-        block.pins.append((net, *centre(stack_box), "met4"))
+        block.pins.append((net, *centre(unit.gate_stack(cell, "met4")), "met4"))
 
-    # resistors: driver tops to the VDD bar, PBIAS5 chains end at the bottom on a met2 VDD track
+    # resistors: driver tops to the VDD bar, cell chains end at the bottom on a met2 VDD track
     ends = {id(column): column.resistor.chain(cell, "bottom") for column in driver + cells}
     first, last = req.chain(cell, "top")
-    rail = max(column.resistor.poly[3] for column in driver + cells) + LANDING_GAP
-    rail = max(rail, req.poly[3] + LANDING_GAP)
-    boxes["vdd_bar"] = rail
-    for column in driver:
-        end = ends[id(column)][1]
+    rail = max([column.resistor.poly[3] for column in driver + cells] + [req.poly[3]])
+    rail += LANDING_GAP
+    for end in [ends[id(column)][1] for column in driver] + [last]:
         rect(cell, "met1", end[0], end[3] - 0.01, end[2], rail + PAD)
-    rect(cell, "met1", last[0], last[3] - 0.01, last[2], rail + PAD)
     lows = [ends[id(column)][1] for column in cells]
     track_y = centre(lows[0])[1]
     for end in lows:
         via(cell, centre(end)[0], track_y, "met1", "met2")
 
-    # Cbias_ok between the cells and the switch, clear of the mirror track
-    mim = devices["gate_driver_cbias_ok"]
-    plate = shapes(mim, "met3")[0]
-    mx = snap(cells[-1].transistor.outline[2] + ROW_GAP + CBIAS_OK_GAP - plate[0])
-    my = snap(top - plate[3])
-    cell.add(gdstk.Reference(mim, (mx, my)))
-    plate = shifted(plate, mx, my)
-    if plate[1] < mirror_level + PAD / 2 + CBIAS_OK_GAP:
+    # Cbias_ok between the cells and the switch, above the mirror track
+    device = devices["gate_driver_cbias_ok"]
+    plate = shapes(device, "met3")[0]
+    cap = mim(cell, device, cells[-1].transistor.outline[2] + ROW_GAP + CBIAS_OK_GAP,
+              top - (plate[3] - plate[1]))
+    plate, top_plate = cap["plate"], cap["top"]
+    if plate[1] < mirror_y + PAD / 2 + CBIAS_OK_GAP:
         raise RuntimeError("Cbias_ok sits over the mirror track")
-    top_plate = max((shifted(box, mx, my) for box in shapes(mim, "met4")),
-                    key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    boxes["cbias_top"] = top_plate
-    boxes["cbias_bottom"] = plate
 
-    # VDD track along the PBIAS5 chain ends, down to the bottom plate beside the capm, where
+    # VDD track along the cell chain ends, down to the bottom plate beside the capm, where
     # via2 may sit
-    capm = shifted(bounds(placed_shapes(mim, CAPM)), mx, my)
-    x = snap((capm[2] + plate[2]) / 2 - 0.2)
-    track = horizontal(cell, "met2", track_y, -RING_GAP, x, PAD)
+    x = snap((cap["capm"][2] + plate[2]) / 2 - 0.2)
+    track = horizontal(cell, "met2", track_y, -RING_GAP, x)
     via(cell, x, plate[3] - 1.0, "met2", "met3")
-    vertical(cell, "met2", x, track_y, plate[3] - 1.0, PAD)
-    boxes["vdd_track"] = track
+    vertical(cell, "met2", x, track_y, plate[3] - 1.0)
 
     # BIAS_OK: top plate over to the bias_ok column's climb
-    x, y = boxes["BIAS_OK"]
-    rect(cell, "met4", x - PAD / 2, top_plate[1] + 1.0, top_plate[0] + 1.0, top_plate[1] + 1.0 + STUB)
-    vertical(cell, "met4", x, y, top_plate[1] + 1.0 + STUB, STUB / 2)
+    x, y = climbs["BIAS_OK"]
+    y0 = top_plate[1] + 1.0
+    rect(cell, "met4", x - PAD / 2, y0, top_plate[0] + 1.0, y0 + STUB)
+    vertical(cell, "met4", x, y, y0 + STUB, STUB / 2)
 
     # REQ pull-up's free end climbs on met4, past the logic row
     via(cell, centre(first)[0], centre(first)[1], "met1", "met4")
     block.pins.append(("REQ", *centre(first), "met4"))
 
     # VDD logic row over the resistor band
-    row_y = rail + PAD + LOGIC_GAP
-    names = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
-             "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
-    units = logic_row(block, devices, names, 0, row_y)
-    boxes["logic"] = bounds([unit.outline for unit in units.values()])
+    units = logic_row(block, devices, VDD_LOGIC, 0, rail + PAD + LOGIC_GAP)
 
     # ring, n-well and thick-oxide marker over the whole region
-    inner = bounds([cascode.outline, mirror.outline, req.outline, boxes["logic"], bar]
+    inner = bounds([cascode.outline, mirror.outline, req.outline, bar]
+                   + [unit.outline for unit in units.values()]
                    + [column.transistor.outline for column in driver + cells]
                    + [column.resistor.outline for column in driver + cells])
     ring = tuple(snap(v) for v in grow(grow(inner, RING_GAP), TAP_WIDTH))
@@ -614,65 +614,30 @@ def vdd_region(devices):
     # VDD bar and track to both sides of the ring
     left, right = side(ring, "left"), side(ring, "right")
     rect(cell, "met1", left[0], rail, right[2], rail + PAD)
-    horizontal(cell, "met2", track_y, left[0], track[2], PAD)
+    horizontal(cell, "met2", track_y, left[0], track[2])
     via(cell, centre(left)[0], track_y, "met1", "met2")
     return block
 
-# deep n-well region
-SPINE = 0.4
-SHIELD = 0.3
-SHIELD_GAP = 0.6
-CAPM_VIA = 0.5
-GUARD = 0.9
-GUARD_GAP = 0.4
-SPINE_LEVEL = -0.8
-CAP_LEVEL = -2.4
-CAPM_CLEAR = 1.6
-BAND_MARGIN = 1.5
-ARRAY_GAP = 2.0
-
-
-def climb(block, net, x, y, top, bottom="met2"):
-    """Riser on met2 from (x, y) up to top, then a stack to met4 as the net's channel pin."""
-    cell = block.cell
-    if bottom != "met2":
-        via(cell, x, y, bottom, "met2")
-    vertical(cell, "met2", x, y, top, PAD)
-    via(cell, x, top, "met2", "met4")
-    block.pins.append((net, x, top, "met4"))
-
-
-def mim(cell, device, x, y):
-    """Place a MIM with its bottom plate's lower left corner at (x, y); returns its boxes."""
-    plate = shapes(device, "met3")[0]
-    ox, oy = snap(x - plate[0]), snap(y - plate[1])
-    cell.add(gdstk.Reference(device, (ox, oy)))
-    met4 = sorted((shifted(box, ox, oy) for box in shapes(device, "met4")),
-                  key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    return {"plate": shifted(plate, ox, oy), "top": met4[-1], "strip": met4[0],
-            "capm": shifted(bounds(placed_shapes(device, CAPM)), ox, oy)}
-
 
 def dnwell_region(devices):
-    """Sink row under Cf, Rz between the capacitors, the headroom resistors under Cc, the VNEG
-    logic row above them, and the VSS-bodied parts in an n-well band at the right."""
+    """Sink row under Cf with the park pull-downs, Rz between the capacitors, the headroom
+    resistors under Cc, the VNEG logic row above, and the VSS-bodied parts in an n-well band."""
     block = Block("gate_driver_dnwell")
     cell = block.cell
     boxes = block.boxes
 
-    # sink row with the park pull-downs at its right end
+    # sink row, the park pull-downs at its right end
     names = named(interleave([("sink", SINK_CELLS), ("sink_diode", 1)]), SINK_DUMMIES)
     sink = column_row(cell, names, devices["gate_driver_sink"],
                       devices["gate_driver_sink_resistor"], 0, 0, NMOS_GAP)
-    tie_dummies(cell, sink)
     x = sink[-1].transistor.outline[2] + NMOS_GAP
     park = {}
     for name in ("park_vneg", "park_vdd"):
         park[name] = Transistor(cell, devices["gate_driver_" + name], x, 0)
         x = park[name].outline[2] + NMOS_GAP
 
-    # GATE: sink, park and Rz drains straight down to the route along the bottom
-    drains = [column.transistor.strips[1] for column in active(sink) if group(column) == "sink"]
+    # GATE: sink and park drains straight down to the route along the bottom
+    drains = [column.transistor.strips[1] for column in active(sink) if column.group == "sink"]
     drains += [unit.strips[1] for unit in park.values()]
     for strip in drains:
         rect(cell, "met1", strip[0], SPINE_LEVEL - PAD / 2, strip[2], strip[1] + 0.01)
@@ -680,10 +645,10 @@ def dnwell_region(devices):
 
     # SINK_REF: the gate bar, the reference diode's drain up into it
     bar = gate_bar(cell, sink)
-    diode = next(column for column in sink if group(column) == "sink_diode").transistor
+    diode = next(column for column in sink if column.group == "sink_diode").transistor
     diode.tie_gate(cell, diode.strips[1:])
 
-    # sink resistors: tops on a VNEG bar
+    # sink resistor tops on a VNEG bar, which climbs to the channel at its left end
     tops = [column.resistor.chain(cell, "bottom")[1] for column in sink]
     rail = max(column.resistor.poly[3] for column in sink) + LANDING_GAP
     for end in tops:
@@ -694,231 +659,111 @@ def dnwell_region(devices):
     via(cell, x, rail + PAD / 2, "met1", "met4")
     block.pins.append(("VNEG", x, rail + PAD / 2, "met4"))
 
-    # Cf over the sink row and the GATE route, which it shields
+    # Cf over the sink row
     cf = mim(cell, devices["gate_driver_cf"], sink[0].transistor.outline[0], CAP_LEVEL)
-    boxes["cf"] = cf["plate"]
     clear = cf["plate"][3] + CAPM_CLEAR + WIDE_PAD / 2
     if clear > rail - WIDE_PAD:
         raise RuntimeError("no room for the climbs between Cf and the VNEG bar")
 
-    # SINK_REF climbs from the diode's gate past Cf's top edge to meet the top plate on met4,
-    # and the park gates climb the same way, since the VNEG logic row is in the way of met2
+    # SINK_REF climbs from the diode's gate past Cf's top edge, where it meets the top plate on
+    # met4; the park gates climb the same way, since the logic row is in the way of met2
     x = centre(diode.gate)[0]
-    climb(block, "SINK_REF", x, centre(bar)[1], clear, "met1")
+    block.climb("SINK_REF", x, centre(bar)[1], clear, "met1")
     vertical(cell, "met4", x, cf["top"][3] - 1.0, clear, STUB / 2)
 
-    # SINK_REF guard on VNEG: met2 beside its climb above the source hops, met4 beside its rise,
-    # and a met4 ring round Cf's top plate, closed on the bottom plate's own met4 strip
+    # SINK_REF's guard on VNEG: met2 beside its climb above the source hops, met4 beside its
+    # rise, and a met4 ring round Cf's top plate, closed on the bottom plate's met4 strip
     top, strip = cf["top"], cf["strip"]
-    ring_top = top[3] + GUARD_GAP + SHIELD / 2
+    ring_y = top[3] + GUARD_GAP + SHIELD / 2
     low = max(column.resistor.units[0]["bottom"][3] for column in sink) + LANDING_GAP
-    for side_x in (x - GUARD, x + GUARD):
-        vertical(cell, "met2", side_x, low, clear, SHIELD)
-        via(cell, side_x, clear, "met2", "met4")
-        vertical(cell, "met4", side_x, ring_top, clear, SHIELD)
-        block.pins.append(("VNEG", side_x, clear, "met4"))
+    for guard_x in (x - GUARD, x + GUARD):
+        vertical(cell, "met2", guard_x, low, clear, SHIELD)
+        via(cell, guard_x, clear, "met2", "met4")
+        vertical(cell, "met4", guard_x, ring_y, clear, SHIELD)
+        block.pins.append(("VNEG", guard_x, clear, "met4"))
     left = top[0] - GUARD_GAP - SHIELD / 2
     bottom = top[1] - GUARD_GAP - SHIELD / 2
-    vertical(cell, "met4", left, bottom - SHIELD / 2, ring_top + SHIELD / 2, SHIELD)
+    vertical(cell, "met4", left, bottom - SHIELD / 2, ring_y + SHIELD / 2, SHIELD)
     horizontal(cell, "met4", bottom, left, strip[0] + SHIELD, SHIELD)
-    horizontal(cell, "met4", ring_top, left, x - GUARD + SHIELD / 2, SHIELD)
-    horizontal(cell, "met4", ring_top, x + GUARD - SHIELD / 2, strip[0] + SHIELD, SHIELD)
-    rect(cell, "met4", strip[0], bottom - SHIELD / 2, strip[2], ring_top + SHIELD / 2)
+    horizontal(cell, "met4", ring_y, left, x - GUARD + SHIELD / 2, SHIELD)
+    horizontal(cell, "met4", ring_y, x + GUARD - SHIELD / 2, strip[0] + SHIELD, SHIELD)
+    rect(cell, "met4", strip[0], bottom - SHIELD / 2, strip[2], ring_y + SHIELD / 2)
 
     # The park pull-downs' sources reach the VNEG bar on met2, since a source fed only
-    # through the p-well counts as open.
+    # through the p-well counts as open in LVS.
     for unit, net in ((park["park_vneg"], "PARK"), (park["park_vdd"], "NOVDD")):
-        gate = unit.gate
+        contact = unit.gate
         x = unit.outline[2] + GATE_REACH
-        rect(cell, "met1", gate[0], gate[1], x + PAD / 2, gate[3])
-        climb(block, net, x, centre(gate)[1], clear, "met1")
+        rect(cell, "met1", contact[0], contact[1], x + PAD / 2, contact[3])
+        block.climb(net, x, centre(contact)[1], clear, "met1")
         source = unit.strips[0]
         y = source[3] - PAD / 2
         via(cell, centre(source)[0], y, "met1", "met2")
-        vertical(cell, "met2", centre(source)[0], y, rail + PAD / 2, PAD)
+        vertical(cell, "met2", centre(source)[0], y, rail + PAD / 2)
         via(cell, centre(source)[0], rail + PAD / 2, "met1", "met2")
 
-    # Rz between the capacitors: GATE on the first unit, zero on the last, both at the bottom
-    rz_device = devices["gate_driver_rz"]
-    margin = bounds(shapes(rz_device, "poly"))[0] - outline_of(rz_device)[0]
-    rz = Resistor(cell, rz_device, cf["plate"][2] + CAPM_CLEAR + margin, sink[0].resistor.poly[1])
+    # Rz between the capacitors, GATE on its first unit and zero on its last, both at the bottom
+    device = devices["gate_driver_rz"]
+    rz = Resistor(cell, device, cf["plate"][2] + CAPM_CLEAR + Resistor.margin(device),
+                  sink[0].resistor.poly[1])
     head, zero = rz.chain(cell, "bottom")
     rect(cell, "met1", head[0], SPINE_LEVEL - PAD / 2, head[2], head[1] + 0.01)
     via(cell, centre(head)[0], SPINE_LEVEL, "met1", "met2")
-    zero_x = centre(zero)[0]
-    via(cell, zero_x, centre(zero)[1], "met1", "met4")
+    zero_x, zero_y = centre(zero)
+    via(cell, zero_x, zero_y, "met1", "met4")
 
     # Cc over the headroom resistors, its top plate reaching back to Rz
-    cc_device = devices["gate_driver_cc"]
-    cc = mim(cell, cc_device, zero_x + WIDE_PAD / 2 + CAPM_CLEAR, CAP_LEVEL)
-    rect(cell, "met4", zero_x - WIDE_PAD / 2, centre(zero)[1] - STUB / 2, cc["top"][0] + 1.0,
-         centre(zero)[1] + STUB / 2)
-    boxes["cc"] = cc["plate"]
-    if rz.outline[0] < cf["plate"][2] + 0.5:
-        raise RuntimeError("Rz is under Cf")
+    cc = mim(cell, devices["gate_driver_cc"], zero_x + WIDE_PAD / 2 + CAPM_CLEAR, CAP_LEVEL)
+    rect(cell, "met4", zero_x - WIDE_PAD / 2, zero_y - STUB / 2, cc["top"][0] + 1.0,
+         zero_y + STUB / 2)
 
     # headroom resistors right-aligned under Cc, the VSS reference resistor in its own band
-    base = sink[0].resistor.poly[1]
-    placed_arrays = {}
+    arrays = {}
     x = cc["plate"][2] - BAND_MARGIN
     for name in ("rheadroom_ref", "rhyst", "rheadroom"):
         device = devices["gate_driver_" + name]
-        width = outline_of(device)[2] - outline_of(device)[0]
-        margin = bounds(shapes(device, "poly"))[0] - outline_of(device)[0]
-        x -= width
-        placed_arrays[name] = Resistor(cell, device, x + margin, base)
+        x -= width_of(device)
+        arrays[name] = Resistor(cell, device, x + Resistor.margin(device), sink[0].resistor.poly[1])
         x -= 2 * BAND_MARGIN + ARRAY_GAP if name == "rheadroom_ref" else ARRAY_GAP
-    ends = {}
-    for name, (first, last) in (("rheadroom", ("HEADROOM", "headroom_mid")),
-                                ("rhyst", ("headroom_mid", "sense_mid")),
-                                ("rheadroom_ref", ("HEADROOM_REF", "VSS"))):
-        a, b = placed_arrays[name].chain(cell, "top")
-        for net, pad in ((first, a), (last, b)):
-            via(cell, centre(pad)[0], centre(pad)[1], "met1", "met2")
+    for name, nets in (("rheadroom", ("HEADROOM", "headroom_mid")),
+                       ("rhyst", ("headroom_mid", "sense_mid")),
+                       ("rheadroom_ref", ("HEADROOM_REF", "VSS"))):
+        for net, pad in zip(nets, arrays[name].chain(cell, "top")):
+            via(cell, *centre(pad), "met1", "met2")
             block.pins.append((net, *centre(pad), "met2"))
-        ends[name] = (a, b)
 
     # VNEG logic row over Cf and the left part of Cc
     row_y = rail + PAD + LOGIC_GAP
-    names = ["headroom_ok", "sense", "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf",
-             "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
-    units = logic_row(block, devices, names, vneg_bar[0] + 2 * STUB, row_y)
+    units = logic_row(block, devices, VNEG_LOGIC, vneg_bar[0] + 2 * STUB, row_y)
     logic = bounds([unit.outline for unit in units.values()])
-    if logic[2] > placed_arrays["rheadroom"].outline[0]:
+    if logic[2] > arrays["rheadroom"].outline[0]:
         raise RuntimeError("the VNEG logic row reaches the headroom resistor's pins")
-    for name in ("sense", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"):
+    for name in VNEG_TIES:
         strip = units[name].strips[0]
         units[name].tie(cell, strip, strip[3] - PAD / 2)
 
     # VSS band: the reference resistor and the inverter's PMOS, between the resistor's pins
-    ref = placed_arrays["rheadroom_ref"]
+    ref = arrays["rheadroom_ref"]
     invert = logic_row(block, devices, ["invert_p"], ref.x(2), row_y)["invert_p"]
-    band = (ref.outline[0] - BAND_MARGIN, ref.outline[1] - BAND_MARGIN,
-            ref.outline[2], invert.outline[3] + BAND_MARGIN)
+    boxes["band"] = (ref.outline[0] - BAND_MARGIN, ref.outline[1] - BAND_MARGIN,
+                     ref.outline[2], invert.outline[3] + BAND_MARGIN)
 
     # bottom plates on VNEG: their met4 strips climb to the channel
     for cap in (cf, cc):
-        strip = cap["strip"]
-        x = centre(strip)[0]
-        block.pins.append(("VNEG", x, strip[3], "met4"))
-    boxes.update({"cf_top": cf["top"], "cc_top": cc["top"], "cf_capm": cf["capm"],
-                  "cc_capm": cc["capm"], "cf_strip": cf["strip"],
-                  "cc_strip": cc["strip"], "band": band, "logic": logic})
+        block.pins.append(("VNEG", centre(cap["strip"])[0], cap["strip"][3], "met4"))
 
-    # the content's extent, without the caps, for the deep n-well
-    inner = bounds([column.transistor.outline for column in sink]
-                   + [column.resistor.outline for column in sink]
-                   + [unit.outline for unit in park.values()] + [rz.outline, logic, invert.outline]
-                   + [array.outline for array in placed_arrays.values()])
-    boxes["inner"] = inner
-    boxes["spine"] = (min(centre(strip)[0] for strip in drains), SPINE_LEVEL,
-                      centre(head)[0], SPINE_LEVEL)
+    # extent of the content and the caps, for the deep n-well
+    boxes["inner"] = bounds([column.transistor.outline for column in sink]
+                            + [column.resistor.outline for column in sink]
+                            + [unit.outline for unit in park.values()]
+                            + [rz.outline, logic, invert.outline, cf["plate"], cc["plate"]]
+                            + [array.outline for array in arrays.values()])
+    boxes["left"] = bounds([column.transistor.outline for column in sink])
+    boxes.update({"cf_capm": cf["capm"], "cc_capm": cc["capm"]})
     return block
 
-# channel of met3 tracks along the top, reached on met2 and met4 from below
-TRACK = 0.4
-TRACK_PITCH = 0.8
-TRACK_END = 0.4
-JUNCTION = 0.38
-SPACING = {"met2": 0.14, "met4": 0.3}
 
-
-class Channel:
-    def __init__(self, y0):
-        self.y0 = y0
-        self.pins = []
-        self.reaches = {}
-
-    def add(self, pins):
-        self.pins += pins
-
-    def reach(self, net, x):
-        self.reaches.setdefault(net, []).append(x)
-
-    def check(self):
-        """Verticals on the same metal must not meet, since they all run up into the channel."""
-        for layer, width in (("met2", PAD), ("met4", STUB / 2)):
-            xs = sorted((x, net) for net, x, _, pin_layer in self.pins if pin_layer == layer)
-            for (xa, a), (xb, b) in zip(xs, xs[1:]):
-                if a != b and xb - xa < JUNCTION / 2 + width / 2 + SPACING[layer]:
-                    raise RuntimeError(f"{layer} climbs of {a} and {b} at x = {xa}, {xb} collide")
-
-    def draw(self, cell, groups=(), inside=None):
-        """Assign tracks. Each group (shield, nets) goes on top, every net of it between two
-        tracks of the shield net over a met1 plate of that net; the shield's own pins land on
-        the group's lowest track."""
-        self.check()
-        spans = {}
-        for net, x, _, _ in self.pins:
-            spans.setdefault(net, []).append(x)
-        for net, xs in self.reaches.items():
-            spans.setdefault(net, []).extend(xs)
-        extent = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in spans.items()}
-        grouped = {net for shield, nets in groups for net in (shield, *nets)}
-        order = sorted((net for net in spans if net not in grouped),
-                       key=lambda net: (extent[net][0], net))
-        tracks = []
-        for net in order:
-            x0, x1 = extent[net]
-            for track in tracks:
-                if track[-1][2] + TRACK_PITCH - TRACK < x0:
-                    track.append((net, x0, x1))
-                    break
-            else:
-                tracks.append([(net, x0, x1)])
-        levels = {}
-        boxes = {}
-        plates = []
-        index = len(tracks)
-        for shield, nets in groups:
-            x0 = min(extent[net][0] for net in (shield, *nets))
-            x1 = max(extent[net][1] for net in (shield, *nets))
-            first = index
-            for net in (None, *nets):
-                if net:
-                    tracks.append([(net, *extent[net])])
-                tracks.append([(shield, x0, x1)])
-            plates.append((shield, first, len(tracks) - 1))
-            index = len(tracks)
-        drawn = []
-        for number, track in enumerate(tracks):
-            y = self.y0 + TRACK / 2 + number * TRACK_PITCH
-            drawn.append([])
-            for net, x0, x1 in track:
-                box = rect(cell, "met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
-                drawn[-1].append((net, box))
-                if net not in levels:
-                    levels[net] = y
-                    boxes[net] = box
-        for net, x, y, layer in self.pins:
-            top = levels[net]
-            width = PAD if layer == "met2" else STUB / 2
-            vertical(cell, layer, x, y, top, width)
-            junction = (x - JUNCTION / 2, top - TRACK / 2, x + JUNCTION / 2, top + TRACK / 2)
-            if layer == "met2":
-                stack(cell, junction, "met2", "met3")
-            else:
-                stack(cell, junction, "met3", "met4")
-        for shield, first, last in plates:
-            lines = [box for number in range(first, last + 1)
-                     for net, box in drawn[number] if net == shield]
-            plate = bounds(lines)
-            plate = (plate[0], plate[1] - TRACK_PITCH / 2 + TRACK / 2 + SPACING["met2"],
-                     plate[2], plate[3] + TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"])
-            if inside:
-                plate = (max(plate[0], inside[0]), plate[1], min(plate[2], inside[1]), plate[3])
-            rect(cell, "met1", *plate)
-            group_nets = next(nets for net, nets in groups if net == shield)
-            crossing = [pin for pin in self.pins if pin[3] == "met2"
-                        and (pin[0] in group_nets or pin[0] == shield)]
-            for x in (free_x(crossing, plate[0] + STUB, plate[0] + 20),
-                      free_x(crossing, plate[2] - 20, plate[2] - STUB)):
-                for box in lines:
-                    if box[0] + PAD <= x <= box[2] - PAD:
-                        via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
-        self.top = self.y0 + len(tracks) * TRACK_PITCH
-        return boxes
-
+# channel
 
 def free_x(pins, x0, x1, step=0.05):
     """The x between x0 and x1 farthest from every pin."""
@@ -933,10 +778,98 @@ def free_x(pins, x0, x1, step=0.05):
     return snap(best)
 
 
-OUTER_GAP = 1.0
-CHANNEL_GAP = 1.0
-DNWELL_SPACE = 4.5
+class Channel:
+    """Horizontal met3 tracks from y0 up, each pin rising to its net's track on its metal."""
 
+    def __init__(self, y0):
+        self.y0 = y0
+        self.pins = []
+        self.reaches = {}
+
+    def add(self, pins):
+        self.pins += pins
+
+    def reach(self, net, x):
+        self.reaches.setdefault(net, []).append(x)
+
+    def check(self):
+        """Risers on the same metal must not meet, since they all run up into the channel."""
+        for layer, width in (("met2", PAD), ("met4", STUB / 2)):
+            xs = sorted((x, net) for net, x, _, pin_layer in self.pins if pin_layer == layer)
+            for (xa, a), (xb, b) in zip(xs, xs[1:]):
+                if a != b and xb - xa < JUNCTION / 2 + width / 2 + SPACING[layer]:
+                    raise RuntimeError(f"{layer} risers of {a} and {b} at x = {xa}, {xb} collide")
+
+    def draw(self, cell, groups=(), inside=None):
+        """Assign and draw the tracks. Each group (shield, nets) goes on top, every net of it
+        between two tracks of the shield net over a met1 plate of that net, which stays within
+        inside (x0, x1); the shield's own pins land on the group's lowest track."""
+        self.check()
+        spans = {}
+        for net, x, _, _ in self.pins:
+            spans.setdefault(net, []).extend((x - TRACK_END, x + TRACK_END))
+        for net, xs in self.reaches.items():
+            spans.setdefault(net, []).extend(xs)
+        extent = {net: (min(xs), max(xs)) for net, xs in spans.items()}
+
+        # ordinary nets share tracks where their spans leave room
+        grouped = {net for shield, nets in groups for net in (shield, *nets)}
+        tracks = []
+        for net in sorted((net for net in spans if net not in grouped),
+                          key=lambda net: (extent[net][0], net)):
+            x0, x1 = extent[net]
+            for track in tracks:
+                if track[-1][2] + TRACK_PITCH - TRACK < x0:
+                    track.append((net, x0, x1))
+                    break
+            else:
+                tracks.append([(net, x0, x1)])
+        plates = []
+        for shield, nets in groups:
+            x0 = min(extent[net][0] for net in (shield, *nets))
+            x1 = max(extent[net][1] for net in (shield, *nets))
+            first = len(tracks)
+            tracks.append([(shield, x0, x1)])
+            for net in nets:
+                tracks += [[(net, *extent[net])], [(shield, x0, x1)]]
+            plates.append((shield, nets, first, len(tracks) - 1))
+
+        levels, boxes, drawn = {}, {}, []
+        for number, track in enumerate(tracks):
+            y = self.y0 + TRACK / 2 + number * TRACK_PITCH
+            drawn.append([])
+            for net, x0, x1 in track:
+                box = rect(cell, "met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+                drawn[-1].append((net, box))
+                if net not in levels:
+                    levels[net], boxes[net] = y, box
+        for net, x, y, layer in self.pins:
+            top = levels[net]
+            vertical(cell, layer, x, y, top, PAD if layer == "met2" else STUB / 2)
+            junction = (x - JUNCTION / 2, top - TRACK / 2, x + JUNCTION / 2, top + TRACK / 2)
+            stack(cell, junction, *(("met2", "met3") if layer == "met2" else ("met3", "met4")))
+
+        # shield plates, joined to their tracks where no met2 riser of the group passes
+        for shield, nets, first, last in plates:
+            lines = [box for number in range(first, last + 1)
+                     for net, box in drawn[number] if net == shield]
+            x0, y0, x1, y1 = bounds(lines)
+            margin = TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"]
+            if inside:
+                x0, x1 = max(x0, inside[0]), min(x1, inside[1])
+            plate = rect(cell, "met1", x0, y0 - margin, x1, y1 + margin)
+            crossing = [pin for pin in self.pins if pin[3] == "met2"
+                        and (pin[0] in nets or pin[0] == shield)]
+            for x in (free_x(crossing, plate[0] + STUB, plate[0] + 20),
+                      free_x(crossing, plate[2] - 20, plate[2] - STUB)):
+                for box in lines:
+                    if box[0] + PAD <= x <= box[2] - PAD:
+                        via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
+        self.top = self.y0 + len(tracks) * TRACK_PITCH
+        return boxes
+
+
+# cell
 
 def draw(devices):
     cell = gdstk.Cell("gate_driver")
@@ -945,67 +878,58 @@ def draw(devices):
     vdd.merge(cell)
     vdd_ring = vdd.boxes["ring"]
 
-    # deep n-well region to the right at the kit's spacing, its GATE route in line with the
-    # output cascode's drain
+    # deep n-well region to the right at the kit's spacing, the GATE route under its sink row
+    # just inside the VDD ring's bottom side
     wells = dnwell_region(devices)
-    inner = bounds([wells.boxes["inner"], wells.boxes["cf"], wells.boxes["cc"]])
+    inner = wells.boxes["inner"]
     spine_y = -RING_GAP / 2
     dx = vdd.boxes["nwell"][2] + DNWELL_SPACE + DNWELL_MARGIN - inner[0]
-    dy = spine_y - SPINE_LEVEL
-    wells.shift(dx, dy)
+    wells.shift(dx, spine_y - SPINE_LEVEL)
     wells.merge(cell)
-    inner = shifted(inner, dx, dy)
-    rings = isolation(cell, inner)
-    nwell_band = wells.boxes["band"]
-    rect(cell, "nwell", nwell_band[0], nwell_band[1], rings["dnwell"][2], nwell_band[3])
+    rings = isolation(cell, wells.boxes["inner"])
+    band = wells.boxes["band"]
+    rect(cell, "nwell", band[0], band[1], rings["dnwell"][2], band[3])
     hvi(cell, grow(rings["nwell"], HVI_MARGIN))
 
     # GATE: from the output cascode into the p-well, down beside the sink row and along the
-    # bottom to the right edge, between two VNEG lines on met2. Magic gives a met2 line 17 aF
-    # per um to the substrate even over the VNEG p-well and under the caps, unless met2
-    # neighbours take its fringe.
+    # bottom to the right edge, between two VNEG lines on met2. Magic gives a lone met2 line
+    # 17 aF per um to the substrate even over the VNEG p-well and under the caps; met2
+    # neighbours take that fringe.
     start = centre(vdd.boxes["GATE"])
-    turn = snap(wells.boxes["inner"][0] - STUB)
+    turn = snap(wells.boxes["left"][0] - STUB)
     horizontal(cell, "met2", start[1], start[0], turn + SPINE / 2, SPINE)
     vertical(cell, "met2", turn, start[1] + SPINE / 2, spine_y - SPINE / 2, SPINE)
     d = SPINE / 2 + SHIELD_GAP + SHIELD / 2
     x0 = start[0] - SPINE / 2
-    upper = [horizontal(cell, "met2", start[1] + d, x0, turn + d + SHIELD / 2, SHIELD),
-             vertical(cell, "met2", turn + d, start[1] + d, spine_y + d, SHIELD),
-             horizontal(cell, "met2", spine_y + d, turn + d - SHIELD / 2, None, SHIELD)]
-    lower = [horizontal(cell, "met2", start[1] - d, x0, turn - d + SHIELD / 2, SHIELD),
-             vertical(cell, "met2", turn - d, start[1] - d, spine_y - d, SHIELD),
-             horizontal(cell, "met2", spine_y - d, turn - d - SHIELD / 2, None, SHIELD)]
-    for cap in ("cf", "cc"):
-        x = wells.boxes[cap + "_capm"][2] + CAPM_VIA
+    horizontal(cell, "met2", start[1] + d, x0, turn + d + SHIELD / 2, SHIELD)
+    vertical(cell, "met2", turn + d, start[1] + d, spine_y + d, SHIELD)
+    horizontal(cell, "met2", start[1] - d, x0, turn - d + SHIELD / 2, SHIELD)
+    vertical(cell, "met2", turn - d, start[1] - d, spine_y - d, SHIELD)
+    for cap in ("cf_capm", "cc_capm"):
+        x = wells.boxes[cap][2] + CAPM_VIA
         for y in (spine_y + d, spine_y - d):
             via(cell, x, y, "met2", "met3")
-    # channel over both regions
-    channel_y = max(vdd_ring[3], rings["ptap"][3]) + CHANNEL_GAP
-    channel = Channel(channel_y)
-    channel.add(vdd.pins)
-    channel.add(wells.pins)
 
-    # supplies: VDD and VSS climb from the top sides of their rings, where nothing else does
+    # channel over both regions; VDD and VSS climb from the top sides of their rings
+    channel = Channel(max(vdd_ring[3], rings["ptap"][3]) + CHANNEL_GAP)
+    channel.add(vdd.pins + wells.pins)
     for net, ring in (("VDD", vdd_ring), ("VSS", rings["ntap"])):
         top = side(ring, "top")
         x = free_x(channel.pins, top[0] + 2 * STUB, top[2] - 2 * STUB)
         via(cell, x, centre(top)[1], "met1", "met4")
         channel.add([(net, x, centre(top)[1], "met4")])
 
-    # the outer substrate ring's sides are known once the channel is drawn, its ports reaching
-    # both edges
+    # the outer substrate ring, its top side above the channel, its ports at both edges
     (x0, y0), (x1, y1) = cell.bounding_box()
     outer = [snap(x0 - OUTER_GAP - TAP_WIDTH), snap(y0 - OUTER_GAP - TAP_WIDTH),
-             snap(x1 + OUTER_GAP + TAP_WIDTH), None]
+             snap(x1 + OUTER_GAP + TAP_WIDTH)]
     left, right = snap(outer[0] - IMPLANT_MARGIN), snap(outer[2] + IMPLANT_MARGIN)
     channel.reach("PCAS5", left)
     for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
         channel.reach(net, right)
     inside = (outer[0] + TAP_WIDTH + OUTER_GAP / 2, outer[2] - TAP_WIDTH - OUTER_GAP / 2)
     tracks = channel.draw(cell, [("VDD", ["BIAS_OK"]), ("VNEG", ["SINK_REF", "ICAS"])], inside)
-    outer[3] = snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH)
-    outer = tuple(outer)
+    outer = (*outer, snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH))
     tap_ring(cell, outer, "p")
     outline = tuple(snap(value) for value in grow(outer, IMPLANT_MARGIN))
 
@@ -1016,19 +940,17 @@ def draw(devices):
     y = centre(side(sub, "right"))[1]
     rect(cell, "met1", sub[2] - TAP_WIDTH, y - LANDING, outer[2], y + LANDING)
 
-    # GATE out to the right edge between its shields
+    # GATE and its shields out to the right edge
     horizontal(cell, "met2", spine_y, turn - SPINE / 2, outline[2], SPINE)
-    for line in (upper[2], lower[2]):
-        rect(cell, "met2", line[0], line[1], outline[2], line[3])
+    horizontal(cell, "met2", spine_y + d, turn + d - SHIELD / 2, outline[2], SHIELD)
+    horizontal(cell, "met2", spine_y - d, turn - d - SHIELD / 2, outline[2], SHIELD)
     label(cell, "GATE", "met2", outline[2] - STUB / 2, spine_y)
 
     # IOUT and PBIAS5 out to the left edge
-    iout = vdd.boxes["IOUT"]
-    horizontal(cell, "met3", centre(iout)[1], outline[0], centre(iout)[0], PAD)
-    label(cell, "IOUT", "met3", outline[0] + STUB / 2, centre(iout)[1])
-    pbias = vdd.boxes["PBIAS5"]
-    horizontal(cell, "met3", centre(pbias)[1], outline[0], pbias[2], PAD)
-    label(cell, "PBIAS5", "met3", outline[0] + STUB / 2, centre(pbias)[1])
+    for net in ("IOUT", "PBIAS5"):
+        box = vdd.boxes[net]
+        horizontal(cell, "met3", centre(box)[1], outline[0], box[2])
+        label(cell, net, "met3", outline[0] + STUB / 2, centre(box)[1])
 
     # channel ports
     for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
