@@ -6,10 +6,10 @@ The core (error_amp, gate_driver, pass_device and divider) is drawn by
 kit's own Magic generators draw every transistor, resistor and MIM capacitor,
 and our scripts place them, wire them on li1 to met4, add the wells and rings
 and label the ports. Each leaf cell is its own GDS with its ports labelled on
-metal in its top cell, and the core places the cells. Today the divider and the
-error amplifier are drawn.
+metal in its top cell, and the core places the cells. Today the divider, the
+error amplifier and the gate driver are drawn.
 
-``make layout`` runs ``python3 layout/core.py`` in about 2 s and writes:
+``make layout`` runs ``python3 layout/core.py`` in about 3 s and writes:
 
 =================================  ==================================================
 File                               Contents
@@ -147,8 +147,8 @@ Metal      Label layer  Used for
 =========  ===========  =========================================
 li1        67/5         device bodies on generator guard rings
 met1       68/5         device terminals, the VDD, VSS, NWELL and VSUB rings
-met2       69/5
-met3       70/5         the signal ports of the divider and error_amp
+met2       69/5         GATE of the gate driver
+met3       70/5         the other signal ports of the drawn cells
 met4       71/5         MIM plates
 =========  ===========  =========================================
 
@@ -305,6 +305,168 @@ Note that the pair's n-well is four times the 150 um2 that the wells
 cell gives it, and the tail's n-well is larger than the 2000 um2 it gives all
 the VDD n-wells together.
 
+Gate driver
+-----------
+
+The gate driver is two regions side by side. The left one is a single n-well
+on VDD under the thick-oxide marker, and it holds every 5 V PMOS on VDD and
+every resistor whose body is VDD. The right one is a deep n-well on VSS drawn
+by ``isolation``, whose p-well is VNEG. It holds the isolated NMOS, the
+resistors on VNEG and the capacitors, and an n-well band merged with its ring
+on the right carries the two parts on VSS, xrheadroom_ref and xinvert_p. The
+n-well on VDD keeps 4.5 um from the deep n-well (nwell.7). A p-tap ring on
+VSUB surrounds both regions and the channel and is joined to the deep n-well's
+own p-tap ring on met1.
+
+====================  =============================================================
+Place                 Contents
+====================  =============================================================
+VDD, bottom           xdiode_cas, the driver cells, the PBIAS5 cells, Cbias_ok, and
+                      xmirror_switch and xmirror_cas at the right end
+VDD, middle           the cells' source resistors and xreq_load (40 units of 53.75 um)
+VDD, top              the VDD logic row: headroom replica and copy, Schmitt PMOS,
+                      xpark_p, xready_load, the ISINK and ICAS cascodes and switches
+deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43 um)
+                      between Cf and Cc
+deep n-well, right    Cc (100 x 100 um) over xrheadroom (44 units of 53.75 um),
+                      xrheadroom_hyst (8 units of 40.25 um) and, in the VSS band,
+                      xrheadroom_ref (20 units of 53.75 um)
+deep n-well, top      the VNEG logic row over Cf and the left part of Cc, and
+                      xinvert_p in the VSS band
+top edge              the channel, met3 tracks over both regions
+====================  =============================================================
+
+Every transistor is the generator's device with its guard ring, so each body
+is a li1 ring. A driver or PBIAS5 cell is a column, the PMOS at the bottom
+with its gate contact underneath and its source resistor straight above its
+source strip, joined on met1. The columns are interdigitated and each row has
+a dummy at each end::
+
+    dummy mirror1 diode1 mirror2 mirror3 diode2 mirror4 dummy    W=32 L=2 over 53.5 um
+    dummy isink1 icas bias_ok isink2 dummy                        W=16 L=2 over 4 x 53.75 um
+
+The sink row is built the same way with the gate contacts on top, so each
+source reaches its resistor on met2 over the SINK_REF gate bar, and the two
+park pull-downs follow it::
+
+    dummy sink1 sink2 sink_diode sink3 sink4 dummy park_vneg park_vdd    W=4 L=2 under 53.5 um
+
+A dummy has its gate, source and drain tied to its own guard ring, and its
+resistor runs from that to the rail, so LVS drops both. For example xicas is
+the third PBIAS5 column: its drain is on the icas_drain track at 7.5 um above
+the row's diffusion, its source runs up into the first of its four resistor
+units, and the chain ends at the bottom of the fourth on the VDD met2 track.
+
+The single transistors stand in two logic rows under a channel of met3 tracks
+along the top of the cell, and each terminal rises to its net's track: on
+met2 from the logic rows and the resistor ends, on met4 where the way up
+crosses other met2 or a device (the PBIAS5 drains, the output switch's and
+cascodes' gates, the REQ pull-up, SINK_REF, PARK and NOVDD from under Cf, and
+the MIMs' bottom-plate strips). Each gate contact in a logic row is carried
+past its drain to a riser beyond the guard ring, so the three risers of a
+device are at least 0.79 um apart. Nets share tracks where their spans allow,
+except three. BIAS_OK runs between two VDD tracks, and SINK_REF and ICAS each
+between two VNEG tracks, each group over a met1 plate of its shield net
+(notes/channel-coupling.rst).
+
+GATE leaves the output cascode's drain at mid-height on met2, crosses into the
+p-well, turns down beside the sink row and runs along the bottom of the deep
+n-well, under Cf and Cc, to the right edge. VNEG met2 lines follow it 0.6 um
+away on both sides and are held by via2 on the strip sides of the Cf and Cc
+bottom plates (notes/gate-route-shield.rst). The sink, park and Rz drains come
+down to it on met1. A VNEG met4 ring surrounds Cf's top plate, and VNEG lines
+follow SINK_REF's climb to the channel.
+
+W, L, counts and resistor lengths are the constants at the top of
+``layout/gate_driver.py``. A resistor of N units gets l = length / N from its
+generator, and the series units are merged by LVS.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+IOUT       met3   left edge, y = 10.12 um
+PBIAS5     met3   left edge, y = 27.87 um
+PCAS5      met3   left edge, y = 118.02 um
+GATE       met2   right edge, y = 8.45 um
+PARK       met3   right edge, y = 120.42 um
+RUN        met3   right edge, y = 122.02 um
+BIAS_OK    met3   right edge, y = 126.82 um
+VNEG       met3   right edge, y = 128.42 um
+ICAS       met3   right edge, y = 130.82 um
+VDD        met1   the VDD region's n-tap ring
+VSS        met1   the deep n-well's n-tap ring
+VSUB       met1   outer p-tap ring
+=========  =====  ======================================================
+
+The cell is 295.24 x 133.95 um (39546 um2, ``gate_driver.area_um2``), over a
+third of it the three capacitors. Its extracted netlist carries 8341 fF of
+wiring in all, most of it the well junctions below and the capacitors' own
+plate to plate wiring (857 fF beside Cc and much of the 422 fF from SINK_REF
+to VNEG beside Cf). These are the nets that matter, extracted by
+``signoff run CONFIG --only drc,lvs,pex``:
+
+=========  =========  =====================================================
+Net        Extracted  Parts
+=========  =========  =====================================================
+GATE       50.2 fF    44.6 fF to VNEG, 1.30 fF to SINK_REF, 1.10 fF to VDD,
+                      0.72 fF to VSUB, 0.47 fF to VSS, 0.46 fF to
+                      mirror_switch, 0.44 fF to PCAS5, 0.33 fF to zero,
+                      0.64 fF to the four sink sources, 0.07 fF each to
+                      NOVDD, PARK and sink_ref_source
+SINK_REF   434.3 fF   422.3 fF to VNEG, 2.05 fF to READY, 1.65 fF to VDD,
+                      1.30 fF to GATE, 1.22 fF to isink_switch, 0.82 fF to
+                      PARK, 0.73 fF to sink_ref_source, 4.2 fF to others
+IOUT       42.5 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
+                      diode_drain, 2.3 fF to each driver source, 1.6 fF to
+                      PBIAS5, 1.0 fF to PCAS5, 0.7 fF to VSUB
+ICAS       53.5 fF    49.4 fF to VNEG, 4.1 fF to others
+=========  =========  =====================================================
+
+So GATE has 5.65 fF to nets other than VNEG. Of that, VDD, VSUB, VSS, PCAS5
+and mirror_switch hold still against VNEG's ripple (3.2 fF), while SINK_REF,
+the sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of
+quiet wiring that xmirror_switch was sized against (doc/rejection.rst), and
+most of what is left lies inside the devices, where the output cascode's drain
+strip runs beside its source and gate and the sinks' drains end near their
+gate bar. The 44.6 fF to VNEG is more than the 8 fF the schematic assumed,
+mostly the shields and the bottom plates above, and far below the 0.5 pF that
+made the loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's
+capacitance lies along the driver's gate bar beside the drain and source
+strips.
+
+The cell carries its wells' junctions as capacitors. Once gate_driver is
+simulated from its layout, ``spice/wells.spice`` must leave these areas out of
+its capacitance:
+
+=====================  ==========  ==========  ======================================
+Junction               Area        Edge        Extracted
+=====================  ==========  ==========  ======================================
+VDD n-well to VSUB     11725 um2   433 um      1461 fF
+deep n-well to VSUB    19007 um2   570 um      2367 fF from VSS
+VNEG p-well to VSS     16958 um2   606 um      2121 fF
+=====================  ==========  ==========  ======================================
+
+The n-well on VSS inside the deep n-well (its ring and the band) is another
+2049 um2. Note that the VDD n-well is nearly six times the 2000 um2 that the
+wells cell gives all the VDD n-wells, the p-well is eleven times its 1500 um2
+for all the core's p-wells, and the deep n-well is four fifths of the
+24000 um2 it gives the whole core.
+
+In a scratch configuration of kind analog with error_amp, gate_driver and
+divider drawn, bias and pass_device as schematics, and ``spice/wells.spice``
+and the two parasitics .model files under [spice] include, the ripple bench
+gave these figures at 200 uA (``signoff sim CONFIG ripple --corner CORNER
+--at iload=2e-4 --at vneg=V``, extracted). The wells cell still counts its
+own areas there as well.
+
+=======  ==========  ==========
+Corner   -1.2 V      -1.8 V
+=======  ==========  ==========
+tt       57.07 dB    54.00 dB
+ss_cold  61.55 dB    60.62 dB
+ff_hot   57.33 dB    53.36 dB
+=======  ==========  ==========
+
 Checking a cell
 ---------------
 
@@ -327,10 +489,12 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, divider and error_amp                1.5 s
+``make layout``, divider, error_amp and gate_driver   3.2 s
 ``signoff extract CONFIG divider``                    1.2 s
 ``signoff extract CONFIG error_amp``                  1.5 s
+``signoff extract CONFIG gate_driver``                5.1 s
 ``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
 the same on error_amp                                 5.1 s (drc 4.6 s, lvs 1.3 s, pex 1.2 s)
+the same on gate_driver                               15.6 s (drc 14 s, lvs 5 s, pex 5 s)
 the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
 ====================================================  ==========
