@@ -183,7 +183,7 @@ VSUB       met1   p-tap ring
 
 The cell is 58.12 x 55.41 um (3220 um2, ``divider.area_um2``). Its extracted
 netlist carries 3.2 fF on TAP, 2.2 fF on VREF and 2.7 fF on VOUT, 400 fF of
-wiring in all, most of it the deep n-well from VSS to VSUB. The routes between
+wiring in all (8335 fF), most of it the deep n-well from VSS to VSUB. The routes between
 the core's cells keep their estimates (6 fF on each divider net) in
 ``spice/core.spice``.
 
@@ -371,8 +371,8 @@ between two VNEG tracks, each group over a met1 plate of its shield net
 
 GATE leaves the output cascode's drain at mid-height on met2, crosses into the
 p-well, turns down beside the sink row and runs along the bottom of the deep
-n-well, under Cf and Cc, to the right edge. VNEG met2 lines follow it 0.6 um
-away on both sides and are held by via2 on the strip sides of the Cf and Cc
+n-well, under Cf and Cc, to the right edge. It is 0.2 um wide, and VNEG met2
+lines follow it 1.0 um away on both sides and are held by via2 on the strip sides of the Cf and Cc
 bottom plates (notes/gate-route-shield.rst). The sink, park and Rz drains come
 down to it on met1. A VNEG met4 ring surrounds Cf's top plate, and VNEG lines
 follow SINK_REF's climb to the channel.
@@ -399,7 +399,7 @@ VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
 The cell is 295.24 x 133.95 um (39546 um2, ``gate_driver.area_um2``), over a
-third of it the three capacitors. Its extracted netlist carries 8341 fF of
+third of it the three capacitors. Its extracted netlist carries 8335 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
 plate to plate wiring (857 fF beside Cc and much of the 422 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
@@ -408,12 +408,12 @@ to VNEG beside Cf). These are the nets that matter, extracted by
 =========  =========  =====================================================
 Net        Extracted  Parts
 =========  =========  =====================================================
-GATE       50.2 fF    44.6 fF to VNEG, 1.30 fF to SINK_REF, 1.10 fF to VDD,
-                      0.72 fF to VSUB, 0.47 fF to VSS, 0.46 fF to
-                      mirror_switch, 0.44 fF to PCAS5, 0.33 fF to zero,
-                      0.64 fF to the four sink sources, 0.07 fF each to
-                      NOVDD, PARK and sink_ref_source
-SINK_REF   434.3 fF   422.3 fF to VNEG, 2.05 fF to READY, 1.65 fF to VDD,
+GATE       43.3 fF    37.8 fF to VNEG, 1.30 fF to SINK_REF, 1.07 fF to VDD,
+                      0.67 fF to VSUB, 0.46 fF to mirror_switch, 0.44 fF
+                      to PCAS5, 0.34 fF to VSS, 0.32 fF to zero, 0.64 fF
+                      to the four sink sources, 0.07 fF each to NOVDD,
+                      PARK and sink_ref_source
+SINK_REF   434.3 fF   422.4 fF to VNEG, 2.05 fF to READY, 1.65 fF to VDD,
                       1.30 fF to GATE, 1.22 fF to isink_switch, 0.82 fF to
                       PARK, 0.73 fF to sink_ref_source, 4.2 fF to others
 IOUT       42.5 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
@@ -422,13 +422,13 @@ IOUT       42.5 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
 ICAS       53.5 fF    49.4 fF to VNEG, 4.1 fF to others
 =========  =========  =====================================================
 
-So GATE has 5.65 fF to nets other than VNEG. Of that, VDD, VSUB, VSS, PCAS5
-and mirror_switch hold still against VNEG's ripple (3.2 fF), while SINK_REF,
+So GATE has 5.45 fF to nets other than VNEG. Of that, VDD, VSUB, VSS, PCAS5
+and mirror_switch hold still against VNEG's ripple (3.0 fF), while SINK_REF,
 the sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of
 quiet wiring that xmirror_switch was sized against (doc/rejection.rst), and
 most of what is left lies inside the devices, where the output cascode's drain
 strip runs beside its source and gate and the sinks' drains end near their
-gate bar. The 44.6 fF to VNEG is more than the 8 fF the schematic assumed,
+gate bar. The 37.8 fF to VNEG is more than the 8 fF the schematic assumed,
 mostly the shields and the bottom plates above, and far below the 0.5 pF that
 made the loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's
 capacitance lies along the driver's gate bar beside the drain and source
@@ -455,17 +455,35 @@ for all the core's p-wells, and the deep n-well is four fifths of the
 In a scratch configuration of kind analog with error_amp, gate_driver and
 divider drawn, bias and pass_device as schematics, and ``spice/wells.spice``
 and the two parasitics .model files under [spice] include, the ripple bench
-gave these figures at 200 uA (``signoff sim CONFIG ripple --corner CORNER
---at iload=2e-4 --at vneg=V``, extracted). The wells cell still counts its
+gave these figures at 200 uA
+(``signoff sim CONFIG ripple --corner CORNER --at iload=2e-4 --at vneg=V``,
+extracted). The wells cell still counts its
 own areas there as well.
 
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       57.07 dB    54.00 dB
-ss_cold  61.55 dB    60.62 dB
-ff_hot   57.33 dB    53.36 dB
+tt       57.18 dB    54.11 dB
+ss_cold  61.27 dB    60.56 dB
+ff_hot   57.51 dB    53.44 dB
 =======  ==========  ==========
+
+The stability bench in the same configuration
+(``signoff sim CONFIG stability --corner CORNER --at iload=0,2e-4``,
+extracted) gave these phase margins:
+
+=======  ==========  ==========
+Corner   0 uA        200 uA
+=======  ==========  ==========
+tt       59.1 deg    53.1 deg
+ss_cold  61.9 deg    48.2 deg
+ff_hot   55.9 deg    56.8 deg
+=======  ==========  ==========
+
+On the schematics with gate_driver's old wire estimates the same benches gave
+58.73 dB (tt, -1.2 V) and 51.9 deg (ss_cold, 200 uA), so the drawn cells cost
+1.6 dB and 3.7 deg there. With only gate_driver drawn the margin at ss_cold
+and 200 uA is 49.8 deg.
 
 Checking a cell
 ---------------

@@ -156,10 +156,10 @@ CELL_DRAIN_LEVELS = {"isink": 3.5, "icas": 7.5, "bias_ok": 11.5}
 CBIAS_OK_GAP = 1.6
 
 # deep n-well region
-SPINE = 0.4
+SPINE = 0.2
 SPINE_LEVEL = -0.8
 SHIELD = 0.3
-SHIELD_GAP = 0.6
+SHIELD_GAP = 1.0
 GUARD = 0.9
 GUARD_GAP = 0.4
 CAP_LEVEL = -2.4

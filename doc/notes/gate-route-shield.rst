@@ -14,7 +14,11 @@ on each side the VSUB share fell to 0.009 fF. Magic gives a line's fringe to
 the substrate unless neighbours on its own metal take it.
 
 GATE now runs between two VNEG met2 lines from the output cascode to the right
-edge, and GATE's share outside VNEG fell to 5.7 fF (0.7 fF to VSUB). A gap of
-0.3 um between the route and its shields gave 51.4 fF to VNEG, 0.6 um gives
-44.6 fF, and 1.0 um only 41.4 fF with 0.15 fF more to the other nets, so the
-gap is 0.6 um.
+edge, and GATE's share outside VNEG fell to 5.7 fF (0.7 fF to VSUB). The
+shields add to GATE's capacitance to VNEG, which slows the pole at GATE: 51.4
+fF with a 0.4 um route 0.3 um from its shields, 44.6 fF at 0.6 um, and with
+44.6 fF the stability bench's margin at ss_cold and 200 uA was 49.5 deg
+against 51.9 deg on the schematic with the old wire estimates (scratch
+configuration with only gate_driver drawn, extracted). The route is now 0.2 um
+wide with 1.0 um to each shield, which leaves 37.8 fF to VNEG and 5.45 fF to
+the other nets, and the margin is 49.8 deg.
