@@ -6,9 +6,11 @@
 * over it, so no switching node couples into the substrate (VSUB unused).
 
 * PMOS mirror
-* the PBIAS unit itself, W=16 L=16 at 1 uA (62 nA/um, gm/ID 10), 256 um2 for matching against the tail
-xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the PBIAS unit itself, W=8 L=8 at 1 uA (125 nA/um, gm/ID 10), 64 um2 against the tail
+* At W=16 L=16 it matched 1 mV better, but the tail's n-well then took 2300 um2,
+* whose junction charges on every VDD ramp (notes/tail-nwell-area.rst).
+xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS pair, 1 to 8
 * gm/ID 20 at 1 uA, W=12 L=6 for matching; the eight wide units sit at gm/ID 24

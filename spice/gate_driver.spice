@@ -87,7 +87,15 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * VOUT.
 xreq_load VDD REQ VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsense sense_mid VSS VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VNEG hysteresis
+* While parked, 120 kohm under the sense lifts its threshold by about 0.15 V,
+* so VNEG must go that much deeper to release. The start-up's 50 mV of
+* ripple would otherwise toggle PARK at 1 MHz while VNEG ramps through the
+* threshold. RUN shorts the resistor once running.
+xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
+xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver headroom
 * The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
@@ -116,9 +124,17 @@ xschmitt_n1 schmitt_n REQ VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29
 xschmitt_n2 RUN REQ schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xschmitt_nf VDD RUN schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* slew limits on RUN and PARK
+* Both swing between VNEG and VDD, up to 3.8 V, and their routes keep a few
+* fF to the substrate, so a nanosecond edge alone would push several hundred
+* nA into VSUB. 1 pF on each, charged by long-channel drivers, stretches the
+* edges to microseconds. The park still acts well within a 20 us supply ramp.
+xcrun RUN VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcpark PARK VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * PARK buffer
-xpark_p PARK RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_p PARK RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sink-ready gate for the mirror
 * The mirror may only push GATE once the sink holds it. Cf takes about 4 us

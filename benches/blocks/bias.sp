@@ -13,7 +13,7 @@ vdd_load VDDL 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 xbias VDD 0 0 PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 
 * PBIAS unit
-xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vunit UNIT 0 0.6
 
 * error amplifier's PBIAS filter, 150 kohm and 4 pF
@@ -25,16 +25,16 @@ xcbias PBIAS_FILTERED VDDL sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * load and at 200 uA, over every corner of corners/crossings.toml at which it
 * regulates. Here it is the pair's n-well at its highest, 1.031 V at
 * ss_cold_rc_low_vneg_deep (1.015 V at ss_cold).
-xtail1 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail2 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail3 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail4 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail1 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas TAIL_OUT PCAS TAIL VDDL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vtail TAIL_OUT 0 1.04
 
 * ground-side diode load fed 2 uA by two units, with its cascode
-xfeed1 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfeed2 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed1 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed2 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload LOAD FEED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_cas FEED NCAS LOAD 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
