@@ -16,16 +16,16 @@ iload 0 VOUT {iload}
 * leaf blocks, GATE split so that each block's share of its current is seen
 xbias VDD 0 VSUB PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 xamp VDD 0 VSUB PBIAS PCAS NCAS tap_in IOUT NWELL error_amp
-xdriver VDD VNEG 0 VSUB PBIAS5 PCAS5 IOUT GATE ICAS NOVNEG BIAS_OK gate_driver
-xpass VOUT gate_pass VNEG 0 VSUB ICAS NOVNEG BIAS_OK pass_device
-xdivider VREF TAP VOUT 0 divider
-xwells VDD 0 VNEG VSUB NWELL gate_wells wells
+xdriver VDD VNEG 0 VSUB PBIAS5 PCAS5 IOUT GATE ICAS PARK RUN BIAS_OK gate_driver
+xpass VOUT gate_pass VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
+xdivider VREF TAP VOUT 0 VSUB divider
+xwells VDD 0 VNEG VSUB gate_wells VOUT wells
 vgate_pass GATE gate_pass 0
 vgate_wells GATE gate_wells 0
 
-* extra GATE capacitance to VSS for the tolerance sweep
-* It adds to cwire_gate_quiet. Negative values stand for a route that leaves
-* less than the estimate, which .ac accepts.
+* GATE's capacitance to VSS for the tolerance sweep
+* The leaf schematics carry no wire estimates, so this stands for the whole
+* route's capacitance to quiet nets.
 cquiet GATE 0 {cquiet}
 
 * Open: DC closes through the inductor and the 1 F ties tap_in to VSS at 1 MHz.
@@ -57,9 +57,8 @@ foreach vneg_value -1.2 -1.8
     echo "case vneg=$vneg_value iload=$iload_value"
     echo "  pass_vds = $&pass_vds (vdsat $&pass_vdsat), cascode_vds = $&cas_vds (vdsat $&cas_vdsat), sink_vds = $&sink_vds (vdsat $&sink_vdsat)"
     echo "  pass_gm_ms = $&gm_ms, pass_gds_ms = $&gds_ms"
-    let c_quiet = @cquiet[capacitance]+@c.xdriver.cwire_gate_quiet[capacitance]
-    let c_wire = @c.xdriver.cwire_gate[capacitance]
-    set cquiet_value = "$&c_quiet" cwire_value = "$&c_wire"
+    let c_quiet = @cquiet[capacitance]
+    set cquiet_value = "$&c_quiet"
     set gm_value = "$&gm_ms" gds_value = "$&gds_ms" rsink_value = "$&rsink" rhead_value = "$&@r.xdriver.xrz.rhead[resistance]"
     ac lin 1 1meg 1meg
     let gm_s = $gm_value/1e3
@@ -77,10 +76,9 @@ foreach vneg_value -1.2 -1.8
     let i_sink = -4*(v(xdriver.sink_source1)-vn)/rsink/vn*1e9
     let i_rz = -(v(GATE)-v(xdriver.xrz.rb))/rhead/vn*1e9
     let i_quiet = -j(two_pi*1e6*$cquiet_value)*v(GATE)/vn*1e9
-    let i_wire = -j(two_pi*1e6*$cwire_value)*(v(GATE)-vn)/vn*1e9
     let i_pass = -i(vgate_pass)/vn*1e9
     let i_wells = -i(vgate_wells)/vn*1e9
-    let i_rest = -(i_sink+i_rz+i_quiet+i_wire+i_pass+i_wells)
+    let i_rest = -(i_sink+i_rz+i_quiet+i_pass+i_wells)
     let gate_err_pct = mag(gate_err)*100
     let gate_err_deg = ph(gate_err)*180/pi
     let drain_err_pct = mag(drain_err)*100
@@ -94,7 +92,7 @@ foreach vneg_value -1.2 -1.8
     echo "  sink_ref_err_pct = $&ref_err_pct, vcas_err_pct = $&vcas_err_pct"
     echo "  pass current per volt (uA): gm path $&gm_path_ua, gds path $&gds_path_ua, both $&pass_ripple_ua"
     echo "  into GATE per volt (nA, real imaginary):"
-    foreach name i_sink i_rest i_quiet i_wells i_wire i_pass i_rz
+    foreach name i_sink i_rest i_quiet i_wells i_pass i_rz
       let part_re = real($name)
       let part_im = imag($name)
       echo "    $name $&part_re $&part_im"
