@@ -191,16 +191,17 @@ the core's cells keep their estimates (6 fF on each divider net) in
 Error amplifier
 ---------------
 
-The error amplifier uses three wells. The input pair has its own n-well on
-NWELL at the upper left. The NMOS diode loads, the IOUT copies and all three
+The error amplifier is drawn in three parts. The input pair has its own n-well
+on NWELL at the upper left. The NMOS diode loads, the IOUT copies and all three
 NMOS cascodes sit at the lower left in a p-well at VSS inside a deep n-well,
 which ``isolation`` draws with its n-tap ring on VSS and its p-tap ring on
-VSUB. The tail, its cascode and the PBIAS filter resistor (xrpbias) are in an
-n-well on VDD at the right, and the 45 x 45 um capacitor (xcbias) lies over the
-tail and the resistor. A p-tap ring on VSUB surrounds the cell and is joined to
-the deep n-well's own p-tap ring on met1. The two PMOS n-wells keep 4.5 um from
-the deep n-well (nwell.7), and it is this spacing, not the pair's, that sets
-how far right the tail sits.
+VSUB. The tail and its cascode are at the right in two small n-wells on VDD,
+one a row, with the PBIAS filter resistor (xrpbias) between them on an n-well
+at VSS. The 45 x 45 um capacitor (xcbias) lies over all three. A p-tap ring on
+VSUB surrounds the cell and is joined to the deep n-well's own p-tap ring on
+met1. The tail's n-wells and the VSS n-well keep 4.5 um from the deep n-well
+(nwell.7), and it is this spacing, not the pair's 1.5 um, that sets how far
+right they sit.
 
 Each side of the pair is split into eight W=12 L=1 units, placed with a dummy
 at each end::
@@ -235,42 +236,84 @@ track above it. IOUT joins the two IOUT cascode drains on met2 and leaves on
 met3 from the right-hand one, and NCAS leaves the cascode gate bar on met3
 beside it.
 
-Each tail row is one generator call of three W=16 L=16 fingers, with the
-right-hand finger as a dummy on VDD. The lower row has its gates on top and the
-upper row is mirrored, so both gate bars face a channel between the rows. In
-that channel lie xrpbias and a VDD n-tap strip. xrpbias is four res_high_po
-units of w=0.35 l=40.25 in series, turned to run along the channel, and LVS
-merges them into the schematic's l=161. With an even count both of its ends
-come out at the left, where a met1 junction joins the two gate bars to the
-upper unit's end and a met1 to met4 stack takes pbias_filtered to the
-capacitor's top plate. PBIAS leaves the lower unit's end on met3 for the top
-edge. The tap strip is needed because each row is 16 um tall, and with taps
-only on the ring the far edge of each row was more than 15 um from an n-tap
-(LU.3). The tail cascode stands at the upper row's left end, next to the pair,
-and its drain reaches the pair's NWELL track after a few um of met2.
+The tail is laid out around the PBIAS filter, from top to bottom::
+
+    upper ring (VDD)
+    PCAS  cascode  upper row, W=16 L=16 x 2, gates down
+    upper ring
+                                                 gap 1.27 um
+    VSS n-tap  xrpbias, four units along the channel    VSS n-well
+                                                 gap 1.27 um
+    lower ring
+                   lower row, W=16 L=16 x 2, gates up
+    lower ring (VDD)
+
+Each row is one generator call of two W=16 L=16 fingers that share the drain
+strip in the middle, so each finger has one end of the row beside it and all
+four see the same surroundings. The rows have no dummies. A dummy at one end
+only makes the two fingers of a row unlike each other, and a dummy at each end
+would not help the match that matters either, which is the tail against the
+bias cell's PBIAS device in another cell. Leaving them out takes 606 um2 off
+the VDD n-wells. ``TAIL_DUMMIES`` puts them back at the right end of each row,
+and with one a row the cell passed drc, lvs and pex at 4914 um2, with 1947 um2
+of VDD n-well.
+
+Each row has its own n-well and a full n-tap ring. A 16 um row needs a tap
+along both long sides to keep every p-diffusion within 15 um of one (LU.3), so
+a ring costs little more than one tap strip shared between the rows would.
+The rings keep 0.3 um from the diffusion and the gate contacts, and the n-well
+ends 0.18 um beyond the tap (diff/tap.10). The rings are joined on met1 across
+the channel at their right-hand sides.
+
+xrpbias is four res_high_po units of w=0.35 l=40.25 in series, turned to run
+along the channel, and LVS merges them into the schematic's l=161. They lie on
+an n-well at VSS, 1.27 um from both tail wells (nwell.2a), so the resistor's
+body is VSS and its poly leaves the VDD n-well. The VSS n-well is not inside
+the deep n-well, because a deep n-well must keep 4.5 um from each tail well
+(nwell.7), which would more than double the channel and lengthen
+pbias_filtered. Its n-tap stands at the resistor's left end and reaches the
+deep n-well's n-tap ring on met2.
+
+With an even count both ends of xrpbias come out at the left. There a met2
+bridge, 9.6 um long, joins the two gate bars across both ring sides and lands
+on the upper unit's end on the way. From the bridge, 2.4 um of met2 takes
+pbias_filtered to a met2 to met4 stack for the capacitor's top plate, just
+below the PCAS landing. PBIAS leaves the lower unit's end on met2 and rises to
+the top edge on met3 beside PCAS, both columns inside the upper well's left
+end. The tail cascode stands at the upper row's left end, next to the pair,
+mirrored so that its gate and the PCAS landing face down, and its drain reaches
+the pair's NWELL track after a few um of met2.
+
+xcbias sits as far left as the PCAS and PBIAS columns allow (1.5 um from capm)
+and covers both tail wells and the VSS n-well. Where it overhangs the tail on
+the right, the VSS n-well runs on beneath it, 1.27 um from the tail wells, so
+its bottom plate lies over VDD or VSS except in the three 1.27 um gaps and a
+0.65 um rim at the top and bottom. The bottom plate reaches VDD through a met1
+to met3 stack on the lower ring's left side, beside capm, because no via2 may
+lie under capm (capm.8, notes/mim-via2.rst).
 
 W, L, unit and dummy counts are the constants at the top of
-``layout/error_amp.py``, and the placement follows them. A resized copy (pair
-W=96 in four units a side, loads W=10 L=6 with two dummies a side, tail W=12
-L=12 with two dummies a row) passed ``signoff run CONFIG --only drc,lvs,pex``
+``layout/error_amp.py``, and the placement follows them. An earlier resized
+copy of the pair and the loads (pair W=96 in four units a side, loads W=10 L=6
+with two dummies a side) passed ``signoff run CONFIG --only drc,lvs,pex``
 against a schematic of the same sizes.
 
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
-TAP        met3   left edge, y = 46.81 um
-PCAS       met3   top edge, x = 45.78 um
-PBIAS      met3   top edge, x = 49.80 um
+TAP        met3   left edge, y = 46.71 um
+PCAS       met3   top edge, x = 45.58 um
+PBIAS      met3   top edge, x = 44.48 um
 IOUT       met3   bottom edge, x = 30.17 um
-NCAS       met3   bottom edge, x = 32.09 um
-VDD        met1   the tail's n-tap ring
+NCAS       met3   bottom edge, x = 32.10 um
+VDD        met1   the upper tail well's n-tap ring
 VSS        met1   the deep n-well's n-tap ring
 NWELL      met1   the pair's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 100.09 x 49.82 um (4986 um2, ``error_amp.area_um2``). Its
-extracted netlist carries 854 fF of wiring in all. Of that, 222 fF lies from
+The cell is 95.87 x 49.72 um (4766 um2, ``error_amp.area_um2``). Its
+extracted netlist carries 855 fF of wiring in all. Of that, 229 fF lies from
 pbias_filtered to VDD, 175 fF of it the capacitor's own plate to plate wiring
 (see Devices). These are the signal nets that matter, extracted by
 ``signoff run CONFIG --only drc,lvs,pex``:
@@ -280,14 +323,43 @@ Net        Extracted  Largest parts
 =========  =========  =====================================================
 TAP        20.6 fF    12.4 fF to NWELL, 6.1 fF to load_tap, 0.8 fF to VSUB,
                       0.7 fF to load_ground, 0.6 fF to VSS
-IOUT       8.0 fF     2.4 fF to VSS, 2.1 fF to NCAS, 1.6 fF to iout_source
-NWELL      136.5 fF   69.3 fF to VSUB (the n-well junction), 20.8 fF to
+IOUT       7.9 fF     2.4 fF to VSS, 2.1 fF to NCAS, 1.6 fF to iout_source
+NWELL      137.3 fF   69.4 fF to VSUB (the n-well junction), 20.8 fF to
                       load_tap, 20.0 fF to load_ground
 =========  =========  =====================================================
 
 Most of TAP's capacitance couples inside the pair's units to their own sources,
 drains and n-well. It doubled with the pair's width (10.7 fF at W=48), and only
 1.4 fF goes to VSUB and VSS.
+
+Every net's capacitance to VSUB in the same extraction is listed below. VDD
+has the largest share that moves on a supply ramp, and at 0.1 V/us its 178 fF
+carries 18 nA into the substrate. It was 287 fF when the tail, its dummies
+and the resistor shared one n-well. Beyond the n-wells' own junction, VDD's
+figure is the fringe of the rings and of the bottom plate near the wells'
+edges. VSS includes the VSS n-well under the resistor, and like the deep
+n-well it stays at the substrate's potential, so it draws no current on a
+ramp.
+
+======================  =========  ==============================================
+Net                     To VSUB    Where it comes from
+======================  =========  ==============================================
+VSS                     200.5 fF   the deep n-well, its n-well ring and the VSS
+                                   n-well of the resistor
+VDD                     177.8 fF   the two tail n-wells, the rings' and the bottom
+                                   plate's fringe
+NWELL                   69.4 fF    the pair's n-well
+pbias_filtered          6.81 fF    mostly the top plate (notes/ccas-substrate.rst)
+tail_drain              1.51 fF
+PBIAS                   1.26 fF
+NCAS                    0.87 fF
+TAP                     0.80 fF
+xrpbias's inner nodes   0.74 fF    three nodes together
+load_ground             0.59 fF
+IOUT                    0.54 fF
+PCAS                    0.31 fF
+load_tap                0.02 fF
+======================  =========  ==============================================
 
 Like the divider, the cell carries its wells' junctions as capacitors. Once
 error_amp is simulated from its layout, ``spice/wells.spice`` must leave these
@@ -296,15 +368,15 @@ areas out of its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-NWELL n-well to VSUB   601 um2     109 um      69.3 fF
-VDD n-well to VSUB     2301 um2    193 um      287.1 fF with the capacitor's bottom
-                                               plate over the substrate
-deep n-well to VSUB    856 um2     119 um      113.6 fF from VSS
+NWELL n-well to VSUB   601 um2     109 um      69.4 fF
+VDD n-wells to VSUB    1342 um2    219 um      177.8 fF, 690 um2 upper and 651 um2
+                                               lower
+VSS n-well to VSUB     699 um2     189 um      200.5 fF from VSS for these two and
+deep n-well to VSUB    856 um2     119 um      the deep n-well's n-well ring
 =====================  ==========  ==========  ======================================
 
 Note that the pair's n-well is four times the 150 um2 that the wells
-cell gives it, and the tail's n-well is larger than the 2000 um2 it gives all
-the VDD n-wells together.
+cell gives it.
 
 Pass device
 -----------

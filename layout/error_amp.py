@@ -29,7 +29,7 @@ IOUT_CASCODE_WIDTH = 16
 TAIL_WIDTH = 16
 TAIL_LENGTH = 16
 TAIL_UNITS = 4
-TAIL_DUMMIES = 1
+TAIL_DUMMIES = 0
 TAIL_CASCODE_WIDTH = 8
 TAIL_CASCODE_LENGTH = 1
 
@@ -44,8 +44,8 @@ IOUT_CASCODE_UNITS = round(IOUT_CASCODE_WIDTH / CASCODE_WIDTH)
 if IOUT_CASCODE_UNITS != IOUT_COPIES:
     raise ValueError("the IOUT cascode needs one unit above each IOUT copy")
 
-# The tail is two facing rows of fingers, each row ending in its dummies. An even count of
-# resistor units brings both ends of the PBIAS filter out on the same side.
+# The tail is two facing rows of fingers, each row ending in its dummies, if any. An even
+# count of resistor units brings both ends of the PBIAS filter out on the same side.
 TAIL_ROW_UNITS = TAIL_UNITS // 2
 if TAIL_UNITS % 4:
     raise ValueError("each tail row needs an even number of units to end on VDD")
@@ -90,12 +90,13 @@ ROW_CHANNEL = 2.0
 # A load's drain climbs to its cascode beside the strip, not on it, because the strip
 # ends 0.05 um from the gate contact's met1.
 LINK_OFFSET = 0.1
-# The tail rows are too tall for latch-up (LU.3) with taps only on the ring, so a VDD tap
-# strip runs along the channel between them, below the resistor.
-CHANNEL_TAP_GAP = 0.5
-# resistor outline to the channel tap and to the upper gate bar, and its pads to the junction
-RESISTOR_GAP = 0.6
-JUNCTION_WIDTH = 0.6
+# The tail rows sit in two VDD n-wells of their own, each in a full n-tap ring because a
+# 16 um row needs a tap along both long sides (LU.3). The PBIAS resistor lies between them
+# on a VSS n-well, which also runs on under the capacitor's overhang.
+WELL_GAP = 1.27
+TAIL_NWELL_MARGIN = 0.18
+RESISTOR_MARGIN = 0.3
+RESISTOR_TAP_GAP = 0.6
 JUNCTION_GAP = 0.3
 
 # unrelated met3 must stay 1.34 um from the MIM's capm layer (Magic's capm.11)
@@ -407,30 +408,57 @@ def placed(reference, layer):
 
 
 def tail_block(devices):
-    """Tail rows facing across the PBIAS resistor, with the tail cascode, in the VDD n-well."""
+    """Tail rows in two VDD n-wells facing across the PBIAS resistor, with the tail cascode,
+    and the capacitor over all."""
     block = Block("error_amp_tail_block")
     cell = block.cell
     tail = devices["error_amp_tail"]
     diff = shapes(tail, "diff")[0]
-    lower = Unit(cell, tail, (diff[2] - diff[0]) / 2, 0)
-    reach = bounds(lower.gates)[3] - centre(lower.diff)[1]
+    width, height = diff[2] - diff[0], diff[3] - diff[1]
 
-    # channel tap just over the lower gate bar, from the junction to the ring's right side
-    junction_x0 = lower.strips[0][0]
-    junction_x1 = junction_x0 + JUNCTION_WIDTH
-    tap_y0 = bounds(lower.gates)[3] + CHANNEL_TAP_GAP
-    tap_y1 = tap_y0 + TAP_WIDTH
+    # lower row, gates on top
+    lower = Unit(cell, tail, width / 2, height / 2)
+    reach = bounds(lower.gates)[3] - lower.diff[3]
+    lower_ring = ring_around(block, bounds([lower.diff] + lower.gates), "n")
+    lower_well = rect(cell, "nwell", *grow(lower_ring, TAIL_NWELL_MARGIN))
 
-    # resistor turned along the channel above the tap, its pads clear of the junction
+    # resistor turned along the channel, the PBIAS pad's via just left of the gate junction
+    junction = lower.gates[0][0]
     resistor = gdstk.Reference(devices["error_amp_rpbias"], (0, 0), rotation=math.pi / 2)
     (x0, y0), _ = resistor.bounding_box()
     pads = placed(resistor, "met1")
-    resistor.origin = (snap(junction_x1 + JUNCTION_GAP - min(p[0] for p in pads)),
-                       snap(tap_y1 + RESISTOR_GAP - y0))
+    resistor.origin = (snap(junction - JUNCTION_GAP - TRACK - min(p[0] for p in pads)),
+                       snap(lower_well[3] + WELL_GAP + RESISTOR_MARGIN - y0))
     cell.add(resistor)
     (x0, y0), (x1, y1) = resistor.bounding_box()
-    outline = (x0, y0, x1, y1)
-    upper = Unit(cell, tail, centre(lower.diff)[0], y1 + RESISTOR_GAP + reach, flip=True)
+    outline = tuple(snap(v) for v in (x0, y0, x1, y1))
+
+    # VSS n-tap beyond the resistor's inner end
+    tap = (outline[0] - RESISTOR_TAP_GAP - TAP_WIDTH, outline[1],
+           outline[0] - RESISTOR_TAP_GAP, outline[3])
+    tap_strip(cell, tap, "n")
+
+    # upper row mirrored, gates down, the cascode at its left end sharing its top edge
+    upper_well_y0 = outline[3] + RESISTOR_MARGIN + WELL_GAP
+    y = upper_well_y0 + TAIL_NWELL_MARGIN + TAP_WIDTH + RING_GAP + reach
+    upper = Unit(cell, tail, centre(lower.diff)[0], y + height / 2, flip=True)
+    device = devices["error_amp_tail_cascode"]
+    probe = Unit(gdstk.Cell("probe"), device, 0, 0)
+    cascode_width = probe.diff[2] - probe.diff[0]
+    cascode_height = probe.diff[3] - probe.diff[1]
+    cascode = Unit(cell, device, upper.diff[0] - UNIT_SPACE - cascode_width / 2,
+                   upper.diff[3] - cascode_height / 2, flip=True)
+    gate = cascode.gates[0]
+    pcas = square(centre(gate)[0], gate[1] - LANDING_GAP - LANDING / 2)
+    rect(cell, "met1", pcas[0], pcas[3], pcas[2], gate[3])
+    stack(cell, pcas, "met1", "met3")
+    inner = bounds([upper.diff, cascode.diff, pcas] + upper.gates + cascode.gates)
+    upper_ring = ring_around(block, inner, "n")
+    upper_well = rect(cell, "nwell", *grow(upper_ring, TAIL_NWELL_MARGIN))
+    for unit in (lower, upper):
+        rect(cell, "psdm", *grow(unit.diff, IMPLANT_MARGIN))
+    rect(cell, "psdm", *grow((cascode.diff[0], cascode.diff[1], upper.diff[2], cascode.diff[3]),
+                             IMPLANT_MARGIN))
 
     # fingers alternate VDD and tail_drain, dummies all VDD
     supply = {"lower": [], "upper": []}
@@ -441,16 +469,23 @@ def tail_block(devices):
                 drains[name].append(strip)
             else:
                 supply[name].append(strip)
-        dummies = bounds(unit.gates[TAIL_ROW_UNITS:])
-        for strip in unit.strips[TAIL_ROW_UNITS + 1:]:
-            tie(cell, dummies, strip)
+        if TAIL_DUMMIES:
+            dummies = bounds(unit.gates[TAIL_ROW_UNITS:])
+            for strip in unit.strips[TAIL_ROW_UNITS + 1:]:
+                tie(cell, dummies, strip)
+    for strip in supply["lower"]:
+        rect(cell, "met1", strip[0], lower_ring[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
+    for strip in supply["upper"]:
+        rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], upper_ring[3] - TAP_WIDTH / 2)
 
-    # pbias_filtered: both gate bars out to a junction at the left end of the channel
-    bars = []
+    # pbias_filtered: a met2 bridge joins both gate bars over the rings and the resistor's end
+    pads = []
     for unit in (lower, upper):
-        active = bounds(unit.gates[:TAIL_ROW_UNITS])
-        bars.append(rect(cell, "met1", junction_x0, active[1], active[2], active[3]))
-    junction = rect(cell, "met1", junction_x0, bars[0][1], junction_x1, bars[1][3])
+        bar = rect(cell, "met1", *bounds(unit.gates[:TAIL_ROW_UNITS]))
+        y = centre(bar)[1]
+        pads.append((junction, y - PAD_WIDTH / 2, junction + TRACK, y + PAD_WIDTH / 2))
+        stack(cell, pads[-1], "met1", "met2")
+    bridge = rect(cell, "met2", junction, pads[0][1], junction + TRACK, pads[1][3])
 
     # series links, alternating ends; the top unit's left end is pbias_filtered, the bottom's PBIAS
     pads = placed(resistor, "met1")
@@ -462,54 +497,72 @@ def tail_block(devices):
         top, bottom = end[index], end[index + 1]
         rect(cell, "met1", top[0], bottom[1], top[2], top[3])
     first, last = ends["left"][0], ends["left"][-1]
-    rect(cell, "met1", junction[2], first[1], first[0], first[3])
-    pbias = square(last[2] - LANDING / 2, centre(last)[1])
-    stack(cell, pbias, "met1", "met3")
-    filtered = square(centre(junction)[0], centre(outline)[1])
-    stack(cell, filtered, "met1", "met4")
+    if not (first[0] <= bridge[0] and bridge[2] <= first[2]):
+        raise RuntimeError("the gate junction misses the resistor's pad")
+    y = centre(first)[1]
+    stack(cell, (bridge[0], y - PAD_WIDTH / 2, bridge[2], y + PAD_WIDTH / 2), "met1", "met2")
+    y = centre(last)[1]
+    pbias_via = (last[0], y - PAD_WIDTH / 2, last[0] + TRACK, y + PAD_WIDTH / 2)
+    stack(cell, pbias_via, "met1", "met2")
 
-    # tail cascode at the upper row's left end, sharing its top edge
-    device = devices["error_amp_tail_cascode"]
-    probe = Unit(gdstk.Cell("probe"), device, 0, 0)
-    width = probe.diff[2] - probe.diff[0]
-    height = probe.diff[3] - probe.diff[1]
-    cascode = Unit(cell, device, upper.diff[0] - UNIT_SPACE - width / 2,
-                   upper.diff[3] - height / 2)
-    levels = {"tail_drain": centre(cascode.diff)[1] - height / 4,
-              "NWELL": centre(cascode.diff)[1] + height / 4}
+    # capacitor over both wells, as far left as the met3 of PCAS and PBIAS allows
+    mim = devices["error_amp_cbias"]
+    plate = shapes(mim, "met3")[0]
+    capm = [p.bounding_box() for p in mim.get_polygons(layer=CAPM[0], datatype=CAPM[1])][0]
+    top_plate = max(shapes(mim, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    column = centre(pcas)[0]
+    mx = snap(column + STUB / 2 + CAPM_SPACE - capm[0][0])
+    my = snap((lower_well[1] + upper_well[3]) / 2 - (plate[1] + plate[3]) / 2)
+    cell.add(gdstk.Reference(mim, (mx, my)))
+    plate = shifted(plate, mx, my)
+    top_plate = shifted(top_plate, mx, my)
 
-    # tail_drain: lower drains climb on met2 to the track over the upper row
+    # pbias_filtered up to the top plate below the PCAS landing, PBIAS up beside it
+    y = centre(first)[1]
+    filtered = square(column, y)
+    stack(cell, filtered, "met2", "met4")
+    rect(cell, "met2", filtered[0], y - TRACK / 2, bridge[2], y + TRACK / 2)
+    rect(cell, "met4", filtered[0], filtered[1], top_plate[0] + 1.0, filtered[3])
+    y = centre(last)[1]
+    pbias = square(column - STUB - LANDING_GAP, y)
+    stack(cell, pbias, "met2", "met3")
+    rect(cell, "met2", pbias[0], y - TRACK / 2, pbias_via[2], y + TRACK / 2)
+
+    # VSS n-well under the resistor and the capacitor's overhang
+    channel = rect(cell, "nwell", min(upper_well[0], tap[0] - TAIL_NWELL_MARGIN),
+                   lower_well[3] + WELL_GAP, outline[2] + RESISTOR_MARGIN,
+                   outline[3] + RESISTOR_MARGIN)
+    apron = (max(lower_well[2], upper_well[2]) + WELL_GAP, lower_well[1],
+             max(plate[2], channel[2]), upper_well[3])
+    if apron[2] > apron[0]:
+        rect(cell, "nwell", *apron)
+
+    # rings joined across the channel on met1, and to the bottom plate beside capm, since
+    # no via2 may lie under it
+    rect(cell, "met1", *bounds([side(lower_ring, "right"), side(upper_ring, "right")]))
+    box = side(lower_ring, "left")
+    y = centre(box)[1]
+    stack(cell, (box[0], y - LANDING / 2, box[2], y + LANDING / 2), "met1", "met3")
+    rect(cell, "met3", box[0], y - LANDING / 2, plate[0] + STUB, y + LANDING / 2)
+
+    # tail_drain: the lower drain climbs on met2 to the track over the upper row
+    levels = {"tail_drain": centre(cascode.diff)[1] - cascode_height / 4,
+              "NWELL": centre(cascode.diff)[1] + cascode_height / 4}
     y = levels["tail_drain"]
     connect(cell, drains["upper"] + [cascode.strips[1]], y)
-    low = centre(lower.diff)[1] + (lower.diff[3] - lower.diff[1]) / 4
+    low = centre(lower.diff)[1] + height / 4
     for strip in drains["lower"]:
         x = centre(strip)[0]
         stack(cell, (x - PAD_WIDTH / 2, low - TRACK / 2, x + PAD_WIDTH / 2, low + TRACK / 2),
               "met1", "met2")
         rect(cell, "met2", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, y + TRACK / 2)
 
-    gate = cascode.gates[0]
-    pcas = square(centre(gate)[0], gate[3] + LANDING_GAP + LANDING / 2)
-    rect(cell, "met1", pcas[0], gate[1], pcas[2], pcas[1])
-    stack(cell, pcas, "met1", "met3")
-
-    inner = bounds([lower.outline, upper.outline, cascode.outline, outline, pcas, filtered])
-    ring = ring_around(block, inner, "n")
-    nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
-    rect(cell, "psdm", *grow(lower.diff, IMPLANT_MARGIN))
-    rect(cell, "psdm", *grow(bounds([upper.diff, cascode.diff]), IMPLANT_MARGIN))
-    bottom, top = side(ring, "bottom"), side(ring, "top")
-    tap_strip(cell, (junction_x1 + CHANNEL_TAP_GAP, tap_y0, side(ring, "right")[0], tap_y1), "n")
-    for strip in supply["lower"]:
-        rect(cell, "met1", strip[0], bottom[1] + TAP_WIDTH / 2, strip[2], strip[1] + 0.01)
-    for strip in supply["upper"]:
-        rect(cell, "met1", strip[0], strip[3] - 0.01, strip[2], top[1] + TAP_WIDTH / 2)
-
-    # NWELL leaves the ring to the left on met2
+    # NWELL leaves the upper ring to the left on met2
     drain = connect(cell, cascode.strips[:1], levels["NWELL"])
-    block.boxes["NWELL"] = rect(cell, "met2", ring[0] - NWELL_MARGIN, drain[1], drain[2], drain[3])
-    block.boxes.update({"PBIAS": pbias, "PCAS": pcas, "pbias_filtered": filtered,
-                        "ring": ring, "nwell": nwell})
+    block.boxes["NWELL"] = rect(cell, "met2", upper_well[0], drain[1], drain[2], drain[3])
+    block.boxes.update({"PBIAS": pbias, "PCAS": pcas, "VSS": tap, "ring": upper_ring,
+                        "lower_well": lower_well, "upper_well": upper_well, "channel": channel,
+                        "plate": plate})
     return block
 
 
@@ -538,38 +591,27 @@ def draw(devices):
 
     # tail beside the pair and clear of the deep n-well, its NWELL exit in line with the pair's
     tail = tail_block(devices)
+    nwells = ("lower_well", "upper_well", "channel")
     tx = max(pair.boxes["nwell"][2] + NWELL_SPACE,
-             wells["dnwell"][2] + DNWELL_SPACE) - tail.boxes["nwell"][0]
+             wells["dnwell"][2] + DNWELL_SPACE) - min(tail.boxes[key][0] for key in nwells)
     ty = centre(pair.boxes["NWELL"])[1] - centre(tail.boxes["NWELL"])[1]
     tail.shift(tx, ty)
-    if distance(tail.boxes["nwell"], wells["dnwell"]) < DNWELL_SPACE:
-        raise RuntimeError("the tail's n-well is too close to the deep n-well")
+    nwells = [tail.boxes[key] for key in nwells]
+    if min(distance(box, wells["dnwell"]) for box in nwells) < DNWELL_SPACE:
+        raise RuntimeError("a tail n-well is too close to the deep n-well")
+    if tail.boxes["plate"][0] < pair.boxes["nwell"][2]:
+        raise RuntimeError("the capacitor reaches over the pair's n-well")
     tail.merge(cell)
 
-    # capacitor over the tail, clear of the met3 landings and of the loads
-    mim = devices["error_amp_cbias"]
-    plate = shapes(mim, "met3")[0]
-    capm = [p.bounding_box() for p in mim.get_polygons(layer=CAPM[0], datatype=CAPM[1])][0]
-    top_plate = max(shapes(mim, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-    left = max(centre(tail.boxes["PBIAS"])[0] + STUB / 2, tail.boxes["pbias_filtered"][2])
-    left += CAPM_SPACE
-    left = max(left, wells["outline"][2] + OUTER_GAP)
-    ring_top = side(tail.boxes["ring"], "top")
-    mx = snap(left - capm[0][0])
-    my = snap(ring_top[1] - plate[3])
-    cell.add(gdstk.Reference(mim, (mx, my)))
-    plate = shifted(plate, mx, my)
-    top_plate = shifted(top_plate, mx, my)
-
-    # VDD to the bottom plate from the tail ring's top side, with a tab if the plate is beyond it
-    x = snap(min(max(plate[0] + 2.0, ring_top[0] + 1.0), ring_top[2] - 1.0))
-    stack(cell, (x - LANDING / 2, ring_top[1], x + LANDING / 2, ring_top[3]), "met1", "met3")
-    if x - LANDING / 2 < plate[0]:
-        rect(cell, "met3", x - LANDING / 2, ring_top[1] - STUB, plate[0] + STUB, ring_top[3])
-
-    # pbias_filtered from the top plate to the tail's gate junction
-    landing = tail.boxes["pbias_filtered"]
-    rect(cell, "met4", landing[0], landing[1], top_plate[0] + 1.0, landing[3])
+    # VSS to the resistor's n-well from the deep n-well's n-tap ring, on met2
+    tap = tail.boxes["VSS"]
+    right = side(ntap, "right")
+    y = centre(tap)[1]
+    if not right[1] + LANDING <= y <= right[3] - LANDING:
+        raise RuntimeError("the resistor's n-tap is out of reach of the n-tap ring")
+    for box in (tap, right):
+        stack(cell, (box[0], y - TRACK / 2, box[2], y + TRACK / 2), "met1", "met2")
+    rect(cell, "met2", right[0], y - TRACK / 2, tap[2], y + TRACK / 2)
 
     # NWELL: the pair's track runs on to the tail cascode
     route = tail.boxes["NWELL"]
