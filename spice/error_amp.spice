@@ -8,10 +8,10 @@
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one wide device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
-xtail1 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail2 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail1 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail2 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PBIAS filter, 150 kohm and 4 pF to VDD
@@ -19,7 +19,7 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 * charges over about 2 us (with the tail's own gates) and its junction to the
 * substrate injects little. A larger resistor costs VDD rejection: 500 kohm
 * left 26.9 dB at ss_cold against 30.1 dB with 150 kohm. Its body is VSS, so
-* it lies over the deep n-well rather than the tail's VDD n-well.
+* it lies over a VSS n-well between the tail's two VDD n-wells.
 xrpbias PBIAS pbias_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=161
 xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 

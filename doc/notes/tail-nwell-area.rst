@@ -11,9 +11,11 @@ PMOS cells). Every farad of that carries C dV/dt on a VDD ramp, about 0.1 V/us
 on 20 us. The plan's budget was 3000 um2 of VDD n-well for the whole
 regulator.
 
-Two changes follow. The tail units and the PBIAS units they mirror are back to
-W=8 L=8, which costs about 0.3 mV of output sigma (doc/mismatch.rst ranks the
-PBIAS mirror fourth) and a quarter of the tail's n-well. The resistors of the
-VDD-side cells, and the error amplifier's PBIAS filter resistor, now have
-their bodies on VSS and lie over the deep n-well, whose junction to the
-substrate sits on the quiet VSS.
+Two changes follow. The resistors of the VDD-side cells, and the error
+amplifier's PBIAS filter resistor, now have their bodies on VSS and lie over
+VSS n-wells, whose junction to the substrate sits on the quiet VSS. The tail
+is drawn in two small VDD n-wells with no dummies, 1342 um2 in all, which
+gives 178 fF from VDD to VSUB. Going back to W=8 L=8 for the tail and the
+PBIAS units would save about 800 um2 more at about 0.3 mV of output sigma;
+that was tried on the schematic and dropped, because the drawn tail would have
+needed another layout pass.
