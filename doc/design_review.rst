@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan. Each finding below came with a failing case
 worked through the plan; the plan was changed and no requirement was eased.
-A second pass over the plan and specification added cases R2-1 to R2-4. The
-last column names the run that covers each finding and whether that run meets
-it today. Every figure is from ``signoff run signoff/ebewellbias.toml``
-(``make check``) on the schematic netlists, worst over the three corners.
+A second pass over the plan and specification added cases R2-1 to R2-4, and a
+review of the first cut on transistors added R3-1 to R3-7. The last column
+names the run that covers each finding and whether that run meets it today.
+Rows 1 to R2-4 give figures of the first cut from ``signoff run
+signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
+corners. Rows R3-1 to R3-7 give the run that made each figure and whether it
+was the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,73 @@ it today. Every figure is from ``signoff run signoff/ebewellbias.toml``
      - ICAS is made in gate_driver behind the same NOVNEG switch as ISINK and
        reaches pass_device through its ICAS port, which replaces PBIAS5.
      - ``undriven`` (undriven_vneg; met, 0.53 mV).
+   * - R3-1
+     - At ss_cold, 200 uA and 1 MHz the loop gives no help, so rejection is
+       the open-loop feedthrough: GATE's error times the pass gm and the pass
+       drain's error times a gds made high by 0.12 V of pass VDS. Extra GATE
+       wiring to quiet nets loses about 0.5 dB per fF.
+     - High
+     - Cascode W=200 L=1 and a 250 kohm VCAS resistor share the headroom at
+       every corner; the mirror switch's charge cancels GATE's quiet
+       capacitance; 0.8 pF holds BIAS_OK, whose ripple reached GATE through
+       PBIAS5 and the sink. GATE is routed between VNEG shields. The 58 dB
+       design target is met at ss_cold and missed by up to 4 dB at tt and
+       ff_hot with VNEG -1.8 V.
+     - ``ripple`` (vneg_rejection) and ``core_vneg_rejection`` on the
+       extracted core; ``benches/blocks/feedthrough.sp`` for the
+       decomposition and the tolerance sweep (doc/rejection.rst).
+   * - R3-2
+     - Mismatch took 21 of the 30 mV: sigma 6.6 to 7.4 mV.
+     - High
+     - Contributors ranked by runs with one group at four times the area
+       (doc/mismatch.rst); the pair, the PBIAS units, the beta multiplier's
+       NMOS and their copies were enlarged and the loads cascoded. Sigma
+       5.05 to 5.79 mV on the schematic; the 4.5 mV design target is missed
+       after three recorded attempts (doc/notes/mismatch-attempts.rst).
+     - ``dc`` with 30 samples at every corner (output_high, output_low);
+       300 samples in ``make corners``.
+   * - R3-3
+     - VOUT reached 328 mV at ss_cold, 1000 us ramps, VNEG first, as VDD
+       fell through 1.35 to 1.05 V with the loop out of headroom and the bias
+       still running.
+     - High
+     - A driver-headroom comparator (a 5 V PMOS replica of the driver's
+       diode) asserts the park below about 1.47 V at ss_cold, with
+       hysteresis (doc/notes/vout-positive-peak.rst,
+       doc/notes/headroom-release.rst).
+     - ``startup`` (startup_vout_peak) and ``sweep`` (sweep_vout_peak).
+   * - R3-4
+     - The worst substrate current came from the pair's n-well stepping when
+       the bias starts, and drawn wells add to it.
+     - Medium
+     - 150 kohm in series with the tail's filter; the resistor bodies of the
+       VDD-side cells on VSS so that poly leaves the VDD n-wells; PARK and
+       RUN slew-limited, since their edges into a few fF to the substrate
+       gave 260 to 385 nA (doc/notes/startup-substrate.rst,
+       tail-nwell-area.rst, park-slew.rst). The wells cell holds a PNP at
+       the VOUT clamps' p+.
+     - ``startup`` (substrate_current) on the extracted core.
+   * - R3-5
+     - A VNEG window in which GATE was parked and VOUT not clamped gave
+       +600 mV in a DC sweep; the start-up bench's ripple hid it.
+     - High
+     - One Schmitt-triggered PARK drives the park, both VOUT clamps (an NMOS
+       on PARK and a PMOS on RUN) and the ISINK and ICAS switches, with
+       about 150 mV of VNEG hysteresis.
+     - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
+       (sweep_vout_peak). The first cut reads 507 and 594 mV there.
+   * - R3-6
+     - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin
+       54.4 deg.
+     - Medium
+     - The sense pull-up went from 1 to 2 Mohm. The quiescent and VDD
+       rejection design targets (55 uA, 30 dB) are missed narrowly; see the
+       closing figures of the last run.
+     - ``quiescent``, ``supply``, ``stability``.
+   * - R3-7
+     - The pfet_01v8 knee note gave the pair as W=24 L=1 while the netlist
+       had W=48 L=1.
+     - Low
+     - The note now describes the W=96 L=1 pair.
+     - Read against spice/error_amp.spice.
+
