@@ -6,9 +6,8 @@ The core (error_amp, gate_driver, pass_device and divider) is drawn by
 kit's own Magic generators draw every transistor, resistor and MIM capacitor,
 and our scripts place them, wire them on li1 to met4, add the wells and rings
 and label the ports. Each leaf cell is its own GDS with its ports labelled on
-metal in its top cell, and the core places the cells. Today the divider, the
-error amplifier and the pass device are drawn.
-error amplifier and the gate driver are drawn.
+metal in its top cell, and the core places the cells. All four cells are
+drawn.
 
 ``make layout`` runs ``python3 layout/core.py`` in about 3 s and writes:
 
@@ -185,7 +184,7 @@ VSUB       met1   p-tap ring
 
 The cell is 58.12 x 55.41 um (3220 um2, ``divider.area_um2``). Its extracted
 netlist carries 3.2 fF on TAP, 2.2 fF on VREF and 2.7 fF on VOUT, 400 fF of
-wiring in all (8335 fF), most of it the deep n-well from VSS to VSUB. The routes between
+wiring in all, most of it the deep n-well from VSS to VSUB. The routes between
 the core's cells keep their estimates (6 fF on each divider net) in
 ``spice/core.spice``.
 
@@ -364,81 +363,6 @@ met3 beyond capm, which carries the generator's met4 strip, so the VOUT
 landing keeps 0.4 um from the plate's edge rather than 1.5 um from capm
 (notes/mim-plate-margin.rst). All the W, L, finger and unit counts are the
 constants at the top of ``layout/pass_device.py``.
-Gate driver
------------
-
-The gate driver is two regions side by side. The left one is a single n-well
-on VDD under the thick-oxide marker, and it holds every 5 V PMOS on VDD and
-every resistor whose body is VDD. The right one is a deep n-well on VSS drawn
-by ``isolation``, whose p-well is VNEG. It holds the isolated NMOS, the
-resistors on VNEG and the capacitors, and an n-well band merged with its ring
-on the right carries the two parts on VSS, xrheadroom_ref and xinvert_p. The
-n-well on VDD keeps 4.5 um from the deep n-well (nwell.7). A p-tap ring on
-VSUB surrounds both regions and the channel and is joined to the deep n-well's
-own p-tap ring on met1.
-
-====================  =============================================================
-Place                 Contents
-====================  =============================================================
-VDD, bottom           xdiode_cas, the driver cells, the PBIAS5 cells, Cbias_ok, and
-                      xmirror_switch and xmirror_cas at the right end
-VDD, middle           the cells' source resistors and xreq_load (40 units of 53.75 um)
-VDD, top              the VDD logic row: headroom replica and copy, Schmitt PMOS,
-                      xpark_p, xready_load, the ISINK and ICAS cascodes and switches
-deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43 um)
-                      between Cf and Cc
-deep n-well, right    Cc (100 x 100 um) over xrheadroom (44 units of 53.75 um),
-                      xrheadroom_hyst (8 units of 40.25 um) and, in the VSS band,
-                      xrheadroom_ref (20 units of 53.75 um)
-deep n-well, top      the VNEG logic row over Cf and the left part of Cc, and
-                      xinvert_p in the VSS band
-top edge              the channel, met3 tracks over both regions
-====================  =============================================================
-
-Every transistor is the generator's device with its guard ring, so each body
-is a li1 ring. A driver or PBIAS5 cell is a column, the PMOS at the bottom
-with its gate contact underneath and its source resistor straight above its
-source strip, joined on met1. The columns are interdigitated and each row has
-a dummy at each end::
-
-    dummy mirror1 diode1 mirror2 mirror3 diode2 mirror4 dummy    W=32 L=2 over 53.5 um
-    dummy isink1 icas bias_ok isink2 dummy                        W=16 L=2 over 4 x 53.75 um
-
-The sink row is built the same way with the gate contacts on top, so each
-source reaches its resistor on met2 over the SINK_REF gate bar, and the two
-park pull-downs follow it::
-
-    dummy sink1 sink2 sink_diode sink3 sink4 dummy park_vneg park_vdd    W=4 L=2 under 53.5 um
-
-A dummy has its gate, source and drain tied to its own guard ring, and its
-resistor runs from that to the rail, so LVS drops both. For example xicas is
-the third PBIAS5 column: its drain is on the icas_drain track at 7.5 um above
-the row's diffusion, its source runs up into the first of its four resistor
-units, and the chain ends at the bottom of the fourth on the VDD met2 track.
-
-The single transistors stand in two logic rows under a channel of met3 tracks
-along the top of the cell, and each terminal rises to its net's track: on
-met2 from the logic rows and the resistor ends, on met4 where the way up
-crosses other met2 or a device (the PBIAS5 drains, the output switch's and
-cascodes' gates, the REQ pull-up, SINK_REF, PARK and NOVDD from under Cf, and
-the MIMs' bottom-plate strips). Each gate contact in a logic row is carried
-past its drain to a riser beyond the guard ring, so the three risers of a
-device are at least 0.79 um apart. Nets share tracks where their spans allow,
-except three. BIAS_OK runs between two VDD tracks, and SINK_REF and ICAS each
-between two VNEG tracks, each group over a met1 plate of its shield net
-(notes/channel-coupling.rst).
-
-GATE leaves the output cascode's drain at mid-height on met2, crosses into the
-p-well, turns down beside the sink row and runs along the bottom of the deep
-n-well, under Cf and Cc, to the right edge. It is 0.2 um wide, and VNEG met2
-lines follow it 1.0 um away on both sides and are held by via2 on the strip sides of the Cf and Cc
-bottom plates (notes/gate-route-shield.rst). The sink, park and Rz drains come
-down to it on met1. A VNEG met4 ring surrounds Cf's top plate, and VNEG lines
-follow SINK_REF's climb to the channel.
-
-W, L, counts and resistor lengths are the constants at the top of
-``layout/gate_driver.py``. A resistor of N units gets l = length / N from its
-generator, and the series units are merged by LVS.
 
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
@@ -450,16 +374,6 @@ PARK       met3   left edge, y = 24.04 um
 RUN        met3   left edge, y = 34.15 um
 BIAS_OK    met3   left edge, y = 35.15 um
 VOUT       met3   right edge, y = 5.53 um, 2 um wide
-IOUT       met3   left edge, y = 10.12 um
-PBIAS5     met3   left edge, y = 27.87 um
-PCAS5      met3   left edge, y = 118.02 um
-GATE       met2   right edge, y = 8.45 um
-PARK       met3   right edge, y = 120.42 um
-RUN        met3   right edge, y = 122.02 um
-BIAS_OK    met3   right edge, y = 126.82 um
-VNEG       met3   right edge, y = 128.42 um
-ICAS       met3   right edge, y = 130.82 um
-VDD        met1   the VDD region's n-tap ring
 VSS        met1   the deep n-well's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
@@ -470,12 +384,6 @@ extracted netlist carries 598.3 fF of wiring in all
 from VNEG to VSS (the two p-wells) and 109.8 fF from ICAS to VNEG beside
 Ccas's own 2 pF. These are the nets that matter for VNEG rejection, extracted
 by ``signoff run CONFIG --only drc,lvs,pex``:
-The cell is 295.24 x 133.95 um (39546 um2, ``gate_driver.area_um2``), over a
-third of it the three capacitors. Its extracted netlist carries 8335 fF of
-wiring in all, most of it the well junctions below and the capacitors' own
-plate to plate wiring (857 fF beside Cc and much of the 422 fF from SINK_REF
-to VNEG beside Cf). These are the nets that matter, extracted by
-``signoff run CONFIG --only drc,lvs,pex``:
 
 =========  =========  =====================================================
 Net        Extracted  Parts
@@ -490,7 +398,8 @@ ICAS       141.86 fF  109.83 fF to VNEG, 13.76 fF to drain, 13.53 fF to VOUT,
 VOUT       70.73 fF   31.29 fF to VNEG, 13.90 fF to drain, 13.53 fF to ICAS,
                       9.05 fF to VSS, 1.31 fF to VSUB, 0.76 fF to BIAS_OK,
                       0.57 fF to RUN, 0.15 fF to PARK
-=========  =========  ==============================================
+=========  =========  =====================================================
+
 GATE has 0.36 fF to quiet nets here (VSUB, VSS and VOUT), against the 8 fF
 that doc/rejection.rst assumes for its whole route. An earlier version
 without the shield had 0.72 fF to VSUB and VSS alone. GATE's 4.12 fF to drain
@@ -519,32 +428,182 @@ VSS n-well             335 um2     371 um      275 um2 of it inside the deep n-w
 
 The two p-wells come to 1117 um2, against the 1500 um2 that the wells cell
 gives the pass device, the cascode, the sink and the sense together.
-=======
-GATE       43.3 fF    37.8 fF to VNEG, 1.30 fF to SINK_REF, 1.07 fF to VDD,
+
+Gate driver
+-----------
+
+The gate driver has a VDD side on the left and a deep n-well on VSS on the
+right. On the VDD side only the 5 V PMOS with their bodies on VDD sit in VDD
+n-wells, and there are three of them, each with its own n-tap ring 0.4 um from
+the devices and under the thick-oxide marker: the driver and PBIAS5 rows, the
+output switch and cascode beside the deep n-well, and the VDD logic row under
+the channel. Between them the rows' source resistors, the REQ pull-up and
+three MIMs lie in the resistor band, an n-well on VSS 2.0 um from the VDD
+n-wells (nwell.8). The band runs on to the right into the deep n-well's n-well
+ring, which carries VSS, and the deep n-well's p-tap ring is left open where
+it enters. We keep the resistors off the VDD n-wells because every um2 of VDD
+n-well is junction to the substrate, and it charges on every VDD ramp.
+
+The deep n-well is drawn as ``isolation`` draws it, apart from that opening,
+and its p-well is VNEG. It holds the isolated NMOS, the resistors on VNEG and
+Cf and Cc, and an n-well band merged with its ring on the right carries the two
+parts on VSS, xrheadroom_ref and xinvert_p. The VDD n-wells keep 4.5 um from
+the deep n-well (nwell.7). A p-tap ring on VSUB surrounds both sides and the
+channel and is joined to the deep n-well's own p-tap ring on met1.
+
+====================  =============================================================
+Place                 Contents
+====================  =============================================================
+VDD side, bottom      xdiode_cas, the driver cells and the PBIAS5 cells in one
+                      n-well, xmirror_switch and xmirror_cas in their own n-well at
+                      the right end, and Cbias_ok between them on a foot of the
+                      resistor band
+resistor band         the cells' source resistors and xreq_load (40 units of
+                      53.75 um), with Cpark (xcpark) over the driver resistors
+                      and Crun (xcrun) over xreq_load, 22 x 22 um each
+VDD side, top         the VDD logic row: headroom replica and copy, Schmitt PMOS,
+                      xpark_p, xready_load, the ISINK and ICAS cascodes and switches
+deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43 um)
+                      between Cf and Cc
+deep n-well, right    Cc (100 x 100 um) over xrsense_hyst (2 units of 37.5 um),
+                      xrheadroom (44 units of 53.75 um), xrheadroom_hyst (8 units
+                      of 40.25 um) and, in the VSS band, xrheadroom_ref (20 units
+                      of 53.75 um)
+deep n-well, top      the VNEG logic row over Cf and the left part of Cc, and
+                      xinvert_p in the VSS band
+top edge              the channel, met3 tracks over both sides
+====================  =============================================================
+
+Every transistor is the generator's device with its guard ring, so each body
+is a li1 ring. A driver or PBIAS5 cell is a column, the PMOS at the bottom
+with its gate contact underneath and its source resistor straight above its
+source strip in the resistor band. The source reaches its resistor on met2,
+which crosses the rows' ring. The columns are interdigitated and each row has
+a dummy at each end::
+
+    dummy mirror1 diode1 mirror2 mirror3 diode2 mirror4 dummy    W=32 L=2 under 53.5 um
+    dummy isink1 icas bias_ok isink2 dummy                        W=16 L=2 under 4 x 53.75 um
+
+The sink row is built the same way with the gate contacts on top, so each
+source reaches its resistor on met2 over the SINK_REF gate bar, and the two
+park pull-downs follow it::
+
+    dummy sink1 sink2 sink_diode sink3 sink4 dummy park_vneg park_vdd    W=4 L=2 under 53.5 um
+
+A dummy has its gate, source and drain tied to its own guard ring, and its
+resistor runs from that to VDD, so LVS drops both. For example xicas is the
+third PBIAS5 column: its drain is on the icas_drain track at 7.5 um above the
+row's diffusion, its source climbs on met2 into the first of its four resistor
+units, and the chain ends at the bottom of the fourth on a met1 VDD track that
+runs under the resistor pads. A met1 strap up the left side joins the rows'
+ring, that track, the VDD bar over the resistor tops and the logic row's ring,
+and the output pair's ring reaches the bar up its right side
+(notes/source-links-vdd.rst). Cbias_ok stands 2.4 um above the output pair's
+n-well, so that its foot of the resistor band keeps 2.0 um from it.
+
+The single transistors stand in two logic rows under a channel of met3 tracks
+along the top of the cell, and each terminal rises to its net's track: on met2
+from the logic rows and the resistor ends, on met4 where the way up crosses
+other met2 or a device (the PBIAS5 drains, the output switch's and cascodes'
+gates, the REQ pull-up, SINK_REF, PARK and NOVDD from under Cf, and the MIMs'
+plates). Each gate contact in a logic row is carried past its drain to a riser
+beyond the guard ring, so the three risers of a device are at least 0.79 um
+apart. The VNEG logic row stands along the top of the deep n-well to keep its
+risers short, and xrsense_hyst stands under Cc between the row's end and
+xrheadroom, so that both its ends climb past the row.
+
+Nets share tracks where their spans allow, except five. BIAS_OK runs between
+two VDD tracks, and SINK_REF, ICAS, RUN and PARK each between two VNEG tracks,
+each group over a met1 plate of its shield net, and a VSS met1 floor lies under
+the ordinary tracks (notes/channel-coupling.rst). RUN, PARK and BIAS_OK swing
+by up to 3.8 V, so their risers are guarded too: the BIAS_OK climb from the
+PBIAS5 cells runs between two VDD met4 lines, and the rises of the Crun and
+Cpark top plates and of PARK above Cf each between two VNEG met4 lines
+(notes/swing-nets-substrate.rst).
+
+GATE leaves the output cascode's drain at mid-height on met2, crosses into the
+p-well, turns down beside the sink row and runs along the bottom of the deep
+n-well, under Cf and Cc, to the right edge. It is 0.2 um wide, and VNEG met2
+lines follow it 1.0 um away on both sides and are held by via2 on the strip
+sides of the Cf and Cc bottom plates (notes/gate-route-shield.rst). The sink,
+park and Rz drains come down to it on met1. A VNEG met4 ring surrounds Cf's
+top plate, and VNEG lines follow SINK_REF's climb to the channel.
+
+W, L, counts and resistor lengths are the constants at the top of
+``layout/gate_driver.py``. A resistor of N units gets l = length / N from its
+generator, and the series units are merged by LVS.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+IOUT       met3   left edge, y = 10.12 um
+PBIAS5     met3   left edge, y = 27.87 um
+PCAS5      met3   left edge, y = 122.30 um
+GATE       met2   right edge, y = 8.45 um
+BIAS_OK    met3   right edge, y = 130.30 um
+VNEG       met3   right edge, y = 131.90 um
+ICAS       met3   right edge, y = 134.30 um
+RUN        met3   right edge, y = 135.90 um
+PARK       met3   right edge, y = 137.50 um
+VDD        met1   the n-tap ring of the driver and PBIAS5 rows
+VSS        met1   the deep n-well's n-tap ring
+VSUB       met1   outer p-tap ring
+=========  =====  ======================================================
+
+The cell is 294.04 x 140.63 um (41349 um2, ``gate_driver.area_um2``), over a
+third of it the five capacitors. Its extracted netlist carries 8587 fF of
+wiring in all, most of it the well junctions below and the capacitors' own
+plate to plate wiring (857 fF beside Cc and much of the 423 fF from SINK_REF
+to VNEG beside Cf). These are the nets that matter, extracted by
+``signoff run CONFIG --only drc,lvs,pex``:
+
+=========  =========  =====================================================
+Net        Extracted  Parts
+=========  =========  =====================================================
+GATE       43.3 fF    37.8 fF to VNEG, 1.30 fF to SINK_REF, 1.08 fF to VDD,
                       0.67 fF to VSUB, 0.46 fF to mirror_switch, 0.44 fF
                       to PCAS5, 0.34 fF to VSS, 0.32 fF to zero, 0.64 fF
                       to the four sink sources, 0.07 fF each to NOVDD,
                       PARK and sink_ref_source
-SINK_REF   434.3 fF   422.4 fF to VNEG, 2.05 fF to READY, 1.65 fF to VDD,
-                      1.30 fF to GATE, 1.22 fF to isink_switch, 0.82 fF to
-                      PARK, 0.73 fF to sink_ref_source, 4.2 fF to others
-IOUT       42.5 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
+SINK_REF   436.0 fF   422.6 fF to VNEG, 2.69 fF to VSS, 1.59 fF to VDD,
+                      1.40 fF to PARK, 1.37 fF to READY, 1.30 fF to GATE,
+                      1.02 fF to isink_switch, 4.1 fF to others
+IOUT       42.7 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
                       diode_drain, 2.3 fF to each driver source, 1.6 fF to
-                      PBIAS5, 1.0 fF to PCAS5, 0.7 fF to VSUB
-ICAS       53.5 fF    49.4 fF to VNEG, 4.1 fF to others
+                      PBIAS5
+ICAS       52.8 fF    47.5 fF to VNEG, 5.3 fF to others
 =========  =========  =====================================================
 
-So GATE has 5.45 fF to nets other than VNEG. Of that, VDD, VSUB, VSS, PCAS5
-and mirror_switch hold still against VNEG's ripple (3.0 fF), while SINK_REF,
-the sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of
-quiet wiring that xmirror_switch was sized against (doc/rejection.rst), and
-most of what is left lies inside the devices, where the output cascode's drain
-strip runs beside its source and gate and the sinks' drains end near their
-gate bar. The 37.8 fF to VNEG is more than the 8 fF the schematic assumed,
-mostly the shields and the bottom plates above, and far below the 0.5 pF that
-made the loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's
-capacitance lies along the driver's gate bar beside the drain and source
-strips.
+So GATE has 5.46 fF to nets other than VNEG, the same as before the resistors
+moved, since its route is unchanged. Of that, VDD, VSUB, VSS, PCAS5 and
+mirror_switch hold still against VNEG's ripple (3.0 fF), while SINK_REF, the
+sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of quiet
+wiring that xmirror_switch was sized against (doc/rejection.rst), and most of
+what is left lies inside the devices, where the output cascode's drain strip
+runs beside its source and gate and the sinks' drains end near their gate bar.
+The 37.8 fF to VNEG is more than the 8 fF the schematic assumed, mostly the
+shields and the bottom plates above, and far below the 0.5 pF that made the
+loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies
+along the driver's gate bar beside the drain and source strips.
+
+RUN, PARK and BIAS_OK swing between VNEG and VDD, and each edge pushes their
+capacitance to VSUB into the substrate. Their extracted figures are:
+
+=========  ==========  ==========  =============================================
+Net        To VSUB     To VNEG     Of the VSUB share
+=========  ==========  ==========  =============================================
+RUN        2.52 fF     123.2 fF    1.87 fF on risers over the VNEG p-well
+PARK       3.13 fF     140.9 fF    1.47 fF on risers over the VNEG p-well
+BIAS_OK    4.57 fF     4.34 fF     2.25 fF on risers over the VNEG p-well,
+                                   about 1.4 fF beside Cbias_ok's top plate
+=========  ==========  ==========  =============================================
+
+Before the resistors moved they had 5.8, 6.1 and 6.7 fF. Magic books the
+fringe of metal over the isolated p-well to VSUB, although that p-well is VNEG
+and the field ends on it, so the share over the p-well is VNEG capacitance in
+silicon. RUN's and PARK's capacitance to VNEG is mostly the plate to plate
+wiring beside their own 1 pF MIMs, and BIAS_OK's 4.3 fF to VNEG is about half of
+what it had before.
 
 The cell carries its wells' junctions as capacitors. Once gate_driver is
 simulated from its layout, ``spice/wells.spice`` must leave these areas out of
@@ -553,49 +612,53 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-well to VSUB     11725 um2   433 um      1461 fF
-deep n-well to VSUB    19007 um2   570 um      2367 fF from VSS
-VNEG p-well to VSS     16958 um2   606 um      2121 fF
+VDD n-wells to VSUB    3868 um2    453 um      509.9 fF from VDD, with the VDD
+                                               wiring over the substrate
+deep n-well to VSUB    19007 um2   570 um      3223 fF from VSS for both
+VSS n-well to VSUB     6883 um2    1396 um
+VNEG p-well to VSS     16346 um2   562 um      2072 fF
 =====================  ==========  ==========  ======================================
 
-The n-well on VSS inside the deep n-well (its ring and the band) is another
-2049 um2. Note that the VDD n-well is nearly six times the 2000 um2 that the
-wells cell gives all the VDD n-wells, the p-well is eleven times its 1500 um2
-for all the core's p-wells, and the deep n-well is four fifths of the
-24000 um2 it gives the whole core.
+The VDD n-wells are 2653 um2 for the rows, 1069 um2 for the logic row and
+146 um2 for the output pair, against 11725 um2 and 1461 fF for the single
+n-well before. The VSS n-well row counts only the part outside the deep
+n-well (the resistor band), and the n-well on VSS inside the deep n-well (its
+ring and the VSS band) is another 2660 um2. Note that the VDD n-wells are still
+about twice the 2000 um2 that the wells cell gives all the VDD n-wells, the
+p-well is eleven times its 1500 um2 for all the core's p-wells, and the deep
+n-well is four fifths of the 24000 um2 it gives the whole core.
 
-In a scratch configuration of kind analog with error_amp, gate_driver and
-divider drawn, bias and pass_device as schematics, and ``spice/wells.spice``
-and the two parasitics .model files under [spice] include, the ripple bench
-gave these figures at 200 uA
+In a scratch configuration of kind analog with all four cells drawn, bias as
+a schematic, and ``spice/wells.spice`` and the two parasitics .model files
+under [spice] include, the ripple bench gave these figures at 200 uA
 (``signoff sim CONFIG ripple --corner CORNER --at iload=2e-4 --at vneg=V``,
-extracted). The wells cell still counts its
-own areas there as well.
+extracted). The wells cell still counts its own areas there as well.
 
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       57.18 dB    54.11 dB
-ss_cold  61.27 dB    60.56 dB
-ff_hot   57.51 dB    53.44 dB
+tt       55.22 dB    52.58 dB
+ss_cold  60.87 dB    59.40 dB
+ff_hot   55.28 dB    52.12 dB
 =======  ==========  ==========
 
+Each is above the 45 dB of the core_vneg_rejection row.
+
 The stability bench in the same configuration
-(``signoff sim CONFIG stability --corner CORNER --at iload=0,2e-4``,
-extracted) gave these phase margins:
+(``signoff sim CONFIG stability --corner CORNER --at iload=I``, extracted)
+gave these phase margins:
 
 =======  ==========  ==========
 Corner   0 uA        200 uA
 =======  ==========  ==========
-tt       59.1 deg    53.1 deg
-ss_cold  61.9 deg    48.2 deg
-ff_hot   55.9 deg    56.8 deg
+tt       58.3 deg    53.8 deg
+ss_cold  61.2 deg    49.1 deg
+ff_hot   55.2 deg    57.2 deg
 =======  ==========  ==========
 
-On the schematics with gate_driver's old wire estimates the same benches gave
-58.73 dB (tt, -1.2 V) and 51.9 deg (ss_cold, 200 uA), so the drawn cells cost
-1.6 dB and 3.7 deg there. With only gate_driver drawn the margin at ss_cold
-and 200 uA is 49.8 deg.
+These runs take the present schematics, with the VNEG sense hysteresis and the
+slew MIMs, so they do not compare one to one with the figures of the earlier
+drawing.
 
 Checking a cell
 ---------------
@@ -619,19 +682,14 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, divider, error_amp and pass_device   2.4 s
+``make layout``, all four cells                       2.9 s
 ``signoff extract CONFIG divider``                    1.2 s
 ``signoff extract CONFIG error_amp``                  1.5 s
 ``signoff extract CONFIG pass_device``                1.5 s
+``signoff extract CONFIG gate_driver``                4.0 s
 ``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
 the same on error_amp                                 5.1 s (drc 4.6 s, lvs 1.3 s, pex 1.2 s)
 the same on pass_device                               6.1 s (drc 5.5 s, lvs 0.9 s, pex 0.9 s)
-``make layout``, divider, error_amp and gate_driver   3.2 s
-``signoff extract CONFIG divider``                    1.2 s
-``signoff extract CONFIG error_amp``                  1.5 s
-``signoff extract CONFIG gate_driver``                5.1 s
-``signoff run CONFIG --only drc,lvs,pex``, divider    5.8 s (drc 4.0 s, lvs 0.8 s, pex 0.8 s)
-the same on error_amp                                 5.1 s (drc 4.6 s, lvs 1.3 s, pex 1.2 s)
-the same on gate_driver                               15.6 s (drc 14 s, lvs 5 s, pex 5 s)
+the same on gate_driver                               14.3 s (drc 14 s, lvs 5 s, pex 4 s)
 the same on the eight device cells                    7.2 s (drc 6.4 s, lvs 1.0 s, pex 1.0 s)
 ====================================================  ==========

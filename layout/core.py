@@ -18,7 +18,7 @@ BUILD = Path("build/layout")
 PICTURE = Path("doc/plots/core_layout.png")
 BLOCKS = [divider, error_amp, gate_driver, pass_device]
 PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0), "gate_driver": (175.0, 0.0),
-             "pass_device": (475.0, 0.0)}
+             "pass_device": (473.8, 0.0)}
 
 COLOURS = {
     "dnwell": "#c8c8c8",

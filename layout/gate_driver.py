@@ -1,10 +1,11 @@
-# Gate driver: 5 V PMOS cells in a VDD n-well, isolated sink, VNEG logic and MIMs over a deep n-well
+# Gate driver: 5 V PMOS in VDD n-wells, their resistors on VSS, isolated sink, VNEG logic and MIMs
 
 import gdstk
 
-from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, METALS, TAP_WIDTH, grow, isolation,
-                     label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
-from error_amp import bounds, centre, side, square
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LICON, METALS, NWELL_INSIDE,
+                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, grow, label, move, rect,
+                     res_high_po, ring, shapes, snap, stack, tap_ring)
+from error_amp import bounds, centre, distance, side, square
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -44,12 +45,15 @@ HEADROOM_LENGTH = 2365
 HEADROOM_UNITS = 44
 HYST_LENGTH = 322
 HYST_UNITS = 8
+SENSE_HYST_LENGTH = 75
+SENSE_HYST_UNITS = 2
 HEADROOM_REF_LENGTH = 1075
 HEADROOM_REF_UNITS = 20
 
 CC_SIDE = 100
 CF_SIDE = 64
 CBIAS_OK_SIDE = 20
+SLEW_SIDE = 22
 
 # single transistors: type, W, L and (drain, gate, source) as in the schematic
 SINGLES = {
@@ -60,21 +64,22 @@ SINGLES = {
     "isink_switch": ("p", 2, 0.5, ("SINK_REF", "PARK", "isink_switch")),
     "icas_cas": ("p", 4, 1, ("icas_switch", "PCAS5", "icas_drain")),
     "icas_switch": ("p", 2, 0.5, ("ICAS", "PARK", "icas_switch")),
-    "headroom_replica": ("p", 4, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
-    "headroom_copy": ("p", 4, 2, ("HEADROOM", "HEADROOM_REF", "VDD")),
+    "headroom_replica": ("p", 8, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
+    "headroom_copy": ("p", 8, 2, ("HEADROOM", "HEADROOM_REF", "VDD")),
     "schmitt_p1": ("p", 1, 1, ("schmitt_p", "REQ", "VDD")),
     "schmitt_p2": ("p", 1, 1, ("RUN", "REQ", "schmitt_p")),
     "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
-    "park_p": ("p", 2, 0.5, ("PARK", "RUN", "VDD")),
+    "park_p": ("p", 0.42, 8, ("PARK", "RUN", "VDD")),
     "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
     "invert_p": ("p", 1, 0.5, ("NOVDD", "BIAS_OK", "VSS")),
-    "headroom_ok": ("n", 1, 1, ("REQ", "HEADROOM", "sense_mid")),
-    "sense": ("n", 2, 1, ("sense_mid", "VSS", "VNEG")),
+    "headroom_ok": ("n", 4, 1, ("REQ", "HEADROOM", "sense_mid")),
+    "sense": ("n", 8, 1, ("sense_mid", "VSS", "sense_source")),
+    "sense_hyst": ("n", 1, 0.5, ("sense_source", "RUN", "VNEG")),
     "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "PARK", "sense_mid")),
     "schmitt_n1": ("n", 1, 1, ("schmitt_n", "REQ", "VNEG")),
     "schmitt_n2": ("n", 1, 1, ("RUN", "REQ", "schmitt_n")),
     "schmitt_nf": ("n", 0.42, 1, ("VDD", "RUN", "schmitt_n")),
-    "park_n": ("n", 1, 0.5, ("PARK", "RUN", "VNEG")),
+    "park_n": ("n", 0.42, 8, ("PARK", "RUN", "VNEG")),
     "ready": ("n", 1, 1, ("READY", "SINK_REF", "VNEG")),
     "bias_weak1": ("n", 0.42, 20, ("BIAS_OK", "VSS", "weak_mid")),
     "bias_weak2": ("n", 0.42, 20, ("weak_mid", "VSS", "VNEG")),
@@ -86,10 +91,10 @@ SINGLES = {
 # rows of single transistors under the channel, left to right
 VDD_LOGIC = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
              "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
-VNEG_LOGIC = ["headroom_ok", "sense", "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf",
-              "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
+VNEG_LOGIC = ["headroom_ok", "sense", "sense_hyst", "headroom_hyst", "schmitt_n1", "schmitt_n2",
+              "schmitt_nf", "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
 # sources on VNEG tied to their guard rings, which holds the p-well to VNEG on metal
-VNEG_TIES = ["sense", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
+VNEG_TIES = ["sense_hyst", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
 
 
 def resistor(length, units):
@@ -117,9 +122,11 @@ DEVICES = {
     "gate_driver_rheadroom": resistor(HEADROOM_LENGTH, HEADROOM_UNITS),
     "gate_driver_rhyst": resistor(HYST_LENGTH, HYST_UNITS),
     "gate_driver_rheadroom_ref": resistor(HEADROOM_REF_LENGTH, HEADROOM_REF_UNITS),
+    "gate_driver_rsense_hyst": resistor(SENSE_HYST_LENGTH, SENSE_HYST_UNITS),
     "gate_driver_cc": (MIM, {"w": CC_SIDE, "l": CC_SIDE}),
     "gate_driver_cf": (MIM, {"w": CF_SIDE, "l": CF_SIDE}),
     "gate_driver_cbias_ok": (MIM, {"w": CBIAS_OK_SIDE, "l": CBIAS_OK_SIDE}),
+    "gate_driver_cslew": (MIM, {"w": SLEW_SIDE, "l": SLEW_SIDE}),
 }
 DEVICES.update({"gate_driver_" + name: transistor(kind, width, length)
                 for name, (kind, width, length, _) in SINGLES.items()})
@@ -132,7 +139,9 @@ CAPM = (89, 44)
 
 # spacings in um
 RING_GAP = 1.0
+VDD_RING_GAP = 0.4
 NWELL_MARGIN = 0.4
+WELL_SPACE = 2.0
 HVI_MARGIN = 0.2
 NMOS_GAP = 0.7
 RPM_SPACE = 0.9
@@ -174,6 +183,7 @@ TRACK_PITCH = 0.8
 TRACK_END = 0.4
 JUNCTION = 0.38
 SPACING = {"met2": 0.14, "met4": 0.3}
+WIDE_SPACE = 0.3
 
 
 # drawing helpers
@@ -245,6 +255,41 @@ def mim(cell, device, x, y):
                   key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     return {"plate": shifted(plate, ox, oy), "top": met4[-1], "strip": met4[0],
             "capm": shifted(bounds(layer_boxes(device, CAPM)), ox, oy)}
+
+
+def tap_strip(cell, box, kind):
+    """One straight contacted tap strip, as a side of tap_ring draws it."""
+    rect(cell, "tap", *box)
+    rect(cell, "li1", *box)
+    rect(cell, "met1", *box)
+    rect(cell, "nsdm" if kind == "n" else "psdm", *grow(box, IMPLANT_MARGIN))
+    size, spacing = LICON
+    cuts(cell, "licon", box, size, spacing, (TAP_WIDTH - size) / 2)
+    layer, size, spacing, below, above = CUTS["li1"]
+    cuts(cell, layer, box, size, spacing, max((TAP_WIDTH - size) / 2, above))
+
+
+def deep_well(cell, inner, opening):
+    """Deep n-well as isolation() draws it, with the substrate ring's left side open from
+    opening[0] to opening[1], where an n-well on VSS joins the ring from outside."""
+    dnwell = grow(inner, DNWELL_MARGIN)
+    rect(cell, "dnwell", *dnwell)
+    nwell = grow(dnwell, NWELL_OUTSIDE)
+    band = NWELL_OUTSIDE + NWELL_INSIDE
+    for piece in ring(nwell, band):
+        rect(cell, "nwell", *piece)
+    ntap = grow(nwell, -(band - TAP_WIDTH) / 2)
+    tap_ring(cell, ntap, "n")
+
+    ptap = grow(nwell, SUBSTRATE_GAP + TAP_WIDTH)
+    x0, y0, x1, y1 = ptap
+    low, high = opening[0] - SUBSTRATE_GAP, opening[1] + SUBSTRATE_GAP
+    for strip in ((x0, y0, x1, y0 + TAP_WIDTH), (x0, y1 - TAP_WIDTH, x1, y1),
+                  (x1 - TAP_WIDTH, y0 + TAP_WIDTH, x1, y1 - TAP_WIDTH),
+                  (x0, y0 + TAP_WIDTH, x0 + TAP_WIDTH, low),
+                  (x0, high, x0 + TAP_WIDTH, y1 - TAP_WIDTH)):
+        tap_strip(cell, tuple(snap(value) for value in strip), "p")
+    return {"dnwell": dnwell, "nwell": nwell, "ntap": ntap, "ptap": ptap}
 
 
 class Resistor:
@@ -397,11 +442,12 @@ def active(row):
     return [column for column in row if column.name != "dummy"]
 
 
-def column_row(cell, names, device, resistor_device, x, y, gap=0.0):
-    """Transistors side by side from (x, y), each with its resistor straight above its source.
+def column_row(cell, names, device, resistor_device, x, y, gap=0.0, lift=RESISTOR_GAP):
+    """Transistors side by side from (x, y), each with its resistor straight above its source,
+    its poly lift above the transistor.
 
     The source is the left strip. The first resistor unit sits over it, and the source climbs
-    to it on met1, or on met2 over the gate contact when that is on top.
+    to it on met1, or on met2 where it passes the gate contact on top or a ring in between.
     """
     width = width_of(device)
     first = min(centre(box)[0] for box in shapes(resistor_device, "met1"))
@@ -411,10 +457,9 @@ def column_row(cell, names, device, resistor_device, x, y, gap=0.0):
     for index, name in enumerate(names):
         unit = Transistor(cell, device, x + index * pitch, y)
         source = unit.strips[0]
-        res = Resistor(cell, resistor_device, centre(source)[0] - offset,
-                       unit.outline[3] + RESISTOR_GAP)
+        res = Resistor(cell, resistor_device, centre(source)[0] - offset, unit.outline[3] + lift)
         pad = res.units[0]["bottom"]
-        if unit.gate_on_top():
+        if unit.gate_on_top() or lift > RESISTOR_GAP:
             low = source[3] - PAD / 2
             via(cell, centre(source)[0], low, "met1", "met2")
             via(cell, centre(pad)[0], centre(pad)[1], "met1", "met2")
@@ -479,18 +524,33 @@ def logic_row(block, devices, names, x, y):
 
 # regions
 
+def well(cell, inner):
+    """n-tap ring round inner with its n-well and thick-oxide marker, returning ring and n-well."""
+    box = tuple(snap(value) for value in grow(inner, VDD_RING_GAP + TAP_WIDTH))
+    tap_ring(cell, box, "n")
+    nwell = rect(cell, "nwell", *grow(box, NWELL_MARGIN))
+    hvi(cell, grow(nwell, HVI_MARGIN))
+    return box, nwell
+
+
 def vdd_region(devices):
-    """Driver and PBIAS5 cells over their resistors, the output switch and cascode, the REQ
-    pull-up, Cbias_ok and the VDD logic row, all in one n-well on VDD."""
+    """Driver and PBIAS5 rows, the output switch and cascode, and the VDD logic row, each in its
+    own n-well on VDD, with the rows' resistors, the REQ pull-up and three MIMs in a resistor
+    band on VSS between them."""
     block = Block("gate_driver_vdd")
     cell = block.cell
     boxes = block.boxes
+
+    # resistor poly clears the rows' ring and n-well and the space to the band
+    device = devices["gate_driver_driver_resistor"]
+    below = bounds(shapes(device, "poly"))[1] - outline_of(device)[1]
+    lift = VDD_RING_GAP + TAP_WIDTH + 2 * NWELL_MARGIN + WELL_SPACE + below
 
     # driver cells, the diode cascode at their left end
     cascode = Transistor(cell, devices["gate_driver_diode_cas"], 0, 0)
     names = named(interleave([("mirror", MIRROR_CELLS), ("diode", DIODE_CELLS)]), DRIVER_DUMMIES)
     driver = column_row(cell, names, devices["gate_driver_driver"],
-                        devices["gate_driver_driver_resistor"], cascode.outline[2], 0)
+                        devices["gate_driver_driver_resistor"], cascode.outline[2], 0, lift=lift)
     top = driver[0].transistor.outline[3]
 
     # PBIAS5 cells, tops in line with the driver's
@@ -498,7 +558,7 @@ def vdd_region(devices):
     device = devices["gate_driver_cell"]
     height = outline_of(device)[3] - outline_of(device)[1]
     cells = column_row(cell, names, device, devices["gate_driver_cell_resistor"],
-                       driver[-1].transistor.outline[2], top - height)
+                       driver[-1].transistor.outline[2], top - height, lift=lift)
 
     # REQ pull-up beside the cell resistors, the output switch and cascode under its right end
     device = devices["gate_driver_req_load"]
@@ -551,39 +611,62 @@ def vdd_region(devices):
         block.pins.append((net, x, y, "met4"))
         climbs[net] = (x, y)
 
+    # VDD met4 lines beside the BIAS_OK climb take its fringe, which Magic would give the
+    # substrate even over the n-wells
+    x, y = climbs["BIAS_OK"]
+    block.pins += [("VDD", x - GUARD, y, "met4"), ("VDD", x + GUARD, y, "met4")]
+
     # switch drain to cascode source beside it; GATE leaves the cascode's drain on met2 at
     # mid-height, clear of the ring's bottom side
     y = centre(mirror.diff)[1]
     rect(cell, "met1", switch.strips[1][0], y - PAD / 2, mirror.strips[0][2], y + PAD / 2)
     boxes["GATE"] = via(cell, centre(mirror.strips[1])[0], y, "met1", "met2")
+    stacks = {}
     for unit, net in ((switch, "READY"), (mirror, "PCAS5"), (cascode, "PCAS5")):
-        block.pins.append((net, *centre(unit.gate_stack(cell, "met4")), "met4"))
+        stacks[id(unit)] = centre(unit.gate_stack(cell, "met4"))
+        block.pins.append((net, *stacks[id(unit)], "met4"))
 
-    # resistors: driver tops to the VDD bar, cell chains end at the bottom on a met2 VDD track
+    # n-wells of the rows and of the output pair
+    rows_ring, rows_well = well(cell, bounds([cascode.outline] + [column.transistor.outline
+                                                                 for column in driver + cells]))
+    output_ring, output_well = well(cell, bounds([switch.outline, mirror.outline]))
+
+    # resistors: driver tops and the pull-up's first unit to the VDD bar, cell chains end at the
+    # bottom on a met1 VDD track under the pads, which the sources cross on met2
     ends = {id(column): column.resistor.chain(cell, "bottom") for column in driver + cells}
     first, last = req.chain(cell, "top")
     rail = max([column.resistor.poly[3] for column in driver + cells] + [req.poly[3]])
     rail += LANDING_GAP
-    for end in [ends[id(column)][1] for column in driver] + [last]:
+    for end in [ends[id(column)][1] for column in driver] + [first]:
         rect(cell, "met1", end[0], end[3] - 0.01, end[2], rail + PAD)
     lows = [ends[id(column)][1] for column in cells]
-    track_y = centre(lows[0])[1]
+    track_y = snap((rows_ring[3] + min(end[1] for end in lows)) / 2)
     for end in lows:
-        via(cell, centre(end)[0], track_y, "met1", "met2")
+        rect(cell, "met1", end[0], track_y, end[2], end[1] + 0.01)
 
-    # Cbias_ok between the cells and the switch, above the mirror track
+    # Cbias_ok between the rows and the output pair, on a foot of the resistor band
     device = devices["gate_driver_cbias_ok"]
     plate = shapes(device, "met3")[0]
-    cap = mim(cell, device, cells[-1].transistor.outline[2] + ROW_GAP + CBIAS_OK_GAP,
-              top - (plate[3] - plate[1]))
+    cap = mim(cell, device, rows_well[2] + WELL_SPACE + NWELL_MARGIN,
+              max(top - (plate[3] - plate[1]), output_well[3] + WELL_SPACE + NWELL_MARGIN))
     plate, top_plate = cap["plate"], cap["top"]
     if plate[1] < mirror_y + PAD / 2 + CBIAS_OK_GAP:
         raise RuntimeError("Cbias_ok sits over the mirror track")
+    if distance(grow(plate, NWELL_MARGIN), output_well) < WELL_SPACE:
+        raise RuntimeError("Cbias_ok's foot is too close to the output pair's n-well")
+
+    # VDD: a met1 strap up the left side joins the rows' ring to the bar over the resistors and
+    # on to the logic row's ring, and the output pair's ring reaches the bar up its right side
+    strap = side(rows_ring, "left")
+    right = side(output_ring, "right")
+    rect(cell, "met1", right[0], output_ring[1], right[2], rail + PAD)
+    rect(cell, "met1", strap[0], rail, right[2], rail + PAD)
 
     # VDD track along the cell chain ends, down to the bottom plate beside the capm, where
     # via2 may sit
     x = snap((cap["capm"][2] + plate[2]) / 2 - 0.2)
-    track = horizontal(cell, "met2", track_y, -RING_GAP, x)
+    horizontal(cell, "met1", track_y, strap[0], x)
+    via(cell, x, track_y, "met1", "met2")
     via(cell, x, plate[3] - 1.0, "met2", "met3")
     vertical(cell, "met2", x, track_y, plate[3] - 1.0)
 
@@ -593,29 +676,51 @@ def vdd_region(devices):
     rect(cell, "met4", x - PAD / 2, y0, top_plate[0] + 1.0, y0 + STUB)
     vertical(cell, "met4", x, y, y0 + STUB, STUB / 2)
 
-    # REQ pull-up's free end climbs on met4, past the logic row
-    via(cell, centre(first)[0], centre(first)[1], "met1", "met4")
-    block.pins.append(("REQ", *centre(first), "met4"))
+    # REQ pull-up's free end, at its right, climbs on met4 past the logic row
+    via(cell, centre(last)[0], centre(last)[1], "met1", "met4")
+    block.pins.append(("REQ", *centre(last), "met4"))
 
-    # VDD logic row over the resistor band
-    units = logic_row(block, devices, VDD_LOGIC, 0, rail + PAD + LOGIC_GAP)
+    # Cpark over the driver resistors and Crun over the pull-up, along the top of the band and
+    # clear of the met4 climbs beside them
+    device = devices["gate_driver_cslew"]
+    plate = shapes(device, "met3")[0]
+    y = req.outline[3] - (plate[3] - plate[1])
+    ready_x = stacks[id(switch)][0]
+    slews = {"PARK": mim(cell, device, driver[0].resistor.outline[0], y),
+             "RUN": mim(cell, device, ready_x - STUB / 4 - SPACING["met4"] - 0.1
+                        - (plate[2] - plate[0]), y)}
+    if slews["RUN"]["plate"][0] < climbs["BIAS_OK"][0] + STUB:
+        raise RuntimeError("Crun reaches the cell drains' climbs")
+    for net, slew in slews.items():
+        x, y = centre(slew["top"])[0], slew["top"][3]
+        block.pins.append((net, x, y, "met4"))
+        block.pins += [("VNEG", x - GUARD, y + GUARD_GAP, "met4"),
+                       ("VNEG", x + GUARD, y + GUARD_GAP, "met4"),
+                       ("VNEG", centre(slew["strip"])[0], slew["strip"][3], "met4")]
 
-    # ring, n-well and thick-oxide marker over the whole region
-    inner = bounds([cascode.outline, mirror.outline, req.outline, bar]
-                   + [unit.outline for unit in units.values()]
-                   + [column.transistor.outline for column in driver + cells]
-                   + [column.resistor.outline for column in driver + cells])
-    ring = tuple(snap(v) for v in grow(grow(inner, RING_GAP), TAP_WIDTH))
-    tap_ring(cell, ring, "n")
-    nwell = rect(cell, "nwell", *grow(ring, NWELL_MARGIN))
-    hvi(cell, grow(nwell, HVI_MARGIN))
-    boxes.update({"ring": ring, "nwell": nwell})
+    # resistor band on VSS under the resistors and the slew MIMs, with a foot round Cbias_ok
+    band = rect(cell, "nwell", *grow(bounds([column.resistor.outline for column in driver + cells]
+                                            + [req.outline]
+                                            + [slew["plate"] for slew in slews.values()]),
+                                     NWELL_MARGIN))
+    foot = grow(cap["plate"], NWELL_MARGIN)
+    foot = rect(cell, "nwell", foot[0], foot[1], foot[2], band[1] + 0.01)
+    for box in (band, foot):
+        hvi(cell, grow(box, HVI_MARGIN))
+    if band[1] < rows_well[3] + WELL_SPACE or band[1] < output_well[3] + WELL_SPACE:
+        raise RuntimeError("the resistor band is too close to the rows' n-wells")
 
-    # VDD bar and track to both sides of the ring
-    left, right = side(ring, "left"), side(ring, "right")
-    rect(cell, "met1", left[0], rail, right[2], rail + PAD)
-    horizontal(cell, "met2", track_y, left[0], track[2])
-    via(cell, centre(left)[0], track_y, "met1", "met2")
+    # VDD logic row above the band in its own n-well, the strap up to its ring
+    units = logic_row(block, devices, VDD_LOGIC,
+                      0, band[3] + WELL_SPACE + NWELL_MARGIN + TAP_WIDTH + VDD_RING_GAP)
+    inner = bounds([unit.outline for unit in units.values()])
+    last_unit = units[VDD_LOGIC[-1]]
+    inner = (*inner[:2], max(inner[2], last_unit.outline[2] + GATE_REACH + PAD / 2), inner[3])
+    logic_ring, logic_well = well(cell, inner)
+    rect(cell, "met1", strap[0], rows_ring[1], strap[2], logic_ring[1] + TAP_WIDTH)
+
+    boxes.update({"rows_ring": rows_ring, "logic_ring": logic_ring, "band": band,
+                  "wells": bounds([rows_well, output_well, logic_well])})
     return block
 
 
@@ -696,6 +801,8 @@ def dnwell_region(devices):
         x = unit.outline[2] + GATE_REACH
         rect(cell, "met1", contact[0], contact[1], x + PAD / 2, contact[3])
         block.climb(net, x, centre(contact)[1], clear, "met1")
+        if net == "PARK":
+            block.pins += [("VNEG", x - GUARD, clear, "met4"), ("VNEG", x + GUARD, clear, "met4")]
         source = unit.strips[0]
         y = source[3] - PAD / 2
         via(cell, centre(source)[0], y, "met1", "met2")
@@ -732,8 +839,13 @@ def dnwell_region(devices):
             via(cell, *centre(pad), "met1", "met2")
             block.pins.append((net, *centre(pad), "met2"))
 
-    # VNEG logic row over Cf and the left part of Cc
-    row_y = rail + PAD + LOGIC_GAP
+    # VNEG logic row along the top, over Cf and the left part of Cc. Its risers stay short,
+    # because Magic books the fringe of metal over the isolated p-well to the substrate.
+    row_y = cc["plate"][3] - max(outline_of(devices["gate_driver_" + name])[3]
+                                 - outline_of(devices["gate_driver_" + name])[1]
+                                 for name in VNEG_LOGIC + ["invert_p"])
+    if row_y < clear + LOGIC_GAP:
+        raise RuntimeError("the VNEG logic row reaches down to the climbs above Cf")
     units = logic_row(block, devices, VNEG_LOGIC, vneg_bar[0] + 2 * STUB, row_y)
     logic = bounds([unit.outline for unit in units.values()])
     if logic[2] > arrays["rheadroom"].outline[0]:
@@ -741,6 +853,18 @@ def dnwell_region(devices):
     for name in VNEG_TIES:
         strip = units[name].strips[0]
         units[name].tie(cell, strip, strip[3] - PAD / 2)
+
+    # sense hysteresis resistor under Cc, in the gap between the logic row's end and the
+    # headroom resistor, so its ends climb past the row
+    device = devices["gate_driver_rsense_hyst"]
+    gap = (units[VNEG_LOGIC[-1]].outline[2] + GATE_REACH + PAD / 2, arrays["rheadroom"].outline[0])
+    x = snap((gap[0] + gap[1] - width_of(device)) / 2)
+    if x - gap[0] < RPM_SPACE:
+        raise RuntimeError("no room for the sense hysteresis resistor beside the logic row")
+    hyst = Resistor(cell, device, x + Resistor.margin(device), sink[0].resistor.poly[1])
+    for net, pad in zip(("sense_source", "VNEG"), hyst.chain(cell, "top")):
+        via(cell, *centre(pad), "met1", "met2")
+        block.pins.append((net, *centre(pad), "met2"))
 
     # VSS band: the reference resistor and the inverter's PMOS, between the resistor's pins
     ref = arrays["rheadroom_ref"]
@@ -756,7 +880,8 @@ def dnwell_region(devices):
     boxes["inner"] = bounds([column.transistor.outline for column in sink]
                             + [column.resistor.outline for column in sink]
                             + [unit.outline for unit in park.values()]
-                            + [rz.outline, logic, invert.outline, cf["plate"], cc["plate"]]
+                            + [rz.outline, hyst.outline, logic, invert.outline, cf["plate"],
+                               cc["plate"]]
                             + [array.outline for array in arrays.values()])
     boxes["left"] = bounds([column.transistor.outline for column in sink])
     boxes.update({"cf_capm": cf["capm"], "cc_capm": cc["capm"]})
@@ -800,10 +925,11 @@ class Channel:
                 if a != b and xb - xa < JUNCTION / 2 + width / 2 + SPACING[layer]:
                     raise RuntimeError(f"{layer} risers of {a} and {b} at x = {xa}, {xb} collide")
 
-    def draw(self, cell, groups=(), inside=None):
+    def draw(self, cell, groups=(), inside=None, floor=None):
         """Assign and draw the tracks. Each group (shield, nets) goes on top, every net of it
         between two tracks of the shield net over a met1 plate of that net, which stays within
-        inside (x0, x1); the shield's own pins land on the group's lowest track."""
+        inside (x0, x1); the shield's own pins land on the group's lowest track. A met1 plate
+        of the floor net lies under the ordinary tracks."""
         self.check()
         spans = {}
         for net, x, _, _ in self.pins:
@@ -865,6 +991,26 @@ class Channel:
                 for box in lines:
                     if box[0] + PAD <= x <= box[2] - PAD:
                         via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
+
+        # floor under the ordinary tracks, up to the first shield plate, joined to its own
+        # tracks where no met2 riser passes
+        if floor:
+            x0, x1 = inside
+            ordinary = len(tracks) - sum(last - first + 1 for _, _, first, last in plates)
+            margin = TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"]
+            top = self.y0 + ordinary * TRACK_PITCH - margin - WIDE_SPACE
+            plate = rect(cell, "met1", x0, self.y0 - CHANNEL_GAP / 2, x1, top)
+            risers = [pin for pin in self.pins if pin[3] == "met2"]
+            clear = cut_size("met1", "met3") / 2 + PAD / 2 + SPACING["met2"]
+            for number, track in enumerate(drawn):
+                for net, box in track:
+                    if net != floor or box[3] > top:
+                        continue
+                    for x in (free_x(risers, box[0] + STUB, box[0] + 20),
+                              free_x(risers, box[2] - 20, box[2] - STUB)):
+                        if min(abs(x - pin[1]) for pin in risers) >= clear:
+                            via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
+            self.floor = plate
         self.top = self.y0 + len(tracks) * TRACK_PITCH
         return boxes
 
@@ -876,20 +1022,25 @@ def draw(devices):
 
     vdd = vdd_region(devices)
     vdd.merge(cell)
-    vdd_ring = vdd.boxes["ring"]
+    vdd_ring = vdd.boxes["logic_ring"]
+    band = vdd.boxes["band"]
 
     # deep n-well region to the right at the kit's spacing, the GATE route under its sink row
     # just inside the VDD ring's bottom side
     wells = dnwell_region(devices)
     inner = wells.boxes["inner"]
     spine_y = -RING_GAP / 2
-    dx = vdd.boxes["nwell"][2] + DNWELL_SPACE + DNWELL_MARGIN - inner[0]
+    dx = vdd.boxes["wells"][2] + DNWELL_SPACE + DNWELL_MARGIN - inner[0]
     wells.shift(dx, spine_y - SPINE_LEVEL)
     wells.merge(cell)
-    rings = isolation(cell, wells.boxes["inner"])
-    band = wells.boxes["band"]
-    rect(cell, "nwell", band[0], band[1], rings["dnwell"][2], band[3])
+    rings = deep_well(cell, wells.boxes["inner"], (band[1], band[3]))
+    vss = wells.boxes["band"]
+    rect(cell, "nwell", vss[0], vss[1], rings["dnwell"][2], rings["dnwell"][3])
     hvi(cell, grow(rings["nwell"], HVI_MARGIN))
+
+    # the resistor band runs on into the deep n-well's ring, which carries VSS
+    rect(cell, "nwell", band[2] - 0.01, band[1], rings["dnwell"][0], band[3])
+    hvi(cell, (band[2], band[1] - HVI_MARGIN, rings["nwell"][0], band[3] + HVI_MARGIN))
 
     # GATE: from the output cascode into the p-well, down beside the sink row and along the
     # bottom to the right edge, between two VNEG lines on met2. Magic gives a lone met2 line
@@ -928,7 +1079,8 @@ def draw(devices):
     for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
         channel.reach(net, right)
     inside = (outer[0] + TAP_WIDTH + OUTER_GAP / 2, outer[2] - TAP_WIDTH - OUTER_GAP / 2)
-    tracks = channel.draw(cell, [("VDD", ["BIAS_OK"]), ("VNEG", ["SINK_REF", "ICAS"])], inside)
+    tracks = channel.draw(cell, [("VDD", ["BIAS_OK"]), ("VNEG", ["SINK_REF", "ICAS", "RUN", "PARK"])],
+                          inside, "VSS")
     outer = (*outer, snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH))
     tap_ring(cell, outer, "p")
     outline = tuple(snap(value) for value in grow(outer, IMPLANT_MARGIN))
@@ -958,7 +1110,7 @@ def draw(devices):
     label(cell, "PCAS5", "met3", outline[0] + STUB / 2, centre(tracks["PCAS5"])[1])
 
     # ring labels on met1, near each ring's lower left corner
-    for net, ring in (("VDD", vdd_ring), ("VSS", rings["ntap"]), ("VSUB", outer)):
+    for net, ring in (("VDD", vdd.boxes["rows_ring"]), ("VSS", rings["ntap"]), ("VSUB", outer)):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
