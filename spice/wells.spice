@@ -1,12 +1,14 @@
 * wells: junctions to the deep n-well and the substrate that the devices' own models leave out
 .subckt wells VDD VSS VNEG VSUB GATE VOUT
 
-* Junctions of the blocks that are not drawn yet. A drawn block's extraction
-* already holds its wells' capacitance, so its areas leave this list.
+* Junctions of the bias block, which is not drawn, and the vertical PNPs that
+* no extraction gives. The drawn blocks' extraction already holds their wells'
+* capacitance.
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
-* gate_driver 600 um2, 110 um of edge
-xpwell VNEG VSS pwell_diode area=600 perim=110
+* All of them are drawn. This small diode only keeps the p-well's DC junction
+* for an undriven VNEG; the drawn cells give its capacitance.
+xpwell VNEG VSS pwell_diode area=10 perim=10
 
 * Vertical PNP of the p-well, deep n-well and substrate. Forward p-well
 * current reaches VSUB through these rather than returning to VSS.
@@ -15,12 +17,9 @@ xpwell_pnp2 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp3 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp4 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* deep n-well to substrate
-* bias 3000 um2, gate_driver and its MIM capacitors 16000 um2
-xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=19000 perim=560
-
-* n-wells at VDD, bias 1200 um2 and gate_driver 1500 um2
-xnwell_vdd VSUB VDD nwell_diode area=2700 perim=420
+* bias: deep n-well 3000 um2, VDD n-wells 1200 um2
+xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=220
+xnwell_vdd VSUB VDD nwell_diode area=1200 perim=200
 
 * GATE's p+ drain in the VDD n-well, vertical PNP to the substrate
 xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
