@@ -22,11 +22,12 @@ typical:
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) stability --corner tt
 
-# crossings of the ranges and 300 mismatch samples, outside CI, into doc/corners.rst
+# crossings of the ranges, and 300 mismatch samples at ff_hot (the accuracy rows' worst
+# corner), outside CI, into doc/corners.rst
 # The crossings run may miss rows; its figures are reported all the same.
 CROSSINGS := corners/crossings.toml
 CORNERS_RUN := signoff run $(CROSSINGS) --out build/corners/run
-CORNERS_MISMATCH := signoff sim $(CROSSINGS) dc --corner ss_cold,ff_hot --samples 300 --out build/corners/mismatch
+CORNERS_MISMATCH := signoff sim $(CROSSINGS) dc --corner ff_hot --samples 300 --out build/corners/mismatch
 CORNERS_BIAS := signoff sim $(CROSSINGS) bias --corner ss_cold,ff_hot --out build/corners/bias
 
 corners: layout
