@@ -19,3 +19,11 @@ n-well is larger than the schematic's 150 um2, so this would grow on the
 extracted core. A 500 kohm resistor now sits between the bias block's PBIAS
 and the tail's filter capacitor, which makes a 2 us time constant, and the
 same run gives 24 nA.
+
+With all four core cells drawn and extracted the row reads 74 to 442 nA over
+its twelve cases (``signoff run signoff/ebewellbias.toml``, extracted), and
+it is on the pending list. The ramp share is set by about 840 fF from VDD to
+VSUB, 688 fF of it in the drawn cells, which carries about 83 nA at ff_hot on
+a 20 us ramp; the rest are spikes at the edges of the park logic's inner
+nodes. notes/tail-nwell-area.rst and notes/park-slew.rst describe the two
+later attempts.

@@ -38,3 +38,11 @@ resistor first returned to VNEG directly and pulled an undriven VNEG up to
 With this, ``signoff sim signoff/ebewellbias.toml sweep`` gives at most
 34 mV at ss_cold and 11 mV at tt and ff_hot, and the start-up bench's worst
 peak is 266 mV (ss_cold, 1000 us ramps, VDD first), from the schematic.
+
+On the extracted core the row is missed again: 387.8 mV at ss_cold, 1000 us
+ramps, VDD first, at VDD 1.17 V while VNEG is still missing
+(``signoff run signoff/ebewellbias.toml``, extracted). There the NMOS clamp's
+gate, PARK, follows VDD, and at 1.17 V and -20 C it is barely above the
+clamp's threshold with VOUT's 0.4 V under its source. The peak was 266 mV on
+the schematic before PARK's driver became a long-channel device for its slew
+limit (notes/park-slew.rst). The row stays on the pending list.
