@@ -35,32 +35,45 @@ way has a short note in [doc/notes](doc/notes).
 
 ## Results
 
-All figures are from the schematic netlists (transistors with junction areas
-and wire estimates, no layout), from one `signoff run signoff/ebewellbias.toml`
-as run by `make check`, worst case over the corners tt, ss_cold and ff_hot and
-every load, line and temperature point the row names.
+The core (error_amp, gate_driver, pass_device, divider) is drawn, clean in
+Magic and KLayout DRC and in netgen LVS, and every row below runs on its
+extracted netlist, with the bias block as a schematic. The figures are from
+one `signoff run signoff/ebewellbias.toml` and one `signoff run
+signoff/ebewellbias_core.toml`, as `make check` runs them, worst case over the
+corners tt, ss_cold and ff_hot and every load, line and temperature point the
+row names. signoff reports these rows as met or missed "on the schematic",
+because the bias block is not drawn; every core cell in them is extracted.
 
-| Row | Limit | Result (schematic) | Worst at |
+| Row | Limit | Result (extracted core) | Worst at |
 |---|---|---|---|
-| Output in regulation with ripple, tt | -530 to -470 mV | -496.2 mV | tt, 200 uA |
-| Output in regulation with ripple, every corner | -530 to -470 mV | -493.4 to -501.7 mV | ff_hot, ss_cold |
-| VNEG rejection at 1 MHz | at least 45 dB | 51.4 dB | ss_cold, 200 uA, VNEG -1.2 V |
-| VNEG rejection at 1 MHz, stretch | at least 60 dB | 51.4 dB (missed) | ss_cold, 200 uA |
-| VDD rejection at 100 kHz | at least 26 dB | 28.8 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -472.5 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -523.9 mV | ss_cold |
-| Phase margin, 0 to 200 uA | at least 45 deg | 54.4 deg | ff_hot, no load |
-| Load step 10 to 200 uA and back, deviation | at most 100 mV | 44.1 mV | ff_hot |
-| Load step settling to 10 mV | at most 5 us | 3.46 us | ss_cold |
-| Substrate current, start-up and power-down, both orders | at most 100 nA | 82.1 nA | ff_hot, 20 us ramps, VNEG first |
-| Start-up to 10 mV, both orders | at most 50 us | 23.8 us | ss_cold, 20 us ramps, VNEG first |
-| Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 57.1 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 61.6 nA | tt |
-| VNEG with its source open (project row) | -100 to 50 mV | 0.53 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 23.5 mV | ff_hot |
-| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 328.4 mV (missed) | ss_cold, 1000 us, VNEG first |
+| Output in regulation with ripple, tt | -530 to -470 mV | -499.4 mV | tt, 200 uA |
+| Output in regulation with ripple, every corner | -530 to -470 mV | -496.4 to -503.3 mV | ff_hot, ss_cold |
+| VNEG rejection at 1 MHz | at least 45 dB | 52.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 52.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.3 dB (missed) | ff_hot, 200 uA |
+| VDD rejection at 100 kHz | at least 26 dB | 29.7 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -476.5 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.4 mV | ss_cold |
+| Phase margin, 0 to 200 uA | at least 45 deg | 47.8 deg | ss_cold, 200 uA |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 43.0 mV | ff_hot |
+| Load step settling to 10 mV | at most 5 us | 3.38 us | ss_cold |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 442.2 nA (missed) | ff_hot, 20 us ramps, VDD first |
+| Start-up to 10 mV, both orders | at most 50 us | 32.3 us | ss_cold, 20 us ramps, VNEG first |
+| Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 56.0 uA | tt |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 130.2 nA (missed) | ff_hot |
+| VNEG with its source open (project row) | -100 to 50 mV | 2.6 mV | ff_hot |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 83.3 mV | ss_cold |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 387.8 mV (missed) | ss_cold, 1000 us, VDD first |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 180.4 mV | ff_hot, VDD swept |
 | Model rejection against transistors | at most 3 dB | not built | |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
+
+The three rows that the drawn core misses stand in
+[signoff/pending](signoff/pending) with their analysis. On the schematic they
+were met (33 to 66 nA, 62 nA and 266 mV); the extracted wells, the VDD
+n-wells' junctions and the wiring of the park logic to the substrate are what
+moved them (doc/notes/startup-substrate.rst, park-slew.rst,
+vout-positive-peak.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
@@ -69,11 +82,16 @@ same run by `python3 tools/plots.py`:
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
 
+The core as drawn by `make layout` (518.7 x 140.6 um):
+
+![core layout](doc/plots/core_layout.png)
+
 Everything that is unmet or not built yet stands in
 [signoff/pending](signoff/pending) with its reason, and `make check` prints
-that list. The Python model, the datasheet and the planted faults are not built yet.
-Of the drawn core only the divider is drawn so far, clean in DRC, LVS and
-extraction on its own ([doc/layout.rst](doc/layout.rst)).
+that list. The Python model, the datasheet and the two planted circuit
+faults are not built yet. The planted layout fault
+(tests/faults/pass_pwell_tap.patch, the pass device's p-well taps left out)
+is caught by LVS in `signoff run signoff/ebewellbias_core.toml`.
 
 ## Set-up
 
@@ -82,8 +100,9 @@ Two commands cover the work:
     make typical    # whole regulator at tt: ripple, start-up in both orders, stability
     make check      # gm/ID tables, layout, pytest, then signoff run on every configuration
 
-`make check` needs ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the sign-off tool that
+`make check` needs ngspice 45, Magic, netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk among
+them), and `signoff`, the sign-off tool that
 judges every row against the locked limits in `signoff/*.limits.toml`.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the last
 line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
@@ -92,17 +111,21 @@ line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
 `make gmid` builds the gm/ID tables that the sizes come from
 ([doc/gmid.rst](doc/gmid.rst)), `make layout` draws the core into
 build/layout ([doc/layout.rst](doc/layout.rst)), and `make test` runs the
-pytest cases of the measurement scripts in `measure/`.
+pytest cases of the measurement scripts in `measure/` and of the corners
+report. `make corners` runs every bench at the crossings of the ranges and
+300 mismatch samples at ff_hot, outside CI, and writes
+[doc/corners.rst](doc/corners.rst); it takes about an hour on 8 cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: bias, error_amp, gate_driver, pass_device, divider, wells, and the levels core and ebewellbias |
-| benches/ | plain ngspice decks: dc, ripple, supply, stability, loadstep, startup, quiescent, undriven; benches/blocks for block benches |
+| benches/ | plain ngspice decks: dc, ripple, supply, stability, loadstep, startup, quiescent, sweep, undriven; benches/blocks for block benches (bias, the VNEG feedthrough decomposition) |
 | measure/ | rejection, load-step and start-up measurements run after the decks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (ebewellbias of kind models, ebewellbias_core of kind analog), the locked limits and the pending list |
+| corners/ | the crossing corners that `make corners` runs outside CI |
 | layout/ | gdstk scripts of the drawn core: core.py, one file a leaf cell, and devices.py with the kit's generators and the ring and via helpers |
-| tools/ | the gm/ID table builder |
-| tests/ | pytest cases; tests/cases holds the generated inputs and their generator |
-| doc/ | design review, block notes and design-failure notes |
+| tools/ | the gm/ID table builder, the datasheet plots and the corners report |
+| tests/ | pytest cases; tests/cases holds the generated inputs and their generator; tests/faults the planted layout fault |
+| doc/ | design review, block pages (bias, layout, rejection, mismatch), design-failure notes, and corners.rst from `make corners` |
