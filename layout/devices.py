@@ -133,6 +133,15 @@ def move(cell, dx, dy):
         text.origin = (snap(text.origin[0] + dx), snap(text.origin[1] + dy))
 
 
+def finish(cell, ports, outline):
+    """Check that exactly the ports are labelled, then put the outline's corner on the origin."""
+    labelled = sorted(text.text for text in cell.labels)
+    if labelled != sorted(ports):
+        raise RuntimeError(f"{cell.name} labels {labelled}, ports {ports}")
+    move(cell, -outline[0], -outline[1])
+    return cell
+
+
 def write(path, cell):
     """Write a cell and everything under it to its own GDS."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -2,7 +2,8 @@
 
 import gdstk
 
-from devices import TAP_WIDTH, grow, isolation, label, move, rect, res_high_po, shapes, snap, stack
+from devices import (TAP_WIDTH, finish, grow, isolation, label, rect, res_high_po, shapes, snap,
+                     stack)
 
 UNIT_WIDTH = 2.85
 UNIT_LENGTH = 42.6
@@ -156,9 +157,4 @@ def draw(devices):
     label(cell, "VSS", "met1", ntap[0] + 0.3, ntap[1] + 0.6 * (ntap[3] - ntap[1]))
     label(cell, "VSUB", "met1", ptap[0] + 0.3, ptap[1] + 0.4 * (ptap[3] - ptap[1]))
 
-    labelled = sorted(text.text for text in cell.labels)
-    if labelled != sorted(PORTS):
-        raise RuntimeError(f"divider labels {labelled}, ports {PORTS}")
-
-    move(cell, -outline[0], -outline[1])
-    return cell
+    return finish(cell, PORTS, outline)

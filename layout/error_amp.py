@@ -4,8 +4,8 @@ import math
 
 import gdstk
 
-from devices import (CUTS, IMPLANT_MARGIN, LAYERS, LICON, TAP_WIDTH, cuts, grow, isolation, label,
-                     move, rect, res_high_po, shapes, snap, stack, tap_ring)
+from devices import (CUTS, IMPLANT_MARGIN, LAYERS, LICON, TAP_WIDTH, cuts, finish, grow,
+                     isolation, label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -674,9 +674,4 @@ def draw(devices):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
-    labelled = sorted(text.text for text in cell.labels)
-    if labelled != sorted(PORTS):
-        raise RuntimeError(f"error_amp labels {labelled}, ports {PORTS}")
-
-    move(cell, -outline[0], -outline[1])
-    return cell
+    return finish(cell, PORTS, outline)

@@ -3,8 +3,8 @@
 import gdstk
 
 from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LICON, METALS, NWELL_INSIDE,
-                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, grow, label, move, rect,
-                     res_high_po, ring, shapes, snap, stack, tap_ring)
+                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, finish, grow, label, move,
+                     rect, res_high_po, ring, shapes, snap, stack, tap_ring)
 from error_amp import bounds, centre, distance, side, square
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -1114,9 +1114,4 @@ def draw(devices):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
-    labelled = sorted(text.text for text in cell.labels)
-    if labelled != sorted(PORTS):
-        raise RuntimeError(f"gate_driver labels {labelled}, ports {PORTS}")
-
-    move(cell, -outline[0], -outline[1])
-    return cell
+    return finish(cell, PORTS, outline)

@@ -4,7 +4,8 @@ import math
 
 import gdstk
 
-from devices import TAP_WIDTH, grow, isolation, label, move, rect, res_high_po, shapes, snap, stack
+from devices import (TAP_WIDTH, finish, grow, isolation, label, rect, res_high_po, shapes, snap,
+                     stack)
 from error_amp import (Block, Unit, bounds, centre, placed, ring_around, row, shifted, side, square,
                        tie)
 
@@ -430,9 +431,4 @@ def draw(devices):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
-    labelled = sorted(text.text for text in cell.labels)
-    if labelled != sorted(PORTS):
-        raise RuntimeError(f"pass_device labels {labelled}, ports {PORTS}")
-
-    move(cell, -outline[0], -outline[1])
-    return cell
+    return finish(cell, PORTS, outline)
