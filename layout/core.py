@@ -40,7 +40,9 @@ def plot(cell, path):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    figure, axes = plt.subplots(figsize=(6, 6))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width = 10.0
+    figure, axes = plt.subplots(figsize=(width, max(3.0, width * (y1 - y0) / (x1 - x0) + 1.2)))
     for name, colour in COLOURS.items():
         number, datatype = LAYERS[name]
         polygons = cell.get_polygons(layer=number, datatype=datatype)
@@ -49,8 +51,7 @@ def plot(cell, path):
             axes.add_collection(PolyCollection(outlines, facecolors=colour, edgecolors="none",
                                                alpha=0.55, label=name))
     for text in cell.get_labels():
-        axes.text(*text.origin, text.text, fontsize=7, ha="center", va="center")
-    (x0, y0), (x1, y1) = cell.bounding_box()
+        axes.text(*text.origin, text.text, fontsize=5, ha="center", va="center")
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)
     axes.set_aspect("equal")
