@@ -57,6 +57,8 @@ Function                                              Use
 ``isolation(cell, inner, fill, margin)``              deep n-well, n-well ring with its n-tap and the substrate
                                                       p-tap ring around ``inner``, and the boxes drawn
 ``move(cell, dx, dy)``                                shift a cell's contents, to put its corner on the origin
+``finish(cell, ports, outline)``                      check that exactly the ports are labelled, then move
+                                                      the outline's corner to the origin
 ``write(path, cell)``                                 write a cell and its subcells to a GDS
 ====================================================  ===========================================================
 
