@@ -69,11 +69,12 @@ because the bias block is not drawn; every core cell in them is extracted.
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
 
 The three rows that the drawn core misses stand in
-[signoff/pending](signoff/pending) with their analysis. On the schematic they
-were met (33 to 66 nA, 62 nA and 266 mV); the extracted wells, the VDD
-n-wells' junctions and the wiring of the park logic to the substrate are what
-moved them (doc/notes/startup-substrate.rst, park-slew.rst,
-vout-positive-peak.rst).
+[signoff/pending](signoff/pending) with their analysis. On the schematic of
+the same circuit (no wire loads, wells of the bias block only) the substrate
+row reads at most 25 nA, so the extracted VDD n-wells and the park logic's
+wiring to the substrate are what move it (doc/notes/startup-substrate.rst,
+park-slew.rst). The start-up VOUT peak reads 384 mV on that schematic too; it
+rose from 266 mV when PARK's driver was slowed (doc/notes/vout-positive-peak.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
