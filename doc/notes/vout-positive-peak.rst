@@ -45,4 +45,5 @@ ramps, VDD first, at VDD 1.17 V while VNEG is still missing
 gate, PARK, follows VDD, and at 1.17 V and -20 C it is barely above the
 clamp's threshold with VOUT's 0.4 V under its source. The peak was 266 mV on
 the schematic before PARK's driver became a long-channel device for its slew
-limit (notes/park-slew.rst). The row stays on the pending list.
+limit (notes/park-slew.rst), and the present schematic reads 384.3 mV, so the
+slew change moved it, not the extraction. The row stays on the pending list.
