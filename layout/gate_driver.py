@@ -5,7 +5,7 @@ import gdstk
 from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LICON, METALS, NWELL_INSIDE,
                      NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, finish, grow, label, move,
                      rect, res_high_po, ring, shapes, snap, stack, tap_ring)
-from error_amp import bounds, centre, distance, side, square
+from error_amp import bounds, centre, distance, side, square, tap_strip
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -255,18 +255,6 @@ def mim(cell, device, x, y):
                   key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     return {"plate": shifted(plate, ox, oy), "top": met4[-1], "strip": met4[0],
             "capm": shifted(bounds(layer_boxes(device, CAPM)), ox, oy)}
-
-
-def tap_strip(cell, box, kind):
-    """One straight contacted tap strip, as a side of tap_ring draws it."""
-    rect(cell, "tap", *box)
-    rect(cell, "li1", *box)
-    rect(cell, "met1", *box)
-    rect(cell, "nsdm" if kind == "n" else "psdm", *grow(box, IMPLANT_MARGIN))
-    size, spacing = LICON
-    cuts(cell, "licon", box, size, spacing, (TAP_WIDTH - size) / 2)
-    layer, size, spacing, below, above = CUTS["li1"]
-    cuts(cell, layer, box, size, spacing, max((TAP_WIDTH - size) / 2, above))
 
 
 def deep_well(cell, inner, opening):
