@@ -73,7 +73,8 @@ quiet wiring and junctions     cwire_gate_quiet, the mirror cascode's drain
 The last two are both capacitive, opposite in sign, and close to the same
 size. The mirror switch is W=10 (was W=8) so that its charge cancels the
 quiet capacitance with GATE routed over the VNEG p-well. We assume 8 fF from
-GATE to quiet nets for such a route (cwire_gate_quiet), since GATE runs from
+GATE to quiet nets for such a route (cwire_gate_quiet, which the schematic
+carried until the gate driver was drawn), since GATE runs from
 the mirror in the VDD n-well to the pass gate and the sink in the p-well and
 cannot be shielded at its n-well end. The sink's share is real, so nothing
 capacitive cancels it, and at VNEG -1.8 V it set the figure. It came from
@@ -185,3 +186,10 @@ ff_hot   56.6 dB          55.0 dB
 
 The 58 dB target is now met at ss_cold and missed by up to 3.1 dB at tt and
 ff_hot with VNEG -1.8 V.
+
+On the extracted core GATE has 5.5 fF to nets other than VNEG in the gate
+driver and 0.4 fF in the pass device, against the 8 fF assumed above, and
+``signoff run signoff/ebewellbias_core.toml`` gives 52.3 dB worst for
+core_vneg_rejection (ff_hot, 200 uA, VNEG -1.8 V) and 61.6 dB best,
+extracted.
+
