@@ -128,7 +128,8 @@ was the schematic or the extracted core.
        ff_hot with VNEG -1.8 V.
      - ``ripple`` (vneg_rejection) and ``core_vneg_rejection`` on the
        extracted core; ``benches/blocks/feedthrough.sp`` for the
-       decomposition and the tolerance sweep (doc/rejection.rst).
+       decomposition and the tolerance sweep (doc/rejection.rst). Met:
+       52.3 dB worst, extracted (ff_hot, 200 uA, VNEG -1.8 V).
    * - R3-2
      - Mismatch took 21 of the 30 mV: sigma 6.6 to 7.4 mV.
      - High
@@ -138,7 +139,8 @@ was the schematic or the extracted core.
        5.05 to 5.79 mV on the schematic; the 4.5 mV design target is missed
        after three recorded attempts (doc/notes/mismatch-attempts.rst).
      - ``dc`` with 30 samples at every corner (output_high, output_low);
-       300 samples in ``make corners``.
+       300 samples in ``make corners``. Met: -476.5 and -521.4 mV with 30
+       samples, -479.8 mV with 300 (ff_hot, -20 C), extracted.
    * - R3-3
      - VOUT reached 328 mV at ss_cold, 1000 us ramps, VNEG first, as VDD
        fell through 1.35 to 1.05 V with the loop out of headroom and the bias
@@ -149,6 +151,8 @@ was the schematic or the extracted core.
        hysteresis (doc/notes/vout-positive-peak.rst,
        doc/notes/headroom-release.rst).
      - ``startup`` (startup_vout_peak) and ``sweep`` (sweep_vout_peak).
+       Missed: 387.8 mV extracted (ss_cold, 1000 us, VDD first), 384.3 mV
+       on the schematic; listed as pending.
    * - R3-4
      - The worst substrate current came from the pair's n-well stepping when
        the bias starts, and drawn wells add to it.
@@ -159,7 +163,9 @@ was the schematic or the extracted core.
        gave 260 to 385 nA (doc/notes/startup-substrate.rst,
        tail-nwell-area.rst, park-slew.rst). The wells cell holds a PNP at
        the VOUT clamps' p+.
-     - ``startup`` (substrate_current) on the extracted core.
+     - ``startup`` (substrate_current) on the extracted core. Missed:
+       442.2 nA extracted, at most 25.2 nA on the schematic without wire
+       loads; listed as pending.
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
        +600 mV in a DC sweep; the start-up bench's ripple hid it.
@@ -168,15 +174,17 @@ was the schematic or the extracted core.
        on PARK and a PMOS on RUN) and the ISINK and ICAS switches, with
        about 150 mV of VNEG hysteresis.
      - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
-       (sweep_vout_peak). The first cut reads 507 and 594 mV there.
+       (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met at
+       the locked corners: 180.4 mV extracted; 350.7 mV at the crossing
+       ff_hot_low_vneg_shallow, listed as pending.
    * - R3-6
      - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin
        54.4 deg.
      - Medium
      - The sense pull-up went from 1 to 2 Mohm. The quiescent and VDD
-       rejection design targets (55 uA, 30 dB) are missed narrowly; see the
-       closing figures of the last run.
-     - ``quiescent``, ``supply``, ``stability``.
+       rejection design targets (55 uA, 30 dB) are missed narrowly.
+     - ``quiescent``, ``supply``, ``stability``. Met: 56.0 uA, 29.7 dB and
+       47.8 deg, extracted.
    * - R3-7
      - The pfet_01v8 knee note gave the pair as W=24 L=1 while the netlist
        had W=48 L=1.
