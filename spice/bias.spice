@@ -43,7 +43,7 @@ xmn_start PBIAS START NBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=
 xmn_copy copy_drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cascode, so PBIAS5's swing with VDD does not reach the copy's drain
 xmn_copy_cas PBIAS5 NCAS copy_drain VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the ISINK cell of gate_driver: W=16 L=2 over 200 kohm, gm/ID 20, gm R near 4
+* the ISINK cell of gate_driver: W=16 L=2 over 200 kohm, gm/ID about 16, gm R near 3 at tt
 xmp5_diode pbias5_drain PBIAS5 pbias5_source VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr5_diode VDD pbias5_source VSS sky130_fd_pr__res_high_po w=0.35 l=215
 * The diode is cascoded like ISINK's cells, so both see the same VSD. Without

@@ -90,8 +90,8 @@ xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad
 xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VNEG hysteresis
-* While parked, 120 kohm under the sense lifts its threshold by about 0.15 V,
-* so VNEG must go that much deeper to release. The start-up's 50 mV of
+* While parked, 70 kohm under the sense lifts its threshold, so VNEG must go
+* 145 to 195 mV deeper to release (-1.02 V at ss_cold in the sweep bench). The start-up's 50 mV of
 * ripple would otherwise toggle PARK at 1 MHz while VNEG ramps through the
 * threshold. RUN shorts the resistor once running.
 xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
@@ -103,10 +103,10 @@ xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad
 * above VNEG once VDD clears that VSG by about 0.3 V. Replica and copy run
 * near weak inversion, so the resistor corner moves the threshold little, and
 * the comparator is wide enough to sink REQ's pull-up with little overdrive.
-* VDD releases the park near 1.50 V at ss_cold (below 1.56 V with low
-* passives) and about 1.0 V at ff_hot, where VOUT stays below 215 mV while
-* the loop lets go first. While parked, xheadroom_hyst shorts part of the
-* resistor, so VDD must rise about 40 mV higher to release. The resistor
+* In the sweep bench it parks at VDD of 1.47 V and releases at 1.55 V at
+* ss_cold, and parks at about 1.06 V at ff_hot, where the loop lets go first
+* and VOUT rises by up to about 215 mV. While parked, xheadroom_hyst shorts
+* part of the resistor, which gives that 80 mV of hysteresis. The resistor
 * returns through the VNEG sense rather than to VNEG, so an undriven VNEG
 * takes no current.
 xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from collections import OrderedDict
 from pathlib import Path
@@ -47,6 +48,8 @@ def spread(rows):
         try:
             value = float(row["value"])
         except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             raise ReportError(f"row {row['row']} at {row['where']}: value {row['value']!r} is not a number")
         key = (row["row"], corner)
         least, greatest, unit, netlists = table.get(key, (value, value, row["unit"], set()))
