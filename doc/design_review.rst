@@ -129,7 +129,7 @@ was the schematic or the extracted core.
      - ``ripple`` (vneg_rejection) and ``core_vneg_rejection`` on the
        extracted core; ``benches/blocks/feedthrough.sp`` for the
        decomposition and the tolerance sweep (doc/rejection.rst). Met:
-       52.3 dB worst, extracted (ff_hot, 200 uA, VNEG -1.8 V).
+       52.0 dB worst, extracted (ff_hot, 200 uA, VNEG -1.8 V).
    * - R3-2
      - Mismatch took 21 of the 30 mV: sigma 6.6 to 7.4 mV.
      - High
@@ -151,7 +151,7 @@ was the schematic or the extracted core.
        hysteresis (doc/notes/vout-positive-peak.rst,
        doc/notes/headroom-release.rst).
      - ``startup`` (startup_vout_peak) and ``sweep`` (sweep_vout_peak).
-       Missed: 387.8 mV extracted (ss_cold, 1000 us, VDD first), 384.3 mV
+       Missed: 388.1 mV extracted (ss_cold, 1000 us, VDD first), 384.3 mV
        on the schematic; listed as pending.
    * - R3-4
      - The worst substrate current came from the pair's n-well stepping when
@@ -162,10 +162,18 @@ was the schematic or the extracted core.
        RUN slew-limited, since their edges into a few fF to the substrate
        gave 260 to 385 nA (doc/notes/startup-substrate.rst,
        tail-nwell-area.rst, park-slew.rst). The wells cell holds a PNP at
-       the VOUT clamps' p+.
-     - ``startup`` (substrate_current) on the extracted core. Missed:
-       442.2 nA extracted, at most 25.2 nA on the schematic without wire
-       loads; listed as pending.
+       the VOUT clamps' p+. On the extracted core, VSS met1 under Cc, Cf
+       and the logic risers and a VSS n-well under the channel took VNEG's
+       capacitance to VSUB from 120 to 34 fF, and long Schmitt output
+       devices slowed the sense's regenerative edge
+       (doc/notes/substrate-shields.rst).
+     - ``startup`` (substrate_current) and ``undriven``
+       (undriven_substrate) on the extracted core. Missed: 208.4 nA, of
+       which the 1000 us figures at ff_hot are 20 to 30 ps events in
+       power-down; 145 to 148 nA at ff_hot on 20 us ramps, where the VDD
+       ramp through about 6400 um2 of VDD n-well alone gives about 90 nA;
+       undriven_substrate 125.4 nA. At most 25.2 nA on the schematic
+       without wire loads. Both listed as pending.
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
        +600 mV in a DC sweep; the start-up bench's ripple hid it.
@@ -175,7 +183,7 @@ was the schematic or the extracted core.
        about 150 mV of VNEG hysteresis.
      - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
        (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met at
-       the locked corners: 180.4 mV extracted; 350.7 mV at the crossing
+       the locked corners: 198.8 mV extracted; 350.7 mV at the crossing
        ff_hot_low_vneg_shallow, listed as pending.
    * - R3-6
      - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin

@@ -545,7 +545,7 @@ deep n-well, right    Cc (100 x 100 um) over xrsense_hyst (2 units of 37.5 um),
                       of 53.75 um)
 deep n-well, top      the VNEG logic row over Cf and the left part of Cc, and
                       xinvert_p in the VSS band
-top edge              the channel, met3 tracks over both sides
+top edge              the channel, met3 tracks over both sides, on an n-well at VSS
 ====================  =============================================================
 
 Every transistor is the generator's device with its guard ring, so each body
@@ -595,6 +595,17 @@ PBIAS5 cells runs between two VDD met4 lines, and the rises of the Crun and
 Cpark top plates and of PARK above Cf each between two VNEG met4 lines
 (notes/swing-nets-substrate.rst).
 
+The channel lies on an n-well at VSS, tied by an n-tap strip under the VSS
+floor. Over the VDD side it keeps 2.0 um from the VDD logic well, and to its
+right it reaches down to 4.5 um from the deep n-well, under the logic risers.
+Inside the deep n-well, VSS met1 lies under Cc, Cf and the risers above the
+VNEG logic row, joined to the deep n-well's n-tap ring. It keeps 2 um from
+other met1, from transistor gates, from Rz and the sink resistors, from
+GATE's route and its shields and from SINK_REF's climb, and any piece that
+cannot reach the ring is left out. Magic books metal over the deep n-well to
+VSUB, and the two took VNEG's capacitance to VSUB from 120 to 34 fF
+(notes/substrate-shields.rst).
+
 GATE leaves the output cascode's drain at mid-height on met2, crosses into the
 p-well, turns down beside the sink row and runs along the bottom of the deep
 n-well, under Cf and Cc, to the right edge. It is 0.2 um wide, and VNEG met2
@@ -625,37 +636,38 @@ VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
 The cell is 294.04 x 140.63 um (41349 um2, ``gate_driver.area_um2``), over a
-third of it the five capacitors. Its extracted netlist carries 8587 fF of
+third of it the five capacitors. Its extracted netlist carries 10008 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
-plate to plate wiring (857 fF beside Cc and much of the 423 fF from SINK_REF
+plate to plate wiring (855 fF beside Cc and much of the 422 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
 ``signoff run CONFIG --only drc,lvs,pex``:
 
 =========  =========  =====================================================
 Net        Extracted  Parts
 =========  =========  =====================================================
-GATE       43.3 fF    37.8 fF to VNEG, 1.30 fF to SINK_REF, 1.08 fF to VDD,
-                      0.67 fF to VSUB, 0.46 fF to mirror_switch, 0.44 fF
-                      to PCAS5, 0.34 fF to VSS, 0.32 fF to zero, 0.64 fF
-                      to the four sink sources, 0.07 fF each to NOVDD,
-                      PARK and sink_ref_source
-SINK_REF   436.0 fF   422.6 fF to VNEG, 2.69 fF to VSS, 1.59 fF to VDD,
+GATE       43.2 fF    37.6 fF to VNEG, 1.30 fF to SINK_REF, 1.08 fF to VDD,
+                      0.60 fF to VSUB, 0.56 fF to VSS, 0.46 fF to
+                      mirror_switch, 0.44 fF to PCAS5, 0.32 fF to zero,
+                      0.64 fF to the four sink sources, 0.2 fF to others
+SINK_REF   437.4 fF   422.3 fF to VNEG, 4.41 fF to VSS, 1.58 fF to VDD,
                       1.40 fF to PARK, 1.37 fF to READY, 1.30 fF to GATE,
-                      1.02 fF to isink_switch, 4.1 fF to others
+                      1.02 fF to isink_switch, 3.8 fF to others
 IOUT       42.7 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
                       diode_drain, 2.3 fF to each driver source, 1.6 fF to
                       PBIAS5
-ICAS       52.8 fF    47.5 fF to VNEG, 5.3 fF to others
+ICAS       52.2 fF    46.9 fF to VNEG, 5.3 fF to others
 =========  =========  =====================================================
 
-So GATE has 5.46 fF to nets other than VNEG, the same as before the resistors
-moved, since its route is unchanged. Of that, VDD, VSUB, VSS, PCAS5 and
-mirror_switch hold still against VNEG's ripple (3.0 fF), while SINK_REF, the
+So GATE has 5.6 fF to nets other than VNEG, much as before the resistors
+moved and the VSS met1 went in, since its route is unchanged. Of that, VDD,
+VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.1 fF),
+while SINK_REF, the
 sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of quiet
 wiring that xmirror_switch was sized against (doc/rejection.rst), and most of
 what is left lies inside the devices, where the output cascode's drain strip
 runs beside its source and gate and the sinks' drains end near their gate bar.
-The 37.8 fF to VNEG is more than the 8 fF the schematic assumed, mostly the
+SINK_REF gained 1.7 fF to VSS from the met1 under Cf, which Magic couples to
+the top plate through the bottom plate. The 37.6 fF to VNEG is more than the 8 fF the schematic assumed, mostly the
 shields and the bottom plates above, and far below the 0.5 pF that made the
 loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies
 along the driver's gate bar beside the drain and source strips.
@@ -666,13 +678,14 @@ capacitance to VSUB into the substrate. Their extracted figures are:
 =========  ==========  ==========  =============================================
 Net        To VSUB     To VNEG     Of the VSUB share
 =========  ==========  ==========  =============================================
-RUN        2.52 fF     123.2 fF    1.87 fF on risers over the VNEG p-well
-PARK       3.13 fF     140.9 fF    1.47 fF on risers over the VNEG p-well
-BIAS_OK    4.57 fF     4.34 fF     2.25 fF on risers over the VNEG p-well,
-                                   about 1.4 fF beside Cbias_ok's top plate
+RUN        1.56 fF     121.3 fF    risers over the VNEG p-well
+PARK       2.30 fF     138.4 fF    risers over the VNEG p-well
+BIAS_OK    3.70 fF     3.86 fF     risers over the VNEG p-well and about 1.4 fF
+                                   beside Cbias_ok's top plate
 =========  ==========  ==========  =============================================
 
-Before the resistors moved they had 5.8, 6.1 and 6.7 fF. Magic books the
+Before the resistors moved they had 5.8, 6.1 and 6.7 fF, and 2.52, 3.13 and
+4.57 fF before the channel's n-well and the VSS met1 went in. Magic books the
 fringe of metal over the isolated p-well to VSUB, although that p-well is VNEG
 and the field ends on it, so the share over the p-well is VNEG capacitance in
 silicon. RUN's and PARK's capacitance to VNEG is mostly the plate to plate
@@ -686,14 +699,15 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    3868 um2    453 um      509.9 fF from VDD, with the VDD
+VDD n-wells to VSUB    3908 um2    459 um      488.6 fF from VDD, with the VDD
                                                wiring over the substrate
-deep n-well to VSUB    19007 um2   570 um      3223 fF from VSS for both
+deep n-well to VSUB    19007 um2   570 um      3939 fF from VSS for all three
 VSS n-well to VSUB     6883 um2    1396 um
-VNEG p-well to VSS     16346 um2   562 um      2072 fF
+channel n-well         6363 um2    630 um
+VNEG p-well to VSS     16346 um2   562 um      2789 fF with the VSS met1
 =====================  ==========  ==========  ======================================
 
-The VDD n-wells are 2653 um2 for the rows, 1069 um2 for the logic row and
+The VDD n-wells are 2653 um2 for the rows, 1109 um2 for the logic row and
 146 um2 for the output pair, against 11725 um2 and 1461 fF for the single
 n-well before. The VSS n-well row counts only the part outside the deep
 n-well (the resistor band), and the n-well on VSS inside the deep n-well (its
@@ -702,18 +716,16 @@ about twice the 2000 um2 that the wells cell gives all the VDD n-wells, the
 p-well is eleven times its 1500 um2 for all the core's p-wells, and the deep
 n-well is four fifths of the 24000 um2 it gives the whole core.
 
-In a scratch configuration of kind analog with all four cells drawn, bias as
-a schematic, and ``spice/wells.spice`` and the two parasitics .model files
-under [spice] include, the ripple bench gave these figures at 200 uA
-(``signoff sim CONFIG ripple --corner CORNER --at iload=2e-4 --at vneg=V``,
-extracted). The wells cell still counts its own areas there as well.
+``signoff run signoff/ebewellbias_core.toml``, with all four cells drawn and
+bias as a schematic, gave these figures for core_vneg_rejection at 200 uA
+(extracted).
 
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       55.22 dB    52.58 dB
-ss_cold  60.87 dB    59.40 dB
-ff_hot   55.28 dB    52.12 dB
+tt       55.04 dB    52.48 dB
+ss_cold  60.69 dB    59.11 dB
+ff_hot   55.15 dB    52.00 dB
 =======  ==========  ==========
 
 Each is above the 45 dB of the core_vneg_rejection row.

@@ -2,7 +2,7 @@
 
 import gdstk
 
-from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LICON, METALS, NWELL_INSIDE,
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, LICON, METALS, NWELL_INSIDE,
                      NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, finish, grow, label, move,
                      rect, res_high_po, ring, shapes, snap, stack, tap_ring)
 from error_amp import bounds, centre, distance, side, square, tap_strip
@@ -67,7 +67,7 @@ SINGLES = {
     "headroom_replica": ("p", 8, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
     "headroom_copy": ("p", 8, 2, ("HEADROOM", "HEADROOM_REF", "VDD")),
     "schmitt_p1": ("p", 1, 1, ("schmitt_p", "REQ", "VDD")),
-    "schmitt_p2": ("p", 1, 1, ("RUN", "REQ", "schmitt_p")),
+    "schmitt_p2": ("p", 0.42, 4, ("RUN", "REQ", "schmitt_p")),
     "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
     "park_p": ("p", 0.42, 8, ("PARK", "RUN", "VDD")),
     "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
@@ -77,7 +77,7 @@ SINGLES = {
     "sense_hyst": ("n", 1, 0.5, ("sense_source", "RUN", "VNEG")),
     "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "PARK", "sense_mid")),
     "schmitt_n1": ("n", 1, 1, ("schmitt_n", "REQ", "VNEG")),
-    "schmitt_n2": ("n", 1, 1, ("RUN", "REQ", "schmitt_n")),
+    "schmitt_n2": ("n", 0.42, 4, ("RUN", "REQ", "schmitt_n")),
     "schmitt_nf": ("n", 0.42, 1, ("VDD", "RUN", "schmitt_n")),
     "park_n": ("n", 0.42, 8, ("PARK", "RUN", "VNEG")),
     "ready": ("n", 1, 1, ("READY", "SINK_REF", "VNEG")),
@@ -136,6 +136,7 @@ PORTS = ["VDD", "VNEG", "VSS", "VSUB", "PBIAS5", "PCAS5", "IOUT", "GATE", "ICAS"
 
 HVI = (75, 20)
 CAPM = (89, 44)
+RPM = (86, 20)
 
 # spacings in um
 RING_GAP = 1.0
@@ -156,6 +157,9 @@ LANDING = 0.6
 LANDING_GAP = 0.3
 OUTER_GAP = 1.0
 CHANNEL_GAP = 1.0
+CHANNEL_WELL_INSET = 0.5
+CHANNEL_WELL_OVER = 0.3
+CHANNEL_TAP_INSET = 0.6
 DNWELL_SPACE = 4.5
 
 # VDD region: drain tracks above the bottom of each row's diffusion
@@ -176,6 +180,11 @@ CAPM_CLEAR = 1.6
 CAPM_VIA = 0.5
 BAND_MARGIN = 1.5
 ARRAY_GAP = 2.0
+SHIELD_SPACE = 2.0
+SHIELD_POLY_SPACE = 0.5
+SHIELD_CLEAR = 2.0
+SHIELD_MIN = 2.0
+SHIELD_REACH = 6.0
 
 # channel of met3 tracks along the top, reached on met2 and met4 from below
 TRACK = 0.4
@@ -190,6 +199,10 @@ WIDE_SPACE = 0.3
 
 def shifted(box, dx, dy):
     return tuple(snap(value) for value in (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
+
+
+def corners(box):
+    return (box[0], box[1]), (box[2], box[3])
 
 
 def outline_of(device):
@@ -769,6 +782,7 @@ def dnwell_region(devices):
     top, strip = cf["top"], cf["strip"]
     ring_y = top[3] + GUARD_GAP + SHIELD / 2
     low = max(column.resistor.units[0]["bottom"][3] for column in sink) + LANDING_GAP
+    boxes["sink_ref_climb"] = (x - GUARD - SHIELD, low, x + GUARD + SHIELD, clear)
     for guard_x in (x - GUARD, x + GUARD):
         vertical(cell, "met2", guard_x, low, clear, SHIELD)
         via(cell, guard_x, clear, "met2", "met4")
@@ -872,8 +886,40 @@ def dnwell_region(devices):
                                cc["plate"]]
                             + [array.outline for array in arrays.values()])
     boxes["left"] = bounds([column.transistor.outline for column in sink])
+    boxes["sink_resistors"] = bounds([column.resistor.outline for column in sink])
+    boxes["rz"] = rz.outline
+    boxes["logic"] = logic
     boxes.update({"cf_capm": cf["capm"], "cc_capm": cc["capm"]})
     return block
+
+
+def plate_shield(cell, plates, vss_ring, bare):
+    """met1 on VSS under the plates and out to the VSS ring, in pieces that each reach the
+    ring, clear of other met1, of transistor gates and of the boxes in bare. Magic books metal
+    over the deep n-well to the substrate, so the bare plates put VNEG's ripple into VSUB;
+    over a met1 plate it goes to VSS instead. Rz and the sink resistors stay under the VNEG
+    plates, since poly coupled to VSS there would move GATE and the sink against VNEG."""
+    boxes = [tuple(snap(value) for value in box) for box in ring(vss_ring, TAP_WIDTH)]
+    sides = [gdstk.rectangle(*corners(box)) for box in boxes]
+    met1 = [shape for shape in cell.get_polygons(layer=LAYERS["met1"][0], datatype=LAYERS["met1"][1])
+            if tuple(snap(v) for corner in shape.bounding_box() for v in corner) not in boxes]
+    marker = cell.get_polygons(layer=RPM[0], datatype=RPM[1])
+    gates = [shape for shape in cell.get_polygons(layer=LAYERS["poly"][0],
+                                                  datatype=LAYERS["poly"][1])
+             if not gdstk.boolean(shape, marker, "and")]
+    keep = ([grown for shape in met1 for grown in gdstk.offset(shape, SHIELD_SPACE, join="miter")]
+            + [grown for shape in gates
+               for grown in gdstk.offset(shape, SHIELD_POLY_SPACE, join="miter")]
+            + [gdstk.rectangle(*corners(grow(box, SHIELD_CLEAR))) for box in bare])
+    area = [gdstk.rectangle(*corners(grow(box, SHIELD_REACH))) for box in plates]
+    inside = gdstk.rectangle(*corners(grow(vss_ring, -TAP_WIDTH / 2)))
+    shield = gdstk.boolean(gdstk.boolean(area, inside, "and"), keep, "not")
+    shield = gdstk.offset(gdstk.offset(shield, -SHIELD_MIN / 2, join="miter"), SHIELD_MIN / 2,
+                          join="miter")
+    for piece in shield:
+        if gdstk.boolean(piece, sides, "and"):
+            piece.layer, piece.datatype = LAYERS["met1"]
+            cell.add(piece)
 
 
 # channel
@@ -972,10 +1018,13 @@ class Channel:
             if inside:
                 x0, x1 = max(x0, inside[0]), min(x1, inside[1])
             plate = rect(cell, "met1", x0, y0 - margin, x1, y1 + margin)
-            crossing = [pin for pin in self.pins if pin[3] == "met2"
-                        and (pin[0] in nets or pin[0] == shield)]
+            # every met2 riser counts, since any of them may pass the plate's lines
+            crossing = [pin for pin in self.pins if pin[3] == "met2"]
+            clear = cut_size("met1", "met3") / 2 + PAD / 2 + SPACING["met2"]
             for x in (free_x(crossing, plate[0] + STUB, plate[0] + 20),
                       free_x(crossing, plate[2] - 20, plate[2] - STUB)):
+                if min((abs(x - pin[1]) for pin in crossing), default=clear) < clear:
+                    raise RuntimeError(f"no room for {shield}'s plate vias near x = {x}")
                 for box in lines:
                     if box[0] + PAD <= x <= box[2] - PAD:
                         via(cell, x, centre(box)[1], "met1", "met3", height=TRACK)
@@ -1070,6 +1119,25 @@ def draw(devices):
     tracks = channel.draw(cell, [("VDD", ["BIAS_OK"]), ("VNEG", ["SINK_REF", "ICAS", "RUN", "PARK"])],
                           inside, "VSS")
     outer = (*outer, snap(max(channel.top, y1) + OUTER_GAP + TAP_WIDTH))
+
+    # VSS n-well under the channel, tied by an n-tap under the VSS floor. Magic books the
+    # shield plates' metal over bare substrate to VSUB, which put VNEG's ripple into it.
+    # Right of the VDD logic well it reaches down towards the deep n-well, under the risers.
+    logic_well = grow(vdd_ring, NWELL_MARGIN)
+    split = logic_well[2] + WELL_SPACE
+    top = channel.top + CHANNEL_WELL_OVER
+    well = (inside[0] + CHANNEL_WELL_INSET, logic_well[3] + WELL_SPACE, split, top)
+    low = (split, rings["dnwell"][3] + DNWELL_SPACE, inside[1] - CHANNEL_WELL_INSET, top)
+    if low[1] > well[1] or split > rings["dnwell"][0] - DNWELL_SPACE:
+        raise RuntimeError("the channel's n-well does not fit beside the deep n-well")
+    for box in (well, low):
+        rect(cell, "nwell", *box)
+        hvi(cell, grow(box, HVI_MARGIN))
+    tap = (well[0] + CHANNEL_TAP_INSET, well[1] + CHANNEL_TAP_INSET,
+           low[2] - CHANNEL_TAP_INSET, well[1] + CHANNEL_TAP_INSET + TAP_WIDTH)
+    if tap[3] > channel.floor[3]:
+        raise RuntimeError("the channel's n-tap is not under the VSS floor")
+    tap_strip(cell, tap, "n")
     tap_ring(cell, outer, "p")
     outline = tuple(snap(value) for value in grow(outer, IMPLANT_MARGIN))
 
@@ -1096,6 +1164,12 @@ def draw(devices):
     for net in ("ICAS", "PARK", "RUN", "BIAS_OK", "VNEG"):
         label(cell, net, "met3", outline[2] - STUB / 2, centre(tracks[net])[1])
     label(cell, "PCAS5", "met3", outline[0] + STUB / 2, centre(tracks["PCAS5"])[1])
+
+    # VSS on met1 under Cc's and Cf's bottom plates, joined to the deep n-well's ring
+    spine = (turn, spine_y - d - SHIELD, outline[2], spine_y + d + SHIELD)
+    plate_shield(cell, [wells.boxes["cc_capm"], wells.boxes["cf_capm"], wells.boxes["logic"]],
+                 rings["ntap"], [wells.boxes["rz"], wells.boxes["sink_resistors"],
+                                 wells.boxes["sink_ref_climb"], spine])
 
     # ring labels on met1, near each ring's lower left corner
     for net, ring in (("VDD", vdd.boxes["rows_ring"]), ("VSS", rings["ntap"]), ("VSUB", outer)):

@@ -117,11 +117,16 @@ xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=3
 xheadroom_hyst headroom_mid PARK sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Schmitt trigger, REQ to RUN
+* The output pair is long (W=0.42 L=4), so RUN slews at a few V/us into its
+* 1 pF. The sense's release is regenerative through xsense_hyst, and with
+* W=1 L=1 it took sense_mid, REQ and headroom_mid 0.9 V down in 40 ns, 260 nA
+* into their few fF to the substrate. p1 and n1 against the feedback pair
+* still set the thresholds.
 xschmitt_p1 schmitt_p REQ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xschmitt_p2 RUN REQ schmitt_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_p2 RUN REQ schmitt_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschmitt_pf VNEG RUN schmitt_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschmitt_n1 schmitt_n REQ VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xschmitt_n2 RUN REQ schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xschmitt_n2 RUN REQ schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschmitt_nf VDD RUN schmitt_n VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * slew limits on RUN and PARK

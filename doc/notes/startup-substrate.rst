@@ -26,4 +26,5 @@ it is on the pending list. The ramp share is set by about 840 fF from VDD to
 VSUB, 688 fF of it in the drawn cells, which carries about 83 nA at ff_hot on
 a 20 us ramp; the rest are spikes at the edges of the park logic's inner
 nodes. notes/tail-nwell-area.rst and notes/park-slew.rst describe the two
-later attempts.
+later attempts, and notes/substrate-shields.rst the fourth, which took the
+row to 208 nA.

@@ -48,32 +48,33 @@ because the bias block is not drawn; every core cell in them is extracted.
 |---|---|---|---|
 | Output in regulation with ripple, tt | -530 to -470 mV | -499.4 mV | tt, 200 uA |
 | Output in regulation with ripple, every corner | -530 to -470 mV | -496.4 to -503.3 mV | ff_hot, ss_cold |
-| VNEG rejection at 1 MHz | at least 45 dB | 52.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 52.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.3 dB (missed) | ff_hot, 200 uA |
+| VNEG rejection at 1 MHz | at least 45 dB | 52.0 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 52.0 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.0 dB (missed) | ff_hot, 200 uA |
 | VDD rejection at 100 kHz | at least 26 dB | 29.7 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -476.5 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.4 mV | ss_cold |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -477.2 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -523.5 mV | ss_cold, -20 C |
 | Phase margin, 0 to 200 uA | at least 45 deg | 47.8 deg | ss_cold, 200 uA |
-| Load step 10 to 200 uA and back, deviation | at most 100 mV | 43.0 mV | ff_hot |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.9 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.38 us | ss_cold |
-| Substrate current, start-up and power-down, both orders | at most 100 nA | 442.2 nA (missed) | ff_hot, 20 us ramps, VDD first |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 208.4 nA (missed) | ff_hot, 1000 us ramps, VDD first |
 | Start-up to 10 mV, both orders | at most 50 us | 32.3 us | ss_cold, 20 us ramps, VNEG first |
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 56.0 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 130.2 nA (missed) | ff_hot |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 125.4 nA (missed) | ff_hot |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.6 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 83.3 mV | ss_cold |
-| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 387.8 mV (missed) | ss_cold, 1000 us, VDD first |
-| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 180.4 mV | ff_hot, VDD swept |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 83.9 mV | ss_cold |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.1 mV (missed) | ss_cold, 1000 us, VDD first |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 198.8 mV | ff_hot, VDD swept |
 | Model rejection against transistors | at most 3 dB | not built | |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
 
 The three rows that the drawn core misses stand in
 [signoff/pending](signoff/pending) with their analysis. On the schematic of
 the same circuit (no wire loads, wells of the bias block only) the substrate
-row reads at most 25 nA, so the extracted VDD n-wells and the park logic's
-wiring to the substrate are what move it (doc/notes/startup-substrate.rst,
-park-slew.rst). The start-up VOUT peak reads 384 mV on that schematic too; it
+row reads at most 25 nA. On the extracted core the VDD ramp through the drawn
+VDD n-wells alone gives about 90 nA at ff_hot on 20 us ramps, where the row
+reads 145 to 148 nA, and its 208.4 nA worst is a 20 to 30 ps event in
+power-down on 1000 us ramps (doc/notes/substrate-shields.rst). The start-up VOUT peak reads 384 mV on that schematic too; it
 rose from 266 mV when PARK's driver was slowed (doc/notes/vout-positive-peak.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
