@@ -183,8 +183,8 @@ was the schematic or the extracted core.
        about 150 mV of VNEG hysteresis.
      - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
        (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met at
-       the locked corners: 198.8 mV extracted; 350.7 mV at the crossing
-       ff_hot_low_vneg_shallow, listed as pending.
+       the locked corners: 198.8 mV extracted; 367.3 mV at the crossing
+       ff_hot_low_vneg_shallow and 302.8 mV at ff_hot_low, listed as pending.
    * - R3-6
      - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin
        54.4 deg.

@@ -893,6 +893,11 @@ def dnwell_region(devices):
     return block
 
 
+def polygons(cell, layer):
+    """Every polygon of one layer in a cell and its references."""
+    return cell.get_polygons(layer=layer[0], datatype=layer[1])
+
+
 def plate_shield(cell, plates, vss_ring, bare):
     """met1 on VSS under the plates and out to the VSS ring, in pieces that each reach the
     ring, clear of other met1, of transistor gates and of the boxes in bare. Magic books metal
@@ -901,11 +906,10 @@ def plate_shield(cell, plates, vss_ring, bare):
     plates, since poly coupled to VSS there would move GATE and the sink against VNEG."""
     boxes = [tuple(snap(value) for value in box) for box in ring(vss_ring, TAP_WIDTH)]
     sides = [gdstk.rectangle(*corners(box)) for box in boxes]
-    met1 = [shape for shape in cell.get_polygons(layer=LAYERS["met1"][0], datatype=LAYERS["met1"][1])
+    met1 = [shape for shape in polygons(cell, LAYERS["met1"])
             if tuple(snap(v) for corner in shape.bounding_box() for v in corner) not in boxes]
-    marker = cell.get_polygons(layer=RPM[0], datatype=RPM[1])
-    gates = [shape for shape in cell.get_polygons(layer=LAYERS["poly"][0],
-                                                  datatype=LAYERS["poly"][1])
+    marker = polygons(cell, RPM)
+    gates = [shape for shape in polygons(cell, LAYERS["poly"])
              if not gdstk.boolean(shape, marker, "and")]
     keep = ([grown for shape in met1 for grown in gdstk.offset(shape, SHIELD_SPACE, join="miter")]
             + [grown for shape in gates

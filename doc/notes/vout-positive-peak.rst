@@ -47,3 +47,17 @@ clamp's threshold with VOUT's 0.4 V under its source. The peak was 266 mV on
 the schematic before PARK's driver became a long-channel device for its slew
 limit (notes/park-slew.rst), and the present schematic reads 384.3 mV, so the
 slew change moved it, not the extraction. The row stays on the pending list.
+
+Fourth attempt, in a scratch copy of that run with the extracted netlist
+edited (not kept). VOUT follows VREF at about 0.88 of its level while no
+clamp conducts, and the bench's VREF rises with VDD. At ss_cold and -20 C
+PARK's pull-up, xpark_p (W=0.42 L=8), passes almost nothing below VDD of
+1.1 V, so PARK stays near 0 V and the peak comes at VDD 1.17 V. A W=1 L=0.5
+pull-up, with or without 1 Mohm in series to keep PARK's slew limit, lifts
+PARK early and gives 301.9 and 302.2 mV, at VDD 0.94 V, and with the NMOS
+clamp widened from W=4 to W=16 as well 300.5 mV. There PARK is 0.81 V and
+the clamp is just reaching its threshold, so a clamp gated from VDD cannot
+act much earlier. A native 5 V NMOS (nfet_05v0_nvt, W=4 L=1) beside the
+clamp gave 346 mV, because it is not yet conducting with its gate at 0 V
+in that corner. The row stays on the pending list at 388.1 mV; the analysis
+puts its floor near 300 mV for any clamp driven from VDD at ss_cold.
