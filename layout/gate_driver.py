@@ -216,8 +216,7 @@ def width_of(device):
 
 
 def layer_boxes(device, layer):
-    return [(*p.bounding_box()[0], *p.bounding_box()[1])
-            for p in device.get_polygons(layer=layer[0], datatype=layer[1])]
+    return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in polygons(device, layer)]
 
 
 def hvi(cell, box):
@@ -1013,21 +1012,22 @@ class Channel:
             junction = (x - JUNCTION / 2, top - TRACK / 2, x + JUNCTION / 2, top + TRACK / 2)
             stack(cell, junction, *(("met2", "met3") if layer == "met2" else ("met3", "met4")))
 
-        # shield plates, joined to their tracks where no met2 riser of the group passes
+        # Every met2 riser counts for the vias below, since any of them may pass a plate's lines.
+        risers = [pin for pin in self.pins if pin[3] == "met2"]
+        clear = cut_size("met1", "met3") / 2 + PAD / 2 + SPACING["met2"]
+        margin = TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"]
+
+        # shield plates, joined to their tracks where no met2 riser passes
         for shield, nets, first, last in plates:
             lines = [box for number in range(first, last + 1)
                      for net, box in drawn[number] if net == shield]
             x0, y0, x1, y1 = bounds(lines)
-            margin = TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"]
             if inside:
                 x0, x1 = max(x0, inside[0]), min(x1, inside[1])
             plate = rect(cell, "met1", x0, y0 - margin, x1, y1 + margin)
-            # every met2 riser counts, since any of them may pass the plate's lines
-            crossing = [pin for pin in self.pins if pin[3] == "met2"]
-            clear = cut_size("met1", "met3") / 2 + PAD / 2 + SPACING["met2"]
-            for x in (free_x(crossing, plate[0] + STUB, plate[0] + 20),
-                      free_x(crossing, plate[2] - 20, plate[2] - STUB)):
-                if min((abs(x - pin[1]) for pin in crossing), default=clear) < clear:
+            for x in (free_x(risers, plate[0] + STUB, plate[0] + 20),
+                      free_x(risers, plate[2] - 20, plate[2] - STUB)):
+                if min((abs(x - pin[1]) for pin in risers), default=clear) < clear:
                     raise RuntimeError(f"no room for {shield}'s plate vias near x = {x}")
                 for box in lines:
                     if box[0] + PAD <= x <= box[2] - PAD:
@@ -1038,11 +1038,8 @@ class Channel:
         if floor:
             x0, x1 = inside
             ordinary = len(tracks) - sum(last - first + 1 for _, _, first, last in plates)
-            margin = TRACK_PITCH / 2 - TRACK / 2 - SPACING["met2"]
             top = self.y0 + ordinary * TRACK_PITCH - margin - WIDE_SPACE
             plate = rect(cell, "met1", x0, self.y0 - CHANNEL_GAP / 2, x1, top)
-            risers = [pin for pin in self.pins if pin[3] == "met2"]
-            clear = cut_size("met1", "met3") / 2 + PAD / 2 + SPACING["met2"]
             for number, track in enumerate(drawn):
                 for net, box in track:
                     if net != floor or box[3] > top:
