@@ -70,3 +70,16 @@ netlist in a copy of that run, gave 120.9 and 96.1 nA. That change was not
 kept, because 500 kohm had left 26.9 dB of VDD rejection against the 26 dB
 row at ss_cold (notes in spice/error_amp.spice), so four times would fail
 it. Here too the VDD n-well area is what is left to shrink.
+
+Two DRC faults on the way
+-------------------------
+
+The channel's n-well was first drawn as two boxes with the n-tap in the left
+one only, and Magic flagged the right one (nwell.4, no metal-connected n-tap
+in the well). The n-tap now runs the whole width under the VSS floor.
+
+With the longer Schmitt devices the VDD logic row grew, and a VDD plate via
+in the channel landed 0.135 um from another net's met2 riser (met2.2 in Magic
+and KLayout). The plates' vias were placed clear of their own group's risers
+only. They now keep clear of every met2 riser, as the floor's vias did, and
+``layout/core.py`` raises if a plate finds no room.

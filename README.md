@@ -69,13 +69,15 @@ because the bias block is not drawn; every core cell in them is extracted.
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
 
 The three rows that the drawn core misses stand in
-[signoff/pending](signoff/pending) with their analysis. On the schematic of
-the same circuit (no wire loads, wells of the bias block only) the substrate
-row reads at most 25 nA. On the extracted core the VDD ramp through the drawn
-VDD n-wells alone gives about 90 nA at ff_hot on 20 us ramps, where the row
-reads 145 to 148 nA, and its 208.4 nA worst is a 20 to 30 ps event in
-power-down on 1000 us ramps (doc/notes/substrate-shields.rst). The start-up VOUT peak reads 384 mV on that schematic too; it
-rose from 266 mV when PARK's driver was slowed (doc/notes/vout-positive-peak.rst).
+[signoff/pending](signoff/pending) with their analysis. A `signoff run` of a
+copy of signoff/ebewellbias.toml without the four layout keys (schematic: no
+wire loads, wells of the bias block only) reads the substrate row at most
+25 nA. In the extracted start-up run above, split per block into VSUB, the VDD
+ramp through the drawn VDD n-wells alone gives about 90 nA at ff_hot on 20 us
+ramps, where the row reads 145 to 148 nA, and its 208.4 nA worst is a 20 to
+30 ps event in power-down on 1000 us ramps (doc/notes/substrate-shields.rst).
+The start-up VOUT peak reads 384 mV in that schematic run too; it rose from
+266 mV when PARK's driver was slowed (doc/notes/vout-positive-peak.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
