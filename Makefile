@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ebewellbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout typical corners test check clean
+.PHONY: all gmid layout typical model corners test check clean
 
 all: check
 
@@ -21,6 +21,11 @@ typical:
 	signoff sim $(CONFIG) ripple --corner tt
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) stability --corner tt
+
+# the Python model beside the transistors at the three corners, into build/model
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	$(PYTHON) -m model.summary build/model/spec/model | tee build/model/summary.md
 
 # crossings of the ranges, and 300 mismatch samples at ff_hot (the accuracy rows' worst
 # corner), outside CI, into doc/corners.rst
