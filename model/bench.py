@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from measure.waveform import MeasureError, read_table
-from model import extract, parameters, regulator
+from model import extract, mismatch, parameters, regulator
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -75,6 +75,30 @@ def write_point(folder, iload, extra=""):
         f.write(f'.include "{os.path.join(ROOT, "spice", "core.spice")}"\n')
         f.write(f'.include "{os.path.join(ROOT, "spice", "ebewellbias.spice")}"\n')
         f.write(f".param iload={iload:g}\n{extra}")
+
+
+SCHEMATICS = ("bias", "error_amp", "gate_driver", "pass_device", "divider", "wells")
+
+
+def matched_devices(folder, iload):
+    """gm and current of one unit of each matched group, from the schematics' operating point."""
+    with open(os.path.join(folder, "point_schematic.spice"), "w") as f:
+        f.write(f'.include "{environment("SIGNOFF_HEADER")}"\n')
+        for cell in SCHEMATICS + ("core", "ebewellbias"):
+            f.write(f'.include "{os.path.join(ROOT, "spice", cell + ".spice")}"\n')
+        f.write(f".param iload={iload:g}\n")
+    output = ngspice(os.path.join(DECKS, "devices.sp"), folder)
+    devices = {}
+    for match in re.finditer(r"^(\S+) gm = (\S+) id = (\S+)$", output, re.MULTILINE):
+        try:
+            devices[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+        except ValueError:
+            raise BenchError(f"devices.sp printed {match.group(0)!r}")
+    wanted = [mismatch.PAIR[0], mismatch.LOADS[0]] + [group[1] for group in mismatch.MIRRORS]
+    missing = [name for name in wanted if name not in devices]
+    if missing:
+        raise BenchError(f"devices.sp printed no operating point for {', '.join(missing)}")
+    return devices
 
 
 def operating_point(folder, iload, vdd, vneg):
@@ -194,8 +218,10 @@ def at(f, values, target):
 def one_load(folder, iload, vdd, vneg):
     os.makedirs(folder, exist_ok=True)
     point = operating_point(folder, iload, vdd, vneg)
-    for deck in ("ports.sp", "port_noise.sp", "whole.sp"):
+    iout = printed(ngspice(os.path.join(DECKS, "ports.sp"), folder), ["iout_ua"], "ports.sp")["iout_ua"] * 1e-6
+    for deck in ("port_noise.sp", "whole.sp"):
         ngspice(os.path.join(DECKS, deck), folder)
+    devices = matched_devices(folder, iload)
 
     fitted, errors = extract.parameters(folder, point)
     path = os.path.join(folder, "parameters.json")
@@ -222,6 +248,7 @@ def one_load(folder, iload, vdd, vneg):
     model_noise = regulator.output_noise_density(regulator.noise_transfers(p, fn),
                                                  regulator.cross_spectra(densities))
     margin, ugf = regulator.phase_margin(p)
+    sigma, sigma_parts = mismatch.output_sigma(devices, p["amp_gm"], iout, p["divider_ratio"], p["out_v"])
     figures = {
         "rejection_db": at(f, model_vneg, MAIN_HZ),
         "transistor_rejection_db": at(f, transistor_vneg, MAIN_HZ),
@@ -240,6 +267,8 @@ def one_load(folder, iload, vdd, vneg):
         "output_error_mv": regulator.output_error(p) * 1e3,
         "ideal_output_mv": regulator.ideal_output(p) * 1e3,
         "output_mv": p["out_v"] * 1e3,
+        "offset_sigma_mv": sigma * 1e3,
+        **{f"sigma_mv {name}": part * 1e3 for name, part in sigma_parts.items()},
     }
     curves = {"freq_hz": f[band], "model_vneg_db": model_vneg[band], "transistor_vneg_db": transistor_vneg[band],
               "model_vdd_db": model_vdd[band], "transistor_vdd_db": transistor_vdd[band]}
@@ -282,6 +311,7 @@ def main():
     slowest = min(LOADS, key=lambda iload: loads[iload][0]["phase_margin_deg"])
     figures["ugf_hz"] = loads[slowest][0]["ugf_hz"]
     figures["offset_mv"] = max((loads[iload][0]["offset_mv"] for iload in LOADS), key=abs)
+    figures["offset_sigma_mv"] = max(loads[iload][0]["offset_sigma_mv"] for iload in LOADS)
 
     summary = {"corner": corner, "figures": figures,
                "loads": {f"{iload:g}": loads[iload][0] for iload in LOADS},

@@ -36,7 +36,8 @@ option numdgt=10
 op
 let run_mv = (v(RUN) - v(VNEG))*1000
 let iout_balance_na = (i(vamp) + i(vdrv))*1e9
-print run_mv iout_balance_na
+let iout_ua = abs(i(vamp))*1e6
+print run_mv iout_balance_na iout_ua
 
 * one unit source at a time: the block currents are the columns of Y
 foreach source vamp vdrv vgate vpass vdiv vvneg vvdd
