@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ebewellbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout typical corners test check clean
+.PHONY: all gmid layout typical corners test check datasheet clean
 
 all: check
 
@@ -43,6 +43,11 @@ corners: layout
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# doc/datasheet.md and its plots from what the last make check left in build/signoff;
+# it runs no simulation
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 # build from source, unit tests, then every sign-off configuration
 check: gmid layout test

@@ -44,6 +44,13 @@ corners tt, ss_cold and ff_hot and every load, line and temperature point the
 row names. signoff reports these rows as met or missed "on the schematic",
 because the bias block is not drawn; every core cell in them is extracted.
 
+The datasheet, doc/datasheet.md, is written by `make datasheet` from what
+the last `make check` left in build/signoff, and runs no simulation. It holds
+the pins, the operating conditions, every row with its worst case and its
+source (model, schematic or extracted), the area of each drawn block and of
+the core, the model's figures per corner and the plots. The table below is
+kept until the model has landed.
+
 | Row | Limit | Result (extracted core) | Worst at |
 |---|---|---|---|
 | Output in regulation with ripple, tt | -530 to -470 mV | -499.4 mV | tt, 200 uA |
@@ -81,7 +88,8 @@ The start-up VOUT peak reads 384 mV in that schematic run too; it rose from
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
-same run by `python3 tools/plots.py`:
+same run by `python3 tools/plots.py` (and by `make datasheet`, with the load
+step and the model's plots):
 
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
@@ -92,10 +100,11 @@ The core as drawn by `make layout` (518.7 x 140.6 um):
 
 Everything that is unmet or not built yet stands in
 [signoff/pending](signoff/pending) with its reason, and `make check` prints
-that list. The Python model, the datasheet and the two planted circuit
-faults are not built yet. The planted layout fault
-(tests/faults/pass_pwell_tap.patch, the pass device's p-well taps left out)
-is caught by LVS in `signoff run signoff/ebewellbias_core.toml`.
+that list. The Python model and the two planted circuit faults are not
+built yet, so the datasheet prints the model's two rows as not run. The
+planted layout fault (tests/faults/pass_pwell_tap.patch, the pass device's
+p-well taps left out) is caught by LVS in `signoff run
+signoff/ebewellbias_core.toml`.
 
 ## Set-up
 
@@ -115,10 +124,11 @@ line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
 `make gmid` builds the gm/ID tables that the sizes come from
 ([doc/gmid.rst](doc/gmid.rst)), `make layout` draws the core into
 build/layout ([doc/layout.rst](doc/layout.rst)), and `make test` runs the
-pytest cases of the measurement scripts in `measure/` and of the corners
-report. `make corners` runs every bench at the crossings of the ranges and
-300 mismatch samples at ff_hot, outside CI, and writes
-[doc/corners.rst](doc/corners.rst); it takes about an hour on 8 cores.
+pytest cases of the measurement scripts in `measure/`, of the corners report
+and of the datasheet generator. `make datasheet` writes doc/datasheet.md and
+its plots after a `make check`. `make corners` runs every bench at the
+crossings of the ranges and 300 mismatch samples at ff_hot, outside CI, and
+writes [doc/corners.rst](doc/corners.rst); it takes about an hour on 8 cores.
 
 ## Layout of the repository
 
@@ -130,6 +140,6 @@ report. `make corners` runs every bench at the crossings of the ranges and
 | signoff/ | the sign-off configurations (ebewellbias of kind models, ebewellbias_core of kind analog), the locked limits and the pending list |
 | corners/ | the crossing corners that `make corners` runs outside CI |
 | layout/ | gdstk scripts of the drawn core: core.py, one file a leaf cell, and devices.py with the kit's generators and the ring and via helpers |
-| tools/ | the gm/ID table builder, the datasheet plots and the corners report |
-| tests/ | pytest cases; tests/cases holds the generated inputs and their generator; tests/faults the planted layout fault |
+| tools/ | the gm/ID table builder, the datasheet generator and its plots, and the corners report |
+| tests/ | pytest cases; tests/cases holds the generated inputs and their generator, and tests/cases/datasheet a small hand-written sign-off run; tests/faults the planted layout fault |
 | doc/ | design review, block pages (bias, layout, rejection, mismatch), design-failure notes, and corners.rst from `make corners` |
