@@ -16,7 +16,8 @@ COLUMNS = (
     ("noise, model (uVrms)", "noise_uvrms", "{:.0f}"),
     ("transistors (uVrms)", "transistor_noise_uvrms", "{:.0f}"),
     ("phase margin, model (deg)", "phase_margin_deg", "{:.1f}"),
-    ("TAP offset (mV)", "offset_mv", "{:.2f}"),
+    ("systematic offset at VOUT (mV)", "offset_mv", "{:.2f}"),
+    ("sigma at VOUT (mV)", "offset_sigma_mv", "{:.2f}"),
 )
 
 

@@ -615,7 +615,7 @@ def write(args):
                 f"{figure_text(figures['offset_mv'])} (sigma {figure_text(figures['offset_sigma_mv'])})"))
         text += table(["Corner", "VNEG rejection at 1 MHz, model (dB)", "Transistors (dB)", "Gap (dB)",
                        "Largest gap (dB)", "Noise, model (uVrms)", "Noise, transistors (uVrms)",
-                       "Phase margin, model (deg)", "Offset, model (mV)"], body)
+                       "Phase margin, model (deg)", "Systematic offset and sigma at VOUT, model (mV)"], body)
 
     text += ["", "## Plots", ""]
     if model is not None:
