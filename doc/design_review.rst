@@ -37,8 +37,11 @@ was the schematic or the extracted core.
      - High
      - ISINK is cascoded and switched beside the diode, Cf is 8.2 pF
        (64 x 64 um MIM), and sink and reference are degenerated alike.
-     - ``ripple`` (met, as above); the model's rejection terms once the model
-       exists (pending).
+     - ``ripple`` (met, as above), and the ``model`` bench, which fits
+       VNEG's current into GATE, the sink's reference filter included, from
+       the gate driver's extraction at every corner (doc/model.rst). Met:
+       the model's rejection at 1 MHz is within 0.29 to 0.66 dB of the
+       transistors' (model_agreement, extracted).
    * - 3
      - ISINK from a 5 V PMOS mirrored off the 1.8 V tail PMOS falls about 25 %
        against the tail at ss_cold, 33 mV at the output.
@@ -139,8 +142,9 @@ was the schematic or the extracted core.
        5.05 to 5.79 mV on the schematic; the 4.5 mV design target is missed
        after three recorded attempts (doc/notes/mismatch-attempts.rst).
      - ``dc`` with 30 samples at every corner (output_high, output_low);
-       300 samples in ``make corners``. Met: -476.5 and -521.4 mV with 30
-       samples, -479.8 mV with 300 (ff_hot, -20 C), extracted.
+       300 samples in ``make corners``. Met: -477.2 and -523.5 mV with 30
+       samples, -480.4 mV with 300 (ff_hot, -20 C), extracted. The model's
+       Pelgrom estimate gives a sigma of 4.0 to 4.9 mV (doc/model.rst).
    * - R3-3
      - VOUT reached 328 mV at ss_cold, 1000 us ramps, VNEG first, as VDD
        fell through 1.35 to 1.05 V with the loop out of headroom and the bias
