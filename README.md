@@ -92,10 +92,12 @@ The core as drawn by `make layout` (518.7 x 140.6 um):
 
 Everything that is unmet or not built yet stands in
 [signoff/pending](signoff/pending) with its reason, and `make check` prints
-that list. The Python model, the datasheet and the two planted circuit
-faults are not built yet. The planted layout fault
-(tests/faults/pass_pwell_tap.patch, the pass device's p-well taps left out)
-is caught by LVS in `signoff run signoff/ebewellbias_core.toml`.
+that list. The Python model and the datasheet are not built yet. The planted
+layout fault (tests/faults/pass_pwell_tap.patch, the pass device's p-well taps
+left out) is caught by LVS in `signoff run signoff/ebewellbias_core.toml`.
+Two planted circuit faults in signoff/ebewellbias.toml, Cf's bottom plate on
+VSS and the bias block's source resistor one unit short, are caught by the
+rows vneg_rejection and phase_margin ([doc/faults.rst](doc/faults.rst)).
 
 ## Set-up
 
@@ -131,5 +133,5 @@ report. `make corners` runs every bench at the crossings of the ranges and
 | corners/ | the crossing corners that `make corners` runs outside CI |
 | layout/ | gdstk scripts of the drawn core: core.py, one file a leaf cell, and devices.py with the kit's generators and the ring and via helpers |
 | tools/ | the gm/ID table builder, the datasheet plots and the corners report |
-| tests/ | pytest cases; tests/cases holds the generated inputs and their generator; tests/faults the planted layout fault |
-| doc/ | design review, block pages (bias, layout, rejection, mismatch), design-failure notes, and corners.rst from `make corners` |
+| tests/ | pytest cases; tests/cases holds the generated inputs and their generator; tests/faults the planted layout and circuit faults |
+| doc/ | design review, block pages (bias, layout, rejection, mismatch), the planted faults, design-failure notes, and corners.rst from `make corners` |
