@@ -51,7 +51,12 @@ Load       VNEG    clean (dB)      Cf on VSS (dB)
 =========  ======  ==============  ================
 
 The output's mean stays at -499.4 mV at 200 uA, so the function rows do not
-see the fault. ``signoff run signoff/ebewellbias.toml --only faults`` reads the
+see the fault. The fault moves the model's figure too, because the model bench
+fits VNEG's current into GATE from the faulted gate driver's extraction
+(``signoff sim signoff/ebewellbias.toml model --corner tt`` in the patched
+copy): the model's rejection at 1 MHz falls from 52.8 to -0.4 dB at 200 uA and
+from 67.4 to 16.5 dB at no load, with the transistors' .ac at -0.4 and
+17.0 dB. ``signoff run signoff/ebewellbias.toml --only faults`` reads the
 row at -0.09 dB worst (ss_cold, 200 uA, VNEG -1.2 V), with all 12 points below
 45 dB.
 
