@@ -62,6 +62,7 @@ check: gmid layout test
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	$(PYTHON) tools/datasheet.py --out build/datasheet/datasheet.md --plots build/datasheet/plots
 
 clean:
 	rm -rf build
