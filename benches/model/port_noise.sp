@@ -1,28 +1,7 @@
 ebewellbias model: noise current of each block into its held ports
 .include point.spice
 
-vvdd VDD 0 dc {vdd} ac 0
-vvneg VNEG 0 dc {vneg} ac 0
-vvref vref_source 0 0.6
-rvref vref_source VREF 1k
-vvsub VSUB 0 0
-
-xbias VDD 0 VSUB PBIAS PCAS NCAS PBIAS5 PCAS5 bias
-xamp VDD 0 VSUB PBIAS PCAS NCAS TAP IOUT_A NWELL error_amp
-xdriver VDD VNEG 0 VSUB PBIAS5 PCAS5 IOUT_D GATE ICAS PARK RUN BIAS_OK gate_driver
-xpass VOUT_P GATE VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
-xdivider VREF TAP VOUT_D 0 VSUB divider
-xwells VDD 0 VNEG VSUB GATE VOUT_P wells
-
-cwire_ref VREF 0 6f
-cwire_tap TAP 0 6f
-cwire_out VOUT_D 0 6f
-
-vamp IOUT_A 0 dc {v_iout} ac 0
-vdrv IOUT_D 0 dc {v_iout} ac 0
-vgate GATE VNEG dc {v_gate} ac 0
-vpass VOUT_P 0 dc {v_out} ac 0
-vdiv VOUT_D 0 dc {v_out} ac 0
+.include cut.sp
 
 * 1 V per A: each port's short-circuit noise current as a voltage
 hamp sense_amp 0 vamp 1

@@ -49,7 +49,8 @@ the last `make check` left in build/signoff, and runs no simulation. It holds
 the pins, the operating conditions, every row with its worst case and its
 source (model, schematic or extracted), the area of each drawn block and of
 the core, the model's figures per corner and the plots. The table below is
-kept until the model has landed.
+the short form of the same run; the [datasheet](doc/datasheet.md) is the
+full record.
 
 | Row | Limit | Result (extracted core) | Worst at |
 |---|---|---|---|
@@ -69,11 +70,11 @@ kept until the model has landed.
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 56.0 uA | tt |
 | Substrate current, VNEG source open (project row) | at most 100 nA | 125.4 nA (missed) | ff_hot |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.6 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 83.9 mV | ss_cold |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 47.9 mV | ff_hot |
 | VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.1 mV (missed) | ss_cold, 1000 us, VDD first |
 | VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 198.8 mV | ff_hot, VDD swept |
-| Model rejection against transistors | at most 3 dB | not built | |
-| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | not built | |
+| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.659 dB (model against extracted) | tt |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 249.2 uV (model; missed) | ff_hot, 200 uA |
 
 The three rows that the drawn core misses stand in
 [signoff/pending](signoff/pending) with their analysis. A `signoff run` of a
@@ -125,9 +126,11 @@ line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
 `make gmid` builds the gm/ID tables that the sizes come from
 ([doc/gmid.rst](doc/gmid.rst)), `make layout` draws the core into
 build/layout ([doc/layout.rst](doc/layout.rst)), and `make test` runs the
-pytest cases of the measurement scripts in `measure/`, of the corners report
-and of the datasheet generator. `make datasheet` writes doc/datasheet.md and
-its plots after a `make check`. `make corners` runs every bench at the
+pytest cases of the measurement scripts in `measure/`, of the corners report,
+of the model and of the datasheet generator. `make model` runs the model bench at the three
+corners into build/model and prints the model's figures beside the
+transistors' ([doc/model.rst](doc/model.rst)). `make datasheet` writes
+doc/datasheet.md and its plots after a `make check`. `make corners` runs every bench at the
 crossings of the ranges and 300 mismatch samples at ff_hot, outside CI, and
 writes [doc/corners.rst](doc/corners.rst); it takes about an hour on 8 cores.
 
