@@ -99,7 +99,7 @@ The core as drawn by `make layout` (518.7 x 140.6 um):
 
 ![core layout](doc/plots/core_layout.png)
 
-Everything that is unmet or not built yet stands in
+Everything that is unmet stands in
 [signoff/pending](signoff/pending) with its reason, and `make check` prints
 that list. The planted layout fault (tests/faults/pass_pwell_tap.patch, the
 pass device's p-well taps left out) is caught by LVS in `signoff run
