@@ -6,6 +6,7 @@ simulation fails or a result can't be read, and then prints no figure.
 """
 
 import csv
+import functools
 import glob
 import json
 import os
@@ -126,10 +127,7 @@ def noise_densities(folder):
     frequency = None
     for path in sorted(glob.glob(os.path.join(folder, "noise_*.txt"))):
         names, data = read_table(path)
-        if frequency is None:
-            frequency = data[:, 0]
-        elif len(data) != len(frequency) or np.any(data[:, 0] != frequency):
-            raise BenchError(f"{path} is on another frequency grid")
+        frequency = extract.on_grid(frequency, data[:, 0], path)
         densities[os.path.basename(path)[len("noise_"):-len(".txt")]] = data[:, 1]
     wanted = list(regulator.NOISE_PORTS)
     wanted += [f"{a}_{b}" for i, a in enumerate(wanted) for b in wanted[i + 1:]]
@@ -147,6 +145,7 @@ OFF_PATH_SWITCHES = ({"sense_source", "vneg"}, {"novdd", "vneg"})
 BOLTZMANN = 1.380649e-23
 
 
+@functools.lru_cache(maxsize=None)
 def instances():
     """Instance name to subcircuit, from the levels above the cells."""
     table = {}
@@ -243,8 +242,7 @@ def one_load(folder, iload, vdd, vneg):
     fn, densities = noise_densities(folder)
     check_noise(folder, densities, p)
     names, whole_noise = read_table(os.path.join(folder, "whole_noise.txt"))
-    if len(whole_noise) != len(fn) or np.any(whole_noise[:, 0] != fn):
-        raise BenchError("whole_noise.txt is on another frequency grid than the port noise")
+    extract.on_grid(fn, whole_noise[:, 0], "whole_noise.txt")
     model_noise = regulator.output_noise_density(regulator.noise_transfers(p, fn),
                                                  regulator.cross_spectra(densities))
     margin, ugf = regulator.phase_margin(p)

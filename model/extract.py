@@ -14,6 +14,14 @@ FIT_BAND_HZ = (10.0, 1e7)
 GRID = np.logspace(3, 9, 61)
 
 
+def on_grid(frequency, column, name):
+    """column, the frequency column of the table name, checked against the grid read before it
+    (frequency, None for the first table)."""
+    if frequency is not None and (len(column) != len(frequency) or np.any(column != frequency)):
+        raise MeasureError(f"{name} is on another frequency grid")
+    return column
+
+
 def read_ports(folder):
     """Port currents and TAP for each unit source: {(port, source): complex array}, f."""
     table = {}
@@ -22,10 +30,7 @@ def read_ports(folder):
         names, data = read_table(os.path.join(folder, f"ports_{source}.txt"))
         if names[0] != "frequency":
             raise MeasureError(f"ports_{source}.txt has no frequency column")
-        if frequency is None:
-            frequency = data[:, 0]
-        elif len(data) != len(frequency) or np.any(data[:, 0] != frequency):
-            raise MeasureError(f"ports_{source}.txt is on another frequency grid")
+        frequency = on_grid(frequency, data[:, 0], f"ports_{source}.txt")
         for port in PORTS + ("tap",):
             try:
                 real = data[:, names.index(f"{port}_re")]
