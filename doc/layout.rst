@@ -60,7 +60,15 @@ Function                                              Use
 ``finish(cell, ports, outline)``                      check that exactly the ports are labelled, then move
                                                       the outline's corner to the origin
 ``write(path, cell)``                                 write a cell and its subcells to a GDS
+``Unit``, ``row(cell, devices, y)``                   a generated device placed by its diffusion's centre, with
+                                                      its met1 strips and gate contacts; a row of them
+``Block``, ``ring_around``, ``tap_strip``, ``side``   a group of shapes moved as one, tap rings and strips
+``connect``, ``track``, ``gate_pad``, ``tie``         met2 tracks over strips, gate vias, gate-to-strip ties
+``common_centroid``, ``interleave``                   unit orders for matched groups
 ====================================================  ===========================================================
+
+Every cell script imports its helpers from ``devices.py`` alone and never from
+another cell's script.
 
 ``stack`` passed drc from li1 to met4 on boxes of 0.5 x 0.5 um and larger.
 A box too small for one cut of a level raises an error rather than drawing an

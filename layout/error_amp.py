@@ -4,8 +4,11 @@ import math
 
 import gdstk
 
-from devices import (CUTS, IMPLANT_MARGIN, LAYERS, LICON, TAP_WIDTH, cuts, finish, grow,
-                     isolation, label, move, rect, res_high_po, shapes, snap, stack, tap_ring)
+from devices import (IMPLANT_MARGIN, LANDING, PAD_WIDTH, RING_GAP, TAP_WIDTH, TRACK, UNIT_SPACE,
+                     Block, bounds, centre, common_centroid, connect, distance, finish, gate_pad,
+                     grow, interleave, isolation, label, placed, rect, res_high_po, ring_around,
+                     row, shapes, shifted, side, snap, square, stack, tap_ring, tap_strip, tie,
+                     tie_gate, track, Unit)
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -72,13 +75,8 @@ DEVICES = {
 
 PORTS = ["VDD", "VSS", "VSUB", "PBIAS", "PCAS", "NCAS", "TAP", "IOUT", "NWELL"]
 
-UNIT_SPACE = 0.5
-TRACK = 0.5
-PAD_WIDTH = 0.32
-LANDING = 0.6
 LANDING_GAP = 0.3
 STUB = 0.8
-RING_GAP = 0.3
 NWELL_MARGIN = 0.2
 DNWELL_MARGIN = 1.5
 NWELL_SPACE = 1.5
@@ -102,163 +100,6 @@ JUNCTION_GAP = 0.3
 # unrelated met3 must stay 1.34 um from the MIM's capm layer (Magic's capm.11)
 CAPM = (89, 44)
 CAPM_SPACE = 1.5
-
-
-class Block:
-    """Shapes drawn in their own coordinates, with named boxes, moved into place as a whole."""
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.boxes = {}
-
-    def shift(self, dx, dy):
-        move(self.cell, dx, dy)
-        self.boxes = {key: shifted(box, dx, dy) for key, box in self.boxes.items()}
-
-    def merge(self, cell):
-        cell.add(*self.cell.polygons, *self.cell.references)
-
-
-def shifted(box, dx, dy):
-    return tuple(snap(value) for value in (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy))
-
-
-def bounds(boxes):
-    boxes = list(boxes)
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-            max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def centre(box):
-    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
-
-
-def square(x, y, size=LANDING):
-    return (snap(x - size / 2), snap(y - size / 2), snap(x + size / 2), snap(y + size / 2))
-
-
-def distance(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
-class Unit:
-    """A generated device with its diffusion centred on (x, y), flipped top to bottom if asked.
-
-    strips are the source and drain met1 strips from left to right, gates the met1 of
-    the poly contacts, one per finger.
-    """
-
-    def __init__(self, cell, device, x, y, flip=False):
-        diff = shapes(device, "diff")[0]
-        dx, dy = (diff[0] + diff[2]) / 2, (diff[1] + diff[3]) / 2
-        ox = snap(x - dx)
-        oy = snap(y + dy) if flip else snap(y - dy)
-        cell.add(gdstk.Reference(device, (ox, oy), x_reflection=flip))
-
-        def place(box):
-            x0, y0, x1, y1 = box
-            if flip:
-                y0, y1 = -y1, -y0
-            return shifted((x0, y0, x1, y1), ox, oy)
-
-        met1 = shapes(device, "met1")
-        self.strips = sorted(place(b) for b in met1 if b[3] - b[1] > b[2] - b[0])
-        self.gates = sorted(place(b) for b in met1 if b[3] - b[1] <= b[2] - b[0])
-        self.diff = place(diff)
-        (bx0, by0), (bx1, by1) = device.bounding_box()
-        self.outline = place((bx0, by0, bx1, by1))
-
-
-def row(cell, devices, y=0.0):
-    """Units side by side from x = 0, UNIT_SPACE between diffusions; devices is [(cell, flip)]."""
-    units = []
-    x = 0.0
-    for device, flip in devices:
-        diff = shapes(device, "diff")[0]
-        width = diff[2] - diff[0]
-        units.append(Unit(cell, device, x + width / 2, y, flip))
-        x += width + UNIT_SPACE
-    return units
-
-
-def common_centroid(units):
-    """ABBA order of two groups of units, mirrored about the middle of the row."""
-    if units % 2:
-        raise ValueError("a common-centroid pair needs an even number of units a side")
-    pattern = ["A", "B", "B", "A"]
-    half = [pattern[index % 4] for index in range(units)]
-    return half + half[::-1]
-
-
-def interleave(counts):
-    """Order of unit groups across a row, each spread as evenly as its count allows."""
-    keys = []
-    for rank, (group, count) in enumerate(counts):
-        keys += [((index + 0.5) / count, rank, group) for index in range(count)]
-    return [group for _, _, group in sorted(keys)]
-
-
-def connect(cell, strips, y):
-    """Met2 track at height y over some met1 strips, with a via on each; returns the track."""
-    xs = [centre(strip)[0] for strip in strips]
-    for x in xs:
-        stack(cell, (x - PAD_WIDTH / 2, y - TRACK / 2, x + PAD_WIDTH / 2, y + TRACK / 2),
-              "met1", "met2")
-    return track(cell, xs, y)
-
-
-def gate_pad(cell, gate):
-    """Via from a poly contact's met1 up to met2, centred on the contact."""
-    x, y = centre(gate)
-    box = (x - TRACK / 2, y - PAD_WIDTH / 2, x + TRACK / 2, y + PAD_WIDTH / 2)
-    stack(cell, box, "met1", "met2")
-    return box
-
-
-def track(cell, xs, y, width=TRACK):
-    """Horizontal met2 track at height y over every x in xs."""
-    half = width / 2
-    return rect(cell, "met2", min(xs) - half, y - half, max(xs) + half, y + half)
-
-
-def tie(cell, gate, strip):
-    """Join a gate contact to a strip on met1, past the end of the diffusion on either side."""
-    rect(cell, "met1", min(gate[0], strip[0]), gate[1], max(gate[2], strip[2]), gate[3])
-    rect(cell, "met1", strip[0], min(strip[1], gate[1]), strip[2], max(strip[3], gate[3]))
-
-
-def tie_gate(cell, unit, strips):
-    """Join a unit's gate contacts to some of its own strips on met1."""
-    gate = bounds(unit.gates)
-    for index in strips:
-        tie(cell, gate, unit.strips[index])
-
-
-def tap_strip(cell, box, kind):
-    """Straight contacted tap, TAP_WIDTH tall, with li1 and met1 over it."""
-    for layer in ("tap", "li1", "met1"):
-        rect(cell, layer, *box)
-    rect(cell, "nsdm" if kind == "n" else "psdm", *grow(box, IMPLANT_MARGIN))
-    size, spacing = LICON
-    cuts(cell, "licon", box, size, spacing, (TAP_WIDTH - size) / 2)
-    layer, size, spacing, below, above = CUTS["li1"]
-    cuts(cell, layer, box, size, spacing, max((TAP_WIDTH - size) / 2, above))
-
-
-def ring_around(block, inner, kind):
-    """Tap ring RING_GAP outside inner; returns the ring's outer box."""
-    outer = grow(grow(inner, RING_GAP), TAP_WIDTH)
-    tap_ring(block.cell, outer, kind)
-    return tuple(snap(v) for v in outer)
-
-
-def side(ring, which):
-    """One side of a tap ring's met1, as a box."""
-    x0, y0, x1, y1 = ring
-    return {"bottom": (x0, y0, x1, y0 + TAP_WIDTH), "top": (x0, y1 - TAP_WIDTH, x1, y1),
-            "left": (x0, y0, x0 + TAP_WIDTH, y1), "right": (x1 - TAP_WIDTH, y0, x1, y1)}[which]
 
 
 # blocks
@@ -398,13 +239,6 @@ def load_block(devices):
 
     block.boxes.update({"IOUT": iout_landing, "NCAS": ncas, "ptap": ring})
     return block
-
-
-def placed(reference, layer):
-    """Boxes of a placed reference's shapes on one layer, in the parent's coordinates."""
-    number, datatype = LAYERS[layer]
-    found = reference.get_polygons(layer=number, datatype=datatype)
-    return [tuple(snap(v) for v in (*p.bounding_box()[0], *p.bounding_box()[1])) for p in found]
 
 
 def tail_block(devices):

@@ -3,9 +3,9 @@
 import gdstk
 
 from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, LICON, METALS, NWELL_INSIDE,
-                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, cuts, finish, grow, label, move,
-                     rect, res_high_po, ring, shapes, snap, stack, tap_ring)
-from error_amp import bounds, centre, distance, side, square, tap_strip
+                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, bounds, centre, cuts, distance,
+                     finish, grow, label, move, rect, res_high_po, ring, shapes, side, snap, square,
+                     stack, tap_ring, tap_strip)
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"

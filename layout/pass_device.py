@@ -4,10 +4,9 @@ import math
 
 import gdstk
 
-from devices import (TAP_WIDTH, finish, grow, isolation, label, rect, res_high_po, shapes, snap,
-                     stack)
-from error_amp import (Block, Unit, bounds, centre, placed, ring_around, row, shifted, side, square,
-                       tie)
+from devices import (TAP_WIDTH, Block, bounds, centre, finish, grow, isolation, label, placed, rect,
+                     res_high_po, ring_around, row, shapes, shifted, side, snap, square, stack, tie,
+                     Unit)
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
