@@ -18,15 +18,16 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 set num_threads=1
 save i(vvsub) v(VNEG) v(VOUT)
 tran 100n 2m 0 1u
-meas tran isub_high max i(vvsub)
-meas tran isub_low min i(vvsub)
 meas tran vneg_high max v(VNEG)
 meas tran vout_high max v(VOUT)
-let substrate = max(abs(isub_high), abs(isub_low))*1e9
 let vneg_peak = vneg_high*1000
 let vout_peak = vout_high*1000
-echo "substrate_na = $&substrate"
 echo "vneg_peak_mv = $&vneg_peak"
 echo "vout_peak_mv = $&vout_peak"
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let isub = i(vvsub)
+wrdata undriven.txt isub
 .endc
 .end

@@ -29,8 +29,8 @@ CASCODE_WIDTH = 8
 CASCODE_LENGTH = 1
 IOUT_CASCODE_WIDTH = 16
 
-TAIL_WIDTH = 16
-TAIL_LENGTH = 16
+TAIL_WIDTH = 8
+TAIL_LENGTH = 8
 TAIL_UNITS = 4
 TAIL_DUMMIES = 0
 TAIL_CASCODE_WIDTH = 8
@@ -273,13 +273,16 @@ def tail_block(devices):
     tap_strip(cell, tap, "n")
 
     # upper row mirrored, gates down, the cascode at its left end sharing its top edge
-    upper_well_y0 = outline[3] + RESISTOR_MARGIN + WELL_GAP
-    y = upper_well_y0 + TAIL_NWELL_MARGIN + TAP_WIDTH + RING_GAP + reach
-    upper = Unit(cell, tail, centre(lower.diff)[0], y + height / 2, flip=True)
+    # The ring clears the deeper of the row's gates and the cascode's PCAS landing.
     device = devices["error_amp_tail_cascode"]
     probe = Unit(gdstk.Cell("probe"), device, 0, 0)
     cascode_width = probe.diff[2] - probe.diff[0]
     cascode_height = probe.diff[3] - probe.diff[1]
+    cascode_reach = bounds(probe.gates)[3] - probe.diff[3] + LANDING_GAP + LANDING
+    depth = max(reach, cascode_reach - (height - cascode_height))
+    upper_well_y0 = outline[3] + RESISTOR_MARGIN + WELL_GAP
+    y = upper_well_y0 + TAIL_NWELL_MARGIN + TAP_WIDTH + RING_GAP + depth
+    upper = Unit(cell, tail, centre(lower.diff)[0], y + height / 2, flip=True)
     cascode = Unit(cell, device, upper.diff[0] - UNIT_SPACE - cascode_width / 2,
                    upper.diff[3] - cascode_height / 2, flip=True)
     gate = cascode.gates[0]
@@ -437,15 +440,25 @@ def draw(devices):
         raise RuntimeError("the capacitor reaches over the pair's n-well")
     tail.merge(cell)
 
-    # VSS to the resistor's n-well from the deep n-well's n-tap ring, on met2
+    # VSS to the resistor's n-well from the deep n-well's n-tap ring, on met2, climbing the
+    # last stretch on met1 where the tap stands above the ring, since PBIAS leaves on met2 there
     tap = tail.boxes["VSS"]
     right = side(ntap, "right")
     y = centre(tap)[1]
-    if not right[1] + LANDING <= y <= right[3] - LANDING:
+    if right[1] + LANDING <= y <= right[3] - LANDING:
+        for box in (tap, right):
+            stack(cell, (box[0], y - TRACK / 2, box[2], y + TRACK / 2), "met1", "met2")
+        rect(cell, "met2", right[0], y - TRACK / 2, tap[2], y + TRACK / 2)
+    elif right[1] + LANDING <= right[3] - LANDING < tap[1]:
+        y = right[3] - LANDING
+        x = centre(tap)[0]
+        corner = square(x, y, TAP_WIDTH)
+        stack(cell, (right[0], y - TRACK / 2, right[2], y + TRACK / 2), "met1", "met2")
+        stack(cell, corner, "met1", "met2")
+        rect(cell, "met2", right[0], y - TRACK / 2, corner[2], y + TRACK / 2)
+        rect(cell, "met1", corner[0], corner[1], corner[2], tap[1] + TAP_WIDTH)
+    else:
         raise RuntimeError("the resistor's n-tap is out of reach of the n-tap ring")
-    for box in (tap, right):
-        stack(cell, (box[0], y - TRACK / 2, box[2], y + TRACK / 2), "met1", "met2")
-    rect(cell, "met2", right[0], y - TRACK / 2, tap[2], y + TRACK / 2)
 
     # NWELL: the pair's track runs on to the tail cascode
     route = tail.boxes["NWELL"]

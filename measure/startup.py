@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import substrate  # noqa: E402
 import waveform  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -120,12 +121,12 @@ def main(argv=None):
     args = parse_args(argv)
 
     def compute():
-        t, (out, substrate, vdd, vneg) = waveform.read_signals(
+        t, (out, current, vdd, vneg) = waveform.read_signals(
             args.file, args.time, args.output, args.substrate, args.vdd, args.vneg)
         settle, final = startup(t, out, vdd, vneg, args.vdd_edge, args.vneg_edge,
                                 args.band, args.final_min, args.final_max)
         return [("settle_us", settle * 1e6),
-                ("substrate_na", np.max(np.abs(substrate)) * 1e9),
+                *substrate.figures(t, current),
                 ("vout_peak_mv", np.max(out) * 1e3),
                 ("final_mv", final * 1e3)]
 

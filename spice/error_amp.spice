@@ -8,10 +8,10 @@
 * tail, 4 uA, four copies of the PBIAS unit, cascoded for VDD rejection
 * Repeated units rather than one wide device, because current per micron
 * depends on width in these models and the class-A balance rests on this ratio.
-xtail1 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail2 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail1 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PBIAS filter, 150 kohm and 4 pF to VDD

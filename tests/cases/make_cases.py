@@ -239,9 +239,49 @@ def startup_cases():
     return cases
 
 
+def substrate_table(points, t_end, step, resample=None):
+    """A substrate-current record from PWL points in s and A, on ngspice-like or even time points."""
+    corners = corners_of(points)
+    if resample is None:
+        t = uneven_grid(t_end, step, corners=corners, repeats=corners[1:-1])
+    else:
+        t = np.linspace(0.0, t_end, resample)
+    return table(["time", "isub"], [t, pwl(points, t)])
+
+
+def substrate_cases():
+    cases = {}
+    # 100 nA for 1 us, 20 ns edges: 100 nA.
+    cases["sub_pulse.txt"] = substrate_table(
+        [(0, 0), (1e-6, 0), (1.02e-6, 100e-9), (2.02e-6, 100e-9), (2.04e-6, 0), (3e-6, 0)], 3e-6, 5e-9)
+    # A 40 ns triangle edge of 260 nA: a 1 ns window centred on the top holds
+    # 260 * (1 - 0.5 / 20 / 2) = 256.75 nA.
+    edge = [(0, 0), (0.5e-6, 0), (0.52e-6, 260e-9), (0.54e-6, 0), (1e-6, 0)]
+    cases["sub_edge.txt"] = substrate_table(edge, 1e-6, 2e-9)
+    # The same edge resampled on an even 1 ns grid: the same figure.
+    cases["sub_edge_even.txt"] = substrate_table(edge, 1e-6, None, resample=1001)
+    # A 60 ps triangle of 200 nA on 3 nA: 6 aC in 1 ns plus the baseline, 9 nA.
+    # Its raw sample reads 203 nA.
+    cases["sub_event.txt"] = substrate_table(
+        [(0, 3e-9), (1e-6, 3e-9), (1e-6 + 30e-12, 203e-9), (1e-6 + 60e-12, 3e-9), (2e-6, 3e-9)], 2e-6, 20e-9)
+    # Two triangles 200 ns wide, -150 nA first and +90 nA later, and the other way round:
+    # 150 * (1 - 0.5 / 100 / 2) = 149.625 nA both times, sign ignored.
+    first = [(0, 0), (1e-6, 0), (1.1e-6, -150e-9), (1.2e-6, 0), (3e-6, 0), (3.1e-6, 90e-9), (3.2e-6, 0), (4e-6, 0)]
+    second = [(0, 0), (1e-6, 0), (1.1e-6, 90e-9), (1.2e-6, 0), (3e-6, 0), (3.1e-6, -150e-9), (3.2e-6, 0), (4e-6, 0)]
+    cases["sub_larger_first.txt"] = substrate_table(first, 4e-6, 10e-9)
+    cases["sub_larger_second.txt"] = substrate_table(second, 4e-6, 10e-9)
+    # shorter than one window
+    cases["sub_short.txt"] = substrate_table([(0, 0), (0.5e-9, 1e-9)], 0.5e-9, 0.1e-9)
+    cases.update(garble(cases["sub_pulse.txt"], "sub"))
+    # A two-column row cut after its first value.
+    lines = cases["sub_pulse.txt"].splitlines()
+    cases["sub_truncated.txt"] = "\n".join(lines[:-1] + [lines[-1][:15]]) + "\n"
+    return cases
+
+
 def all_cases():
     cases = {"empty.txt": ""}
-    for make in (rejection_cases, loadstep_cases, startup_cases):
+    for make in (rejection_cases, loadstep_cases, startup_cases, substrate_cases):
         cases.update(make())
     return cases
 
