@@ -41,6 +41,7 @@ RPBIAS_LENGTH = 161
 RPBIAS_UNITS = 4
 
 CBIAS_SIDE = 45
+CNWELL_SIDE = 10
 
 # The IOUT cascode is split into load-cascode units, one above each IOUT copy.
 IOUT_CASCODE_UNITS = round(IOUT_CASCODE_WIDTH / CASCODE_WIDTH)
@@ -71,6 +72,7 @@ DEVICES = {
                          {"w": RPBIAS_WIDTH, "l": RPBIAS_LENGTH / RPBIAS_UNITS,
                           "nx": RPBIAS_UNITS, "guard": 0}),
     "error_amp_cbias": (MIM, {"w": CBIAS_SIDE, "l": CBIAS_SIDE}),
+    "error_amp_cnwell": (MIM, {"w": CNWELL_SIDE, "l": CNWELL_SIDE}),
 }
 
 PORTS = ["VDD", "VSS", "VSUB", "PBIAS", "PCAS", "NCAS", "TAP", "IOUT", "NWELL"]
@@ -100,6 +102,8 @@ JUNCTION_GAP = 0.3
 # unrelated met3 must stay 1.34 um from the MIM's capm layer (Magic's capm.11)
 CAPM = (89, 44)
 CAPM_SPACE = 1.5
+# via2 may land on a bottom plate only beside capm, in the margin of its met4 strip
+VIA2_CAPM_GAP = 0.5
 
 
 # blocks
@@ -379,8 +383,10 @@ def tail_block(devices):
     rect(cell, "met1", *bounds([side(lower_ring, "right"), side(upper_ring, "right")]))
     box = side(lower_ring, "left")
     y = centre(box)[1]
-    stack(cell, (box[0], y - LANDING / 2, box[2], y + LANDING / 2), "met1", "met3")
+    landing = (box[0], y - LANDING / 2, box[2], y + LANDING / 2)
+    stack(cell, landing, "met1", "met3")
     rect(cell, "met3", box[0], y - LANDING / 2, plate[0] + STUB, y + LANDING / 2)
+    block.boxes["VDD"] = landing
 
     # tail_drain: the lower drain climbs on met2 to the track over the upper row
     levels = {"tail_drain": centre(cascode.diff)[1] - cascode_height / 4,
@@ -463,6 +469,31 @@ def draw(devices):
     # NWELL: the pair's track runs on to the tail cascode
     route = tail.boxes["NWELL"]
     rect(cell, "met2", pair.boxes["NWELL"][2], route[1], route[2], route[3])
+
+    # Cnwell over the pair's right end: bottom plate on NWELL through a via2 beside capm,
+    # top plate on VDD on met4 from the bottom-plate landing of the tail
+    mim = devices["error_amp_cnwell"]
+    capm = [p.bounding_box() for p in mim.get_polygons(layer=CAPM[0], datatype=CAPM[1])][0]
+    plate = shapes(mim, "met3")[0]
+    top_plate = max(shapes(mim, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    drops = max(centre(loads.boxes[net + "_drop"])[0] for net in ("load_tap", "load_ground"))
+    nwell_track = pair.boxes["NWELL"]
+    mx = snap(drops + STUB / 2 + CAPM_SPACE - capm[0][0])
+    my = snap(centre(pair.boxes["ring"])[1] - (capm[0][1] + capm[1][1]) / 2)
+    cell.add(gdstk.Reference(mim, (mx, my)))
+    plate = shifted(plate, mx, my)
+    top_plate = shifted(top_plate, mx, my)
+    if plate[2] + CAPM_SPACE > min(box[0] for box in nwells):
+        raise RuntimeError("Cnwell reaches the tail")
+    x = capm[1][0] + mx + VIA2_CAPM_GAP
+    if not (plate[1] <= nwell_track[1] and nwell_track[3] <= plate[3] and x + TRACK <= plate[2]):
+        raise RuntimeError("the NWELL track misses Cnwell's bottom plate")
+    stack(cell, (x, nwell_track[1], x + TRACK, nwell_track[3]), "met2", "met3")
+    vdd = tail.boxes["VDD"]
+    stack(cell, vdd, "met3", "met4")
+    x = centre(top_plate)[0]
+    rect(cell, "met4", x - STUB / 2, vdd[1], vdd[2], vdd[3])
+    rect(cell, "met4", x - STUB / 2, vdd[1], x + STUB / 2, top_plate[1] + 1.0)
 
     # pair drains straight down to the loads on met3
     for net in ("load_tap", "load_ground"):

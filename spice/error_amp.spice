@@ -23,6 +23,15 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 xrpbias PBIAS pbias_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=161
 xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
+* NWELL lifted with VDD
+* The tail starts near the top of a fast VDD ramp, and the pair's n-well then
+* stepped by about 0.5 V in 1 us, 30 nA into the substrate through its
+* 69 fF junction. About 0.2 pF from VDD makes NWELL follow a quarter of the
+* ramp, which leaves a step of about 8 nA at ff_hot. It also injects VDD
+* ripple into the pair's common source, which IOUT copies, and costs about
+* 1.1 dB of VDD rejection at ss_cold (12 x 12 um cost 2.0 dB).
+xcnwell VDD NWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * pair in its own n-well on the tail
 * W=96 L=1 at 2 uA (21 nA/um): gm/ID 17.5, just above the knee of the pfet_01v8
 * tables, 96 um2 each for offset

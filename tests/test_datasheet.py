@@ -171,3 +171,27 @@ def test_garbled_record_fails(build):
     path = build / "signoff" / "ebewellbias" / "spec" / "loadstep" / "tt" / "loadstep.txt"
     path.write_text(path.read_text().replace("-4.60000000e-01", "-4.6e-01x"))
     fails(build, "loadstep.txt is garbled")
+
+
+def test_raw_substrate_sample_beside_the_rows(build):
+    proc, text = generate(build)
+    assert proc.returncode == 0, proc.stderr
+    words = " ".join(text.split())
+    assert "averaged over 1 ns windows" in words
+    assert "203.7 nA (undriven ff_hot)" in words
+
+
+@pytest.mark.parametrize("content, message", [
+    ("substrate_na = 118.9\n", "gives 0 values of substrate_sample_na"),
+    ("substrate_sample_na = 2o3.7\n", "'2o3.7' is not a number"),
+    ("substrate_sample_na = nan\n", "nan is not a number"),
+])
+def test_garbled_substrate_log_fails(build, content, message):
+    path = build / "signoff" / "ebewellbias" / "spec" / "undriven" / "ff_hot" / "post.log"
+    path.write_text(content)
+    fails(build, message)
+
+
+def test_substrate_runs_missing_fail(build):
+    shutil.rmtree(build / "signoff" / "ebewellbias" / "spec" / "undriven")
+    fails(build, "holds no run, but the undriven bench has substrate rows")

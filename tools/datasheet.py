@@ -50,6 +50,10 @@ junction to the substrate can forward-bias in either supply order. The output
 is set by a res_high_po divider from VREF, and the main figure is the
 rejection of VNEG ripple at 1 MHz."""
 
+# the substrate rows judge the current averaged over 1 ns; the benches log the raw sample beside it
+SUBSTRATE_FIGURE = "substrate_na"
+SUBSTRATE_SAMPLE = "substrate_sample_na"
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -258,6 +262,33 @@ def spec_rows(config, report, netlists):
             "source": source(config, row, netlists.get(name, set())),
         })
     return rows
+
+
+def substrate_samples(spec_folder, rows):
+    """Largest raw substrate sample over every run of the benches behind the substrate rows.
+
+    Returns (value in nA, bench and run), or None when no such row ran.
+    """
+    benches = sorted({row["figure"].partition(".")[0] for row in rows
+                      if row["figure"].partition(".")[2] == SUBSTRATE_FIGURE and row["value"] is not None})
+    found = []
+    for bench in benches:
+        folder = spec_folder / bench
+        runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not runs:
+            raise DatasheetError(f"{folder} holds no run, but the {bench} bench has substrate rows")
+        for run in runs:
+            log = run / "post.log"
+            lines = log.read_text().splitlines() if log.is_file() else []
+            values = [line.partition("=")[2] for line in lines if line.partition("=")[0].strip() == SUBSTRATE_SAMPLE]
+            if len(values) != 1:
+                raise DatasheetError(f"{log} gives {len(values)} values of {SUBSTRATE_SAMPLE}, not one")
+            try:
+                value = float(values[0])
+            except ValueError:
+                raise DatasheetError(f"{log}: {SUBSTRATE_SAMPLE} {values[0].strip()!r} is not a number") from None
+            found.append((finite(value, f"{log}: {SUBSTRATE_SAMPLE}"), f"{bench} {run.name}"))
+    return max(found) if found else None
 
 
 # model bench
@@ -545,6 +576,7 @@ def write(args):
     if model is None and any(row["value"] is not None for row in model_rows):
         raise DatasheetError(f"{report['path']} has figures of the model bench, but "
                              f"{main_folder / 'spec' / MODEL_BENCH} is missing")
+    sample = substrate_samples(main_folder / "spec", rows)
     pins = top_pins(root / "spice" / "ebewellbias.spice")
     condition_lines, corner_lines = conditions(config, bench_conditions(root / "benches" / "ripple.sp"))
     main_run = f"signoff run {config['path']}"
@@ -590,6 +622,13 @@ def write(args):
     for reason, names in reasons.items():
         verb = "was" if len(names) == 1 else "were"
         text += ["", f"{' and '.join(names)} {verb} not run, and signoff gives the reason: {reason}."]
+    if sample is not None:
+        text += ["", "The substrate rows judge the current into VSUB averaged over 1 ns windows, which is the "
+                 "charge that crosses in each nanosecond. That keeps the supply ramps, the ripple and every "
+                 "edge the circuit makes, the fastest of which lasts about 40 ns. A single simulator step "
+                 "carries a few electrons and is not a current, so the largest raw sample of the same "
+                 f"records, {figure_text(sample[0])} nA ({sample[1]}), is logged by the benches as "
+                 f"`{SUBSTRATE_SAMPLE}` and judged by no row."]
     text += ["", "## Area", ""]
     text += table(["Block", "Area (um2)", "Taken from"], area_lines)
 
