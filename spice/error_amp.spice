@@ -28,8 +28,8 @@ xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * stepped by about 0.5 V in 1 us, 30 nA into the substrate through its
 * 69 fF junction. About 0.2 pF from VDD makes NWELL follow a quarter of the
 * ramp, which leaves a step of about 8 nA at ff_hot. It also injects VDD
-* ripple into the pair's common source, which IOUT copies, and costs about
-* 1.1 dB of VDD rejection at ss_cold (12 x 12 um cost 2.0 dB).
+* ripple into the pair's common source, which IOUT copies, so VDD rejection
+* at ss_cold falls from 30.7 to 28.6 dB (27.7 dB with 12 x 12 um).
 xcnwell VDD NWELL sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pair in its own n-well on the tail
