@@ -14,12 +14,13 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR_WIDTH = 0.35
 
 # driver cells: xdiode1/2 and xmirror1..4, each over its source resistor
-DRIVER_WIDTH = 32
-DRIVER_LENGTH = 2
+# No dummy at the left end, where the diode cascode (also W=16 L=1) stands.
+DRIVER_WIDTH = 16
+DRIVER_LENGTH = 1
 DIODE_CELLS = 2
 MIRROR_CELLS = 4
 DRIVER_RESISTOR = 53.5
-DRIVER_DUMMIES = 1
+DRIVER_DUMMIES = 0
 
 # PBIAS5 cells: xisink1/2, xicas and xbias_ok, each over its source resistor
 CELL_WIDTH = 16
@@ -27,6 +28,7 @@ CELL_LENGTH = 2
 ISINK_CELLS = 2
 CELL_RESISTOR = 215
 CELL_RESISTOR_UNITS = 4
+# at the right end only, since the driver cells close the row's left end
 CELL_DUMMIES = 1
 
 # sink: xsink1..4 around xsink_diode, each under its source resistor
@@ -140,7 +142,6 @@ RPM = (86, 20)
 
 # spacings in um
 RING_GAP = 1.0
-VDD_RING_GAP = 0.4
 NWELL_MARGIN = 0.4
 WELL_SPACE = 2.0
 HVI_MARGIN = 0.2
@@ -161,6 +162,10 @@ CHANNEL_WELL_INSET = 0.5
 CHANNEL_WELL_OVER = 0.3
 CHANNEL_TAP_INSET = 0.6
 DNWELL_SPACE = 4.5
+NWELL_WIDTH = 0.84
+# Magic grows any horizontal strip of HV n-well thinner than 0.84 um to that width before
+# nwell.8, on both wells, so where the logic row steps by less than that 2.0 um is not enough.
+FINGER_SPACE = 2.3
 
 # VDD region: drain tracks above the bottom of each row's diffusion
 DIODE_DRAIN_LEVEL = 5.0
@@ -428,14 +433,14 @@ def interleave(counts):
     return [group for _, _, group in sorted(keys)]
 
 
-def named(order, dummies):
-    """Row order with dummies at both ends and each cell numbered, mirror1 to mirror4."""
+def named(order, left, right=None):
+    """Row order with dummies at the ends and each cell numbered, mirror1 to mirror4."""
     seen = {}
     names = []
     for group in order:
         seen[group] = seen.get(group, 0) + 1
         names.append(f"{group}{seen[group]}")
-    return ["dummy"] * dummies + names + ["dummy"] * dummies
+    return ["dummy"] * left + names + ["dummy"] * (left if right is None else right)
 
 
 def active(row):
@@ -524,37 +529,73 @@ def logic_row(block, devices, names, x, y):
 
 # regions
 
-def well(cell, inner):
-    """n-tap ring round inner with its n-well and thick-oxide marker, returning ring and n-well."""
-    box = tuple(snap(value) for value in grow(inner, VDD_RING_GAP + TAP_WIDTH))
-    tap_ring(cell, box, "n")
-    nwell = rect(cell, "nwell", *grow(box, NWELL_MARGIN))
-    hvi(cell, grow(nwell, HVI_MARGIN))
-    return box, nwell
+def ring_side(unit, which):
+    """One li1 side of a transistor's guard ring."""
+    x0, y0, x1, y1 = bounds(unit.ring)
+    if which in ("left", "right"):
+        return next(box for box in unit.ring if box[3] - box[1] > box[2] - box[0]
+                    and (box[0] == x0 if which == "left" else box[2] == x1))
+    return next(box for box in unit.ring if box[2] - box[0] >= box[3] - box[1]
+                and (box[1] == y0 if which == "bottom" else box[3] == y1))
+
+
+def body_tie(cell, unit, which):
+    """mcons along one side of a guard ring under a met1 strip, which ties the body to metal."""
+    box = ring_side(unit, which)
+    _, size, spacing, _, above = CUTS["li1"]
+    if which in ("left", "right"):
+        # the top and bottom sides hold the corners, so the cuts keep their spacing from them
+        cuts(cell, "mcon", (box[0], box[1] + spacing, box[2], box[3] - spacing), size, spacing, 0)
+    else:
+        cuts(cell, "mcon", box, size, spacing, 0)
+    if which in ("left", "right"):
+        x = centre(box)[0]
+        return rect(cell, "met1", x - PAD / 2, box[1] - above, x + PAD / 2, box[3] + above)
+    y = centre(box)[1]
+    return rect(cell, "met1", box[0] - above, y - PAD / 2, box[2] + above, y + PAD / 2)
+
+
+def nwell_over(cell, units):
+    """One n-well over transistors standing side by side, their own n-wells joined across the
+    gaps as high as both reach, under a thick-oxide marker; returns its boxes.
+
+    The wells carry no tap ring of their own. Every device keeps its guard ring, which holds
+    every p-diffusion within the LU.3 distance of an n-tap, and a ring round the well would
+    only add junction to the substrate."""
+    units = sorted(units, key=lambda unit: unit.outline[0])
+    boxes = [rect(cell, "nwell", *unit.outline) for unit in units]
+    for a, b in zip(units, units[1:]):
+        low, high = max(a.outline[1], b.outline[1]), min(a.outline[3], b.outline[3])
+        if b.outline[0] > a.outline[2]:
+            boxes.append(rect(cell, "nwell", a.outline[2], low, b.outline[0], high))
+    hvi(cell, grow(bounds(boxes), HVI_MARGIN))
+    return boxes
 
 
 def vdd_region(devices):
-    """Driver and PBIAS5 rows, the output switch and cascode, and the VDD logic row, each in its
-    own n-well on VDD, with the rows' resistors, the REQ pull-up and three MIMs in a resistor
-    band on VSS between them."""
+    """Driver and PBIAS5 cells in one row, the output switch and cascode, and the VDD logic row,
+    each on the joined n-wells of its own devices, with the row's resistors, the REQ pull-up and
+    three MIMs in a resistor band on VSS between them."""
     block = Block("gate_driver_vdd")
     cell = block.cell
     boxes = block.boxes
 
-    # resistor poly clears the rows' ring and n-well and the space to the band
+    # resistor poly clears the row's n-well by the space to the band
     device = devices["gate_driver_driver_resistor"]
     below = bounds(shapes(device, "poly"))[1] - outline_of(device)[1]
-    lift = VDD_RING_GAP + TAP_WIDTH + 2 * NWELL_MARGIN + WELL_SPACE + below
+    lift = WELL_SPACE + NWELL_MARGIN + below
 
     # driver cells, the diode cascode at their left end
     cascode = Transistor(cell, devices["gate_driver_diode_cas"], 0, 0)
-    names = named(interleave([("mirror", MIRROR_CELLS), ("diode", DIODE_CELLS)]), DRIVER_DUMMIES)
+    names = named(interleave([("mirror", MIRROR_CELLS), ("diode", DIODE_CELLS)]),
+                  DRIVER_DUMMIES, 0)
     driver = column_row(cell, names, devices["gate_driver_driver"],
                         devices["gate_driver_driver_resistor"], cascode.outline[2], 0, lift=lift)
     top = driver[0].transistor.outline[3]
 
-    # PBIAS5 cells, tops in line with the driver's
-    names = named(interleave([("isink", ISINK_CELLS), ("icas", 1), ("bias_ok", 1)]), CELL_DUMMIES)
+    # PBIAS5 cells on to the right, tops in line with the driver's
+    names = named(interleave([("isink", ISINK_CELLS), ("icas", 1), ("bias_ok", 1)]),
+                  0, CELL_DUMMIES)
     device = devices["gate_driver_cell"]
     height = outline_of(device)[3] - outline_of(device)[1]
     cells = column_row(cell, names, device, devices["gate_driver_cell_resistor"],
@@ -611,11 +652,6 @@ def vdd_region(devices):
         block.pins.append((net, x, y, "met4"))
         climbs[net] = (x, y)
 
-    # VDD met4 lines beside the BIAS_OK climb take its fringe, which Magic would give the
-    # substrate even over the n-wells
-    x, y = climbs["BIAS_OK"]
-    block.pins += [("VDD", x - GUARD, y, "met4"), ("VDD", x + GUARD, y, "met4")]
-
     # switch drain to cascode source beside it; GATE leaves the cascode's drain on met2 at
     # mid-height, clear of the ring's bottom side
     y = centre(mirror.diff)[1]
@@ -626,22 +662,32 @@ def vdd_region(devices):
         stacks[id(unit)] = centre(unit.gate_stack(cell, "met4"))
         block.pins.append((net, *stacks[id(unit)], "met4"))
 
-    # n-wells of the rows and of the output pair
-    rows_ring, rows_well = well(cell, bounds([cascode.outline] + [column.transistor.outline
-                                                                 for column in driver + cells]))
-    output_ring, output_well = well(cell, bounds([switch.outline, mirror.outline]))
+    # n-wells of the row and of the output pair
+    row = [cascode] + [column.transistor for column in driver + cells]
+    rows_well = bounds(nwell_over(cell, row))
+    output_well = bounds(nwell_over(cell, [switch, mirror]))
+
+    # VDD track over the top sides of the row's guard rings, which ties the row's n-well, on to
+    # the output cascode's ring
+    ties = [body_tie(cell, unit, "top") for unit in row]
+    if len({tie[1] for tie in ties}) > 1:
+        raise RuntimeError("the row's guard rings do not line up along the top")
+    track_y = centre(ties[0])[1]
+    output = body_tie(cell, mirror, "top")
+    drop = output[2] - PAD / 2
+    horizontal(cell, "met1", track_y, ties[0][0], drop + PAD / 2)
+    vertical(cell, "met1", drop, output[1], track_y + PAD / 2)
 
     # resistors: driver tops and the pull-up's first unit to the VDD bar, cell chains end at the
-    # bottom on a met1 VDD track under the pads, which the sources cross on met2
+    # bottom, down to the VDD track, which the sources cross on met2
     ends = {id(column): column.resistor.chain(cell, "bottom") for column in driver + cells}
     first, last = req.chain(cell, "top")
     rail = max([column.resistor.poly[3] for column in driver + cells] + [req.poly[3]])
     rail += LANDING_GAP
-    for end in [ends[id(column)][1] for column in driver] + [first]:
+    tops = [ends[id(column)][1] for column in driver] + [first]
+    for end in tops:
         rect(cell, "met1", end[0], end[3] - 0.01, end[2], rail + PAD)
-    lows = [ends[id(column)][1] for column in cells]
-    track_y = snap((rows_ring[3] + min(end[1] for end in lows)) / 2)
-    for end in lows:
+    for end in [ends[id(column)][1] for column in cells]:
         rect(cell, "met1", end[0], track_y, end[2], end[1] + 0.01)
 
     # Cbias_ok between the rows and the output pair, on a foot of the resistor band
@@ -655,17 +701,15 @@ def vdd_region(devices):
     if distance(grow(plate, NWELL_MARGIN), output_well) < WELL_SPACE:
         raise RuntimeError("Cbias_ok's foot is too close to the output pair's n-well")
 
-    # VDD: a met1 strap up the left side joins the rows' ring to the bar over the resistors and
-    # on to the logic row's ring, and the output pair's ring reaches the bar up its right side
-    strap = side(rows_ring, "left")
-    right = side(output_ring, "right")
-    rect(cell, "met1", right[0], output_ring[1], right[2], rail + PAD)
-    rect(cell, "met1", strap[0], rail, right[2], rail + PAD)
+    # VDD: a met1 strap up the left side over the diode cascode's ring joins the VDD track to
+    # the bar over the resistors and on to the logic row
+    strap = body_tie(cell, cascode, "left")
+    rect(cell, "met1", strap[0], rail, max(end[2] for end in tops), rail + PAD)
 
-    # VDD track along the cell chain ends, down to the bottom plate beside the capm, where
-    # via2 may sit
+    # VDD track down to the bottom plate beside the capm, where via2 may sit
     x = snap((cap["capm"][2] + plate[2]) / 2 - 0.2)
-    horizontal(cell, "met1", track_y, strap[0], x)
+    if x > drop - PAD:
+        raise RuntimeError("Cbias_ok's VDD via is past the VDD track's end")
     via(cell, x, track_y, "met1", "met2")
     via(cell, x, plate[3] - 1.0, "met2", "met3")
     vertical(cell, "met2", x, track_y, plate[3] - 1.0)
@@ -675,6 +719,11 @@ def vdd_region(devices):
     y0 = top_plate[1] + 1.0
     rect(cell, "met4", x - PAD / 2, y0, top_plate[0] + 1.0, y0 + STUB)
     vertical(cell, "met4", x, y, y0 + STUB, STUB / 2)
+
+    # VDD met4 lines beside the BIAS_OK climb take its fringe, which Magic would give the
+    # substrate even over the n-wells; they start above the link to the top plate
+    y = max(y, y0 + STUB + SPACING["met4"] + STUB / 2)
+    block.pins += [("VDD", x - GUARD, y, "met4"), ("VDD", x + GUARD, y, "met4")]
 
     # REQ pull-up's free end, at its right, climbs on met4 past the logic row
     via(cell, centre(last)[0], centre(last)[1], "met1", "met4")
@@ -698,11 +747,11 @@ def vdd_region(devices):
                        ("VNEG", x + GUARD, y + GUARD_GAP, "met4"),
                        ("VNEG", centre(slew["strip"])[0], slew["strip"][3], "met4")]
 
-    # resistor band on VSS under the resistors and the slew MIMs, with a foot round Cbias_ok
-    band = rect(cell, "nwell", *grow(bounds([column.resistor.outline for column in driver + cells]
-                                            + [req.outline]
-                                            + [slew["plate"] for slew in slews.values()]),
-                                     NWELL_MARGIN))
+    # resistor band on VSS under the resistors and the slew MIMs, with a foot round Cbias_ok,
+    # and out to the left under the strap, which would otherwise lie over the substrate
+    band = grow(bounds([column.resistor.outline for column in driver + cells] + [req.outline]
+                       + [slew["plate"] for slew in slews.values()]), NWELL_MARGIN)
+    band = rect(cell, "nwell", min(band[0], strap[0] - NWELL_MARGIN), *band[1:])
     foot = grow(cap["plate"], NWELL_MARGIN)
     foot = rect(cell, "nwell", foot[0], foot[1], foot[2], band[1] + 0.01)
     for box in (band, foot):
@@ -710,16 +759,24 @@ def vdd_region(devices):
     if band[1] < rows_well[3] + WELL_SPACE or band[1] < output_well[3] + WELL_SPACE:
         raise RuntimeError("the resistor band is too close to the rows' n-wells")
 
-    # VDD logic row above the band in its own n-well, the strap up to its ring
-    units = logic_row(block, devices, VDD_LOGIC,
-                      0, band[3] + WELL_SPACE + NWELL_MARGIN + TAP_WIDTH + VDD_RING_GAP)
-    inner = bounds([unit.outline for unit in units.values()])
-    last_unit = units[VDD_LOGIC[-1]]
-    inner = (*inner[:2], max(inner[2], last_unit.outline[2] + GATE_REACH + PAD / 2), inner[3])
-    logic_ring, logic_well = well(cell, inner)
-    rect(cell, "met1", strap[0], rows_ring[1], strap[2], logic_ring[1] + TAP_WIDTH)
+    # VDD logic row above the band on its devices' n-wells, tied on its first device's ring
+    units = logic_row(block, devices, VDD_LOGIC, 0, band[3] + WELL_SPACE)
+    logic_boxes = nwell_over(cell, units.values())
+    logic_well = bounds(logic_boxes)
+    tie = body_tie(cell, units[VDD_LOGIC[0]], "left")
 
-    boxes.update({"rows_ring": rows_ring, "logic_ring": logic_ring, "band": band,
+    # the strap climbs past the logic row, and VDD leaves it for the channel on met4
+    size = cut_size("met1", "met4")
+    x, y = centre(strap)[0], logic_well[3] + WIDE_PAD / 2
+    rect(cell, "met1", strap[0], strap[1], strap[2], y)
+    horizontal(cell, "met1", centre(tie)[1], x, centre(tie)[0])
+    via(cell, x, y, "met1", "met4")
+    block.pins.append(("VDD", x, y, "met4"))
+    if size > WIDE_PAD:
+        raise RuntimeError("the strap's via is larger than its pad")
+
+    block.logic_boxes = logic_boxes
+    boxes.update({"strap": strap, "logic_well": logic_well, "band": band,
                   "wells": bounds([rows_well, output_well, logic_well])})
     return block
 
@@ -1060,7 +1117,7 @@ def draw(devices):
 
     vdd = vdd_region(devices)
     vdd.merge(cell)
-    vdd_ring = vdd.boxes["logic_ring"]
+    logic_well = vdd.boxes["logic_well"]
     band = vdd.boxes["band"]
 
     # deep n-well region to the right at the kit's spacing, the GATE route under its sink row
@@ -1099,14 +1156,13 @@ def draw(devices):
         for y in (spine_y + d, spine_y - d):
             via(cell, x, y, "met2", "met3")
 
-    # channel over both regions; VDD and VSS climb from the top sides of their rings
-    channel = Channel(max(vdd_ring[3], rings["ptap"][3]) + CHANNEL_GAP)
+    # channel over both regions; VSS climbs from the top side of its ring
+    channel = Channel(max(logic_well[3] + WIDE_PAD, rings["ptap"][3]) + CHANNEL_GAP)
     channel.add(vdd.pins + wells.pins)
-    for net, ring in (("VDD", vdd_ring), ("VSS", rings["ntap"])):
-        top = side(ring, "top")
-        x = free_x(channel.pins, top[0] + 2 * STUB, top[2] - 2 * STUB)
-        via(cell, x, centre(top)[1], "met1", "met4")
-        channel.add([(net, x, centre(top)[1], "met4")])
+    top = side(rings["ntap"], "top")
+    x = free_x(channel.pins, top[0] + 2 * STUB, top[2] - 2 * STUB)
+    via(cell, x, centre(top)[1], "met1", "met4")
+    channel.add([("VSS", x, centre(top)[1], "met4")])
 
     # the outer substrate ring, its top side above the channel, its ports at both edges
     (x0, y0), (x1, y1) = cell.bounding_box()
@@ -1123,19 +1179,34 @@ def draw(devices):
 
     # VSS n-well under the channel, tied by an n-tap under the VSS floor. Magic books the
     # shield plates' metal over bare substrate to VSUB, which put VNEG's ripple into it.
-    # Right of the VDD logic well it reaches down towards the deep n-well, under the risers.
-    logic_well = grow(vdd_ring, NWELL_MARGIN)
-    split = logic_well[2] + WELL_SPACE
+    # Right of the VDD logic well it reaches down towards the deep n-well, under the risers,
+    # and within the nwell.7 space of the deep n-well it keeps above it.
+    split = min(logic_well[2] + WELL_SPACE, rings["dnwell"][0] - DNWELL_SPACE)
     top = channel.top + CHANNEL_WELL_OVER
     well = (inside[0] + CHANNEL_WELL_INSET, logic_well[3] + WELL_SPACE, split, top)
-    low = (split, rings["dnwell"][3] + DNWELL_SPACE, inside[1] - CHANNEL_WELL_INSET, top)
-    if low[1] > well[1] or split > rings["dnwell"][0] - DNWELL_SPACE:
-        raise RuntimeError("the channel's n-well does not fit beside the deep n-well")
+    low = rings["dnwell"][3] + DNWELL_SPACE
+    if split < logic_well[2] + WELL_SPACE:
+        low = max(low, well[1])
+    low = (split, low, inside[1] - CHANNEL_WELL_INSET, top)
     for box in (well, low):
         rect(cell, "nwell", *box)
         hvi(cell, grow(box, HVI_MARGIN))
-    tap = (well[0] + CHANNEL_TAP_INSET, well[1] + CHANNEL_TAP_INSET,
-           low[2] - CHANNEL_TAP_INSET, well[1] + CHANNEL_TAP_INSET + TAP_WIDTH)
+
+    # The same n-well reaches down round the VDD logic row, to the space from its devices'
+    # own wells, so the risers from the lower devices do not cross bare substrate.
+    space = [gdstk.rectangle(*corners(grow(box, FINGER_SPACE))) for box in vdd.logic_boxes]
+    reach = gdstk.rectangle((well[0], band[3]), (split, well[1] + 0.01))
+    fingers = gdstk.boolean(reach, space, "not")
+    fingers = gdstk.offset(gdstk.offset(fingers, -NWELL_WIDTH / 2, join="miter"),
+                           NWELL_WIDTH / 2, join="miter")
+    for finger in fingers:
+        finger.layer, finger.datatype = LAYERS["nwell"]
+        cell.add(finger)
+        marker = gdstk.offset(finger, HVI_MARGIN, join="miter")[0]
+        marker.layer, marker.datatype = HVI
+        cell.add(marker)
+    floor = max(well[1], low[1]) + CHANNEL_TAP_INSET
+    tap = (well[0] + CHANNEL_TAP_INSET, floor, low[2] - CHANNEL_TAP_INSET, floor + TAP_WIDTH)
     if tap[3] > channel.floor[3]:
         raise RuntimeError("the channel's n-tap is not under the VSS floor")
     tap_strip(cell, tap, "n")
@@ -1173,7 +1244,9 @@ def draw(devices):
                                  wells.boxes["sink_ref_climb"], spine])
 
     # ring labels on met1, near each ring's lower left corner
-    for net, ring in (("VDD", vdd.boxes["rows_ring"]), ("VSS", rings["ntap"]), ("VSUB", outer)):
+    strap = vdd.boxes["strap"]
+    label(cell, "VDD", "met1", centre(strap)[0], strap[1] + 2 * TAP_WIDTH)
+    for net, ring in (("VSS", rings["ntap"]), ("VSUB", outer)):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 

@@ -7,12 +7,14 @@
 
 * The driver's diode sets the IOUT node at VDD - VSG - I R, and the error
 * amplifier's output mirror and its cascode must fit below it, so the cells
-* run at low density (W=32 L=2 at 2 uA, 62 nA/um, gm/ID 20, VSG 0.93 V at tt)
-* over only 50 kohm (0.1 V, gm R near 2).
+* run at low density (W/L = 16 at 2 uA, gm/ID 20, VSG 0.93 V at tt) over
+* only 50 kohm (0.1 V, gm R near 2). W=16 L=1 rather than W=32 L=2 gives the
+* same VSG within 20 mV on a quarter of the n-well, which charges into the
+* substrate on every VDD ramp, for about twice the cells' VT mismatch.
 
 * PMOS diode, fed by the error amplifier's IOUT, two driver cells
-xdiode1 diode_drain IOUT diode_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xdiode2 diode_drain IOUT diode_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdiode1 diode_drain IOUT diode_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode2 diode_drain IOUT diode_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrdiode1 VDD diode_source1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrdiode2 VDD diode_source2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xdiode_cas IOUT PCAS5 diode_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -20,10 +22,10 @@ xdiode_cas IOUT PCAS5 diode_drain VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4
 * x2 mirror into GATE, four driver cells
 * The output cascode is kept narrow (W=8) because its drain junction to the
 * VDD n-well is GATE capacitance to a quiet node.
-xmirror1 mirror_drain IOUT mirror_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror2 mirror_drain IOUT mirror_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror3 mirror_drain IOUT mirror_source3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmirror4 mirror_drain IOUT mirror_source4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror1 mirror_drain IOUT mirror_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror2 mirror_drain IOUT mirror_source2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror3 mirror_drain IOUT mirror_source3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror4 mirror_drain IOUT mirror_source4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrmirror1 VDD mirror_source1 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrmirror2 VDD mirror_source2 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
 xrmirror3 VDD mirror_source3 VSS sky130_fd_pr__res_high_po w=0.35 l=53.5
