@@ -516,15 +516,25 @@ Gate driver
 
 The gate driver has a VDD side on the left and a deep n-well on VSS on the
 right. On the VDD side only the 5 V PMOS with their bodies on VDD sit in VDD
-n-wells, and there are three of them, each with its own n-tap ring 0.4 um from
-the devices and under the thick-oxide marker: the driver and PBIAS5 rows, the
-output switch and cascode beside the deep n-well, and the VDD logic row under
-the channel. Between them the rows' source resistors, the REQ pull-up and
-three MIMs lie in the resistor band, an n-well on VSS 2.0 um from the VDD
-n-wells (nwell.8). The band runs on to the right into the deep n-well's n-well
-ring, which carries VSS, and the deep n-well's p-tap ring is left open where
-it enters. We keep the resistors off the VDD n-wells because every um2 of VDD
-n-well is junction to the substrate, and it charges on every VDD ramp.
+n-wells, and there are three of them under the thick-oxide marker: the row of
+driver and PBIAS5 cells, the output switch and cascode beside the deep n-well,
+and the VDD logic row under the channel. Between them the row's source
+resistors, the REQ pull-up and three MIMs lie in the resistor band, an n-well
+on VSS 2.0 um from the VDD n-wells (nwell.8). The band runs on to the right
+into the deep n-well's n-well ring, which carries VSS, and the deep n-well's
+p-tap ring is left open where it enters. We keep the resistors off the VDD
+n-wells because every um2 of VDD n-well is junction to the substrate, and it
+charges on every VDD ramp (120 aF/um2 in Magic's extraction, about 12 nA per
+100 fF on a 20 us ramp to 1.98 V).
+
+For the same reason a VDD n-well is nothing more than the devices' own
+n-wells. The generator draws each transistor with its n-well 0.33 um beyond
+its guard ring, and we place the devices side by side and fill the gaps
+between neighbours with n-well as high as both reach. No well has a tap ring
+of its own. The guard rings keep every p-diffusion within a micron of an
+n-tap, far inside the 15 um of LU.3, and a ring round the well with its
+spacing would add 40 to 200 percent to each well's area. The body reaches VDD
+through mcons on one side of a guard ring under VDD met1.
 
 The deep n-well is drawn as ``isolation`` draws it, apart from that opening,
 and its p-well is VNEG. It holds the isolated NMOS, the resistors on VNEG and
@@ -537,7 +547,7 @@ channel and is joined to the deep n-well's own p-tap ring on met1.
 Place                 Contents
 ====================  =============================================================
 VDD side, bottom      xdiode_cas, the driver cells and the PBIAS5 cells in one
-                      n-well, xmirror_switch and xmirror_cas in their own n-well at
+                      row, xmirror_switch and xmirror_cas in their own n-well at
                       the right end, and Cbias_ok between them on a foot of the
                       resistor band
 resistor band         the cells' source resistors and xreq_load (40 units of
@@ -559,12 +569,22 @@ top edge              the channel, met3 tracks over both sides, on an n-well at 
 Every transistor is the generator's device with its guard ring, so each body
 is a li1 ring. A driver or PBIAS5 cell is a column, the PMOS at the bottom
 with its gate contact underneath and its source resistor straight above its
-source strip in the resistor band. The source reaches its resistor on met2,
-which crosses the rows' ring. The columns are interdigitated and each row has
-a dummy at each end::
+source strip in the resistor band. The source reaches its resistor on met2
+across the space to the band. The columns are interdigitated, the driver cells
+first and the PBIAS5 cells on to the right, all 18.62 um tall, so the row's
+n-well is one rectangle::
 
-    dummy mirror1 diode1 mirror2 mirror3 diode2 mirror4 dummy    W=32 L=2 under 53.5 um
-    dummy isink1 icas bias_ok isink2 dummy                        W=16 L=2 under 4 x 53.75 um
+    diode_cas mirror1 diode1 mirror2 mirror3 diode2 mirror4    W=16 L=1 under 53.5 um
+    isink1 icas bias_ok isink2 dummy                           W=16 L=2 under 4 x 53.75 um
+
+The row has one dummy, at its right end. At the left end the diode cascode
+stands beside mirror1, and it is a W=16 L=1 PMOS like the driver cells, and
+the driver cells and the PBIAS5 cells close each other's inner ends. Every
+driver and PBIAS5 cell therefore has a W=16 neighbour on both sides. The
+driver cells were W=32 L=2 and twice as tall as the PBIAS5 cells. At W=16 L=1
+they have the same W/L, so the same VSG within 20 mV at every corner (gm/ID
+tables at 125 nA/um), on a quarter of the gate area and about 40 percent of
+the n-well.
 
 The sink row is built the same way with the gate contacts on top, so each
 source reaches its resistor on met2 over the SINK_REF gate bar, and the two
@@ -574,14 +594,21 @@ park pull-downs follow it::
 
 A dummy has its gate, source and drain tied to its own guard ring, and its
 resistor runs from that to VDD, so LVS drops both. For example xicas is the
-third PBIAS5 column: its drain is on the icas_drain track at 7.5 um above the
+second PBIAS5 column: its drain is on the icas_drain track at 7.5 um above the
 row's diffusion, its source climbs on met2 into the first of its four resistor
-units, and the chain ends at the bottom of the fourth on a met1 VDD track that
-runs under the resistor pads. A met1 strap up the left side joins the rows'
-ring, that track, the VDD bar over the resistor tops and the logic row's ring,
-and the output pair's ring reaches the bar up its right side
-(notes/source-links-vdd.rst). Cbias_ok stands 2.4 um above the output pair's
-n-well, so that its foot of the resistor band keeps 2.0 um from it.
+units, and the chain ends at the bottom of the fourth, from where met1 drops to
+the VDD track. That track is a met1 line along the top sides of the row's
+guard rings, with mcons into each of them, so it also ties the row's n-well.
+It runs on over Cbias_ok's foot and drops onto the top side of xmirror_cas's
+ring, which ties the output pair's well. A met1 strap over the left side of
+the diode cascode's ring joins the track to the VDD bar over the resistor tops
+and to the left side of the first logic device's ring, and VDD leaves the
+strap for the channel on met4 just above the logic row
+(notes/source-links-vdd.rst). The resistor band reaches out to the left under
+the strap, so that the strap lies over VSS and not over the substrate.
+Cbias_ok stands 2.4 um above the output pair's n-well, so that its foot of the
+resistor band keeps 2.0 um from it, and the VDD lines beside the BIAS_OK climb
+start above its link to the top plate (notes/vdd-wells-ringless.rst).
 
 The single transistors stand in two logic rows under a channel of met3 tracks
 along the top of the cell, and each terminal rises to its net's track: on met2
@@ -604,8 +631,12 @@ Cpark top plates and of PARK above Cf each between two VNEG met4 lines
 (notes/swing-nets-substrate.rst).
 
 The channel lies on an n-well at VSS, tied by an n-tap strip under the VSS
-floor. Over the VDD side it keeps 2.0 um from the VDD logic well, and to its
-right it reaches down to 4.5 um from the deep n-well, under the logic risers.
+floor. Over the VDD side it keeps 2.0 um from the top of the VDD logic row and
+reaches down round its lower devices to 2.3 um from their wells, so that
+their risers do not climb over bare substrate (notes/vdd-wells-ringless.rst).
+Within 4.5 um of the deep n-well (nwell.7) it stays above that space, and
+further right it reaches down to 4.5 um from the deep n-well, under the logic
+risers.
 Inside the deep n-well, VSS met1 lies under Cc, Cf and the risers above the
 VNEG logic row, joined to the deep n-well's n-tap ring. It keeps 2 um from
 other met1, from transistor gates, from Rz and the sink resistors, from
@@ -631,54 +662,57 @@ Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
 IOUT       met3   left edge, y = 10.12 um
 PBIAS5     met3   left edge, y = 27.87 um
-PCAS5      met3   left edge, y = 122.30 um
+PCAS5      met3   left edge, y = 113.45 um
 GATE       met2   right edge, y = 8.45 um
-BIAS_OK    met3   right edge, y = 130.30 um
-VNEG       met3   right edge, y = 131.90 um
-ICAS       met3   right edge, y = 134.30 um
-RUN        met3   right edge, y = 135.90 um
-PARK       met3   right edge, y = 137.50 um
-VDD        met1   the n-tap ring of the driver and PBIAS5 rows
+BIAS_OK    met3   right edge, y = 121.45 um
+VNEG       met3   right edge, y = 123.05 um
+ICAS       met3   right edge, y = 125.45 um
+RUN        met3   right edge, y = 127.05 um
+PARK       met3   right edge, y = 128.65 um
+VDD        met1   the strap over the diode cascode's guard ring
 VSS        met1   the deep n-well's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 294.04 x 140.63 um (41349 um2, ``gate_driver.area_um2``), over a
-third of it the five capacitors. Its extracted netlist carries 10008 fF of
+The cell is 272.22 x 131.78 um (35872 um2, ``gate_driver.area_um2``), over
+two fifths of it the five capacitors. Its extracted netlist carries 9335 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
-plate to plate wiring (855 fF beside Cc and much of the 422 fF from SINK_REF
+plate to plate wiring (855 fF beside Cc and much of the 416 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
 ``signoff run CONFIG --only drc,lvs,pex``:
 
 =========  =========  =====================================================
 Net        Extracted  Parts
 =========  =========  =====================================================
-GATE       43.2 fF    37.6 fF to VNEG, 1.30 fF to SINK_REF, 1.08 fF to VDD,
-                      0.60 fF to VSUB, 0.56 fF to VSS, 0.46 fF to
+GATE       43.0 fF    37.5 fF to VNEG, 1.30 fF to SINK_REF, 0.82 fF to VSUB,
+                      0.72 fF to VDD, 0.56 fF to VSS, 0.46 fF to
                       mirror_switch, 0.44 fF to PCAS5, 0.32 fF to zero,
                       0.64 fF to the four sink sources, 0.2 fF to others
-SINK_REF   437.4 fF   422.3 fF to VNEG, 4.41 fF to VSS, 1.58 fF to VDD,
-                      1.40 fF to PARK, 1.37 fF to READY, 1.30 fF to GATE,
-                      1.02 fF to isink_switch, 3.8 fF to others
-IOUT       42.7 fF    10.4 fF to mirror_drain, 8.4 fF to VDD, 6.7 fF to
-                      diode_drain, 2.3 fF to each driver source, 1.6 fF to
-                      PBIAS5
-ICAS       52.2 fF    46.9 fF to VNEG, 5.3 fF to others
+SINK_REF   431.3 fF   415.9 fF to VNEG, 4.45 fF to VSS, 1.69 fF to PARK,
+                      1.67 fF to isink_switch, 1.33 fF to VDD, 1.30 fF to
+                      GATE, 1.02 fF to READY, 3.9 fF to others
+IOUT       20.7 fF    4.9 fF to VDD, 4.2 fF to mirror_drain, 3.4 fF to
+                      diode_drain, 0.9 to 1.2 fF to each driver source,
+                      1.2 fF to VSUB, 1.0 fF to PCAS5
+ICAS       48.7 fF    42.3 fF to VNEG, 6.4 fF to others
 =========  =========  =====================================================
 
-So GATE has 5.6 fF to nets other than VNEG, much as before the resistors
+So GATE has 5.5 fF to nets other than VNEG, much as before the resistors
 moved and the VSS met1 went in, since its route is unchanged. Of that, VDD,
-VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.1 fF),
-while SINK_REF, the
-sink sources, zero, PARK and NOVDD follow it. Both are below the 8 fF of quiet
+VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.0 fF),
+while SINK_REF, the sink sources, zero, PARK and NOVDD follow it. Without the
+output pair's tap ring GATE leaves the cascode's n-well 1.4 um sooner, which
+moved 0.2 fF from VDD to VSUB. Both are below the 8 fF of quiet
 wiring that xmirror_switch was sized against (doc/rejection.rst), and most of
 what is left lies inside the devices, where the output cascode's drain strip
 runs beside its source and gate and the sinks' drains end near their gate bar.
 SINK_REF gained 1.7 fF to VSS from the met1 under Cf, which Magic couples to
-the top plate through the bottom plate. The 37.6 fF to VNEG is more than the 8 fF the schematic assumed, mostly the
-shields and the bottom plates above, and far below the 0.5 pF that made the
-loop peak (notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies
-along the driver's gate bar beside the drain and source strips.
+the top plate through the bottom plate. The 37.5 fF to VNEG is more than the
+8 fF the schematic assumed, mostly the shields and the bottom plates above,
+and far below the 0.5 pF that made the loop peak
+(notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies along the
+driver's gate bar beside the drain and source strips, and it halved with the
+driver cells' length.
 
 RUN, PARK and BIAS_OK swing between VNEG and VDD, and each edge pushes their
 capacitance to VSUB into the substrate. Their extracted figures are:
@@ -686,14 +720,15 @@ capacitance to VSUB into the substrate. Their extracted figures are:
 =========  ==========  ==========  =============================================
 Net        To VSUB     To VNEG     Of the VSUB share
 =========  ==========  ==========  =============================================
-RUN        1.56 fF     121.3 fF    risers over the VNEG p-well
-PARK       2.30 fF     138.4 fF    risers over the VNEG p-well
-BIAS_OK    3.70 fF     3.86 fF     risers over the VNEG p-well and about 1.4 fF
-                                   beside Cbias_ok's top plate
+RUN        1.81 fF     118.1 fF    risers over the VNEG p-well
+PARK       2.72 fF     133.4 fF    risers over the VNEG p-well
+BIAS_OK    2.23 fF     3.86 fF     risers over the VNEG p-well and beside
+                                   Cbias_ok's top plate
 =========  ==========  ==========  =============================================
 
-Before the resistors moved they had 5.8, 6.1 and 6.7 fF, and 2.52, 3.13 and
-4.57 fF before the channel's n-well and the VSS met1 went in. Magic books the
+Before the resistors moved they had 5.8, 6.1 and 6.7 fF, 2.52, 3.13 and
+4.57 fF before the channel's n-well and the VSS met1 went in, and 1.56, 2.30
+and 3.70 fF while the VDD n-wells still had tap rings. Magic books the
 fringe of metal over the isolated p-well to VSUB, although that p-well is VNEG
 and the field ends on it, so the share over the p-well is VNEG capacitance in
 silicon. RUN's and PARK's capacitance to VNEG is mostly the plate to plate
@@ -707,52 +742,66 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    3908 um2    459 um      488.6 fF from VDD, with the VDD
+VDD n-wells to VSUB    1351 um2    372 um      181.3 fF from VDD, with the VDD
                                                wiring over the substrate
-deep n-well to VSUB    19007 um2   570 um      3939 fF from VSS for all three
-VSS n-well to VSUB     6883 um2    1396 um
-channel n-well         6363 um2    630 um
-VNEG p-well to VSS     16346 um2   562 um      2789 fF with the VSS met1
+deep n-well to VSUB    19007 um2   570 um      3690 fF from VSS for all three
+VSS n-well to VSUB     5489 um2    1330 um
+channel n-well         5539 um2    618 um
+VNEG p-well to VSS     16346 um2   562 um      2783 fF with the VSS met1
 =====================  ==========  ==========  ======================================
 
-The VDD n-wells are 2653 um2 for the rows, 1109 um2 for the logic row and
-146 um2 for the output pair, against 11725 um2 and 1461 fF for the single
-n-well before. The VSS n-well row counts only the part outside the deep
-n-well (the resistor band), and the n-well on VSS inside the deep n-well (its
-ring and the VSS band) is another 2660 um2. Note that the VDD n-wells are still
-about twice the 2000 um2 that the wells cell gives all the VDD n-wells, the
-p-well is eleven times its 1500 um2 for all the core's p-wells, and the deep
-n-well is four fifths of the 24000 um2 it gives the whole core.
+The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 375 um2
+for the logic row and 77 um2 for the output pair. With a tap ring round each
+well and the driver cells at W=32 L=2 they were 2653, 1109 and 146 um2
+(3908 um2 and 493.5 fF), and 11725 um2 and 1461 fF in a single n-well before
+that. Of the 181.3 fF, 162 fF is the wells' own junction at 120 aF/um2 and the
+rest VDD metal beside them. The VSS n-well row counts only the part outside
+the deep n-well (the resistor band), and the n-well on VSS inside the deep
+n-well (its ring and the VSS band) is another 2660 um2. Note that the VDD
+n-wells are now two thirds of the 2000 um2 that the wells cell gives all the
+VDD n-wells, the p-well is eleven times its 1500 um2 for all the core's
+p-wells, and the deep n-well is four fifths of the 24000 um2 it gives the
+whole core.
 
-``signoff run signoff/ebewellbias_core.toml``, with all four cells drawn and
-bias as a schematic, gave these figures for core_vneg_rejection at 200 uA
-(extracted).
+With the driver cells at W=16 L=1 and the VDD n-wells as above, the ripple
+bench on signoff/ebewellbias.toml, which takes every drawn cell from its
+extraction and bias as a schematic (``signoff sim signoff/ebewellbias.toml
+ripple --corner CORNER``), gave these rejections at 200 uA:
 
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       55.04 dB    52.48 dB
-ss_cold  60.69 dB    59.11 dB
-ff_hot   55.15 dB    52.00 dB
+tt       70.54 dB    60.68 dB
+ss_cold  61.47 dB    67.78 dB
+ff_hot   61.31 dB    58.53 dB
 =======  ==========  ==========
 
-Each is above the 45 dB of the core_vneg_rejection row.
+``signoff sim signoff/ebewellbias_core.toml ripple --corner ff_hot`` gives the
+same 61.31 and 58.53 dB for core_vneg_rejection, against 55.15 and 52.00 dB
+with the W=32 L=2 cells. Each is above the 45 dB of the row. The gain comes
+from the mirror output switch. Its charge reaches GATE through a mirror drain
+node that now has half the junction and a quarter of the driver cells' Cgd,
+so it cancels more of GATE's quiet capacitance. In the feedthrough bench
+(ss_cold, schematic) its current into GATE rose by about 5 nA per volt, and
+the best cquiet of the tolerance table moved from 3 to 4 fF up to 4 to 6 fF,
+nearer the drawn GATE. Near such a null the figure is sensitive to a few fF,
+so the gain is not margin to be spent elsewhere.
 
 The stability bench in the same configuration
-(``signoff sim CONFIG stability --corner CORNER --at iload=I``, extracted)
-gave these phase margins:
+(``signoff sim signoff/ebewellbias.toml stability --corner CORNER``,
+extracted) gave these phase margins:
 
 =======  ==========  ==========
 Corner   0 uA        200 uA
 =======  ==========  ==========
-tt       58.3 deg    53.8 deg
-ss_cold  61.2 deg    49.1 deg
-ff_hot   55.2 deg    57.2 deg
+tt       59.9 deg    60.3 deg
+ss_cold  62.8 deg    56.5 deg
+ff_hot   56.6 deg    63.1 deg
 =======  ==========  ==========
 
-These runs take the present schematics, with the VNEG sense hysteresis and the
-slew MIMs, so they do not compare one to one with the figures of the earlier
-drawing.
+The worst was 47.8 deg (ss_cold, 200 uA) with the W=32 L=2 cells. We take the
+gain to come from IOUT, whose gate capacitance the shorter cells cut to a
+quarter.
 
 Checking a cell
 ---------------
