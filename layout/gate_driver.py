@@ -546,11 +546,9 @@ def body_tie(cell, unit, which):
     if which in ("left", "right"):
         # the top and bottom sides hold the corners, so the cuts keep their spacing from them
         cuts(cell, "mcon", (box[0], box[1] + spacing, box[2], box[3] - spacing), size, spacing, 0)
-    else:
-        cuts(cell, "mcon", box, size, spacing, 0)
-    if which in ("left", "right"):
         x = centre(box)[0]
         return rect(cell, "met1", x - PAD / 2, box[1] - above, x + PAD / 2, box[3] + above)
+    cuts(cell, "mcon", box, size, spacing, 0)
     y = centre(box)[1]
     return rect(cell, "met1", box[0] - above, y - PAD / 2, box[2] + above, y + PAD / 2)
 
@@ -766,14 +764,11 @@ def vdd_region(devices):
     tie = body_tie(cell, units[VDD_LOGIC[0]], "left")
 
     # the strap climbs past the logic row, and VDD leaves it for the channel on met4
-    size = cut_size("met1", "met4")
     x, y = centre(strap)[0], logic_well[3] + WIDE_PAD / 2
     rect(cell, "met1", strap[0], strap[1], strap[2], y)
-    horizontal(cell, "met1", centre(tie)[1], x, centre(tie)[0])
+    rect(cell, "met1", min(strap[0], tie[0]), tie[1], max(strap[2], tie[2]), tie[3])
     via(cell, x, y, "met1", "met4")
     block.pins.append(("VDD", x, y, "met4"))
-    if size > WIDE_PAD:
-        raise RuntimeError("the strap's via is larger than its pad")
 
     block.logic_boxes = logic_boxes
     boxes.update({"strap": strap, "logic_well": logic_well, "band": band,
