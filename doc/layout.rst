@@ -619,7 +619,11 @@ plates). Each gate contact in a logic row is carried past its drain to a riser
 beyond the guard ring, so the three risers of a device are at least 0.79 um
 apart. The VNEG logic row stands along the top of the deep n-well to keep its
 risers short, and xrsense_hyst stands under Cc between the row's end and
-xrheadroom, so that both its ends climb past the row.
+xrheadroom, so that both its ends climb past the row. The row had only
+0.03 um to spare there, so Cc and the resistors under it move right by
+whatever a longer VNEG logic row needs. Both logic rows are built from their
+lists in ``layout/gate_driver.py``, and with a PMOS added to the VDD row and
+two NMOS to the VNEG row the cell still passed drc, 13.6 um wider.
 
 Nets share tracks where their spans allow, except five. BIAS_OK runs between
 two VDD tracks, and SINK_REF, ICAS, RUN and PARK each between two VNEG tracks,

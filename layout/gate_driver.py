@@ -872,8 +872,19 @@ def dnwell_region(devices):
     zero_x, zero_y = centre(zero)
     via(cell, zero_x, zero_y, "met1", "met4")
 
-    # Cc over the headroom resistors, its top plate reaching back to Rz
-    cc = mim(cell, devices["gate_driver_cc"], zero_x + WIDE_PAD / 2 + CAPM_CLEAR, CAP_LEVEL)
+    # Cc over the headroom resistors, its top plate reaching back to Rz. It moves right as far
+    # as the VNEG logic row needs, so that the sense hysteresis resistor still fits between
+    # the row's end and the headroom resistors, which stand right-aligned under Cc.
+    names = ["rheadroom_ref", "rhyst", "rheadroom", "rsense_hyst"]
+    ref, rhyst, rheadroom, hyst = (width_of(devices["gate_driver_" + name]) for name in names)
+    row = sum(width_of(devices["gate_driver_" + name]) for name in VNEG_LOGIC)
+    row_end = vneg_bar[0] + 2 * STUB + row + ROW_GAP * (len(VNEG_LOGIC) - 1) + GATE_REACH + PAD / 2
+    plate = shapes(devices["gate_driver_cc"], "met3")[0]
+    x = zero_x + WIDE_PAD / 2 + CAPM_CLEAR
+    arrays_left = (x + plate[2] - plate[0] - 3 * BAND_MARGIN - 2 * ARRAY_GAP
+                   - ref - rhyst - rheadroom)
+    x += max(0.0, row_end + hyst + 2 * RPM_SPACE + 0.05 - arrays_left)
+    cc = mim(cell, devices["gate_driver_cc"], x, CAP_LEVEL)
     rect(cell, "met4", zero_x - WIDE_PAD / 2, zero_y - STUB / 2, cc["top"][0] + 1.0,
          zero_y + STUB / 2)
 
