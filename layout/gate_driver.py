@@ -750,11 +750,14 @@ def vdd_region(devices):
     band = grow(bounds([column.resistor.outline for column in driver + cells] + [req.outline]
                        + [slew["plate"] for slew in slews.values()]), NWELL_MARGIN)
     band = rect(cell, "nwell", min(band[0], strap[0] - NWELL_MARGIN), *band[1:])
+    # The foot runs on over the output pair, so that the VDD track's way down to the output
+    # cascode lies over VSS, and stops in line with the pair, which keeps the nwell.7 space
+    # from the deep n-well.
     foot = grow(cap["plate"], NWELL_MARGIN)
-    foot = rect(cell, "nwell", foot[0], foot[1], foot[2], band[1] + 0.01)
+    foot = rect(cell, "nwell", foot[0], foot[1], max(foot[2], output_well[2]), band[1] + 0.01)
     for box in (band, foot):
         hvi(cell, grow(box, HVI_MARGIN))
-    if band[1] < rows_well[3] + WELL_SPACE or band[1] < output_well[3] + WELL_SPACE:
+    if band[1] < rows_well[3] + WELL_SPACE or foot[1] < output_well[3] + WELL_SPACE:
         raise RuntimeError("the resistor band is too close to the rows' n-wells")
 
     # VDD logic row above the band on its devices' n-wells, tied on its first device's ring
