@@ -679,7 +679,7 @@ VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
 The cell is 272.22 x 131.78 um (35872 um2, ``gate_driver.area_um2``), over
-two fifths of it the five capacitors. Its extracted netlist carries 9335 fF of
+two fifths of it the five capacitors. Its extracted netlist carries 9342 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
 plate to plate wiring (855 fF beside Cc and much of the 416 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
@@ -746,10 +746,10 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    1351 um2    372 um      181.3 fF from VDD, with the VDD
+VDD n-wells to VSUB    1351 um2    372 um      180.3 fF from VDD, with the VDD
                                                wiring over the substrate
-deep n-well to VSUB    19007 um2   570 um      3690 fF from VSS for all three
-VSS n-well to VSUB     5489 um2    1330 um
+deep n-well to VSUB    19007 um2   570 um      3697 fF from VSS for all three
+VSS n-well to VSUB     5547 um2    1330 um
 channel n-well         5539 um2    618 um
 VNEG p-well to VSS     16346 um2   562 um      2783 fF with the VSS met1
 =====================  ==========  ==========  ======================================
@@ -758,8 +758,12 @@ The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 375 um2
 for the logic row and 77 um2 for the output pair. With a tap ring round each
 well and the driver cells at W=32 L=2 they were 2653, 1109 and 146 um2
 (3908 um2 and 493.5 fF), and 11725 um2 and 1461 fF in a single n-well before
-that. Of the 181.3 fF, 162 fF is the wells' own junction at 120 aF/um2 and the
-rest VDD metal beside them. The VSS n-well row counts only the part outside
+that. Of the 180.3 fF, 162 fF is the wells' own junction at 120 aF/um2. Most
+of the rest is the fringe of the guard rings' li1 along the wells' edges,
+which lies 0.39 um inside them. A lone W=8 L=2 PMOS from the generator,
+extracted in Magic, has 6.59 fF from its ring to VSUB against 5.83 fF for its
+48.6 um2 of n-well. Widening a well to keep its edge further from the rings
+costs more junction than the fringe it saves. The VSS n-well row counts only the part outside
 the deep n-well (the resistor band), and the n-well on VSS inside the deep
 n-well (its ring and the VSS band) is another 2660 um2. Note that the VDD
 n-wells are now two thirds of the 2000 um2 that the wells cell gives all the

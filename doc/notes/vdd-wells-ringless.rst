@@ -6,7 +6,7 @@ gate_driver``, extracted), about half of the C dV/dt that the start-up's
 substrate row saw on a 20 us VDD ramp. The driver cells went from W=32 L=2 to
 W=16 L=1, the driver and PBIAS5 cells stand in one row, and every VDD n-well
 is now only the devices' own n-wells joined across their gaps, with the guard
-rings as taps. That gave 181.3 fF. Three faults came up on the way.
+rings as taps. That gave 180.3 fF. Four faults came up on the way.
 
 The first LVS shorted VDD to BIAS_OK. Cbias_ok had moved down with the
 shorter row, below the start of the BIAS_OK climb from the PBIAS5 cells, and
@@ -20,6 +20,12 @@ the HV n-well with ``grow-min 840``, which widens every horizontal strip
 thinner than 0.84 um, and the logic row steps by 0.58 um between two device
 heights (3.62 and 3.04 um). The finger mirrors that step, so both wells grew
 by 0.13 um towards each other. The fingers keep 2.3 um from the logic row.
+
+Cbias_ok's foot of the resistor band was then run on to the band's right end,
+over the output pair, and Magic reported nwell.7: the foot's lower edge came
+within 4.5 um of the deep n-well, although the band it joins merges with the
+deep n-well's own n-well ring further up. The foot now stops in line with the
+output pair, which already keeps that space.
 
 Without the logic row's ring, RUN, PARK, REQ, schmitt_p and sense_mid had
 gained 0.2 to 0.8 fF each to VSUB, because the risers above the row's short
