@@ -1045,7 +1045,7 @@ class Channel:
         grouped = {net for shield, nets in groups for net in (shield, *nets)}
         tracks = []
         for net in sorted((net for net in spans if net not in grouped),
-                          key=lambda net: (extent[net][0], net)):
+                          key=lambda net: (net != floor, extent[net][0], net)):
             x0, x1 = extent[net]
             for track in tracks:
                 if track[-1][2] + TRACK_PITCH - TRACK < x0:
