@@ -640,7 +640,10 @@ reaches down round its lower devices to 2.3 um from their wells, so that
 their risers do not climb over bare substrate (notes/vdd-wells-ringless.rst).
 Within 4.5 um of the deep n-well (nwell.7) it stays above that space, and
 further right it reaches down to 4.5 um from the deep n-well, under the logic
-risers.
+risers. The channel starts 1 um above the deep n-well's p-tap ring, so its
+lowest track lies over bare substrate, and the VSS floor's own net takes it.
+With sense_mid there its track gave 0.7 fF to VSUB, which its regenerative
+edge at the park release pushes into the substrate.
 Inside the deep n-well, VSS met1 lies under Cc, Cf and the risers above the
 VNEG logic row, joined to the deep n-well's n-tap ring. It keeps 2 um from
 other met1, from transistor gates, from Rz and the sink resistors, from
@@ -679,7 +682,7 @@ VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
 The cell is 272.22 x 131.78 um (35872 um2, ``gate_driver.area_um2``), over
-two fifths of it the five capacitors. Its extracted netlist carries 9342 fF of
+two fifths of it the five capacitors. Its extracted netlist carries 9350 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
 plate to plate wiring (855 fF beside Cc and much of the 416 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
@@ -692,9 +695,9 @@ GATE       43.0 fF    37.5 fF to VNEG, 1.30 fF to SINK_REF, 0.82 fF to VSUB,
                       0.72 fF to VDD, 0.56 fF to VSS, 0.46 fF to
                       mirror_switch, 0.44 fF to PCAS5, 0.32 fF to zero,
                       0.64 fF to the four sink sources, 0.2 fF to others
-SINK_REF   431.3 fF   415.9 fF to VNEG, 4.45 fF to VSS, 1.69 fF to PARK,
-                      1.67 fF to isink_switch, 1.33 fF to VDD, 1.30 fF to
-                      GATE, 1.02 fF to READY, 3.9 fF to others
+SINK_REF   431.3 fF   415.8 fF to VNEG, 4.40 fF to VSS, 1.72 fF to
+                      isink_switch, 1.69 fF to PARK, 1.34 fF to VDD, 1.30 fF
+                      to GATE, 1.07 fF to READY, 3.9 fF to others
 IOUT       20.7 fF    4.9 fF to VDD, 4.2 fF to mirror_drain, 3.4 fF to
                       diode_drain, 0.9 to 1.2 fF to each driver source,
                       1.2 fF to VSUB, 1.0 fF to PCAS5
@@ -724,9 +727,9 @@ capacitance to VSUB into the substrate. Their extracted figures are:
 =========  ==========  ==========  =============================================
 Net        To VSUB     To VNEG     Of the VSUB share
 =========  ==========  ==========  =============================================
-RUN        1.81 fF     118.1 fF    risers over the VNEG p-well
+RUN        1.80 fF     118.1 fF    risers over the VNEG p-well
 PARK       2.72 fF     133.4 fF    risers over the VNEG p-well
-BIAS_OK    2.23 fF     3.86 fF     risers over the VNEG p-well and beside
+BIAS_OK    2.24 fF     3.94 fF     risers over the VNEG p-well and beside
                                    Cbias_ok's top plate
 =========  ==========  ==========  =============================================
 
@@ -748,10 +751,10 @@ Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
 VDD n-wells to VSUB    1351 um2    372 um      180.3 fF from VDD, with the VDD
                                                wiring over the substrate
-deep n-well to VSUB    19007 um2   570 um      3697 fF from VSS for all three
+deep n-well to VSUB    19007 um2   570 um      3702 fF from VSS for all three
 VSS n-well to VSUB     5547 um2    1330 um
 channel n-well         5539 um2    618 um
-VNEG p-well to VSS     16346 um2   562 um      2783 fF with the VSS met1
+VNEG p-well to VSS     16346 um2   562 um      2784 fF with the VSS met1
 =====================  ==========  ==========  ======================================
 
 The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 375 um2
@@ -779,13 +782,13 @@ ripple --corner CORNER``), gave these rejections at 200 uA:
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       70.54 dB    60.68 dB
-ss_cold  61.47 dB    67.78 dB
-ff_hot   61.31 dB    58.53 dB
+tt       70.31 dB    60.60 dB
+ss_cold  61.59 dB    67.98 dB
+ff_hot   61.32 dB    58.46 dB
 =======  ==========  ==========
 
 ``signoff sim signoff/ebewellbias_core.toml ripple --corner ff_hot`` gives the
-same 61.31 and 58.53 dB for core_vneg_rejection, against 55.15 and 52.00 dB
+same 61.32 and 58.46 dB for core_vneg_rejection, against 55.15 and 52.00 dB
 with the W=32 L=2 cells. Each is above the 45 dB of the row. The gain comes
 from the mirror output switch. Its charge reaches GATE through a mirror drain
 node that now has half the junction and a quarter of the driver cells' Cgd,

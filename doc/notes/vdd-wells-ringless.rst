@@ -35,6 +35,10 @@ release as VNEG passed -0.93 V: 137.6 nA against 131.3 nA before, while the
 VDD ramp's own peaks fell by about 31 nA. The fingers brought RUN and PARK
 back to 1.81 and 2.72 fF and that event to 136.4 nA. Raising the channel above
 the deep n-well's nwell.7 space, so that every track lay over its n-well,
-lengthened the risers over the VNEG p-well and took sense_mid from 4.08 to
-5.48 fF, so it was dropped. Where sense_mid's other 0.7 fF comes from has not
-been traced.
+took sense_mid from 4.08 to 5.48 fF and was dropped. The rest of sense_mid's
+rise came from the channel itself. With the VDD side now lower than the deep
+n-well side, the channel starts just above the deep n-well's p-tap ring, and
+sense_mid had the lowest track, 147 um of met3 over bare substrate beside the
+VSS floor's lower edge. The floor's own net, VSS, now takes the lowest track.
+That left sense_mid 1.08 fF to VSUB, against 3.38 fF with the old drawing, and
+the park release event 109.8 nA.
