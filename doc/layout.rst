@@ -642,8 +642,9 @@ Within 4.5 um of the deep n-well (nwell.7) it stays above that space, and
 further right it reaches down to 4.5 um from the deep n-well, under the logic
 risers. The channel starts 1 um above the deep n-well's p-tap ring, so its
 lowest track lies over bare substrate, and the VSS floor's own net takes it.
-With sense_mid there its track gave 0.7 fF to VSUB, which its regenerative
-edge at the park release pushes into the substrate.
+With sense_mid on it, sense_mid had 4.08 fF to VSUB against 1.08 fF now, and
+its regenerative edge at the park release pushes that into the substrate
+(notes/vdd-wells-ringless.rst).
 Inside the deep n-well, VSS met1 lies under Cc, Cf and the risers above the
 VNEG logic row, joined to the deep n-well's n-tap ring. It keeps 2 um from
 other met1, from transistor gates, from Rz and the sink resistors, from
