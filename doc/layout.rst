@@ -524,7 +524,7 @@ on VSS 2.0 um from the VDD n-wells (nwell.8). The band runs on to the right
 into the deep n-well's n-well ring, which carries VSS, and the deep n-well's
 p-tap ring is left open where it enters. We keep the resistors off the VDD
 n-wells because every um2 of VDD n-well is junction to the substrate, and it
-charges on every VDD ramp (120 aF/um2 in Magic's extraction, about 12 nA per
+charges on every VDD ramp (120 aF/um2 in Magic's extraction, about 10 nA per
 100 fF on a 20 us ramp to 1.98 V).
 
 For the same reason a VDD n-well is nothing more than the devices' own
@@ -533,7 +533,7 @@ its guard ring, and we place the devices side by side and fill the gaps
 between neighbours with n-well as high as both reach. No well has a tap ring
 of its own. The guard rings keep every p-diffusion within a micron of an
 n-tap, far inside the 15 um of LU.3, and a ring round the well with its
-spacing would add 40 to 200 percent to each well's area. The body reaches VDD
+spacing would add 20 to 190 percent to each well's area. The body reaches VDD
 through mcons on one side of a guard ring under VDD met1.
 
 The deep n-well is drawn as ``isolation`` draws it, apart from that opening,
