@@ -9,8 +9,10 @@
 * amplifier's output mirror and its cascode must fit below it, so the cells
 * run at low density (W/L = 16 at 2 uA, gm/ID 20, VSG 0.93 V at tt) over
 * only 50 kohm (0.1 V, gm R near 2). W=16 L=1 rather than W=32 L=2 gives the
-* same VSG within 20 mV on a quarter of the n-well, which charges into the
-* substrate on every VDD ramp, for about twice the cells' VT mismatch.
+* same VSG within 20 mV on 42 % of the n-well, which charges into the
+* substrate on every VDD ramp. The quarter gate area doubles the cells' VT
+* mismatch, yet with 30 samples output_high and output_low came out 0.3 and
+* 1.3 mV further inside their limits than before.
 
 * PMOS diode, fed by the error amplifier's IOUT, two driver cells
 xdiode1 diode_drain IOUT diode_source1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
