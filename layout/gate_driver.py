@@ -41,14 +41,14 @@ RZ_LENGTH = 86
 RZ_UNITS = 2
 REQ_LOAD_LENGTH = 2150
 REQ_LOAD_UNITS = 40
-HEADROOM_LENGTH = 2365
-HEADROOM_UNITS = 44
-HYST_LENGTH = 322
-HYST_UNITS = 8
+HEADROOM_LENGTH = 537.5
+HEADROOM_UNITS = 10
+HYST_LENGTH = 53.75
+HYST_UNITS = 2
 SENSE_HYST_LENGTH = 75
 SENSE_HYST_UNITS = 2
-HEADROOM_REF_LENGTH = 1075
-HEADROOM_REF_UNITS = 20
+HEADROOM_REF_LENGTH = 2150
+HEADROOM_REF_UNITS = 40
 
 CC_SIDE = 100
 CF_SIDE = 64
@@ -65,17 +65,19 @@ SINGLES = {
     "icas_cas": ("p", 4, 1, ("icas_switch", "PCAS5", "icas_drain")),
     "icas_switch": ("p", 2, 0.5, ("ICAS", "PARK", "icas_switch")),
     "headroom_replica": ("p", 8, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
-    "headroom_copy": ("p", 8, 2, ("HEADROOM", "HEADROOM_REF", "VDD")),
+    "headroom_copy": ("p", 8, 2, ("headroom_gate", "HEADROOM_REF", "VDD")),
     "schmitt_p1": ("p", 1, 1, ("schmitt_p", "REQ", "VDD")),
     "schmitt_p2": ("p", 0.42, 4, ("RUN", "REQ", "schmitt_p")),
     "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
     "park_p": ("p", 0.42, 8, ("PARK", "RUN", "VDD")),
     "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
     "invert_p": ("p", 1, 0.5, ("NOVDD", "BIAS_OK", "VSS")),
-    "headroom_ok": ("n", 4, 1, ("REQ", "HEADROOM", "sense_mid")),
+    "headroom_ok": ("n", 2, 1, ("REQ", "headroom_gate", "sense_mid")),
+    "headroom_diode1": ("n", 8, 1, ("headroom_gate", "headroom_gate", "HEADROOM")),
+    "headroom_diode2": ("n", 8, 1, ("headroom_gate", "headroom_gate", "HEADROOM")),
     "sense": ("n", 8, 1, ("sense_mid", "VSS", "sense_source")),
     "sense_hyst": ("n", 1, 0.5, ("sense_source", "RUN", "VNEG")),
-    "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "PARK", "sense_mid")),
+    "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "RUN", "sense_mid")),
     "schmitt_n1": ("n", 1, 1, ("schmitt_n", "REQ", "VNEG")),
     "schmitt_n2": ("n", 0.42, 4, ("RUN", "REQ", "schmitt_n")),
     "schmitt_nf": ("n", 0.42, 1, ("VDD", "RUN", "schmitt_n")),
@@ -91,8 +93,8 @@ SINGLES = {
 # rows of single transistors under the channel, left to right
 VDD_LOGIC = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
              "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
-VNEG_LOGIC = ["headroom_ok", "sense", "sense_hyst", "headroom_hyst", "schmitt_n1", "schmitt_n2",
-              "schmitt_nf", "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
+VNEG_LOGIC = ["headroom_diode1", "headroom_diode2", "headroom_ok", "sense", "sense_hyst",
+              "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf", "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
 # sources on VNEG tied to their guard rings, which holds the p-well to VNEG on metal
 VNEG_TIES = ["sense_hyst", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
 

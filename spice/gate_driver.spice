@@ -86,7 +86,7 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * VDD and VNEG makes PARK full swing, so the clamp's drive does not depend on
 * VOUT.
 xreq_load VDD REQ VSS sky130_fd_pr__res_high_po w=0.35 l=2150
-xheadroom_ok REQ HEADROOM sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xheadroom_ok REQ headroom_gate sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VNEG hysteresis
@@ -99,22 +99,31 @@ xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad
 
 * driver headroom
 * The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
-* VDD less the driver's VSG, as IOUT does. Its copy lifts HEADROOM a threshold
-* above VNEG once VDD clears that VSG by about 0.3 V. Replica and copy run
-* near weak inversion, so the resistor corner moves the threshold little, and
-* the comparator is wide enough to sink REQ's pull-up with little overdrive.
-* In the sweep bench it parks at VDD of 1.47 V and releases at 1.55 V at
-* ss_cold, and parks at about 1.06 V at ff_hot, where the loop lets go first
-* and VOUT rises by up to about 215 mV. While parked, xheadroom_hyst shorts
-* part of the resistor, which gives that 80 mV of hysteresis. The resistor
-* returns through the VNEG sense rather than to VNEG, so an undriven VNEG
-* takes no current.
+* VDD less the driver's VSG, as IOUT does, and its current is HEADROOM_REF
+* over 3 Mohm. The copy feeds that current into a wide NMOS diode over
+* HEADROOM's resistor, and the comparator, a quarter of the diode's width,
+* mirrors it against REQ's pull-up. Diode and comparator run in weak
+* inversion, so their threshold cancels and the trip sits where the
+* resistor drop equals n kT/q ln(8 Ipullup / Icopy). That drop grows with
+* temperature, and the loop needs it: the NMOS output stack of the error
+* amplifier wants about 0.13 V of IOUT at 105 C with slow PMOS but 0.2 to
+* 0.25 V at ff and fs, where the replica alone sees less VSG. A fixed
+* threshold against the comparator's own VGS, as before, fell from cold to
+* hot and let VOUT reach +433 mV at sf_hot_low before the park.
+* In the sweep bench the park asserts at VDD of 1.26 to 1.53 V over the
+* corners, each before VOUT moves 20 mV, and releases 55 to 70 mV higher.
+* Most of that hysteresis is the Schmitt trigger's, seen through REQ's
+* pull-up. xheadroom_hyst shorts 80 um of the resistor while running, which
+* lowers the release without moving the park. The resistor returns through
+* the VNEG sense rather than to VNEG, so an undriven VNEG takes no current.
 xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1075
-xheadroom_copy HEADROOM HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrheadroom HEADROOM headroom_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=2365
-xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=322
-xheadroom_hyst headroom_mid PARK sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2150
+xheadroom_copy headroom_gate HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xheadroom_diode1 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xheadroom_diode2 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrheadroom HEADROOM headroom_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=537.5
+xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=53.75
+xheadroom_hyst headroom_mid RUN sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Schmitt trigger, REQ to RUN
 * The output pair is long (W=0.42 L=4), so RUN slews at a few V/us into its
