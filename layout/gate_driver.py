@@ -94,7 +94,8 @@ SINGLES = {
 VDD_LOGIC = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
              "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
 VNEG_LOGIC = ["headroom_diode1", "headroom_diode2", "headroom_ok", "sense", "sense_hyst",
-              "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf", "park_n", "ready", "invert_n", "bias_weak1", "bias_weak2"]
+              "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf", "park_n", "ready",
+              "invert_n", "bias_weak1", "bias_weak2"]
 # sources on VNEG tied to their guard rings, which holds the p-well to VNEG on metal
 VNEG_TIES = ["sense_hyst", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
 

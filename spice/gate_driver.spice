@@ -91,31 +91,34 @@ xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2
 
 * VNEG hysteresis
 * While parked, 70 kohm under the sense lifts its threshold, so VNEG must go
-* 145 to 195 mV deeper to release (-1.02 V at ss_cold in the sweep bench). The start-up's 50 mV of
-* ripple would otherwise toggle PARK at 1 MHz while VNEG ramps through the
-* threshold. RUN shorts the resistor once running.
+* 135 to 185 mV deeper to release (-0.99 V at ss_cold in the sweep bench).
+* The start-up's 50 mV of ripple would otherwise toggle PARK at 1 MHz while
+* VNEG ramps through the threshold. RUN shorts the resistor once running.
 xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
 xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver headroom
 * The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
 * VDD less the driver's VSG, as IOUT does, and its current is HEADROOM_REF
-* over 3 Mohm. The copy feeds that current into a wide NMOS diode over
-* HEADROOM's resistor, and the comparator, a quarter of the diode's width,
+* over 2 Mohm. The copy feeds that current into a wide NMOS diode over
+* HEADROOM's 0.55 Mohm, and the comparator, an eighth of the diode's width,
 * mirrors it against REQ's pull-up. Diode and comparator run in weak
-* inversion, so their threshold cancels and the trip sits where the
-* resistor drop equals n kT/q ln(8 Ipullup / Icopy). That drop grows with
-* temperature, and the loop needs it: the NMOS output stack of the error
-* amplifier wants about 0.13 V of IOUT at 105 C with slow PMOS but 0.2 to
-* 0.25 V at ff and fs, where the replica alone sees less VSG. A fixed
-* threshold against the comparator's own VGS, as before, fell from cold to
-* hot and let VOUT reach +433 mV at sf_hot_low before the park.
-* In the sweep bench the park asserts at VDD of 1.26 to 1.53 V over the
-* corners, each before VOUT moves 20 mV, and releases 55 to 70 mV higher.
+* inversion, so their threshold cancels and the regulator runs once the
+* resistor drop exceeds n kT/q ln(8 Ipullup / Icopy). That drop grows with
+* temperature, as the loop's need does: at 105 C with fast NMOS the error
+* amplifier's output stack lets go with IOUT still at 0.2 to 0.25 V, where
+* the replica alone sees a small VSG. A threshold at the comparator's own
+* VGS, as before, fell from cold to hot and left VOUT at +433 mV at
+* sf_hot_low before the park.
+* In the sweep bench the park asserts at VDD of 1.26 to 1.52 V over the
+* corners, each before VOUT moves 10 mV, and releases 50 to 70 mV higher.
 * Most of that hysteresis is the Schmitt trigger's, seen through REQ's
-* pull-up. xheadroom_hyst shorts 80 um of the resistor while running, which
-* lowers the release without moving the park. The resistor returns through
-* the VNEG sense rather than to VNEG, so an undriven VNEG takes no current.
+* pull-up, so xheadroom_hyst shorts 54 um of the resistor while running,
+* which lowers the release without moving the park. That switch works
+* against the trigger, so REQ steps back by about 0.2 V as RUN falls, but
+* it takes only 30 to 40 mV of VDD off the trigger's 90. The resistor returns
+* through the VNEG sense rather than to VNEG, so an undriven VNEG takes no
+* current.
 xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2150
 xheadroom_copy headroom_gate HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
