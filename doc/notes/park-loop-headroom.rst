@@ -64,3 +64,20 @@ fs_hot_low                 1.26 V  1.33 V    48 mV
 ff_hot_low                 1.31 V  1.36 V    31 mV
 ff_hot_low_vneg_shallow    1.29 V  1.35 V    39 mV
 =========================  ======  ========  =========================
+
+The drawn gate driver takes the change through its device tables: the two
+diodes and the narrower comparator in the VNEG logic row, a new channel track
+for headroom_gate, and the resistor arrays at 40, 10 and 2 units. It is clean
+in DRC and LVS. With it extracted, ``signoff sim`` of the sweep bench reads
+at most 70.6 mV over tt, ss_cold, ff_hot and the six low-supply crossings
+(fs_cold_low, VDD sweep), against 433 mV before at sf_hot_low.
+
+The substrate current rose slightly. In the start-up bench at ss_cold
+(20 us ramps, VNEG first, extracted) the row reads 100.6 nA against 98.8 nA
+before, with its new worst at VDD 1.42 V on the way down, where REQ steps
+back as the resistor switch opens. With the switch on PARK instead it reads
+99.6 nA, so about half of the rise is that step. The undriven bench at
+ff_hot reads 128.7 nA against 125.4 nA. The rest of both rises is not traced.
+The drawn cell's extracted capacitance to VSUB is unchanged in total
+(4531 fF), with 4 fF more on VNEG. Both rows were already on the pending
+list at ff_hot.
