@@ -70,7 +70,8 @@ diodes and the narrower comparator in the VNEG logic row, a new channel track
 for headroom_gate, and the resistor arrays at 40, 10 and 2 units. It is clean
 in DRC and LVS. With it extracted, ``signoff sim`` of the sweep bench reads
 at most 70.6 mV over tt, ss_cold, ff_hot and the six low-supply crossings
-(fs_cold_low, VDD sweep), against 433 mV before at sf_hot_low.
+(fs_cold_low, VDD sweep), where the schematic gate driver read 433 mV
+before at sf_hot_low.
 
 The substrate current rose slightly. In the start-up bench at ss_cold
 (20 us ramps, VNEG first, extracted) the row reads 100.6 nA against 98.8 nA
