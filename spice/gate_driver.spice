@@ -105,9 +105,9 @@ xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad
 * mirrors it against REQ's pull-up. Diode and comparator run in weak
 * inversion, so their threshold cancels and the regulator runs once the
 * resistor drop exceeds n kT/q ln(8 Ipullup / Icopy). That drop grows with
-* temperature, as the loop's need does: at 105 C with fast NMOS the error
-* amplifier's output stack lets go with IOUT still at 0.2 to 0.25 V, where
-* the replica alone sees a small VSG. A threshold at the comparator's own
+* temperature, as the loop's need does: at 105 C at the ff and fs corners
+* the error amplifier's output stack lets go with IOUT still at 0.2 to
+* 0.25 V, where the replica alone sees a small VSG. A threshold at the comparator's own
 * VGS, as before, fell from cold to hot and left VOUT at +433 mV at
 * sf_hot_low before the park.
 * In the sweep bench the park asserts at VDD of 1.26 to 1.52 V over the

@@ -13,8 +13,8 @@ replica's current lifted HEADROOM through 2.7 Mohm until the comparator, a
 5 V NMOS, conducted. That trip sat at the NMOS threshold, which falls by
 about 0.2 V from -20 to 105 C, so the park came later as the die got hotter.
 The loop needs the opposite. IOUT must clear the error amplifier's NMOS
-output stack and the driver's own cascodes, and at 105 C with fast NMOS
-(ff, fs) it let go with IOUT still at 0.19 to 0.25 V, against 0.13 V at
+output stack and the driver's own cascodes, and at 105 C at the ff and fs
+corners it let go with IOUT still at 0.19 to 0.25 V, against 0.13 V at
 sf_hot_low and tt. In terms of the replica's node HEADROOM_REF the loop let
 go at 0.31 V at tt, 0.35 V at -20 C and up to 0.45 V at 105 C, while at
 sf_cold_low HEADROOM_REF is only 0.41 V at VDD 1.62 V, so no fixed threshold
@@ -33,20 +33,21 @@ replica's resistor went from 1 to 2 Mohm and HEADROOM's from 2.7 Mohm to
 
 Two details matter. The hysteresis is mostly the Schmitt trigger's own,
 because REQ moves only about 7 V per volt of VDD near the trip and its
-thresholds are 0.8 V apart, which is 50 to 60 mV of VDD. With a switch on
+thresholds are 0.8 V apart, which is 85 to 105 mV of VDD. With a switch on
 PARK shorting 15 percent of the resistor while parked, as before,
 sf_cold_low released only at 1.615 V. The switch now sits on RUN and shorts
 54 um of the resistor while running, which lowers the release without moving
 the park. A replica with the density of the mirror's output cascode (W=1
-L=1) was also tried, and it widened the gap between ff and sf, because the
-fast PMOS shows a small VSG at any density.
+L=1) was also tried, and it widened the gap between the ff and sf corners
+instead of closing it, because the ff PMOS shows a small VSG at any
+density.
 
 In the drawn cell the short resistor first had one unit, and both its ends
 then climbed to the channel at the same x, where their met2 risers collided.
 It has two units of 26.9 um.
 
 With this, the sweep bench parks at VDD of 1.26 to 1.52 V and releases 50 to
-60 mV higher, and VOUT stays within 10 mV of -0.50 V until the park at every
+70 mV higher, and VOUT stays within 10 mV of -0.50 V until the park at every
 corner run. The figures are in the table below (schematic gate driver, the
 other core cells extracted, bias as a schematic).
 
