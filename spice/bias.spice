@@ -3,12 +3,14 @@
 .subckt bias VDD VSS VSUB PBIAS PCAS NCAS PBIAS5 PCAS5
 
 * NMOS bodies sit in a p-well at VSS inside the deep n-well and the poly lies
-* over it, so no switching node couples into the substrate (VSUB unused).
+* over it, so no switching node couples into the substrate. VSUB is only the
+* drawn cell's substrate ring.
 
 * PMOS mirror
-* the PBIAS unit itself, W=16 L=16 at 1 uA (62 nA/um, gm/ID 10), 256 um2 for matching against the tail
-xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the PBIAS unit itself, W=8 L=8 at 1 uA (gm/ID 10, as at W=16 L=16), the tail's unit size;
+* 64 um2 of gate keeps the n-well small, since it charges from the substrate on every VDD ramp
+xmp_diode PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_mirror NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS pair, 1 to 8
 * gm/ID 20 at 1 uA, W=12 L=6 for matching; the eight wide units sit at gm/ID 24
@@ -73,11 +75,10 @@ xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.4
 xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * NCAS
-* about half a unit, two W=8 L=8 in series
-* NCAS needs no matching, and the smaller gates leave PBIAS lighter, which
-* shortens the bias start at ss_cold.
-xmp_ncas1 NCAS PBIAS ncas_p1 VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_ncas2 ncas_p1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about half a unit, W=4 L=8
+* NCAS needs no matching, so one narrow device does: it leaves PBIAS lighter, which
+* shortens the bias start at ss_cold, and takes little n-well.
+xmp_ncas NCAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode replica: eight W=4 L=1 in series at the density of one W=4 L=1 at 4 uA
 xmn_ncas1 NCAS NCAS ncas_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_ncas2 ncas_s1 NCAS ncas_s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,10 +112,4 @@ xmp5_pcas5_4 pcas5_s3 PCAS5 PCAS5_TOP VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 a
 xmn_pcas5_1 PCAS5 NBIAS pcas5_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmn_pcas5_2 pcas5_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* wire estimates, 200 um of metal 2 to the core on each output
-cwire_pbias PBIAS VDD 10f
-cwire_pcas PCAS VDD 10f
-cwire_ncas NCAS VSS 10f
-cwire_pbias5 PBIAS5 VDD 10f
-cwire_pcas5 PCAS5 VDD 10f
 .ends bias
