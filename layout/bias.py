@@ -65,7 +65,7 @@ DEVICES = {
     "bias_copy_cas": (NFET, {"w": 8, "l": 1, "guard": 0, "botc": 0}),
     "bias_ncas_replica": (NFET, {"w": 4, "l": 1, "nf": 8, "guard": 0, "botc": 0}),
     "bias_mirror": (PFET, {"w": 8, "l": 8, "nf": 2, "guard": 0, "botc": 0}),
-    "bias_ncas_source": (PFET, {"w": 4, "l": 8, "guard": 0, "botc": 0}),
+    "bias_ncas_source": (PFET, {"w": 4, "l": 10, "guard": 0, "botc": 0}),
     "bias_pcas_replica": (PFET, {"w": 8, "l": 1, "nf": 8, "guard": 0, "botc": 0}),
     "bias_pbias5_diode": (PFET5, {"w": 16, "l": 2, "guard": 0, "botc": 0}),
     "bias_pbias5_cas": (PFET5, {"w": 8, "l": 1, "guard": 0, "botc": 0}),
@@ -83,12 +83,13 @@ HVI = (75, 20)
 
 # spacings in um
 NMOS_SPACE = 1.0
-PMOS_SPACE = 0.6
+PMOS_SPACE = 0.4
 PMOS5_SPACE = 1.0
 RING_GAP = 0.3
 RING_GAP5 = 0.4
 NWELL_MARGIN = 0.18
-NWELL_MARGIN5 = 0.4
+NWELL_MARGIN5 = 0.2
+TAP_ENCLOSURE5 = 0.33
 HVI_MARGIN = 0.2
 WELL_SPACE = 2.5
 DNWELL_SPACE = 4.5
@@ -385,8 +386,8 @@ def high_well(cell, devices, router, x0, y0):
     router.pin("NCAS", x, centre(gate)[1] + 0.15)
     rect(cell, "met1", x - 0.4, gate[1], x + 0.4, gate[3] + 0.3)
 
-    outlines = [unit.outline for unit in (diode, cas, replica, pull)]
-    nwell = rect(cell, "nwell", *grow(bounds(outlines + [tap]), NWELL_MARGIN5))
+    outlines = [grow(unit.outline, NWELL_MARGIN5) for unit in (diode, cas, replica, pull)]
+    nwell = rect(cell, "nwell", *bounds(outlines + [grow(tap, TAP_ENCLOSURE5)]))
     hvi(cell, grow(nwell, HVI_MARGIN))
     rect(cell, "psdm", *grow(bounds([diode.diff, cas.diff, replica.diff, pull.diff]),
                              IMPLANT_MARGIN))

@@ -8,6 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import bias  # noqa: E402
 import divider  # noqa: E402
 import error_amp  # noqa: E402
 import gate_driver  # noqa: E402
@@ -16,9 +17,9 @@ from devices import LAYERS, generate, write  # noqa: E402
 
 BUILD = Path("build/layout")
 PICTURE = Path("doc/plots/core_layout.png")
-BLOCKS = [divider, error_amp, gate_driver, pass_device]
-PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0), "gate_driver": (175.0, 0.0),
-             "pass_device": (473.8, 0.0)}
+BLOCKS = [divider, error_amp, bias, gate_driver, pass_device]
+PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0), "bias": (175.0, 0.0),
+             "gate_driver": (350.5, 0.0), "pass_device": (649.3, 0.0)}
 
 COLOURS = {
     "dnwell": "#c8c8c8",

@@ -75,10 +75,11 @@ xmn_pcas1 PCAS NBIAS pcas_n1 VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.4
 xmn_pcas2 pcas_n1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * NCAS
-* about half a unit, W=4 L=8
-* NCAS needs no matching, so one narrow device does: it leaves PBIAS lighter, which
-* shortens the bias start at ss_cold, and takes little n-well.
-xmp_ncas NCAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about half a unit, one W=4 L=10
+* NCAS needs no matching, so one narrow device does, with little gate on PBIAS
+* and little n-well. W=4 L=8 ran 13 % above half a unit (narrow channel), and
+* L=10 brings the IOUT mirror's VDS inside 0.15 to 0.3 V at ff_hot.
+xmp_ncas NCAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode replica: eight W=4 L=1 in series at the density of one W=4 L=1 at 4 uA
 xmn_ncas1 NCAS NCAS ncas_s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_ncas2 ncas_s1 NCAS ncas_s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

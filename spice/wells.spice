@@ -1,9 +1,8 @@
 * wells: junctions to the deep n-well and the substrate that the devices' own models leave out
 .subckt wells VDD VSS VNEG VSUB GATE VOUT
 
-* Junctions of the bias block, which is not drawn, and the vertical PNPs that
-* no extraction gives. The drawn blocks' extraction already holds their wells'
-* capacitance.
+* The vertical PNPs and the p-well's DC junction, which no extraction gives.
+* Every block is drawn, and its extraction already holds its wells' capacitance.
 
 * isolated p-wells at VNEG inside the deep n-well (VSS)
 * All of them are drawn. This small diode only keeps the p-well's DC junction
@@ -16,10 +15,6 @@ xpwell_pnp1 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp2 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp3 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpwell_pnp4 VSUB VSS VNEG sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* bias: deep n-well 3000 um2, VDD n-wells 1200 um2
-xdnw VSUB VSS sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=220
-xnwell_vdd VSUB VDD nwell_diode area=1200 perim=200
 
 * GATE's p+ drain in the VDD n-well, vertical PNP to the substrate
 xgate_pnp VSUB VDD GATE sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -39,9 +34,6 @@ xvout_pnp VSUB VSS VOUT sky130_fd_pr__pnp_05v5_W0p68L0p68
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 1.0
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = 1.0
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = 1.0
-.subckt nwell_diode anode cathode area=1 perim=1
-djunction anode cathode sky130_fd_pr__model__parasitic__diode_ps2nw area={area} pj={perim}
-.ends nwell_diode
 
 * isolated p-well to deep n-well diode, the kit's pw2dn model
 .subckt pwell_diode anode cathode area=1 perim=1
