@@ -12,11 +12,13 @@ Operation
 
 The beta multiplier has one nfet_01v8 unit (W=12 L=6) against eight of the
 same, whose common source returns to VSS through four res_high_po segments
-(w=0.35 l=17.95, about 75 kohm in all). A pfet_01v8 mirror of W=16 L=16 sits
-on top. This PMOS is the PBIAS unit, so any W=16 L=16 device with its source
-on VDD and its gate on PBIAS carries the bias current, 1.0 uA at tt. The unit
-runs at 62 nA/um and gm/ID 10, and its 256 um2 of gate is what lets the tail
-of the error amplifier match it. The NMOS units sit at gm/ID 20 (the single
+(w=0.35 l=17.95, about 75 kohm in all). A pfet_01v8 mirror of W=8 L=8 sits
+on top. This PMOS is the PBIAS unit, so any W=8 L=8 device with its source on
+VDD and its gate on PBIAS carries the bias current, 1.0 uA at tt. The unit
+runs at gm/ID 10, as the W=16 L=16 unit before it did at the same W/L, and
+the tail of the error amplifier is built from the same unit. The smaller unit
+takes a quarter of the n-well, which matters because every VDD n-well charges
+from the substrate on a VDD ramp. The NMOS units sit at gm/ID 20 (the single
 one) and 24 (each of the eight), so the current is close to n VT ln 8 / R and
 rises with temperature. We kept the NMOS units at W=12 L=6 because more area
 there costs VDD rejection.
@@ -48,11 +50,9 @@ Each cascode gate comes from a branch of about half the unit current with a
 replica of the cascode it drives and a resistor. For PCAS and PCAS5 the
 resistor hangs from VDD above a diode-connected replica, and a sink of two
 NMOS units in series pulls the branch current, so the gate sits one cascode
-VSG plus the resistor drop below VDD. For NCAS a source of two pfet_01v8 W=8
-L=8 in series on PBIAS feeds a diode-connected NMOS replica with the resistor
-below it. That source is not a matched copy, since NCAS needs no matching,
-and its smaller gates leave PBIAS lighter, which shortens the start at
-ss_cold. The resistor drop becomes the VDS of the mirror under the cascode.
+VSG plus the resistor drop below VDD. For NCAS a single pfet_01v8 W=4 L=10 on
+PBIAS feeds a diode-connected NMOS replica with the resistor below it. That source is not a matched copy, since NCAS needs no matching,
+and its small gate leaves PBIAS lighter, which shortens the start at ss_cold. The resistor drop becomes the VDS of the mirror under the cascode.
 Because the branch current is the beta multiplier's, the drop is a resistor
 ratio times n VT ln 8, which is free of the process and rises with absolute
 temperature. The replicas are stacks of L=1 devices in series, so they run at
@@ -70,10 +70,12 @@ A single narrow replica would not match, because the current per micron of
 these devices depends on W. For the same reason every ratio inside the block
 is made of repeated or stacked unit devices, never of one wider device.
 
-Every 1.8 V NMOS and every resistor except the ISINK cell's has its body on
-VSS, a p-well inside the deep n-well, so none of its nodes couples into the
-substrate and VSUB is not used. The ISINK cell's resistor sits on VDD, as in
-the gate driver. Each output carries a 10 fF wire estimate to its quiet rail.
+Every NMOS and every resistor has its body on VSS, a p-well inside the deep
+n-well, so none of their nodes couples into the substrate. Only the PMOS sit
+in n-wells on VDD, and the drawing keeps those small (see the Bias section of
+the layout page). The block is simulated from its extraction, so its outputs
+carry their own capacitance, and the routes to the core are estimated in
+``spice/ebewellbias.spice``.
 
 The block draws 4.45 uA from VDD at tt: about 2.0 uA in the beta multiplier,
 0.98 uA in the PBIAS5 branch, about 0.5 uA in each cascode branch and a few
@@ -87,8 +89,8 @@ Port    Kind      Function
 ======  ========  ==========================================================
 VDD     supply    1.8 V supply, n-well of every PMOS
 VSS     supply    analog ground, 0 V, p-well of every NMOS
-VSUB    body      p-substrate, not connected inside the block
-PBIAS   output    gate of the pfet_01v8 W=16 L=16 unit (1 uA)
+VSUB    body      p-substrate, only the drawn cell's substrate ring
+PBIAS   output    gate of the pfet_01v8 W=8 L=8 unit (1 uA)
 PCAS    output    gate of the pfet_01v8 L=1 cascodes on PBIAS mirrors
 NCAS    output    gate of the nfet_01v8 L=1 cascodes on NMOS mirrors
 PBIAS5  output    gate of the ISINK cell (1 uA)

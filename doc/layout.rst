@@ -388,6 +388,130 @@ deep n-well to VSUB    856 um2     119 um      the deep n-well's n-well ring
 Note that the pair's n-well is four times the 150 um2 that the wells
 cell gives it.
 
+Bias
+----
+
+The bias block is drawn in two parts. Every NMOS and every resistor sits in
+one p-well at VSS inside a deep n-well, which ``isolation`` draws with its
+n-tap ring on VSS and its p-tap ring on VSUB. The PMOS stand above it in two
+small n-wells on VDD, one for the 1.8 V devices and one for the 5 V devices,
+4.5 um clear of the deep n-well (nwell.7). A p-tap ring on VSUB surrounds the
+cell and is joined to the deep n-well's own p-tap ring on met1. From top to
+bottom::
+
+    1.8 V n-well: xmp_ncas, xmp_diode | xmp_mirror, PCAS replica     5 V n-well: PBIAS5 diode,
+                                                                      its cascode, PCAS5 replica,
+    deep n-well on VSS                                                start-up pull-up
+      resistors, lying along x: r5 (4 x 53.75), pcas5 (8 x 101), pcas (6 x 92),
+                                ncas (4 x 100), degen (4 x 17.95)
+      channel: 15 met2 trunks
+      NMOS row: 17 units of W=12 L=6, then the start injector, the copy's
+                cascode and the NCAS replica
+
+Every W=12 L=6 unit of the schematic stands in one row under a common NBIAS
+gate bar, with a dummy at each end::
+
+    dummy pcas_low pcas_high sense W W W W unit copy W W W W pcas5_high pcas5_low dummy
+
+W is one of the eight wide units (xmn_wide1 to 8), unit is xmn_unit and copy
+is xmn_copy. The unit and the copy stand on either side of the middle, so the
+eight wide units are centred between them and each of the two sees the same
+neighbours in mirror image. The unit's drain is tied to the bar, which makes
+it the diode. The wide units' drains (PBIAS) and sources (DEGEN) each join on
+a met2 track across the middle four and outer eight units. The units stand
+1.0 um apart rather than the 0.5 um of ``row``, so that risers from the
+facing strips of two neighbours keep the met3 spacing.
+
+The PBIAS pair is one generator call of two W=8 L=8 fingers that share their
+VDD source strip in the middle. xmp_diode is the left finger and xmp_mirror
+the right one, so each finger has one end of the row beside it, as in the
+error amplifier's tail rows, which it is matched against. Each series stack of
+the schematic is one multi-finger device whose inner strips are the stack's
+inner nodes: the PCAS replica (nf 8, W=8 L=1), the PCAS5 replica (nf 4) and
+the NCAS replica (nf 8, W=4 L=1). LVS matches the fingers to the schematic's
+devices one by one.
+
+Each resistor chain is one generator call with the schematic's unit length,
+turned to lie along x. The series links alternate between the two ends on
+met1, and with an even number of units both ends of every chain come out on
+the left. The poly lies over the p-well at VSS, so the body is VSS as in the
+schematic and no resistor sits over a VDD n-well. ``RESISTORS`` gives each
+unit's left and right net, and ``DEGEN_UNITS`` spells out the source
+resistor's chain.
+
+Every net that leaves its row rises on met3 to its own met2 trunk in the
+channel between the NMOS row and the resistors, at a 0.8 um pitch. The
+PMOS wells' risers come down over the resistors, and the resistors' ends run
+left on met1, each to a riser of its own. ``Router`` raises an error if two
+risers come closer than the met3 spacing. The trunks of PBIAS, PCAS and NCAS
+run on to the left edge, toward the error amplifier, and those of PBIAS5 and
+PCAS5 to the right edge, toward the gate driver. The VSS trunk ends on both
+sides of the n-tap ring, and the NMOS row's p-tap ring is joined to that ring
+on met1.
+
+Neither PMOS well has a ring. The 1.8 V row is 8 um tall, so one n-tap strip
+along its bottom keeps every p-diffusion within 15 um of a tap (LU.3). The
+5 V well has its strip up its right side, since the PBIAS5 diode is 16 um
+tall, and the start-up pull-up (W=0.42 L=8) lies under the cascode and the
+replica beside the diode. The 5 V well keeps 0.2 um beyond the generators'
+own n-wells and 0.33 um beyond its tap (diff/tap.19), and the thick-oxide
+marker covers it 0.2 um wide.
+
+=========  =====  ======================================================
+Port       Metal  Place (cell origin at the lower left)
+=========  =====  ======================================================
+PBIAS      met2   left edge, y = 27.57 um
+NCAS       met2   left edge, y = 29.17 um
+PCAS       met2   left edge, y = 31.57 um
+PCAS5      met2   right edge, y = 29.97 um
+PBIAS5     met2   right edge, y = 30.77 um
+VDD        met1   the 1.8 V well's n-tap strip
+VSS        met1   the deep n-well's n-tap ring
+VSUB       met1   outer p-tap ring
+=========  =====  ======================================================
+
+The cell is 161.38 x 92.48 um (14924 um2, ``bias.area_um2``), and the core
+places it between the error amplifier and the gate driver. The row of
+seventeen units sets the width, so the deep n-well is larger than its
+contents need above the channel on the right. Its extracted netlist carries
+1719 fF of wiring in all, 1239 fF of it the deep n-well from VSS to VSUB.
+These are the nets that matter, extracted by ``signoff extract CONFIG bias``:
+
+=========  =========  =====================================================
+Net        Extracted  Largest parts
+=========  =========  =====================================================
+PBIAS      75.8 fF    20.8 fF to nbias, 15.6 fF to VSS, 11.6 fF to VDD,
+                      9.0 fF to ncas_foot, 7.6 fF to degen, 5.8 fF to VSUB
+nbias      104.9 fF   45.5 fF to VSS, 20.8 fF to PBIAS, 13.9 fF to degen,
+                      8.8 fF to start
+NCAS       45.9 fF    10.2 fF to ncas_foot, 9.6 fF to VSS, 7.5 fF to PCAS5
+PBIAS5     33.3 fF    9.3 fF to PCAS5, 6.5 fF to VSS, 4.4 fF to
+                      pbias5_source, 3.9 fF to start
+PCAS5      32.7 fF    9.3 fF to PBIAS5, 7.5 fF to NCAS, 3.8 fF to VSS
+PCAS       28.7 fF    4.5 fF to VSS, 3.4 fF to pbias5_source, 3.4 fF to nbias
+=========  =========  =====================================================
+
+PBIAS5 and PCAS5, NCAS and PCAS5, and NCAS and ncas_foot are neighbouring
+trunks in the channel.
+
+The n-wells on VDD charge from the substrate on every VDD ramp, so they are
+kept as small as the rules allow. Magic books 120 aF per um2 of n-well:
+
+=====================  ==========  ==========  ======================================
+Junction               Area        Edge        Extracted
+=====================  ==========  ==========  ======================================
+1.8 V n-well to VSUB   379 um2     98 um       78.5 fF from VDD for both, 4.0 fF of
+5 V n-well to VSUB     242 um2     63 um       it VDD's trunk and risers
+deep n-well to VSUB    9912 um2    436 um      1239 fF from VSS with its n-well ring
+=====================  ==========  ==========  ======================================
+
+The 78.5 fF stays under the 80 fF that the bias block may add to the
+regulator's 450 fF from VDD to VSUB. The PBIAS pair at its earlier W=16 L=16
+would have been a 16 um tall row on its own, twice the 1.8 V row's height.
+
+``signoff extract CONFIG bias`` takes 1.3 s and ``signoff run CONFIG --only
+drc,lvs,pex`` 5 s on this cell (drc 4 s, lvs and pex 1 s each).
+
 Pass device
 -----------
 

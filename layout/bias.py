@@ -1,12 +1,12 @@
-# Bias block: NMOS row and resistors in a VSS p-well inside a deep n-well, PMOS in two small VDD n-wells
+# Bias block: NMOS and resistors in a VSS p-well in a deep n-well, PMOS in two small VDD n-wells
 
 import math
 
 import gdstk
 
 from devices import (IMPLANT_MARGIN, TAP_WIDTH, bounds, centre, distance, finish, grow,
-                     isolation, label, placed, rect, res_high_po, ring_around, shapes, side, snap,
-                     square, stack, tap_ring, tap_strip, tie, Block, Unit)
+                     isolation, label, placed, rect, res_high_po, shapes, side, snap, square, stack,
+                     tap_ring, tap_strip, tie, Unit)
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -32,9 +32,8 @@ UNIT_STRIPS = {
     "pcas5_low": ("pcas5_n1", "VSS"),
 }
 
-# resistor chains, drawn as arrays of units lying along x; (left, right) end of each unit
-# from the bottom of the array
 def chain(first, last, prefix, count):
+    """Nets on the (left, right) ends of units in series, the links alternating sides."""
     nets = [first] + [f"{prefix}{index}" for index in range(1, count)] + [last]
     units = []
     for index in range(count):
@@ -43,6 +42,8 @@ def chain(first, last, prefix, count):
     return units
 
 
+# resistor chains, each an array of units lying along x: length and the (left, right) nets of
+# each unit from the bottom of the array
 DEGEN_UNITS = [("DEGEN", "degen1"), ("degen2", "degen1"), ("degen2", "degen3"), ("VSS", "degen3")]
 
 RESISTORS = {
@@ -54,8 +55,11 @@ RESISTORS = {
 }
 
 # nets routed through the channel between the NMOS row and the resistors, lowest first
-TRUNKS = ["VSS", "DEGEN", "copy_drain", "START", "NBIAS", "PBIAS", "NCAS_FOOT", "NCAS",
-          "PCAS5", "PBIAS5", "PCAS", "pbias5_source", "PCAS5_TOP", "PCAS_TOP", "VDD"]
+# Nets that follow VSS lie below VDD and those that follow VDD above it, because PBIAS moving
+# against VDD moves the tail current, and VOUT with it (0.9 dB of VDD rejection at ss_cold
+# with NBIAS and NCAS_FOOT beside PBIAS).
+TRUNKS = ["VSS", "DEGEN", "copy_drain", "START", "NBIAS", "NCAS_FOOT", "NCAS", "VDD", "PBIAS",
+          "PCAS", "PBIAS5", "PCAS5", "pbias5_source", "PCAS5_TOP", "PCAS_TOP"]
 LEFT_PORTS = ["PBIAS", "PCAS", "NCAS"]
 RIGHT_PORTS = ["PBIAS5", "PCAS5"]
 
@@ -139,17 +143,17 @@ class Router:
                 box = (x - RISER / 2, min(y, py), x + RISER / 2, max(y, py))
                 rect(self.cell, "met3", *box)
                 risers.append((net, grow(box, PIN / 2 - RISER / 2)))
+        # risers of one net may overlap, but never stand closer than the met3 spacing
         clashes = [f"{net} {box} against {other} {box2}"
                    for index, (net, box) in enumerate(risers)
                    for other, box2 in risers[index + 1:]
-                   if 0 < distance(box, box2) < 0.3 or (other != net and distance(box, box2) < 0.3)]
+                   if distance(box, box2) < 0.3 and (other != net or distance(box, box2) > 0)]
         if clashes:
             raise RuntimeError("risers too close:\n" + "\n".join(clashes))
 
 
 def strip_pin(router, net, strip, y):
-    x = centre(strip)[0]
-    router.pin(net, x, y)
+    router.pin(net, centre(strip)[0], y)
 
 
 def small_pin(cell, router, net, strip, below):
@@ -399,8 +403,7 @@ def draw(devices):
     cell = gdstk.Cell("bias")
     router = Router(cell)
 
-    ring = nmos_row(cell, devices, router)
-    ring_box = ring
+    ring_box = nmos_row(cell, devices, router)
 
     # channel, then the resistors above it
     base = ring_box[3] + CHANNEL_GAP
