@@ -168,47 +168,57 @@ the sign-off configuration. Run it with::
 Results
 -------
 
-Schematic, ngspice 45, from the command above:
+Extracted bias block, ngspice 45, from the command above. The start-up
+current and the PBIAS5 diode current are read by device name, which the
+extracted netlist does not keep, so those two rows come from the same
+command on a copy of the configuration with the bias block as a schematic.
+Every other ``.op`` figure is the same in both to five digits, since the
+extraction adds only capacitance.
 
 =============================  ===========  ======  =========  =========
 Figure                         Window       tt      ss_cold    ff_hot
 =============================  ===========  ======  =========  =========
-Unit current (uA)              1.0          0.996   0.775      1.371
-VDD current (uA)               5.5 max, tt  4.45    3.39       6.18
-Start-up current (nA)          200 max      2.3     0.004      62
-START node (mV)                             0.10    0.0003     2.7
-Tail current (uA)              4 units      3.86    2.99       5.34
-IOUT current (uA)              4 units      3.98    3.09       5.49
-PBIAS5 diode current (uA)      1 unit       0.977   0.747      1.361
-ISINK current (uA)             2 diodes     1.953   1.489      2.720
-Tail VSD (V)                   0.2 to 0.4   0.275   0.228      0.348
-Load VDS (V)                                0.264   0.222      0.335
-IOUT mirror VDS (V)            0.15 to 0.3  0.263   0.219      **0.336**
+Unit current (uA)              1.0          0.961   0.746      1.326
+VDD current (uA)               5.5 max, tt  4.40    3.37       6.12
+Start-up current (nA)          200 max      3.7     0.007      84
+START node (mV)                             0.16    0.0004     3.6
+Tail current (uA)              4 units      3.72    2.88       5.16
+IOUT current (uA)              4 units      3.84    2.98       5.31
+PBIAS5 diode current (uA)      1 unit       0.976   0.747      1.358
+ISINK current (uA)             2 diodes     1.970   1.505      2.743
+Tail VSD (V)                   0.2 to 0.4   0.277   0.230      0.351
+Load VDS (V)                                0.241   0.210      0.296
+IOUT mirror VDS (V)            0.15 to 0.3  0.240   0.208      0.297
 PBIAS5 diode VSD (V)                        0.438   0.314      0.555
-ISINK cell VSD (V)             0.3 to 0.5   0.407   **0.286**  **0.517**
+ISINK cell VSD (V)             0.3 to 0.5   0.406   **0.286**  **0.517**
 PCAS resistor drop (V)                      0.272   0.227      0.344
-NCAS resistor drop (V)                      0.199   0.167      0.254
+NCAS resistor drop (V)                      0.180   0.156      0.222
 PCAS5 resistor drop (V)                     0.394   0.284      0.500
-Start, 20 us ramp (us)                      37.0    50.5       29.7
+Start, 20 us ramp (us)                      36.6    50.9       28.8
 VDD at start, 20 us (V)                     1.80    1.62       1.98
-Start, 1000 us ramp (us)                    736     919        640
-VDD at start, 1000 us (V)                   1.33    1.49       1.27
+Start, 1000 us ramp (us)                    733     913        638
+VDD at start, 1000 us (V)                   1.32    1.48       1.26
 =============================  ===========  ======  =========  =========
+
+The bench still loads PBIAS with the old W=16 L=16 units (the measuring unit,
+the tail and the two feed units), while the block's own unit is now W=8 L=8.
+At the same W/L the larger device carries about 3.5 % less (the PBIAS5 diode,
+which copies the NMOS side, is unchanged), so the measuring unit reads
+0.961 uA at tt against 0.976 uA in the PBIAS5 diode. The extraction adds
+about 4 us to the start on the 20 us ramp at ss_cold (46.9 us as a
+schematic), because PBIAS now carries its drawn capacitance.
 
 After both ramps every figure matches its ``.op`` value to at least five
 digits at all three corners, so the start-up lands in the running state at
 ss_cold and ff_hot as well as at tt (the ``.op`` needed gmin stepping at
-ff_hot). The same holds at the seven crossings of
-``corners/crossings.toml`` (same command with those corner names). At tt the
-outputs sit at PBIAS 0.597 V, PCAS 0.349 V, NCAS 0.907 V, PBIAS5 0.464 V and
-PCAS5 0.191 V.
+ff_hot). At tt the outputs sit at PBIAS 0.600 V, PCAS 0.349 V, NCAS 0.877 V,
+PBIAS5 0.461 V and PCAS5 0.191 V.
 
 On the 20 us ramp the bias comes up only after VDD has reached its final
 value, because the injector must first pull PBIAS down against the gates of
-the W=16 L=16 units and, through 150 kohm, the 4 pF filter. The unit and the
-two feed units of the bench are not in the regulator and add to that load,
-so the regulator's own bias starts a few microseconds sooner than these
-figures.
+the units and, through 150 kohm, the 4 pF filter. The unit and the two feed
+units of the bench are not in the regulator and add to that load, so the
+regulator's own bias starts a few microseconds sooner than these figures.
 
 The tail sits 3 % below four units at tt because its units run at 0.27 V of
 VSD against 1.2 V on the measuring unit. In a copy of the deck with the
@@ -240,10 +250,10 @@ The NCAS replica still stands for a W=4 L=1 cascode at 4 uA, while the
 cascodes on NCAS are W=16 L=1 at 4 uA (IOUT), W=8 L=1 at 2 uA (the two diode
 loads) and W=8 L=1 at 1 uA (the PBIAS5 copy). They run at a quarter or an
 eighth of the replica's density and need less VGS, so the load and IOUT
-mirrors get 50 to 80 mV more than the NCAS resistor drop and sit above the
-window at ff_hot (0.336 V). That costs nothing there, since IOUT sits near
-0.9 V at ff_hot, but a replica made of W=16 L=1 units would bring the VDS
-down to the resistor drop at every corner.
+mirrors get 50 to 80 mV more than the NCAS resistor drop. With the NCAS
+source at W=4 L=10 the drop is low enough that they stay inside the window
+at ff_hot too (0.297 V), but a replica made of W=16 L=1 units would bring the
+VDS down to the resistor drop at every corner.
 
 At ss_cold_rc_low (ss, -20 C, 1.62 V, low passives, VNEG -1.2 V) the whole
 regulator stays parked after power-up. The driver-headroom detector in the

@@ -14,8 +14,9 @@ PBIAS should follow VDD, since the tail's VSG is taken from it. The
 extraction gave it 20.8 fF to NBIAS, 15.6 fF to VSS, 9.0 fF to NCAS_FOOT and
 7.6 fF to DEGEN, all of which hold still while VDD moves, against 11.6 fF to
 VDD. The fraction of a percent of VDD's ripple that this leaves across the
-tail's gates is enough, because the output moves with the tail current by
-about 2 mV per percent (8 mV between tails of W=16 L=16 and W=8 L=8 at tt).
+tail's gates is enough, because the output is sensitive to the tail current.
+At tt it moved by 8 mV when the tail units went from W=16 L=16 to W=8 L=8 on
+the same PBIAS (quiescent bench, schematic).
 
 The channel's trunks were first ordered by where their pins stand, which put
 PBIAS between NBIAS and NCAS_FOOT. They are now sorted so that the nets which
