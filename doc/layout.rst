@@ -397,16 +397,15 @@ n-tap ring on VSS and its p-tap ring on VSUB. The PMOS stand above it in two
 small n-wells on VDD, one for the 1.8 V devices and one for the 5 V devices,
 4.5 um clear of the deep n-well (nwell.7). A p-tap ring on VSUB surrounds the
 cell and is joined to the deep n-well's own p-tap ring on met1. From top to
-bottom::
+bottom, with the two n-wells side by side::
 
-    1.8 V n-well: xmp_ncas, xmp_diode | xmp_mirror, PCAS replica     5 V n-well: PBIAS5 diode,
-                                                                      its cascode, PCAS5 replica,
-    deep n-well on VSS                                                start-up pull-up
-      resistors, lying along x: r5 (4 x 53.75), pcas5 (8 x 101), pcas (6 x 92),
-                                ncas (4 x 100), degen (4 x 17.95)
-      channel: 15 met2 trunks
-      NMOS row: 17 units of W=12 L=6, then the start injector, the copy's
-                cascode and the NCAS replica
+    1.8 V n-well   xmp_ncas, xmp_diode | xmp_mirror, PCAS replica
+    5 V n-well     PBIAS5 diode, its cascode, PCAS5 replica, start-up pull-up
+    deep n-well    resistors lying along x: r5 (4 x 53.75), pcas5 (8 x 101),
+                   pcas (6 x 92), ncas (4 x 100), degen (4 x 17.95)
+                   channel of 15 met2 trunks
+                   NMOS row of 17 W=12 L=6 units, then the start injector,
+                   the copy's cascode and the NCAS replica
 
 Every W=12 L=6 unit of the schematic stands in one row under a common NBIAS
 gate bar, with a dummy at each end::
@@ -418,7 +417,7 @@ is xmn_copy. The unit and the copy stand on either side of the middle, so the
 eight wide units are centred between them and each of the two sees the same
 neighbours in mirror image. The unit's drain is tied to the bar, which makes
 it the diode. The wide units' drains (PBIAS) and sources (DEGEN) each join on
-a met2 track across the middle four and outer eight units. The units stand
+a met2 track that runs from the first wide unit to the last. The units stand
 1.0 um apart rather than the 0.5 um of ``row``, so that risers from the
 facing strips of two neighbours keep the met3 spacing.
 
@@ -460,11 +459,11 @@ marker covers it 0.2 um wide.
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
-PBIAS      met2   left edge, y = 27.57 um
-NCAS       met2   left edge, y = 29.17 um
-PCAS       met2   left edge, y = 31.57 um
-PCAS5      met2   right edge, y = 29.97 um
-PBIAS5     met2   right edge, y = 30.77 um
+NCAS       met2   left edge, y = 28.37 um
+PBIAS      met2   left edge, y = 29.97 um
+PCAS       met2   left edge, y = 30.77 um
+PBIAS5     met2   right edge, y = 31.57 um
+PCAS5      met2   right edge, y = 32.37 um
 VDD        met1   the 1.8 V well's n-tap strip
 VSS        met1   the deep n-well's n-tap ring
 VSUB       met1   outer p-tap ring
@@ -480,19 +479,23 @@ These are the nets that matter, extracted by ``signoff extract CONFIG bias``:
 =========  =========  =====================================================
 Net        Extracted  Largest parts
 =========  =========  =====================================================
-PBIAS      75.8 fF    20.8 fF to nbias, 15.6 fF to VSS, 11.6 fF to VDD,
-                      9.0 fF to ncas_foot, 7.6 fF to degen, 5.8 fF to VSUB
-nbias      104.9 fF   45.5 fF to VSS, 20.8 fF to PBIAS, 13.9 fF to degen,
-                      8.8 fF to start
-NCAS       45.9 fF    10.2 fF to ncas_foot, 9.6 fF to VSS, 7.5 fF to PCAS5
-PBIAS5     33.3 fF    9.3 fF to PCAS5, 6.5 fF to VSS, 4.4 fF to
-                      pbias5_source, 3.9 fF to start
-PCAS5      32.7 fF    9.3 fF to PBIAS5, 7.5 fF to NCAS, 3.8 fF to VSS
-PCAS       28.7 fF    4.5 fF to VSS, 3.4 fF to pbias5_source, 3.4 fF to nbias
+PBIAS      73.5 fF    16.9 fF to VDD, 15.8 fF to VSS, 14.3 fF to nbias,
+                      7.3 fF to degen, 5.7 fF to VSUB, 4.2 fF to PCAS
+nbias      105.0 fF   45.5 fF to VSS, 14.3 fF to PBIAS, 13.9 fF to degen,
+                      8.8 fF to start, 6.7 fF to ncas_foot
+NCAS       46.0 fF    10.2 fF to ncas_foot, 9.6 fF to VSS, 7.7 fF to VDD
+PBIAS5     33.4 fF    9.2 fF to PCAS5, 5.2 fF to VSS, 4.4 fF to
+                      pbias5_source, 3.8 fF to start
+PCAS5      29.8 fF    9.2 fF to PBIAS5, 5.9 fF to VSS, 2.6 fF to VSUB
+PCAS       29.4 fF    4.5 fF to VSS, 4.2 fF to PBIAS, 3.4 fF to nbias
 =========  =========  =====================================================
 
-PBIAS5 and PCAS5, NCAS and PCAS5, and NCAS and ncas_foot are neighbouring
-trunks in the channel.
+The trunks are sorted by the rail their nets follow: DEGEN, copy_drain,
+START, NBIAS, NCAS_FOOT and NCAS below the VDD trunk, and PBIAS, PCAS, PBIAS5,
+PCAS5 and the resistor nodes above it. PBIAS's capacitance to the VSS side
+costs VDD rejection (notes/bias-pbias-coupling.rst). The rest of it lies in
+the NMOS row, where the wide units' drains are PBIAS, and under PBIAS's
+risers.
 
 The n-wells on VDD charge from the substrate on every VDD ramp, so they are
 kept as small as the rules allow. Magic books 120 aF per um2 of n-well:
@@ -500,12 +503,12 @@ kept as small as the rules allow. Magic books 120 aF per um2 of n-well:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-1.8 V n-well to VSUB   379 um2     98 um       78.5 fF from VDD for both, 4.0 fF of
-5 V n-well to VSUB     242 um2     63 um       it VDD's trunk and risers
+1.8 V n-well to VSUB   379 um2     98 um       78.0 fF from VDD for both, 3.5 fF of
+5 V n-well to VSUB     242 um2     63 um       it VDD's wiring
 deep n-well to VSUB    9912 um2    436 um      1239 fF from VSS with its n-well ring
 =====================  ==========  ==========  ======================================
 
-The 78.5 fF stays under the 80 fF that the bias block may add to the
+The 78.0 fF stays under the 80 fF that the bias block may add to the
 regulator's 450 fF from VDD to VSUB. The PBIAS pair at its earlier W=16 L=16
 would have been a 16 um tall row on its own, twice the 1.8 V row's height.
 
