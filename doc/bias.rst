@@ -146,13 +146,15 @@ The deck prints the figures from ``.op``, then after a 20 us VDD ramp from 0 V
 with a 100 us hold, then after a 1000 us ramp with a 30 us hold (prefixes
 ``ramp20_`` and ``ramp1000_``). The start-up time is the first moment the
 PBIAS unit current comes within 10 % of its final value, counted from the
-start of the ramp, and ``start_vdd_v`` is VDD at that moment. ``istart_na``
-is the current of the start-up pull-up and injector together, and
-``start_node_mv`` is START itself. Tail VSD and the load and IOUT VDS are
+start of the ramp, and ``start_vdd_v`` is VDD at that moment.
+``start_node_mv`` is START, which stays near VSS once the injector is off.
+The deck no longer prints the start-up leg's current or the PBIAS5 diode's,
+because the bias block is simulated from its extraction and its devices
+have no schematic names to probe. ISINK's copy (``isink_ua``) still shows
+the PBIAS5 reference. Tail VSD and the load and IOUT VDS are
 taken across the mirror devices under the cascodes. The ISINK cell VSD and
 the PBIAS5 diode's (``diode_vsd_v``) are taken from VDD to the cell's drain,
-so they include the 0.2 V resistor drop. ``pbias5_ua`` is the diode's
-current, the reference for ISINK. The ``_drop_v`` figures are the drops
+so they include the 0.2 V resistor drop. The ``_drop_v`` figures are the drops
 across the PCAS, NCAS and PCAS5 resistors.
 
 The hold after the 20 us ramp is 100 us because at ss_cold the loop starts
@@ -200,11 +202,11 @@ Start, 1000 us ramp (us)                    733     913        638
 VDD at start, 1000 us (V)                   1.32    1.48       1.26
 =============================  ===========  ======  =========  =========
 
-The bench still loads PBIAS with the old W=16 L=16 units (the measuring unit,
-the tail and the two feed units), while the block's own unit is now W=8 L=8.
-At the same W/L the larger device carries about 3.5 % less (the PBIAS5 diode,
-which copies the NMOS side, is unchanged), so the measuring unit reads
-0.961 uA at tt against 0.976 uA in the PBIAS5 diode. The extraction adds
+The bench loads PBIAS with W=8 L=8 units (the measuring unit, the tail and
+the two feed units), the same as the block's own unit and the error
+amplifier's tail. The figures in the table above were taken while the bench
+still held the older W=16 L=16 units, which carry about 3.5 % less at the same
+W/L, and are not rerun here. The extraction adds
 about 4 us to the start on the 20 us ramp at ss_cold (46.9 us as a
 schematic), because PBIAS now carries its drawn capacitance.
 

@@ -13,7 +13,7 @@ vdd_load VDDL 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 xbias VDD 0 0 PBIAS PCAS NCAS PBIAS5 PCAS5 bias
 
 * PBIAS unit
-xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xunit UNIT PBIAS VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vunit UNIT 0 0.6
 
 * error amplifier's PBIAS filter, 150 kohm and 4 pF
@@ -25,16 +25,16 @@ xcbias PBIAS_FILTERED VDDL sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * load and at 200 uA, over every corner of corners/crossings.toml at which it
 * regulates. Here it is the pair's n-well at its highest, 1.031 V at
 * ss_cold_rc_low_vneg_deep (1.015 V at ss_cold).
-xtail1 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail2 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail3 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtail4 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail1 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail3 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail4 TAIL PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas TAIL_OUT PCAS TAIL VDDL sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vtail TAIL_OUT 0 1.04
 
 * ground-side diode load fed 2 uA by two units, with its cascode
-xfeed1 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfeed2 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfeed1 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfeed2 FEED PBIAS_FILTERED VDDL VDDL sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload LOAD FEED 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_cas FEED NCAS LOAD 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -60,15 +60,15 @@ vsink SINK_OUT 0 0.26
 set num_threads=1
 
 * operating point
+* The bias block is simulated from its extraction, whose devices carry no
+* schematic names, so its currents are read only where a source sees them.
 op
 let ibias_ua = i(vunit)*1e6
 let ivdd_ua = -i(vdd)*1e6
-let istart_na = (abs(@m.xbias.xmp5_start_pull.msky130_fd_pr__pfet_g5v0d10v5[id])+@m.xbias.xmn_start.msky130_fd_pr__nfet_01v8[id])*1e9
 let start_node_mv = v(xbias.START)*1000
 let itail_ua = i(vtail)*1e6
 let iout_ua = -i(viout)*1e6
 let isink_ua = i(vsink)*1e6
-let pbias5_ua = abs(@m.xbias.xmp5_diode.msky130_fd_pr__pfet_g5v0d10v5[id])*1e6
 let tail_vsd_v = v(VDDL)-v(TAIL)
 let load_vds_v = v(LOAD)
 let iout_vds_v = v(IOUT_SOURCE)
@@ -84,12 +84,10 @@ let ncas_drop_v = v(xbias.NCAS_FOOT)
 let pcas5_drop_v = v(VDD)-v(xbias.PCAS5_TOP)
 echo "ibias_ua = $&ibias_ua"
 echo "ivdd_ua = $&ivdd_ua"
-echo "istart_na = $&istart_na"
 echo "start_node_mv = $&start_node_mv"
 echo "itail_ua = $&itail_ua"
 echo "iout_ua = $&iout_ua"
 echo "isink_ua = $&isink_ua"
-echo "pbias5_ua = $&pbias5_ua"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "load_vds_v = $&load_vds_v"
 echo "iout_vds_v = $&iout_vds_v"
@@ -108,12 +106,10 @@ echo "pcas5_drop_v = $&pcas5_drop_v"
 * The hold is long because at ss_cold the loop starts about 14 us after the
 * ramp and its current is still 11 % short 30 us after the ramp.
 save v(VDD) v(VDDL) v(TAIL) v(IOUT_SOURCE) v(SINK) v(xbias.START) i(vunit) i(vdd) i(vtail) i(viout) i(vsink)
-save @m.xbias.xmn_start.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmp5_start_pull.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 0.1u 120u 0 0.1u
 let last = length(time)-1
 let r20_ibias_ua = i(vunit)[last]*1e6
 let r20_ivdd_ua = -i(vdd)[last]*1e6
-let r20_istart_na = (abs(@m.xbias.xmp5_start_pull.msky130_fd_pr__pfet_g5v0d10v5[id][last])+@m.xbias.xmn_start.msky130_fd_pr__nfet_01v8[id][last])*1e9
 let r20_start_node_mv = v(xbias.START)[last]*1000
 let r20_itail_ua = i(vtail)[last]*1e6
 let r20_iout_ua = -i(viout)[last]*1e6
@@ -128,7 +124,6 @@ let r20_start_us = vecmin(time + (1-r20_up))*1e6
 let r20_start_vdd_v = vecmin(v(VDD) + 10*(1-r20_up))
 echo "ramp20_ibias_ua = $&r20_ibias_ua"
 echo "ramp20_ivdd_ua = $&r20_ivdd_ua"
-echo "ramp20_istart_na = $&r20_istart_na"
 echo "ramp20_start_node_mv = $&r20_start_node_mv"
 echo "ramp20_itail_ua = $&r20_itail_ua"
 echo "ramp20_iout_ua = $&r20_iout_ua"
@@ -143,12 +138,10 @@ echo "ramp20_start_vdd_v = $&r20_start_vdd_v"
 alterparam ramp=1000u
 reset
 save v(VDD) v(VDDL) v(TAIL) v(IOUT_SOURCE) v(SINK) v(xbias.START) i(vunit) i(vdd) i(vtail) i(viout) i(vsink)
-save @m.xbias.xmn_start.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmp5_start_pull.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1u 1030u 0 1u
 let last = length(time)-1
 let r1000_ibias_ua = i(vunit)[last]*1e6
 let r1000_ivdd_ua = -i(vdd)[last]*1e6
-let r1000_istart_na = (abs(@m.xbias.xmp5_start_pull.msky130_fd_pr__pfet_g5v0d10v5[id][last])+@m.xbias.xmn_start.msky130_fd_pr__nfet_01v8[id][last])*1e9
 let r1000_start_node_mv = v(xbias.START)[last]*1000
 let r1000_itail_ua = i(vtail)[last]*1e6
 let r1000_iout_ua = -i(viout)[last]*1e6
@@ -161,7 +154,6 @@ let r1000_start_us = vecmin(time + (1-r1000_up))*1e6
 let r1000_start_vdd_v = vecmin(v(VDD) + 10*(1-r1000_up))
 echo "ramp1000_ibias_ua = $&r1000_ibias_ua"
 echo "ramp1000_ivdd_ua = $&r1000_ivdd_ua"
-echo "ramp1000_istart_na = $&r1000_istart_na"
 echo "ramp1000_start_node_mv = $&r1000_start_node_mv"
 echo "ramp1000_itail_ua = $&r1000_itail_ua"
 echo "ramp1000_iout_ua = $&r1000_iout_ua"
