@@ -28,8 +28,8 @@ sense_mid, 22 x 22   tt              61.56 nA       (not run)
 
 Either node works, and
 an 11 x 11 um MIM (about 0.25 pF) is already enough at tt. With the release
-edge slowed, the worst tt case becomes the VDD ramp itself (about 61 nA),
-and startup_time at ss_cold on the VNEG-first ramp stays at 25.3 us.
+edge slowed, the VDD-first case at tt falls to the VDD ramp's own level
+(about 61 nA), while the VNEG-first case rises by 1.9 nA to 67.9 nA, and startup_time at ss_cold on the VNEG-first ramp stays at 25.3 us.
 
 At ff_hot the capacitor does not help. There the worst case, 75.6 nA with
 VNEG first, is not the sense release. It comes at VDD of about 1.68 V, about
