@@ -1,13 +1,44 @@
 Layout
 ======
 
-The core (error_amp, gate_driver, pass_device and divider) is drawn by
-``layout/core.py`` with gdstk. We do not draw device interiors ourselves. The
-kit's own Magic generators draw every transistor, resistor and MIM capacitor,
-and our scripts place them, wire them on li1 to met4, add the wells and rings
-and label the ports. Each leaf cell is its own GDS with its ports labelled on
-metal in its top cell, and the core places the cells. All four cells are
-drawn.
+Every analog block of the regulator (divider, error_amp, bias, gate_driver
+and pass_device) is drawn by ``layout/core.py`` with gdstk. We do not draw
+device interiors ourselves. The kit's own Magic generators draw every
+transistor, resistor and MIM capacitor, and our scripts place them, wire them
+on li1 to met4, add the wells and rings and label the ports. Each leaf cell
+is its own GDS with its ports labelled on metal in its top cell, and the core
+places the cells. Only the wells cell, which holds the vertical PNPs and the
+p-well's DC junction that no extraction gives, stays a netlist.
+
+VDD n-wells and the substrate
+-----------------------------
+
+Every n-well on VDD is a junction to the substrate, and a VDD ramp charges it
+from VSUB. At 1.98 V in 20 us each 100 fF carries about 10 nA, so the VDD
+side is drawn for the least n-well that its devices allow. The extracted
+capacitance from VDD to VSUB, summed from the C elements between the two nets
+in ``build/extracted/CELL.spice`` after ``signoff extract
+signoff/ebewellbias_core.toml``, is below. The budget is 450 fF over every
+drawn block.
+
+============  ===============  ==============  =========================================
+Block         VDD n-well       VDD to VSUB     What holds it
+============  ===============  ==============  =========================================
+bias          621 um2          78.0 fF         the PBIAS pair and cascode replicas
+                                               (379 um2, 1.8 V) and the 5 V PMOS
+                                               (242 um2)
+error_amp     444 um2          79.0 fF         four W=8 L=8 tail units in two small
+                                               wells and the tail cascode
+gate_driver   1351 um2         180.2 fF        the driver and PBIAS5 row, the VDD
+                                               logic row and the output pair
+pass_device   none             0
+divider       none             0
+total         2416 um2         337.2 fF        6400 um2 and about 900 fF before
+============  ===============  ==============  =========================================
+
+The pair's own n-well (NWELL, 69.4 fF to VSUB) steps when the tail starts near
+the top of a fast VDD ramp. Cnwell, 10 x 10 um from VDD to NWELL, lifts it
+with the ramp beforehand (see Error amplifier).
 
 ``make layout`` runs ``python3 layout/core.py`` in about 3 s and writes:
 
@@ -249,24 +280,30 @@ beside it.
 The tail is laid out around the PBIAS filter, from top to bottom::
 
     upper ring (VDD)
-    PCAS  cascode  upper row, W=16 L=16 x 2, gates down
+    PCAS  cascode  upper row, W=8 L=8 x 2, gates down
     upper ring
                                                  gap 1.27 um
     VSS n-tap  xrpbias, four units along the channel    VSS n-well
                                                  gap 1.27 um
     lower ring
-                   lower row, W=16 L=16 x 2, gates up
+                   lower row, W=8 L=8 x 2, gates up
     lower ring (VDD)
 
-Each row is one generator call of two W=16 L=16 fingers that share the drain
+Each row is one generator call of two W=8 L=8 fingers that share the drain
 strip in the middle, so each finger has one end of the row beside it and all
 four see the same surroundings. The rows have no dummies. A dummy at one end
 only makes the two fingers of a row unlike each other, and a dummy at each end
 would not help the match that matters either, which is the tail against the
-bias cell's PBIAS device in another cell. Leaving them out takes 606 um2 off
-the VDD n-wells. ``TAIL_DUMMIES`` puts them back at the right end of each row,
-and with one a row the cell passed drc, lvs and pex at 4914 um2, with 1947 um2
-of VDD n-well.
+bias cell's PBIAS device in another cell. ``TAIL_DUMMIES`` puts them back at
+the right end of each row. The units were W=16 L=16 until the VDD n-wells were
+halved. At W=8 L=8 the two tail wells hold 444 um2 (1342 um2 before) and
+VDD has 79.0 fF to VSUB (177.8 fF before). The unit in the bias block went to
+W=8 L=8 at the same time, so the ratio still rests on identical devices.
+With the smaller rows the tail cascode and its PCAS landing reach further
+down than the row's own gates, so the upper ring is placed for the deeper of
+the two, and the resistor's VSS n-tap stands above the deep n-well's ring. It
+is reached on met2 at the ring's top and a short met1 climb, because PBIAS
+leaves on met2 right beside it (notes/tail-units-small.rst).
 
 Each row has its own n-well and a full n-tap ring. A 16 um row needs a tap
 along both long sides to keep every p-diffusion within 15 um of one (LU.3), so
@@ -302,6 +339,13 @@ its bottom plate lies over VDD or VSS except in the three 1.27 um gaps and a
 to met3 stack on the lower ring's left side, beside capm, because no via2 may
 lie under capm (capm.8, notes/mim-via2.rst).
 
+Cnwell (10 x 10 um, VDD to NWELL) lies over the right end of the pair, 1.5 um
+from the pair's met3 drops, so its bottom plate sits over NWELL's own n-well.
+The bottom plate takes NWELL from the pair's met2 track through a via2 in the
+margin beside its met4 strip, 0.5 um from capm. The top plate reaches VDD on
+met4 from a via3 on the tail's bottom-plate landing at the lower ring's left
+side.
+
 W, L, unit and dummy counts are the constants at the top of
 ``layout/error_amp.py``, and the placement follows them. An earlier resized
 copy of the pair and the loads (pair W=96 in four units a side, loads W=10 L=6
@@ -322,20 +366,21 @@ NWELL      met1   the pair's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 95.87 x 49.72 um (4766 um2, ``error_amp.area_um2``). Its
-extracted netlist carries 855 fF of wiring in all. Of that, 229 fF lies from
-pbias_filtered to VDD, 175 fF of it the capacitor's own plate to plate wiring
+The cell is 95.87 x 56.19 um (5386 um2, ``error_amp.area_um2``). Its
+extracted netlist carries 758 fF of wiring in all. Of that, 199 fF lies from
+pbias_filtered to VDD, most of it the capacitor's own plate to plate wiring
 (see Devices). These are the signal nets that matter, extracted by
-``signoff run CONFIG --only drc,lvs,pex``:
+``signoff extract signoff/ebewellbias_core.toml error_amp``:
 
 =========  =========  =====================================================
 Net        Extracted  Largest parts
 =========  =========  =====================================================
-TAP        20.6 fF    12.4 fF to NWELL, 6.1 fF to load_tap, 0.8 fF to VSUB,
-                      0.7 fF to load_ground, 0.6 fF to VSS
+TAP        21.3 fF    13.1 fF to NWELL, 6.1 fF to load_tap, 0.8 fF to VSUB,
+                      0.6 fF to load_ground, 0.6 fF to VSS
 IOUT       7.9 fF     2.4 fF to VSS, 2.1 fF to NCAS, 1.6 fF to iout_source
-NWELL      137.3 fF   69.4 fF to VSUB (the n-well junction), 20.8 fF to
-                      load_tap, 20.0 fF to load_ground
+NWELL      152.5 fF   69.1 fF to VSUB (the n-well junction), 23.0 fF to
+                      load_tap, 21.8 fF to load_ground, 12.1 fF to VSS,
+                      besides Cnwell itself
 =========  =========  =====================================================
 
 Most of TAP's capacitance couples inside the pair's units to their own sources,
@@ -343,32 +388,30 @@ drains and n-well. It doubled with the pair's width (10.7 fF at W=48), and only
 1.4 fF goes to VSUB and VSS.
 
 Every net's capacitance to VSUB in the same extraction is listed below. VDD
-has the largest share that moves on a supply ramp, and at 0.1 V/us its 178 fF
-carries 18 nA into the substrate. It was 287 fF when the tail, its dummies
-and the resistor shared one n-well. Beyond the n-wells' own junction, VDD's
-figure is the fringe of the rings and of the bottom plate near the wells'
-edges. VSS includes the VSS n-well under the resistor, and like the deep
-n-well it stays at the substrate's potential, so it draws no current on a
-ramp.
+has the largest share that moves on a supply ramp, and at 0.1 V/us its 79 fF
+carries 8 nA into the substrate. It was 287 fF when the tail, its dummies and
+the resistor shared one n-well, and 178 fF with W=16 L=16 tail units. Beyond
+the n-wells' own junction, VDD's figure is the fringe of the rings and of the
+bottom plate near the wells' edges. VSS includes the VSS n-well under the
+resistor, and like the deep n-well it stays at the substrate's potential, so
+it draws no current on a ramp.
 
 ======================  =========  ==============================================
 Net                     To VSUB    Where it comes from
 ======================  =========  ==============================================
-VSS                     200.5 fF   the deep n-well, its n-well ring and the VSS
+VSS                     225.0 fF   the deep n-well, its n-well ring and the VSS
                                    n-well of the resistor
-VDD                     177.8 fF   the two tail n-wells, the rings' and the bottom
+VDD                     79.0 fF    the two tail n-wells, the rings' and the bottom
                                    plate's fringe
-NWELL                   69.4 fF    the pair's n-well
-pbias_filtered          6.81 fF    mostly the top plate (notes/ccas-substrate.rst)
-tail_drain              1.51 fF
-PBIAS                   1.26 fF
-NCAS                    0.87 fF
-TAP                     0.80 fF
-xrpbias's inner nodes   0.74 fF    three nodes together
-load_ground             0.59 fF
-IOUT                    0.54 fF
-PCAS                    0.31 fF
-load_tap                0.02 fF
+NWELL                   69.1 fF    the pair's n-well
+pbias_filtered          5.47 fF    mostly the top plate (notes/ccas-substrate.rst)
+PBIAS                   1.22 fF
+NCAS                    0.86 fF
+tail_drain              0.83 fF
+TAP                     0.79 fF
+load_ground             0.56 fF
+IOUT                    0.53 fF
+PCAS                    0.41 fF
 ======================  =========  ==============================================
 
 Like the divider, the cell carries its wells' junctions as capacitors. Once
@@ -378,15 +421,12 @@ areas out of its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-NWELL n-well to VSUB   601 um2     109 um      69.4 fF
-VDD n-wells to VSUB    1342 um2    219 um      177.8 fF, 690 um2 upper and 651 um2
+NWELL n-well to VSUB   601 um2     109 um      69.1 fF
+VDD n-wells to VSUB    444 um2     about 90 um 79.0 fF, 243 um2 upper and 202 um2
                                                lower
-VSS n-well to VSUB     699 um2     189 um      200.5 fF from VSS for these two and
+VSS n-well to VSUB     911 um2     not taken   225.0 fF from VSS for these two and
 deep n-well to VSUB    856 um2     119 um      the deep n-well's n-well ring
 =====================  ==========  ==========  ======================================
-
-Note that the pair's n-well is four times the 150 um2 that the wells
-cell gives it.
 
 Bias
 ----
@@ -635,8 +675,7 @@ deep n-well            1392 um2    150 um      185.0 fF from VSS to VSUB, with t
 VSS n-well             335 um2     371 um      275 um2 of it inside the deep n-well
 =====================  ==========  ==========  ======================================
 
-The two p-wells come to 1117 um2, against the 1500 um2 that the wells cell
-gives the pass device, the cascode, the sink and the sense together.
+The two p-wells come to 1117 um2.
 
 Gate driver
 -----------
@@ -896,11 +935,9 @@ extracted in Magic, has 6.59 fF from its ring to VSUB against 5.83 fF for its
 48.6 um2 of n-well. Widening a well to keep its edge further from the rings
 costs more junction than the fringe it saves. The VSS n-well row counts only the part outside
 the deep n-well (the resistor band), and the n-well on VSS inside the deep
-n-well (its ring and the VSS band) is another 2660 um2. Note that the VDD
-n-wells are now two thirds of the 2000 um2 that the wells cell gives all the
-VDD n-wells, the p-well is eleven times its 1500 um2 for all the core's
-p-wells, and the deep n-well is four fifths of the 24000 um2 it gives the
-whole core.
+n-well (its ring and the VSS band) is another 2660 um2. The wells cell
+gives none of these areas, since every block now carries its own wells in
+its extraction.
 
 With the driver cells at W=16 L=1 and the VDD n-wells as above, the ripple
 bench on signoff/ebewellbias.toml, which takes every drawn cell from its
@@ -964,7 +1001,7 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, all four cells                       2.9 s
+``make layout``, all five cells                       3 s
 ``signoff extract CONFIG divider``                    1.2 s
 ``signoff extract CONFIG error_amp``                  1.5 s
 ``signoff extract CONFIG pass_device``                1.5 s
