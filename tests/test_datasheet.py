@@ -133,7 +133,7 @@ def test_model_figures_without_the_model_folder_fail(build):
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB\n", "line 19 is garbled"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,7o.2,dB,schematic\n", "line 19, vneg_rejection at tt iload=0.0"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,nan,dB,schematic\n", "nan is not a number"),
-    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB,spice\n", "neither schematic nor layout"),
+    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB,spice\n", "is not schematic, layout or configured"),
 ])
 def test_garbled_values_line_fails(build, line, message):
     with open(build / "signoff" / "ebewellbias" / "spec" / "values.csv", "a") as handle:
@@ -195,3 +195,11 @@ def test_garbled_substrate_log_fails(build, content, message):
 def test_substrate_runs_missing_fail(build):
     shutil.rmtree(build / "signoff" / "ebewellbias" / "spec" / "undriven")
     fails(build, "holds no run, but the undriven bench has substrate rows")
+
+
+def test_configured_netlists_read_as_extracted(build):
+    path = build / "signoff" / "ebewellbias" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",schematic\n", ",configured\n"))
+    proc, text = generate(build)
+    assert proc.returncode == 0, proc.stderr
+    assert cells(spec_line(text, "vneg_rejection"))[6] == "extracted"

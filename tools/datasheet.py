@@ -109,7 +109,11 @@ def source(config, row, netlists):
         if row["figure"] in COMPARED:
             return "model against " + ("extracted" if config["drawn"] else "schematic")
         return "model"
-    return "extracted" if netlists == {"layout"} else transistor_source(config)
+    # "configured" is signoff's word, in a configuration of kind models, for a run in which no
+    # cell is a schematic: the drawn cells from their extraction, the rest from their netlists
+    if netlists and netlists <= {"layout", "configured"}:
+        return "extracted"
+    return transistor_source(config)
 
 
 # sign-off results
@@ -152,8 +156,9 @@ def read_values(folder):
         except ValueError:
             pass
         finite(value, f"{path} line {number}, {name} at {where}")
-        if netlist not in ("schematic", "layout"):
-            raise DatasheetError(f"{path} line {number}: netlist {netlist!r} is neither schematic nor layout")
+        if netlist not in ("schematic", "layout", "configured"):
+            raise DatasheetError(f"{path} line {number}: netlist {netlist!r} is not schematic, layout or "
+                                 "configured")
         netlists.setdefault(name, set()).add(netlist)
     return netlists
 
