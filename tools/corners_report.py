@@ -104,9 +104,9 @@ def report(run, mismatch, bias, run_command, mismatch_command, bias_command):
     out.append("")
     out.append(f"The figures come from the {' and '.join(netlists)} netlists, as the last column "
                "of each table says. signoff calls a run schematic whenever one block in it is "
-               "not drawn; in this configuration only bias is a schematic, and the four core "
-               "cells are simulated from their extraction. Rows that miss a limit at a crossing "
-               "are listed as they came.")
+               "not drawn, and configured when every block is taken from its configured netlist: "
+               "the drawn blocks from their extraction and the wells cell from its own netlist. "
+               "Rows that miss a limit at a crossing are listed as they came.")
     out.append("")
 
     out += ["Rows over every corner", "----------------------", ""]
