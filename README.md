@@ -35,57 +35,70 @@ way has a short note in [doc/notes](doc/notes).
 
 ## Results
 
-The core (error_amp, gate_driver, pass_device, divider) is drawn, clean in
-Magic and KLayout DRC and in netgen LVS, and every row below runs on its
-extracted netlist, with the bias block as a schematic. The figures are from
-one `signoff run signoff/ebewellbias.toml` and one `signoff run
+Every analog block (bias, error_amp, gate_driver, pass_device, divider) is
+drawn, clean in Magic and KLayout DRC and in netgen LVS, and every row below
+runs on the extracted netlists of all five. The figures are from one `signoff
+run signoff/ebewellbias.toml` and one `signoff run
 signoff/ebewellbias_core.toml`, as `make check` runs them, worst case over the
 corners tt, ss_cold and ff_hot and every load, line and temperature point the
-row names. signoff reports these rows as met or missed "on the schematic",
-because the bias block is not drawn; every core cell in them is extracted.
+row names. signoff marks these rows "configured": every block is taken from
+its extraction, and only the wells cell (the vertical PNPs and the p-well's DC
+junction, which no extraction gives) from its own netlist.
 
 The datasheet, doc/datasheet.md, is written by `make datasheet` from what
 the last `make check` left in build/signoff, and runs no simulation. It holds
 the pins, the operating conditions, every row with its worst case and its
-source (model, schematic or extracted), the area of each drawn block and of
-the core, the model's figures per corner and the plots. The table below is
-the short form of the same run; the [datasheet](doc/datasheet.md) is the
-full record.
+source (model or extracted), the area of each drawn block and of the core,
+the model's figures per corner and the plots. The table below is the short
+form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 
-| Row | Limit | Result (extracted core) | Worst at |
+| Row | Limit | Result (extracted) | Worst at |
 |---|---|---|---|
-| Output in regulation with ripple, tt | -530 to -470 mV | -499.4 mV | tt, 200 uA |
-| Output in regulation with ripple, every corner | -530 to -470 mV | -496.4 to -503.3 mV | ff_hot, ss_cold |
-| VNEG rejection at 1 MHz | at least 45 dB | 52.0 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 52.0 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.0 dB (missed) | ff_hot, 200 uA |
-| VDD rejection at 100 kHz | at least 26 dB | 29.7 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -477.2 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -523.5 mV | ss_cold, -20 C |
-| Phase margin, 0 to 200 uA | at least 45 deg | 47.8 deg | ss_cold, 200 uA |
-| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.9 mV | ff_hot |
-| Load step settling to 10 mV | at most 5 us | 3.38 us | ss_cold |
-| Substrate current, start-up and power-down, both orders | at most 100 nA | 208.4 nA (missed) | ff_hot, 1000 us ramps, VDD first |
-| Start-up to 10 mV, both orders | at most 50 us | 32.3 us | ss_cold, 20 us ramps, VNEG first |
-| Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 56.0 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 125.4 nA (missed) | ff_hot |
-| VNEG with its source open (project row) | -100 to 50 mV | 2.6 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 47.9 mV | ff_hot |
-| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.1 mV (missed) | ss_cold, 1000 us, VDD first |
-| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 198.8 mV | ff_hot, VDD swept |
-| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.659 dB (model against extracted) | tt |
-| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 249.2 uV (model; missed) | ff_hot, 200 uA |
+| Output in regulation with ripple, tt | -530 to -470 mV | -496.8 mV | tt, 200 uA |
+| Output in regulation with ripple, every corner | -530 to -470 mV | -493.5 mV | ff_hot, 200 uA |
+| VNEG rejection at 1 MHz | at least 45 dB | 52.9 dB | ss_cold, 200 uA, VNEG -1.2 V |
+| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 52.9 dB | ss_cold, 200 uA, VNEG -1.2 V |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.9 dB (missed) | ss_cold, 200 uA |
+| VDD rejection at 100 kHz | at least 26 dB | 28.0 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -476.6 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.2 mV | ss_cold, -20 C |
+| Phase margin, 0 to 200 uA | at least 45 deg | 54.7 deg | ss_cold, 200 uA |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.1 mV | ff_hot |
+| Load step settling to 10 mV | at most 5 us | 3.44 us | ss_cold |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 82.4 nA | tt, 20 us ramps, VDD first |
+| Start-up to 10 mV, both orders | at most 50 us | 25.3 us | ss_cold, 20 us ramps, VNEG first |
+| Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.3 uA | tt |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 57.3 nA | ff_hot |
+| VNEG with its source open (project row) | -100 to 50 mV | 2.4 mV | ff_hot |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.7 mV | ff_hot |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 387.9 mV (missed) | ss_cold, 1000 us, VDD first |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 30.1 mV | ff_hot |
+| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.62 dB (model against extracted) | ss_cold |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
 
-The three rows that the drawn core misses stand in
-[signoff/pending](signoff/pending) with their analysis. A `signoff run` of a
-copy of signoff/ebewellbias.toml without the four layout keys (schematic: no
-wire loads, wells of the bias block only) reads the substrate row at most
-25 nA. In the extracted start-up run above, split per block into VSUB, the VDD
-ramp through the drawn VDD n-wells alone gives about 90 nA at ff_hot on 20 us
-ramps, where the row reads 145 to 148 nA, and its 208.4 nA worst is a 20 to
-30 ps event in power-down on 1000 us ramps (doc/notes/substrate-shields.rst).
-The start-up VOUT peak reads 384 mV in that schematic run too; it rose from
-266 mV when PARK's driver was slowed (doc/notes/vout-positive-peak.rst).
+The one row still missed, the start-up VOUT peak (a project
+row), stands in [signoff/pending](signoff/pending) with its analysis; by that
+analysis it is out of reach for a clamp gated from VDD.
+
+### Substrate current
+
+The substrate rows judge the current into VSUB averaged over 1 ns windows,
+that is the charge that crosses in each nanosecond, taken from the
+trapezoidal integral of the record (measure/substrate.py). That bandwidth
+keeps the supply ramps, VNEG's ripple and every edge the circuit makes, the
+fastest of which (the VNEG sense's release) lasts about 40 ns. A single
+simulator step of some tens of picoseconds carries a few electrons and is no
+current, but its raw peak is printed beside the figure as
+`substrate_sample_na`, which no row judges.
+
+On a 20 us ramp of 1.98 V every 100 fF from VDD to VSUB carries about 10 nA,
+so the VDD side is drawn for the least n-well its devices allow: 337 fF over
+every block in the extraction (bias 78, error_amp 79, gate_driver 180 fF)
+against about 900 fF before, and Cnwell lifts the pair's n-well with the ramp
+so that it no longer steps when the tail starts (doc/layout.rst). The worst
+figure, 82.4 nA at tt with VDD first, is the VNEG sense's release while VNEG
+ramps, on top of the ripple; the VDD ramps alone give about 60 nA
+(doc/notes/sense-release-edge.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
@@ -95,7 +108,7 @@ step and the model's plots):
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
 
-The core as drawn by `make layout` (518.7 x 140.6 um):
+The core as drawn by `make layout` (672.4 x 131.8 um):
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -105,8 +118,8 @@ that list. The planted layout fault (tests/faults/pass_pwell_tap.patch, the
 pass device's p-well taps left out) is caught by LVS in `signoff run
 signoff/ebewellbias_core.toml`. Two planted circuit faults in
 signoff/ebewellbias.toml, Cf's bottom plate on VSS and the bias block's
-source resistor one unit short, are caught by the rows vneg_rejection and
-phase_margin ([doc/faults.rst](doc/faults.rst)).
+source resistor one unit short (each in its schematic and layout alike), are
+caught by the rows vneg_rejection and quiescent ([doc/faults.rst](doc/faults.rst)).
 
 ## Set-up
 
@@ -124,7 +137,7 @@ line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
 `.ci/run` installs what is missing and runs `make check`.
 
 `make gmid` builds the gm/ID tables that the sizes come from
-([doc/gmid.rst](doc/gmid.rst)), `make layout` draws the core into
+([doc/gmid.rst](doc/gmid.rst)), `make layout` draws every block and the core into
 build/layout ([doc/layout.rst](doc/layout.rst)), and `make test` runs the
 pytest cases of the measurement scripts in `measure/`, of the corners report,
 of the model and of the datasheet generator. `make model` runs the model bench at the three
