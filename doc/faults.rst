@@ -17,8 +17,8 @@ Fault              Slip                        Row (bench)      Build
 =================  ==========================  ===============  ==============
 cf_plate_on_vss    Cf's bottom plate on VSS    vneg_rejection   make layout
                    in gate_driver                (ripple)
-bias_degen_chain   beta multiplier's source    phase_margin     none
-                   resistor one unit short       (stability)
+bias_degen_chain   beta multiplier's source    quiescent        make layout
+                   resistor one unit short       (quiescent)
 =================  ==========================  ===============  ==============
 
 Cf on VSS
@@ -68,25 +68,19 @@ res_high_po units from DEGEN to VSS. In the patch the third unit ends on VSS
 instead of degen3 (``xr_degen3 degen2 VSS VSS``), so the fourth hangs from
 degen3 to VSS and the resistor is three units. The four lines differ only in
 their nets, and the last one ends in ``VSS VSS``, so the slip is easily copied
-in. ngspice accepts it, since degen3 still
-has a path to VSS, and the bias block is not drawn, so no LVS compares it.
+in. ngspice accepts it, since degen3 still has a path to VSS. The bias block
+is drawn, so the patch makes the same slip in layout/bias.py (the third unit's
+end climbs to the VSS trunk) and LVS still matches.
 
-The bias current rises, and with it the error amplifier's tail and every
-PBIAS5 cell of the gate driver. The loop's crossover moves up, where the loop
-has less phase left, and the margin falls most where it is already lowest.
-The figures are from ``signoff sim signoff/ebewellbias.toml stability
---corner ss_cold,tt,ff_hot -j 2`` at 200 uA, clean and patched (extracted
-core, bias schematic).
+The bias current rises by about a third, and with it the error amplifier's
+tail, the driver's class-A current and every PBIAS5 cell of the gate driver.
+The quiescent bench at tt (``signoff sim signoff/ebewellbias.toml quiescent
+--corner tt`` in a patched copy after ``make layout``, every block extracted)
+reads 67.7 uA against 55.3 uA clean, which fails the row quiescent.
 
-=========  ====================  ====================
-Corner     clean                 source resistor short
-=========  ====================  ====================
-ss_cold    47.8 deg, 1.35 MHz    40.1 deg, 1.66 MHz
-tt         52.7 deg, 1.32 MHz    46.3 deg, 1.82 MHz
-ff_hot     56.5 deg, 1.27 MHz    51.8 deg, 1.71 MHz
-=========  ====================  ====================
-
-Only ss_cold at 200 uA falls below 45 deg, and ``signoff run
-signoff/ebewellbias.toml --only faults`` reads the same 40.1 deg there. The
-stability bench is an AC analysis, so the whole fault takes about half a
-minute.
+The row was phase_margin while the gate driver had its first drawing: the
+loop's crossover moves up with the bias current, and at ss_cold, 200 uA the
+margin fell from 47.8 to 40.1 deg. With the gate driver's VDD side redrawn
+(driver cells W=16 L=1) the clean margin there is 54.7 deg and the patched
+one 48.7 deg, which the row passes, so the fault now names the quiescent row.
+The quiescent bench is one short transient at tt.

@@ -64,8 +64,8 @@ Results
 -------
 
 From `make model` (`signoff sim signoff/ebewellbias.toml model --corner
-tt,ss_cold,ff_hot`), extracted core with the bias block as a schematic, the
-worst of the two loads:
+tt,ss_cold,ff_hot`), with the core extracted and the bias block as a schematic
+(before the bias block was drawn), the worst of the two loads:
 
 =========  ==========  ===========  ========  ===============  ===========  ============  ========  ==============
 Corner     VNEG rej.   Transistors  Gap at    Largest gap,     Noise,       Noise,        Phase     Sigma at
