@@ -258,12 +258,10 @@ at ff_hot too (0.297 V), but a replica made of W=16 L=1 units would bring the
 VDS down to the resistor drop at every corner.
 
 At ss_cold_rc_low (ss, -20 C, 1.62 V, low passives, VNEG -1.2 V) the whole
-regulator stays parked after power-up. The driver-headroom detector in the
-gate driver holds HEADROOM only about 1.0 V above VNEG there (1.16 V when
-running at ss_cold), which does not release the comparator, so PARK stays
-at VDD, GATE at VNEG and VOUT at +13 mV with no load (+230 mV at 200 uA).
-The same copy of the quiescent bench regulates there with VDD at 1.66 V. The
-bias block itself runs normally at that corner.
+regulator once stayed parked after power-up, because the old driver-headroom
+detector held HEADROOM too close to VNEG there. The present detector compares
+currents and releases at VDD of about 1.56 V at that corner
+(doc/notes/park-loop-headroom.rst). The bias block itself runs normally there.
 
 Matching of the resistors and mirrors inside the block is covered by the
 regulator's mismatch runs in ``doc/mismatch.rst``, not by this bench.
