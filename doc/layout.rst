@@ -724,10 +724,11 @@ VDD side, top         the VDD logic row: headroom replica and copy, Schmitt PMOS
 deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43 um)
                       between Cf and Cc
 deep n-well, right    Cc (100 x 100 um) over xrsense_hyst (2 units of 37.5 um),
-                      xrheadroom (44 units of 53.75 um), xrheadroom_hyst (8 units
-                      of 40.25 um) and, in the VSS band, xrheadroom_ref (20 units
+                      xrheadroom (10 units of 53.75 um), xrheadroom_hyst (2 units
+                      of 26.875 um) and, in the VSS band, xrheadroom_ref (40 units
                       of 53.75 um)
-deep n-well, top      the VNEG logic row over Cf and the left part of Cc, and
+deep n-well, top      the VNEG logic row (with the headroom comparator's two
+                      diodes) over Cf and the left part of Cc, and
                       xinvert_p in the VSS band
 top edge              the channel, met3 tracks over both sides, on an n-well at VSS
 ====================  =============================================================
