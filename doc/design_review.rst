@@ -4,13 +4,16 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the requirements and the plan. Each finding below came with a failing case
 worked through the plan; the plan was changed and no requirement was eased.
-A second pass over the plan and specification added cases R2-1 to R2-4, and a
-review of the first cut on transistors added R3-1 to R3-7. The last column
+A second pass over the plan and specification added cases R2-1 to R2-4, a
+review of the first cut on transistors added R3-1 to R3-7, and a review of
+the drawn core added R4-1 to R4-4. The last column
 names the run that covers each finding and whether that run meets it today.
 Rows 1 to R2-4 give figures of the first cut from ``signoff run
 signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
-corners. Rows R3-1 to R3-7 give the run that made each figure and whether it
-was the schematic or the extracted core.
+corners. Rows R3-1 to R4-4 give the run that made each figure and whether it
+was the schematic or the extracted netlist. "Every block extracted" is
+``signoff run signoff/ebewellbias.toml`` with bias, error_amp, gate_driver,
+pass_device and divider all drawn.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +145,8 @@ was the schematic or the extracted core.
        5.05 to 5.79 mV on the schematic; the 4.5 mV design target is missed
        after three recorded attempts (doc/notes/mismatch-attempts.rst).
      - ``dc`` with 30 samples at every corner (output_high, output_low);
-       300 samples in ``make corners``. Met: -477.2 and -523.5 mV with 30
-       samples, -480.4 mV with 300 (ff_hot, -20 C), extracted. The model's
+       300 samples in ``make corners``. Met: -476.6 and -521.2 mV with 30
+       samples, every block extracted; -476.2 and -512.7 mV with 300 (ff_hot, ``make corners``). The model's
        Pelgrom estimate gives a sigma of 4.0 to 4.9 mV (doc/model.rst).
    * - R3-3
      - VOUT reached 328 mV at ss_cold, 1000 us ramps, VNEG first, as VDD
@@ -155,8 +158,8 @@ was the schematic or the extracted core.
        hysteresis (doc/notes/vout-positive-peak.rst,
        doc/notes/headroom-release.rst).
      - ``startup`` (startup_vout_peak) and ``sweep`` (sweep_vout_peak).
-       Missed: 388.1 mV extracted (ss_cold, 1000 us, VDD first), 384.3 mV
-       on the schematic; listed as pending.
+       Missed: 387.9 mV with every block extracted (ss_cold, 1000 us, VDD
+       first), 343.0 mV at tt in the same case; listed as pending.
    * - R3-4
      - The worst substrate current came from the pair's n-well stepping when
        the bias starts, and drawn wells add to it.
@@ -172,12 +175,8 @@ was the schematic or the extracted core.
        devices slowed the sense's regenerative edge
        (doc/notes/substrate-shields.rst).
      - ``startup`` (substrate_current) and ``undriven``
-       (undriven_substrate) on the extracted core. Missed: 208.4 nA, of
-       which the 1000 us figures at ff_hot are 20 to 30 ps events in
-       power-down; 145 to 148 nA at ff_hot on 20 us ramps, where the VDD
-       ramp through about 6400 um2 of VDD n-well alone gives about 90 nA;
-       undriven_substrate 125.4 nA. At most 25.2 nA on the schematic
-       without wire loads. Both listed as pending.
+       (undriven_substrate), every block extracted. Met: 82.4 and 57.3 nA
+       (see R4-1 to R4-3).
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
        +600 mV in a DC sweep; the start-up bench's ripple hid it.
@@ -186,21 +185,79 @@ was the schematic or the extracted core.
        on PARK and a PMOS on RUN) and the ISINK and ICAS switches, with
        about 150 mV of VNEG hysteresis.
      - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
-       (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met at
-       the locked corners: 198.8 mV extracted; 367.3 mV at the crossing
-       ff_hot_low_vneg_shallow and 302.8 mV at ff_hot_low, listed as pending.
+       (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met:
+       at most 67.6 mV at the locked corners and 69.6 mV at the crossings,
+       every block extracted (see R4-4).
    * - R3-6
      - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin
        54.4 deg.
      - Medium
      - The sense pull-up went from 1 to 2 Mohm. The quiescent and VDD
        rejection design targets (55 uA, 30 dB) are missed narrowly.
-     - ``quiescent``, ``supply``, ``stability``. Met: 56.0 uA, 29.7 dB and
-       47.8 deg, extracted.
+     - ``quiescent``, ``supply``, ``stability``. Met: 55.3 uA, 28.0 dB and
+       54.7 deg, every block extracted. Cnwell (R4-1) costs about 2 dB of
+       the VDD rejection.
    * - R3-7
      - The pfet_01v8 knee note gave the pair as W=24 L=1 while the netlist
        had W=48 L=1.
      - Low
      - The note now describes the W=96 L=1 pair.
      - Read against spice/error_amp.spice.
-
+   * - R4-1
+     - The substrate row's worst on 20 us ramps was three terms that add: at
+       ff_hot about 90 nA for the whole VDD ramp (about 0.9 pF from VDD to
+       VSUB), VNEG's 1 MHz ripple (+/-20 nA), and the pair's n-well (69 fF)
+       stepping by 0.5 V as the tail starts near the ramp's top (about
+       30 nA): 145 to 148 nA.
+     - High
+     - The VDD side halved (R4-3), and Cnwell, 10 x 10 um from VDD to NWELL,
+       so NWELL follows a quarter of the ramp and the step falls to about
+       8 nA (doc/notes/tail-units-small.rst, spice/error_amp.spice). The
+       VNEG sense's release, now the largest single term, was slowed with a
+       capacitor on REQ in a scratch copy: tt fell to 61 nA, ff_hot stayed
+       at 75.6 nA, and it was not drawn (doc/notes/sense-release-edge.rst).
+     - ``startup`` and ``undriven``, every block extracted. Met: 82.4 nA
+       (tt, 20 us, VDD first, at the sense's release) and 57.3 nA against
+       100. At the crossings of ``make corners`` at most 75.6 nA, except
+       104.5 nA at fs_cold_low (1000 us, VDD first), the same release edge;
+       listed as pending. The 80 nA design target is missed at tt by 2.4 nA
+       and at fs_cold_low.
+   * - R4-2
+     - The row's figure was a single simulator step: at ff_hot, 1000 us,
+       VDD first, 208.4 nA was about 100 nA for 60 ps, some 6 aC, whose
+       height followed the time step.
+     - Medium
+     - measure/substrate.py reports the current averaged over 1 ns windows
+       (the charge per nanosecond from the trapezoidal integral), used by
+       the startup and undriven benches; the raw sample peak is printed
+       beside it as substrate_sample_na and judged by no row.
+     - tests/test_substrate.py (known pulses, a 40 ns edge, a 60 ps event,
+       both orders, uneven against resampled records, garbled files), all
+       passing. The 1000 us case at ff_hot now reads 51.6 nA.
+   * - R4-3
+     - The VDD n-wells were about 6400 um2 against the plan's 3000, and the
+       bias block's were an estimate.
+     - High
+     - Driver cells W=16 L=1 in ringless wells on one row (gate_driver
+       493.5 to 180.2 fF), tail units W=8 L=8 (error_amp 177.8 to 79.0 fF),
+       the bias block drawn with its PMOS in two small wells (78.0 fF).
+     - ``signoff extract signoff/ebewellbias_core.toml`` per block,
+       doc/layout.rst: 337.2 fF over every block against the 450 fF budget;
+       ``signoff run signoff/ebewellbias_core.toml`` passes with bias among
+       the drawn cells.
+   * - R4-4
+     - The park decision did not track the loop at a skewed corner: with VDD
+       swept to 0.8 V and back, the loop let go at about 1.3 V on the error
+       amplifier's NMOS side while the replica of the driver's PMOS VSG kept
+       the regulator running to 1.17 V; VOUT reached +417 mV at sf_hot_low.
+     - High
+     - The headroom comparator compares currents: the replica's current is
+       mirrored through a weak-inversion diode against a copy, so the 5 V
+       NMOS threshold cancels and the trip rises with temperature as the
+       loop's need does (doc/notes/park-loop-headroom.rst). Four crossings,
+       sf and fs at -20 and 105 C, VDD 1.62 V, VNEG -1.2 V.
+     - ``sweep`` at every corner and crossing (sweep_vout_peak), every block
+       extracted. Met: at most 67.6 mV at the locked corners and 69.6 mV
+       over all 14 corners of ``make corners`` (fs_cold_low), so VOUT never
+       sits above +100 mV in either sweep. The new crossing sf_cold_low
+       misses vdd_rejection (24.5 dB, no load), listed as pending.

@@ -126,7 +126,7 @@ def report(run, mismatch, bias, run_command, mismatch_command, bias_command):
     out.append("")
 
     out += ["Bias start-up bench", "-------------------", ""]
-    out.append("The bias block's own testbench, on its schematic, by")
+    out.append("The bias block's own testbench, on the bias block's extraction, by")
     out.append("")
     out.append(f"    {bias_command}")
     out.append("")
