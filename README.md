@@ -70,15 +70,24 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.3 uA | tt |
 | Substrate current, VNEG source open (project row) | at most 100 nA | 57.3 nA | ff_hot |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.4 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.7 mV | ff_hot |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.7 to 83.8 mV | ff_hot, ss_cold |
 | VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 387.9 mV (missed) | ss_cold, 1000 us, VDD first |
-| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 30.1 mV | ff_hot |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 30.1 to 67.6 mV | ff_hot, ss_cold |
 | Model rejection at 1 MHz against the transistors | at most 3 dB | 0.62 dB (model against extracted) | ss_cold |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
 
 The one row still missed, the start-up VOUT peak (a project
 row), stands in [signoff/pending](signoff/pending) with its analysis; by that
 analysis it is out of reach for a clamp gated from VDD.
+
+`make corners` ran every bench at 14 corners, the locked three and eleven
+crossings (sf and fs among them), with 300 mismatch samples at ff_hot
+([doc/corners.rst](doc/corners.rst), every block extracted). Every row is
+met there except three, which stand in the pending list: the substrate row
+at fs_cold_low (104.5 nA, 1000 us ramps, VDD first, the VNEG sense's
+release), VDD rejection at sf_cold_low (24.5 dB, no load) and the start-up
+VOUT peak (up to 396.1 mV). The slow sweeps keep VOUT at or below 69.6 mV at
+every one of the 14 corners.
 
 ### Substrate current
 
