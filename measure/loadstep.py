@@ -85,10 +85,8 @@ def parse_args(argv):
     parser = waveform.table_parser(PROG, __doc__)
     parser.add_argument("--output", required=True, help="column of the regulator output")
     parser.add_argument("--load", required=True, help="column of the load current")
-    parser.add_argument("--band", type=float, default=0.010, help="settling band, V (default 0.010)")
+    parser.add_argument("--band", type=waveform.positive, default=0.010, help="settling band, V (default 0.010)")
     args = parser.parse_args(argv)
-    if not (math.isfinite(args.band) and args.band > 0):
-        parser.error(f"--band must be a positive voltage, not {args.band}")
     return args
 
 

@@ -55,13 +55,11 @@ def rejection(t, x_in, x_out, freq, periods):
 
 def parse_args(argv):
     parser = waveform.table_parser(PROG, __doc__)
-    parser.add_argument("--freq", type=float, required=True, help="ripple frequency, Hz")
+    parser.add_argument("--freq", type=waveform.positive, required=True, help="ripple frequency, Hz")
     parser.add_argument("--input", required=True, help="column of the ripple source")
     parser.add_argument("--output", required=True, help="column of the regulator output")
     parser.add_argument("--periods", type=int, default=10, help="whole periods at the record's end (default 10)")
     args = parser.parse_args(argv)
-    if not (math.isfinite(args.freq) and args.freq > 0):
-        parser.error(f"--freq must be a positive frequency, not {args.freq}")
     if args.periods < 1:
         parser.error(f"--periods must be at least 1, not {args.periods}")
     return args

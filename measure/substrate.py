@@ -1,6 +1,5 @@
 """Substrate current: the largest charge per window crossing into VSUB, and the raw peak."""
 
-import math
 import os
 import sys
 
@@ -80,10 +79,8 @@ def figures(t, current, window=WINDOW):
 def parse_args(argv):
     parser = waveform.table_parser(PROG, __doc__)
     parser.add_argument("--substrate", required=True, help="column of the substrate current, A")
-    parser.add_argument("--window", type=float, default=WINDOW, help="averaging window, s (default 1e-9)")
+    parser.add_argument("--window", type=waveform.positive, default=WINDOW, help="averaging window, s (default 1e-9)")
     args = parser.parse_args(argv)
-    if not (math.isfinite(args.window) and args.window > 0):
-        parser.error(f"--window must be a positive time, not {args.window}")
     return args
 
 

@@ -20,6 +20,17 @@ class ArgumentParser(argparse.ArgumentParser):
         sys.exit(2)
 
 
+def positive(text):
+    """argparse type: a finite number above zero."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"must be a positive number, not {text}")
+    return value
+
+
 def table_parser(prog, description):
     """Parser with the table file and its time column, shared by the measure scripts."""
     parser = ArgumentParser(prog=prog, description=description)
