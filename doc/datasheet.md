@@ -49,61 +49,66 @@ Every row is run at each of these corners, except `function_typical` and
 ## Specification
 
 Each figure is the worst case that signoff found over the corners and the
-points that the row names, and the source says which netlist made it.
-signoff's own table calls the rows of signoff/ebewellbias.toml "on the
-schematic" because the bias block is not drawn. The cells error_amp, divider,
-gate_driver and pass_device carry layout keys there, so those rows run on
-their extraction and are marked "extracted core, bias schematic". Rows marked
-pending stand in signoff/pending with their analysis, and stretch rows gate
-nothing.
+points that the row names, and the source says which netlist made it. Rows
+marked pending stand in signoff/pending with their analysis, and stretch rows
+gate nothing.
 
 | Row | Limit | Figure | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|
-| `function_typical` Output in regulation with VNEG ripple, whole regulator on transistors, typical corner | -530 to -470 | -499.4 | mV | tt, 200 uA | met | extracted core, bias schematic |
-| `function_corners` Output in regulation with VNEG ripple, whole regulator on transistors, every corner | -530 to -470 | -496.4 | mV | ff_hot, 200 uA | met | extracted core, bias schematic |
-| `vneg_rejection` VNEG ripple rejection at 1 MHz | at least 45 | 52.0 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted core, bias schematic |
-| `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 52.0 | dB | ff_hot, 200 uA, VNEG -1.8 V | missed (stretch) | extracted core, bias schematic |
-| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 29.7 | dB | ss_cold, no load | met | extracted core, bias schematic |
-| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -477.2 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted core, bias schematic |
-| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -523.5 | mV | ss_cold, -20 C, VNEG -1.8 V, 3 sigma of 30 samples | met | extracted core, bias schematic |
-| `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 47.8 | deg | ss_cold, 200 uA | met | extracted core, bias schematic |
-| `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.9 | mV | ff_hot | met | extracted core, bias schematic |
-| `load_step_settling` Time to within 10 mV of the final output after each load step | at most 5 | 3.38 | us | ss_cold | met | extracted core, bias schematic |
-| `substrate_current` Current into the substrate during start-up in both supply orders and in steady state | at most 100 | 208.4 | nA | ff_hot, 1000 us ramps, VDD first | missed, pending | extracted core, bias schematic |
-| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 32.3 | us | ss_cold, 20 us ramps, VNEG first | met | extracted core, bias schematic |
-| `quiescent` Quiescent current, VDD plus VNEG, no load | at most 60 | 56.0 | uA | tt | met | extracted core, bias schematic |
-| `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 0.659 | dB | tt | met | model against extracted |
-| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 249.2 | uV | ff_hot | missed (stretch) | model |
-| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 125.4 | nA | ff_hot | missed, pending | extracted core, bias schematic |
-| `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.6 | mV | ff_hot | met | extracted core, bias schematic |
-| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 47.9 | mV | ff_hot | met | extracted core, bias schematic |
-| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.1 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted core, bias schematic |
-| `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 198.8 | mV | ff_hot | met | extracted core, bias schematic |
-| `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 52.0 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
+| `function_typical` Output in regulation with VNEG ripple, whole regulator on transistors, typical corner | -530 to -470 | -496.8 | mV | tt, 200 uA | met | extracted |
+| `function_corners` Output in regulation with VNEG ripple, whole regulator on transistors, every corner | -530 to -470 | -493.5 | mV | ff_hot, 200 uA | met | extracted |
+| `vneg_rejection` VNEG ripple rejection at 1 MHz | at least 45 | 52.9 | dB | ss_cold, 200 uA, VNEG -1.2 V | met | extracted |
+| `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 52.9 | dB | ss_cold, 200 uA, VNEG -1.2 V | missed (stretch) | extracted |
+| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 28.0 | dB | ss_cold, no load | met | extracted |
+| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -476.6 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -477.0 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 54.7 | deg | ss_cold, 200 uA | met | extracted |
+| `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.1 | mV | ff_hot | met | extracted |
+| `load_step_settling` Time to within 10 mV of the final output after each load step | at most 5 | 3.44 | us | ss_cold | met | extracted |
+| `substrate_current` Current into the substrate during start-up in both supply orders and in steady state | at most 100 | 82.4 | nA | tt, 20 us ramps, VDD first | met | extracted |
+| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 25.3 | us | ss_cold, 20 us ramps, VNEG first | met | extracted |
+| `quiescent` Quiescent current, VDD plus VNEG, no load | at most 60 | 55.3 | uA | tt | met | extracted |
+| `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 0.623 | dB | ss_cold | met | model against extracted |
+| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 247.3 | uV | ff_hot | missed (stretch) | model |
+| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 57.3 | nA | ff_hot | met | extracted |
+| `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.45 | mV | ff_hot | met | extracted |
+| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 48.7 | mV | ff_hot | met | extracted |
+| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 387.9 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
+| `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 30.1 | mV | ff_hot | met | extracted |
+| `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 52.9 | dB | ss_cold, 200 uA, VNEG -1.2 V | met | extracted |
+
+The substrate rows judge the current into VSUB averaged over 1 ns windows,
+which is the charge that crosses in each nanosecond. That keeps the supply
+ramps, the ripple and every edge the circuit makes, the fastest of which lasts
+about 40 ns. A single simulator step carries a few electrons and is not a
+current, so the largest raw sample of the same records, 82.6 nA (startup
+tt_ramp_us_20_vneg_first_0), is logged by the benches as `substrate_sample_na`
+and judged by no row.
 
 ## Area
 
 | Block | Area (um2) | Taken from |
 |---|---|---|
-| error_amp | 4766 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| error_amp | 5386 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| bias | 14924 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 | divider | 3220 | LVS in `signoff run signoff/ebewellbias_core.toml` |
-| gate_driver | 41349 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| gate_driver | 35872 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 | pass_device | 1728 | LVS in `signoff run signoff/ebewellbias_core.toml` |
-| core | 72940 | bounding box of build/layout/core.gds, 518.7 x 140.6 um |
+| core | 88604 | bounding box of build/layout/core.gds, 672.4 x 131.8 um |
 
 ## Model
 
 The model bench runs in `signoff run signoff/ebewellbias.toml` at each corner.
 Its transistor figures come from .ac and .noise runs of the whole regulator
-(extracted core, bias schematic), and each figure is the worst over the loads
-of the bench. The largest gap is taken from 10 kHz to 10 MHz, and the noise is
-integrated from 10 Hz to 1 MHz.
+(extracted), and each figure is the worst over the loads of the bench. The
+largest gap is taken from 10 kHz to 10 MHz, and the noise is integrated from
+10 Hz to 1 MHz.
 
 | Corner | VNEG rejection at 1 MHz, model (dB) | Transistors (dB) | Gap (dB) | Largest gap (dB) | Noise, model (uVrms) | Noise, transistors (uVrms) | Phase margin, model (deg) | Systematic offset and sigma at VOUT, model (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 52.8 | 53.3 | 0.659 | 0.682 at 1.12 MHz | 247.3 | 250.0 | 50.5 | 0.585 (sigma 4.56) |
-| ss_cold | 60.8 | 60.6 | 0.402 | 2.91 at 2.24 MHz | 234.8 | 236.9 | 47.6 | -1.97 (sigma 4.87) |
-| ff_hot | 51.7 | 52.0 | 0.287 | 0.591 at 1.58 MHz | 249.2 | 251.9 | 53.7 | 1.96 (sigma 3.96) |
+| tt | 64.0 | 64.5 | 0.464 | 2.28 at 1.41 MHz | 245.5 | 248.2 | 55.4 | 3.18 (sigma 4.6) |
+| ss_cold | 53.6 | 53.1 | 0.623 | 1.64 at 10 MHz | 233.8 | 235.8 | 53.0 | 0.952 (sigma 4.93) |
+| ff_hot | 59.8 | 59.5 | 0.329 | 1.23 at 2 MHz | 247.3 | 249.9 | 58.1 | 4.86 (sigma 4.02) |
 
 ## Plots
 
@@ -119,7 +124,7 @@ Output noise density from the same bench:
 ![output noise](plots/noise.png)
 
 VNEG ripple at tt, 200 uA and VNEG -1.2 V, from `signoff run
-signoff/ebewellbias.toml` (ripple bench, extracted core, bias schematic):
+signoff/ebewellbias.toml` (ripple bench, extracted):
 
 ![ripple at tt](plots/ripple_tt.png)
 
