@@ -61,7 +61,7 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | VNEG rejection at 1 MHz, stretch | at least 60 dB | 52.9 dB (missed) | ss_cold, 200 uA |
 | VDD rejection at 100 kHz | at least 26 dB | 28.0 dB | ss_cold, no load |
 | Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -476.6 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.2 mV | ss_cold, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -477.0 mV as signoff judges it (the lowest of its 24 values is -521.2 mV, ss_cold, -20 C) | ff_hot, -20 C |
 | Phase margin, 0 to 200 uA | at least 45 deg | 54.7 deg | ss_cold, 200 uA |
 | Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.1 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.44 us | ss_cold |
