@@ -103,15 +103,13 @@ def parse_args(argv):
     parser.add_argument("--vneg", required=True, help="column of the programmed VNEG ramp")
     parser.add_argument("--vdd-edge", type=float, default=1.62, help="VDD range edge, V (default 1.62)")
     parser.add_argument("--vneg-edge", type=float, default=-1.2, help="VNEG range edge, V (default -1.2)")
-    parser.add_argument("--band", type=float, default=0.010, help="settling band, V (default 0.010)")
+    parser.add_argument("--band", type=waveform.positive, default=0.010, help="settling band, V (default 0.010)")
     parser.add_argument("--final-min", type=float, default=-0.530, help="lowest final output, V (default -0.530)")
     parser.add_argument("--final-max", type=float, default=-0.470, help="highest final output, V (default -0.470)")
     args = parser.parse_args(argv)
-    for name in ("vdd_edge", "vneg_edge", "band", "final_min", "final_max"):
+    for name in ("vdd_edge", "vneg_edge", "final_min", "final_max"):
         if not math.isfinite(getattr(args, name)):
             parser.error(f"--{name.replace('_', '-')} must be a finite number")
-    if args.band <= 0:
-        parser.error(f"--band must be a positive voltage, not {args.band}")
     if args.final_min >= args.final_max:
         parser.error(f"--final-min ({args.final_min}) must be below --final-max ({args.final_max})")
     return args
