@@ -1,17 +1,18 @@
 ebewellbias startup: both supply orders, up and down again in reverse
 .include spice/core.spice
 .include spice/ebewellbias.spice
-.param vneg_first=0 ramp_us=20
+.param vneg_first=0 ramp_us=20 power_down=1
 
 * timing
 * The second supply starts 50 us after the first has ramped. The output is
-* held 150 us, then the second supply goes down first.
+* held 150 us, then the second supply goes down first. With power_down=0 the
+* run stops at the end of the hold, for the output after start-up alone.
 .param ramp={ramp_us*1u}
 .param first_up=0
 .param second_up={ramp+50u}
 .param second_down={second_up+ramp+150u}
 .param first_down={second_down+ramp+50u}
-.param stop={first_down+ramp+20u}
+.param stop={power_down ? first_down+ramp+20u : second_down}
 .param vdd_up={vneg_first ? second_up : first_up}
 .param vdd_down={vneg_first ? second_down : first_down}
 .param vneg_up={vneg_first ? first_up : second_up}
@@ -37,6 +38,8 @@ cload VOUT 0 1n
 
 xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 
+.csparam held_end={second_down}
+
 * Gear integration: trapezoidal steps make capacitor currents into VSUB ring
 .option method=gear
 .tran 20n {stop} 0 20n
@@ -53,5 +56,10 @@ let vdd = v(vdd_program)
 let vneg = v(vneg_program)
 let isub = i(vvsub)
 wrdata startup.txt vout vdd vneg isub
+* the output at the end of the hold, averaged over the last ripple period
+let held_start = held_end - 1u
+meas tran vout_held avg v(VOUT) from=$&held_start to=$&held_end
+let held_mv = vout_held*1000
+echo "vout_mv = $&held_mv"
 .endc
 .end
