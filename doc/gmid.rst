@@ -33,7 +33,7 @@ Device            L (um)                 vgs sweep   vsb
 nfet_01v8         0.5, 1, 2, 4, 8        0 to 1.8 V  0
 pfet_01v8         0.5, 1, 2, 4, 8        0 to 1.8 V  0
 nfet_g5v0d10v5    0.5, 1, 2, 4           0 to 3.3 V  0, 0.5 V
-pfet_g5v0d10v5    0.5, 1, 2, 4           0 to 3.3 V  0
+pfet_g5v0d10v5    0.5, 1, 2, 4, 8, 16    0 to 3.3 V  0
 ================  =====================  ==========  ==========
 
 Every device is swept at a drain voltage of 0.3 V and 0.9 V. The vsb = 0.5 V

@@ -29,11 +29,11 @@ bias          621 um2          78.0 fF         the PBIAS pair and cascode replic
                                                (242 um2)
 error_amp     444 um2          79.0 fF         four W=8 L=8 tail units in two small
                                                wells and the tail cascode
-gate_driver   1351 um2         180.2 fF        the driver and PBIAS5 row, the VDD
+gate_driver   1496 um2         198.9 fF        the driver and PBIAS5 row, the VDD
                                                logic row and the output pair
 pass_device   none             0
 divider       none             0
-total         2416 um2         337.2 fF        6400 um2 and about 900 fF before
+total         2561 um2         355.9 fF        6400 um2 and about 900 fF before
 ============  ===============  ==============  =========================================
 
 The pair's own n-well (NWELL, 69.4 fF to VSUB) steps when the tail starts near
@@ -725,8 +725,8 @@ deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43
                       between Cf and Cc
 deep n-well, right    Cc (100 x 100 um) over xrsense_hyst (2 units of 37.5 um),
                       xrheadroom (10 units of 53.75 um), xrheadroom_hyst (2 units
-                      of 26.875 um) and, in the VSS band, xrheadroom_ref (40 units
-                      of 53.75 um)
+                      of 26.875 um) and, in the VSS band, xrheadroom_ref (18 units
+                      of 50 um)
 deep n-well, top      the VNEG logic row (with the headroom comparator's two
                       diodes) over Cf and the left part of Cc, and
                       xinvert_p in the VSS band
@@ -849,8 +849,8 @@ VSS        met1   the deep n-well's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 272.22 x 131.78 um (35872 um2, ``gate_driver.area_um2``), over
-two fifths of it the five capacitors. Its extracted netlist carries 9350 fF of
+The cell is 297.09 x 132.58 um (39387 um2, ``gate_driver.area_um2``), nearly
+two fifths of it the five capacitors. Its extracted netlist carries 9871 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
 plate to plate wiring (855 fF beside Cc and much of the 416 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
@@ -859,22 +859,24 @@ to VNEG beside Cf). These are the nets that matter, extracted by
 =========  =========  =====================================================
 Net        Extracted  Parts
 =========  =========  =====================================================
-GATE       43.0 fF    37.5 fF to VNEG, 1.30 fF to SINK_REF, 0.82 fF to VSUB,
+GATE       45.4 fF    39.4 fF to VNEG, 1.33 fF to VSUB, 1.30 fF to SINK_REF,
                       0.72 fF to VDD, 0.56 fF to VSS, 0.46 fF to
                       mirror_switch, 0.44 fF to PCAS5, 0.32 fF to zero,
                       0.64 fF to the four sink sources, 0.2 fF to others
-SINK_REF   431.3 fF   415.8 fF to VNEG, 4.40 fF to VSS, 1.72 fF to
-                      isink_switch, 1.69 fF to PARK, 1.34 fF to VDD, 1.30 fF
-                      to GATE, 1.07 fF to READY, 3.9 fF to others
+SINK_REF   436.9 fF   419.5 fF to VNEG, 5.98 fF to VSS, 1.67 fF to
+                      isink_switch, 1.50 fF to PARK, 1.34 fF to VDD, 1.33 fF
+                      to READY, 1.30 fF to GATE, 4.2 fF to others
 IOUT       20.7 fF    4.9 fF to VDD, 4.2 fF to mirror_drain, 3.4 fF to
                       diode_drain, 0.9 to 1.2 fF to each driver source,
                       1.2 fF to VSUB, 1.0 fF to PCAS5
-ICAS       48.7 fF    42.3 fF to VNEG, 6.4 fF to others
+ICAS       48.0 fF    41.6 fF to VNEG, 6.4 fF to others
 =========  =========  =====================================================
 
-So GATE has 5.5 fF to nets other than VNEG, much as before the resistors
-moved and the VSS met1 went in, since its route is unchanged. Of that, VDD,
-VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.0 fF),
+So GATE has 6.0 fF to nets other than VNEG. Its way from the output pair
+into the deep n-well is 25 um longer since the long headroom replica and copy
+made the VDD logic row the widest on the VDD side, which added 0.5 fF to VSUB
+and 1.9 fF to VNEG. Of the 6.0 fF, VDD,
+VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.5 fF),
 while SINK_REF, the sink sources, zero, PARK and NOVDD follow it. Without the
 output pair's tap ring GATE leaves the cascode's n-well 1.4 um sooner, which
 moved 0.2 fF from VDD to VSUB. Both are below the 8 fF of quiet
@@ -882,7 +884,7 @@ wiring that xmirror_switch was sized against (doc/rejection.rst), and most of
 what is left lies inside the devices, where the output cascode's drain strip
 runs beside its source and gate and the sinks' drains end near their gate bar.
 SINK_REF gained 1.7 fF to VSS from the met1 under Cf, which Magic couples to
-the top plate through the bottom plate. The 37.5 fF to VNEG is more than the
+the top plate through the bottom plate. The 39.4 fF to VNEG is more than the
 8 fF the schematic assumed, mostly the shields and the bottom plates above,
 and far below the 0.5 pF that made the loop peak
 (notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies along the
@@ -895,9 +897,9 @@ capacitance to VSUB into the substrate. Their extracted figures are:
 =========  ==========  ==========  =============================================
 Net        To VSUB     To VNEG     Of the VSUB share
 =========  ==========  ==========  =============================================
-RUN        1.80 fF     118.1 fF    risers over the VNEG p-well
-PARK       2.72 fF     133.4 fF    risers over the VNEG p-well
-BIAS_OK    2.24 fF     3.94 fF     risers over the VNEG p-well and beside
+RUN        2.07 fF     120.7 fF    risers over the VNEG p-well
+PARK       2.68 fF     136.5 fF    risers over the VNEG p-well
+BIAS_OK    2.38 fF     5.91 fF     risers over the VNEG p-well and beside
                                    Cbias_ok's top plate
 =========  ==========  ==========  =============================================
 
@@ -907,8 +909,7 @@ and 3.70 fF while the VDD n-wells still had tap rings. Magic books the
 fringe of metal over the isolated p-well to VSUB, although that p-well is VNEG
 and the field ends on it, so the share over the p-well is VNEG capacitance in
 silicon. RUN's and PARK's capacitance to VNEG is mostly the plate to plate
-wiring beside their own 1 pF MIMs, and BIAS_OK's 4.3 fF to VNEG is about half of
-what it had before.
+wiring beside their own 1 pF MIMs.
 
 The cell carries its wells' junctions as capacitors. Once gate_driver is
 simulated from its layout, ``spice/wells.spice`` must leave these areas out of
@@ -917,26 +918,27 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    1351 um2    372 um      180.3 fF from VDD, with the VDD
+VDD n-wells to VSUB    1496 um2    420 um      198.9 fF from VDD, with the VDD
                                                wiring over the substrate
-deep n-well to VSUB    19007 um2   570 um      3702 fF from VSS for all three
-VSS n-well to VSUB     5547 um2    1330 um
-channel n-well         5539 um2    618 um
-VNEG p-well to VSS     16346 um2   562 um      2784 fF with the VSS met1
+deep n-well to VSUB    19007 um2   570 um      4006 fF from VSS for all three
+VSS n-well to VSUB     7017 um2    1378 um
+channel n-well         6601 um2    669 um
+VNEG p-well to VSS     16503 um2   562 um      2865 fF with the VSS met1
 =====================  ==========  ==========  ======================================
 
-The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 375 um2
+The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 520 um2
 for the logic row and 77 um2 for the output pair. With a tap ring round each
 well and the driver cells at W=32 L=2 they were 2653, 1109 and 146 um2
 (3908 um2 and 493.5 fF), and 11725 um2 and 1461 fF in a single n-well before
-that. Of the 180.3 fF, 162 fF is the wells' own junction at 120 aF/um2. Most
+that. Of the 198.9 fF, 180 fF is the wells' own junction at 120 aF/um2. Most
 of the rest is the fringe of the guard rings' li1 along the wells' edges,
 which lies 0.39 um inside them. A lone W=8 L=2 PMOS from the generator,
 extracted in Magic, has 6.59 fF from its ring to VSUB against 5.83 fF for its
 48.6 um2 of n-well. Widening a well to keep its edge further from the rings
 costs more junction than the fringe it saves. The VSS n-well row counts only the part outside
 the deep n-well (the resistor band), and the n-well on VSS inside the deep
-n-well (its ring and the VSS band) is another 2660 um2. The wells cell
+n-well (its ring and the VSS band) is another 2504 um2; the p-well is the
+deep n-well less that. The wells cell
 gives none of these areas, since every block now carries its own wells in
 its extraction.
 

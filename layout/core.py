@@ -19,7 +19,7 @@ BUILD = Path("build/layout")
 PICTURE = Path("doc/plots/core_layout.png")
 BLOCKS = [divider, error_amp, bias, gate_driver, pass_device]
 PLACEMENT = {"divider": (0.0, 0.0), "error_amp": (65.0, 0.0), "bias": (175.0, 0.0),
-             "gate_driver": (350.5, 0.0), "pass_device": (627.5, 0.0)}
+             "gate_driver": (350.5, 0.0), "pass_device": (652.5, 0.0)}
 
 COLOURS = {
     "dnwell": "#c8c8c8",

@@ -49,8 +49,8 @@ HYST_LENGTH = 53.75
 HYST_UNITS = 2
 SENSE_HYST_LENGTH = 75
 SENSE_HYST_UNITS = 2
-HEADROOM_REF_LENGTH = 2150
-HEADROOM_REF_UNITS = 40
+HEADROOM_REF_LENGTH = 900
+HEADROOM_REF_UNITS = 18
 
 CC_SIDE = 100
 CF_SIDE = 64
@@ -66,17 +66,17 @@ SINGLES = {
     "isink_switch": ("p", 2, 0.5, ("SINK_REF", "PARK", "isink_switch")),
     "icas_cas": ("p", 4, 1, ("icas_switch", "PCAS5", "icas_drain")),
     "icas_switch": ("p", 2, 0.5, ("ICAS", "PARK", "icas_switch")),
-    "headroom_replica": ("p", 8, 2, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
-    "headroom_copy": ("p", 8, 2, ("headroom_gate", "HEADROOM_REF", "VDD")),
+    "headroom_replica": ("p", 4, 16, ("HEADROOM_REF", "HEADROOM_REF", "VDD")),
+    "headroom_copy": ("p", 4, 16, ("headroom_gate", "HEADROOM_REF", "VDD")),
     "schmitt_p1": ("p", 1, 1, ("schmitt_p", "REQ", "VDD")),
     "schmitt_p2": ("p", 0.42, 4, ("RUN", "REQ", "schmitt_p")),
     "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
     "park_p": ("p", 0.42, 8, ("PARK", "RUN", "VDD")),
     "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
     "invert_p": ("p", 1, 0.5, ("NOVDD", "BIAS_OK", "VSS")),
-    "headroom_ok": ("n", 2, 1, ("REQ", "headroom_gate", "sense_mid")),
-    "headroom_diode1": ("n", 8, 1, ("headroom_gate", "headroom_gate", "HEADROOM")),
-    "headroom_diode2": ("n", 8, 1, ("headroom_gate", "headroom_gate", "HEADROOM")),
+    "headroom_ok": ("n", 4, 4, ("REQ", "headroom_gate", "sense_mid")),
+    "headroom_diode1": ("n", 16, 4, ("headroom_gate", "headroom_gate", "HEADROOM")),
+    "headroom_diode2": ("n", 16, 4, ("headroom_gate", "headroom_gate", "HEADROOM")),
     "sense": ("n", 8, 1, ("sense_mid", "VSS", "sense_source")),
     "sense_hyst": ("n", 1, 0.5, ("sense_source", "RUN", "VNEG")),
     "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "RUN", "sense_mid")),

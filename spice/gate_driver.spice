@@ -90,7 +90,7 @@ xcc zero VNEG sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * VDD and VNEG makes PARK full swing, so the clamp's drive does not depend on
 * VOUT.
 xreq_load VDD REQ VSS sky130_fd_pr__res_high_po w=0.35 l=2150
-xheadroom_ok REQ headroom_gate sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xheadroom_ok REQ headroom_gate sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VNEG hysteresis
@@ -102,32 +102,40 @@ xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
 xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * driver headroom
-* The replica is a 5 V PMOS diode like the driver's, so HEADROOM_REF follows
-* VDD less the driver's VSG, as IOUT does, and its current is HEADROOM_REF
-* over 2 Mohm. The copy feeds that current into a wide NMOS diode over
-* HEADROOM's 0.55 Mohm, and the comparator, an eighth of the diode's width,
-* mirrors it against REQ's pull-up. Diode and comparator run in weak
-* inversion, so their threshold cancels and the regulator runs once the
-* resistor drop exceeds n kT/q ln(8 Ipullup / Icopy). That drop grows with
-* temperature, as the loop's need does: at 105 C at the ff and fs corners
-* the error amplifier's output stack lets go with IOUT still at 0.2 to
-* 0.25 V, where the replica alone sees a small VSG. A threshold at the comparator's own
-* VGS, as before, fell from cold to hot and left VOUT at +433 mV at
-* sf_hot_low before the park.
-* In the sweep bench the park asserts at VDD of 1.26 to 1.52 V over the
-* corners, each before VOUT moves 10 mV, and releases 50 to 70 mV higher.
-* Most of that hysteresis is the Schmitt trigger's, seen through REQ's
-* pull-up, so xheadroom_hyst shorts 54 um of the resistor while running,
-* which lowers the release without moving the park. That switch works
-* against the trigger, so REQ steps back by about 0.2 V as RUN falls, but
-* it takes only 30 to 40 mV of VDD off the trigger's 90. The resistor returns
+* The replica is a 5 V PMOS diode, so HEADROOM_REF follows VDD less a 5 V
+* PMOS VSG, as IOUT follows VDD less the driver's, and its current is
+* HEADROOM_REF over 0.84 Mohm. The copy feeds that current into a wide NMOS
+* diode over HEADROOM's 0.55 Mohm, and the comparator, at the diode's L with
+* an eighth of its W, mirrors it against REQ's pull-up. The diode runs in
+* weak inversion (gm/ID 21 at 7 nA/um, ss_cold), so the threshold cancels
+* and the regulator runs once the resistor drop exceeds about
+* n kT/q ln(8 Ipullup / Icopy). That drop grows with temperature, as the
+* loop's need does: at 105 C at the ff and fs corners the error amplifier's
+* output stack lets go with IOUT still at 0.2 to 0.25 V, where the replica
+* alone sees a small VSG.
+* Mismatch moves the release through the copy's current and the
+* comparator's offset, and each counts in proportion to the part of VDD
+* left on HEADROOM_REF at the release. Replica and copy are therefore long
+* and narrow, W=4 L=16: at about 0.2 uA (50 nA/um) they run at gm/ID 9.5, not
+* the 20 of a W=8 L=2 pair (gm/ID tables, ss_cold), on four times its gate
+* area, and their VSG of 1.32 V leaves 0.19 V on HEADROOM_REF at the
+* release, which sets the resistor at 0.84 Mohm. The comparator (W=4 L=4)
+* and the diodes (W=16 L=4) have eight times the gate area of W=2 L=1 and
+* W=8 L=1 at the same W/L. With 30 samples the release at VNEG -1.2 V has a
+* sigma of 4.6 mV at tt, ss_cold and ff_hot (park_release_vdd).
+* In the sweep bench the park asserts at VDD of 1.26 to 1.53 V over the
+* corners of make corners, each before VOUT moves 10 mV, and releases 30 to
+* 50 mV higher. xheadroom_hyst shorts 54 um of the resistor while running,
+* which raises the park by about 20 mV of VDD without moving the release,
+* so the park comes earlier on a falling VDD. That switch works against the
+* Schmitt trigger, so REQ steps back as RUN falls. The resistor returns
 * through the VNEG sense rather than to VNEG, so an undriven VNEG takes no
 * current.
-xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2150
-xheadroom_copy headroom_gate HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xheadroom_diode1 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xheadroom_diode2 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xheadroom_replica HEADROOM_REF HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrheadroom_ref HEADROOM_REF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900
+xheadroom_copy headroom_gate HEADROOM_REF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xheadroom_diode1 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xheadroom_diode2 headroom_gate headroom_gate HEADROOM VNEG sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrheadroom HEADROOM headroom_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=537.5
 xrheadroom_hyst headroom_mid sense_mid VNEG sky130_fd_pr__res_high_po w=0.35 l=53.75
 xheadroom_hyst headroom_mid RUN sense_mid VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

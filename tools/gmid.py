@@ -42,7 +42,7 @@ DEVICES = {
     "nfet_01v8": Device(1, 1.8, (0.5, 1, 2, 4, 8), (0.0,)),
     "pfet_01v8": Device(-1, 1.8, (0.5, 1, 2, 4, 8), (0.0,)),
     "nfet_g5v0d10v5": Device(1, 3.3, (0.5, 1, 2, 4), (0.0, 0.5)),
-    "pfet_g5v0d10v5": Device(-1, 3.3, (0.5, 1, 2, 4), (0.0,)),
+    "pfet_g5v0d10v5": Device(-1, 3.3, (0.5, 1, 2, 4, 8, 16), (0.0,)),
 }
 
 # name: (library section, temperature in C)

@@ -117,7 +117,7 @@ step and the model's plots):
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
 
-The core as drawn by `make layout` (672.4 x 131.8 um):
+The core as drawn by `make layout` (697.4 x 132.6 um):
 
 ![core layout](doc/plots/core_layout.png)
 
