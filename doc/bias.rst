@@ -260,8 +260,11 @@ VDS down to the resistor drop at every corner.
 At ss_cold_rc_low (ss, -20 C, 1.62 V, low passives, VNEG -1.2 V) the whole
 regulator once stayed parked after power-up, because the old driver-headroom
 detector held HEADROOM too close to VNEG there. The present detector compares
-currents and releases at VDD of about 1.56 V at that corner
-(doc/notes/park-loop-headroom.rst). The bias block itself runs normally there.
+currents (doc/notes/park-loop-headroom.rst) and, with its replica and copy
+resized against mismatch (doc/notes/park-release-mismatch.rst), releases at
+VDD of 1.551 V at that corner on average over 30 samples and 1.565 V at mean
+plus 3 sigma (the release bench, every block extracted). The bias block itself
+runs normally there.
 
 Matching of the resistors and mirrors inside the block is covered by the
 regulator's mismatch runs in ``doc/mismatch.rst``, not by this bench.

@@ -158,8 +158,8 @@ pass_device and divider all drawn.
        hysteresis (doc/notes/vout-positive-peak.rst,
        doc/notes/headroom-release.rst).
      - ``startup`` (startup_vout_peak) and ``sweep`` (sweep_vout_peak).
-       Missed: 387.9 mV with every block extracted (ss_cold, 1000 us, VDD
-       first), 343.0 mV at tt in the same case; listed as pending.
+       Missed: 388.1 mV with every block extracted (ss_cold, 1000 us, VDD
+       first), 343.2 mV at tt in the same case; listed as pending.
    * - R3-4
      - The worst substrate current came from the pair's n-well stepping when
        the bias starts, and drawn wells add to it.
@@ -175,7 +175,7 @@ pass_device and divider all drawn.
        devices slowed the sense's regenerative edge
        (doc/notes/substrate-shields.rst).
      - ``startup`` (substrate_current) and ``undriven``
-       (undriven_substrate), every block extracted. Met: 82.4 and 57.3 nA
+       (undriven_substrate), every block extracted. Met: 80.5 and 59.3 nA
        (see R4-1 to R4-3).
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
@@ -186,7 +186,7 @@ pass_device and divider all drawn.
        about 150 mV of VNEG hysteresis.
      - ``sweep``: VNEG and VDD swept over 2 ms each way without ripple
        (sweep_vout_peak). The first cut reads 507 and 594 mV there. Met:
-       at most 67.6 mV at the locked corners and 69.6 mV at the crossings,
+       at most 75.6 mV at the locked corners and 83.4 mV at the crossings,
        every block extracted (see R4-4).
    * - R3-6
      - Thin margins: quiescent 57.1 uA, VDD rejection 28.8 dB, phase margin
@@ -194,8 +194,8 @@ pass_device and divider all drawn.
      - Medium
      - The sense pull-up went from 1 to 2 Mohm. The quiescent and VDD
        rejection design targets (55 uA, 30 dB) are missed narrowly.
-     - ``quiescent``, ``supply``, ``stability``. Met: 55.3 uA, 28.0 dB and
-       54.7 deg, every block extracted. Cnwell (R4-1) costs about 2 dB of
+     - ``quiescent``, ``supply``, ``stability``. Met: 55.6 uA, 28.1 dB and
+       54.6 deg, every block extracted. Cnwell (R4-1) costs about 2 dB of
        the VDD rejection.
    * - R3-7
      - The pfet_01v8 knee note gave the pair as W=24 L=1 while the netlist
@@ -216,12 +216,13 @@ pass_device and divider all drawn.
        VNEG sense's release, now the largest single term, was slowed with a
        capacitor on REQ in a scratch copy: tt fell to 61 nA, ff_hot stayed
        at 75.6 nA, and it was not drawn (doc/notes/sense-release-edge.rst).
-     - ``startup`` and ``undriven``, every block extracted. Met: 82.4 nA
-       (tt, 20 us, VDD first, at the sense's release) and 57.3 nA against
-       100. At the crossings of ``make corners`` at most 75.6 nA, except
-       104.5 nA at fs_cold_low (1000 us, VDD first), the same release edge;
-       listed as pending. The 80 nA design target is missed at tt by 2.4 nA
-       and at fs_cold_low.
+     - ``startup`` and ``undriven``, every block extracted. Met: 80.5 nA
+       (tt, 1000 us, VDD first, at the sense's release; 80.3 nA at ff_hot)
+       and 59.3 nA against 100. At the crossings of ``make corners``, before
+       R5-1, at most 75.6 nA except 104.5 nA at fs_cold_low (1000 us, VDD
+       first), the same release edge, 67.2 nA there since; listed as
+       pending. The 80 nA design target is missed at tt and ff_hot by less
+       than 0.5 nA.
    * - R4-2
      - The row's figure was a single simulator step: at ff_hot, 1000 us,
        VDD first, 208.4 nA was about 100 nA for 60 ps, some 6 aC, whose
@@ -233,7 +234,7 @@ pass_device and divider all drawn.
        beside it as substrate_sample_na and judged by no row.
      - tests/test_substrate.py (known pulses, a 40 ns edge, a 60 ps event,
        both orders, uneven against resampled records, garbled files), all
-       passing. The 1000 us case at ff_hot now reads 51.6 nA.
+       passing. The 1000 us case at ff_hot now reads 76.6 nA.
    * - R4-3
      - The VDD n-wells were about 6400 um2 against the plan's 3000, and the
        bias block's were an estimate.
@@ -257,10 +258,10 @@ pass_device and divider all drawn.
        loop's need does (doc/notes/park-loop-headroom.rst). Four crossings,
        sf and fs at -20 and 105 C, VDD 1.62 V, VNEG -1.2 V.
      - ``sweep`` at every corner and crossing (sweep_vout_peak), every block
-       extracted. Met: at most 67.6 mV at the locked corners and 69.6 mV
+       extracted. Met: at most 75.6 mV at the locked corners and 83.4 mV
        over all 14 corners of ``make corners`` (fs_cold_low), so VOUT never
        sits above +100 mV in either sweep. The new crossing sf_cold_low
-       misses vdd_rejection (24.5 dB, no load), listed as pending.
+       misses vdd_rejection (24.8 dB, no load), listed as pending.
    * - R5-1
      - About 2 % of parts stayed parked at ss_cold, VDD 1.62 V.
      - High

@@ -203,3 +203,16 @@ def test_configured_netlists_read_as_extracted(build):
     proc, text = generate(build)
     assert proc.returncode == 0, proc.stderr
     assert cells(spec_line(text, "vneg_rejection"))[6] == "extracted"
+
+
+def test_sample_case_in_words():
+    """A sample row's case ends in "sample N", which stays one phrase."""
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    try:
+        import datasheet
+    finally:
+        sys.path.pop(0)
+    assert (datasheet.point("ss_cold power_down=0 ramp_us=20 vneg_first=0 sample 79")
+            == "ss_cold, start-up only, 20 us ramps, VDD first, sample 79")
+    assert (datasheet.point("ss_cold vneg=-1.2, 3sigma of 30 samples")
+            == "ss_cold, VNEG -1.2 V, 3 sigma of 30 samples")

@@ -179,7 +179,14 @@ def stretch_notes(report):
 def point(text):
     """signoff's worst case, such as 'ff_hot iload=0.0002 vneg=-1.8', in words."""
     case, _, statistic = text.partition(", ")
-    corner, *settings = case.split()
+    corner, *tokens = case.split()
+    # a sample row ends its case with "sample N", two tokens that stay together
+    settings = []
+    for token in tokens:
+        if settings and settings[-1] == "sample":
+            settings[-1] = f"sample {token}"
+        else:
+            settings.append(token)
     words = [corner]
     for setting in settings:
         key, _, value = setting.partition("=")
@@ -200,6 +207,8 @@ def point(text):
             words.append(f"{number:g} us ramps")
         elif key == "vneg_first":
             words.append("VNEG first" if number else "VDD first")
+        elif key == "power_down":
+            words.append("with power-down" if number else "start-up only")
         else:
             words.append(setting)
     if statistic:

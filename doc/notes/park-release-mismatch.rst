@@ -102,4 +102,17 @@ all met.
 The cost is n-well. The VDD logic row's n-well grew from 375 to 520 um2,
 which took the gate driver's VDD-to-VSUB capacitance from 180.3 to 198.9 fF,
 and the two long PMOS made the logic row the widest on the VDD side, so the
-cell is 25 um wider (doc/layout.rst).
+cell is 25 um wider (doc/layout.rst). In ``signoff run
+signoff/ebewellbias.toml`` substrate_current at ff_hot rose from 75.6 to
+80.3 nA (20 us ramps, VNEG first), while tt fell from 82.4 to 80.5 nA
+(1000 us ramps, VDD first, the VNEG sense's release). GATE's longer way into
+the deep n-well moved the 1 MHz cancellation at GATE: vneg_rejection at
+ss_cold, 200 uA, VNEG -1.2 V went from 52.9 to 67.3 dB and its worst is now
+55.2 dB at ff_hot, 200 uA, VNEG -1.8 V, with model_agreement at 0.84 dB.
+
+The same run read output_high at -473.2 mV (ff_hot, -20 C, 30 samples)
+against -476.6 mV before. With 300 samples at ff_hot (``signoff sim
+corners/crossings.toml dc --corner ff_hot --samples 300``) the two accuracy
+rows read -476.0 and -476.4 mV, against -476.2 and -476.5 mV before, so the
+change at 30 samples is the scatter of a 30-sample estimate rather than a
+shift of the output.
