@@ -102,7 +102,10 @@ all met.
 The cost is n-well. The VDD logic row's n-well grew from 375 to 520 um2,
 which took the gate driver's VDD-to-VSUB capacitance from 180.3 to 198.9 fF,
 and the two long PMOS made the logic row the widest on the VDD side, so the
-cell is 25 um wider (doc/layout.rst). In ``signoff run
+cell is 25 um wider (doc/layout.rst). layout/core.py places the cells at
+fixed x, and the wider gate driver first overlapped the pass device by 20 um
+in core.gds, which no check looked at since each cell is checked on its own;
+the pass device now stands at x = 652.5 um, 4.9 um clear. In ``signoff run
 signoff/ebewellbias.toml`` substrate_current at ff_hot rose from 75.6 to
 80.3 nA (20 us ramps, VNEG first), while tt fell from 82.4 to 80.5 nA
 (1000 us ramps, VDD first, the VNEG sense's release). GATE's longer way into

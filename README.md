@@ -94,7 +94,9 @@ sense's release; 67.2 nA there since the resizing), VDD rejection at
 sf_cold_low (24.8 dB, no load) and the start-up VOUT peak (up to 396.3 mV).
 Since the resizing the slow sweeps keep VOUT at or below 83.4 mV at every one
 of the 14 corners, and the park lets go at or below 1583.1 mV (mean + 3 sigma
-of 30 samples) at every one of them and at both ends of VNEG.
+of 30 samples) at every one of them and at both ends of VNEG (`signoff sim
+corners/crossings.toml` of the sweep, start-up, supply and release benches,
+every block extracted; doc/notes/park-release-mismatch.rst).
 
 ### Substrate current
 
