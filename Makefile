@@ -12,8 +12,11 @@ all: check
 gmid:
 	$(PYTHON) tools/gmid.py build --corners tt,ss_cold,ff_hot
 
-# drawn core: each leaf cell and the core into build/layout, picture in doc/plots
+# drawn core: each leaf cell, the bias block and the core into build/layout, picture in doc/plots
+LEAVES := divider error_amp bias gate_driver pass_device
+
 layout:
+	for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py || exit 1; done
 	$(PYTHON) layout/core.py
 
 # whole regulator on transistors at tt: ripple, start-up in both orders, stability

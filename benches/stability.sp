@@ -21,10 +21,11 @@ xpass VOUT GATE VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
 xdivider VREF TAP VOUT 0 VSUB divider
 xwells VDD 0 VNEG VSUB GATE VOUT wells
 
-* route estimates of the divider nets, as in spice/core.spice
-cwire_ref VREF 0 6f
-cwire_tap TAP 0 6f
-cwire_out VOUT 0 6f
+* the drawn core's routes on the loop's nets, from the core's extraction, which
+* the leaf cells here leave out (VSS and VSUB are both AC ground)
+cwire_tap TAP 0 14f
+cwire_iout IOUT 0 22f
+cwire_out VOUT 0 167f
 
 * DC closed through the inductor, AC driven through the capacitor
 lbreak TAP tap_in 1e9

@@ -6,14 +6,16 @@ the requirements and the plan. Each finding below came with a failing case
 worked through the plan; the plan was changed and no requirement was eased.
 A second pass over the plan and specification added cases R2-1 to R2-4, a
 review of the first cut on transistors added R3-1 to R3-7, and a review of
-the drawn core added R4-1 to R4-4, and a mismatch run R5-1. The last column
+the drawn core added R4-1 to R4-4, a mismatch run R5-1, and the wired core
+R5-2. The last column
 names the run that covers each finding and whether that run meets it today.
 Rows 1 to R2-4 give figures of the first cut from ``signoff run
 signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
-corners. Rows R3-1 to R5-1 give the run that made each figure and whether it
+corners. Rows R3-1 to R5-2 give the run that made each figure and whether it
 was the schematic or the extracted netlist. "Every block extracted" is
 ``signoff run signoff/ebewellbias.toml`` with bias, error_amp, gate_driver,
-pass_device and divider all drawn.
+pass_device and divider all drawn, since R5-2 with the core taken from its
+own extraction.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +245,8 @@ pass_device and divider all drawn.
        493.5 to 180.2 fF), tail units W=8 L=8 (error_amp 177.8 to 79.0 fF),
        the bias block drawn with its PMOS in two small wells (78.0 fF).
      - ``signoff extract signoff/ebewellbias_core.toml`` per block,
-       doc/layout.rst: 355.9 fF over every block against the 450 fF budget;
+       doc/layout.rst: 365.0 fF over every block and the core's routes
+       against the 450 fF budget;
        ``signoff run signoff/ebewellbias_core.toml`` passes with bias among
        the drawn cells.
    * - R4-4
@@ -269,3 +272,10 @@ pass_device and divider all drawn.
        (doc/notes/park-release-mismatch.rst).
      - park_release_vdd and startup_output rows, every block extracted: met,
        1522.7 mV at ss_cold.
+   * - R5-2
+     - The core's cells were placed without routes, so the core was never
+       matched or extracted whole.
+     - Medium
+     - Routes between shield lines, ports labelled (doc/layout.rst, Core).
+     - ebewellbias_core lvs, pex and core_vneg_rejection on the core's
+       extraction: met.

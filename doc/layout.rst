@@ -2,13 +2,17 @@ Layout
 ======
 
 Every analog block of the regulator (divider, error_amp, bias, gate_driver
-and pass_device) is drawn by ``layout/core.py`` with gdstk. We do not draw
-device interiors ourselves. The kit's own Magic generators draw every
+and pass_device) is drawn with gdstk by its own script in ``layout/``. We do
+not draw device interiors ourselves. The kit's own Magic generators draw every
 transistor, resistor and MIM capacitor, and our scripts place them, wire them
 on li1 to met4, add the wells and rings and label the ports. Each leaf cell
-is its own GDS with its ports labelled on metal in its top cell, and the core
-places the cells. Only the wells cell, which holds the vertical PNPs and the
-p-well's DC junction that no extraction gives, stays a netlist.
+is its own GDS with its ports labelled on metal in its top cell.
+``layout/core.py`` places the four cells of the core (divider, error_amp,
+gate_driver and pass_device), routes the nets between them and labels the
+core's ports, and the core is matched and extracted as one cell (see Core
+below). The bias block stays outside the core, as in ``spice/ebewellbias.spice``.
+Only the wells cell, which holds the vertical PNPs and the p-well's DC
+junction that no extraction gives, stays a netlist.
 
 VDD n-wells and the substrate
 -----------------------------
@@ -27,29 +31,32 @@ Block         VDD n-well       VDD to VSUB     What holds it
 bias          621 um2          78.0 fF         the PBIAS pair and cascode replicas
                                                (379 um2, 1.8 V) and the 5 V PMOS
                                                (242 um2)
-error_amp     444 um2          79.0 fF         four W=8 L=8 tail units in two small
+error_amp     444 um2          79.9 fF         four W=8 L=8 tail units in two small
                                                wells and the tail cascode
-gate_driver   1496 um2         198.9 fF        the driver and PBIAS5 row, the VDD
+gate_driver   1496 um2         199.3 fF        the driver and PBIAS5 row, the VDD
                                                logic row and the output pair
 pass_device   none             0
 divider       none             0
-total         2561 um2         355.9 fF        6400 um2 and about 900 fF before
+core routes   none             7.8 fF          the VDD route above the amplifier and
+                                               the VDD lines beside BIAS_OK
+total         2561 um2         365.0 fF        6400 um2 and about 900 fF before
 ============  ===============  ==============  =========================================
 
 The pair's own n-well (NWELL, 69.4 fF to VSUB) steps when the tail starts near
 the top of a fast VDD ramp. Cnwell, 10 x 10 um from VDD to NWELL, lifts it
 with the ramp beforehand (see Error amplifier).
 
-``make layout`` runs ``python3 layout/core.py`` in about 3 s and writes:
+``make layout`` runs each cell's script and then ``python3 layout/core.py``,
+in about 5 s, and writes:
 
-=================================  ==================================================
-File                               Contents
-=================================  ==================================================
-build/layout/devices/NAME.gds      every generated device, from one Magic run
-build/layout/CELL.gds              each drawn leaf cell with its devices
-build/layout/core.gds              the core placing the drawn cells
-doc/plots/core_layout.png          picture of the core
-=================================  ==================================================
+=====================================  ==================================================
+File                                   Contents
+=====================================  ==================================================
+build/layout/devices/CELL/NAME.gds     every generated device of a cell, from one Magic run
+build/layout/CELL.gds                  each drawn leaf cell with its devices
+build/layout/core.gds                  the core, its four cells placed and wired
+doc/plots/core_layout.png              picture of the core
+=====================================  ==================================================
 
 .. image:: plots/core_layout.png
 
@@ -59,13 +66,15 @@ output.
 Drawing a block
 ---------------
 
-A block is a module beside ``core.py`` with a ``DEVICES`` table and a
-``draw(devices)`` function, and it is added to ``BLOCKS`` and ``PLACEMENT`` in
-``core.py``. ``core.py`` collects every block's ``DEVICES`` into one run of
-``devices.generate``, calls each ``draw`` with the cells that came back and
-writes the result. Device cell names must be unique over the whole core, so we
-prefix them with the block's name (``divider_units``). ``layout/divider.py`` is
-the example to copy.
+A block is a script beside ``core.py`` with a ``DEVICES`` table, a
+``draw(devices)`` function and a main that calls ``devices.build``, which
+generates the devices in one batch run of Magic, draws the cell and writes
+``build/layout/NAME.gds``. ``LEAVES`` in the Makefile lists the scripts that
+``make layout`` runs. The core reads the cells back from their GDS and never
+imports a cell's script. Device cell names must be unique over the whole
+core, since core.gds holds every cell's devices, so we prefix them with the
+block's name (``divider_units``). ``layout/divider.py`` is the example to
+copy.
 
 The shared helpers are in ``layout/devices.py``. Coordinates are in um and are
 snapped to the 5 nm grid. A box is ``(x0, y0, x1, y1)``.
@@ -75,6 +84,7 @@ Function                                              Use
 ====================================================  ===========================================================
 ``generate(devices, folder)``                         ``devices`` maps a cell name to ``(generator, parameters)``,
                                                       and one batch Magic run returns gdstk cells by name
+``build(name, devices, draw)``                        generate a leaf's devices, draw it and write its GDS
 ``res_high_po(width)``                                generator name of a res_high_po of that width
 ``shapes(cell, layer)``                               boxes of a generated device's shapes on one layer, to find
                                                       its terminals
@@ -83,6 +93,7 @@ Function                                              Use
 ``stack(cell, box, bottom, top)``                     metal on every level from ``bottom`` to ``top`` (li1, met1,
                                                       met2, met3, met4) over the box, with mcon and via arrays
 ``label(cell, text, layer, x, y)``                    port label on li1 to met4
+``ring_pin(cell, net, ring_side, x, edge)``           a ring's net out to a cell edge on met2, labelled there
 ``tap_ring(cell, box, kind)``                         contacted n (``"n"``) or p (``"p"``) tap ring with li1 and
                                                       met1 over it
 ``isolation(cell, inner, fill, margin)``              deep n-well, n-well ring with its n-tap and the substrate
@@ -188,8 +199,10 @@ Magic attaches a label to the shape under its origin on the label's layer.
 Metal      Label layer  Used for
 =========  ===========  =========================================
 li1        67/5         device bodies on generator guard rings
-met1       68/5         device terminals, the VDD, VSS, NWELL and VSUB rings
-met2       69/5         GATE of the gate driver
+met1       68/5         device terminals, the NWELL and VSUB rings, the bias
+                        block's VDD and VSS
+met2       69/5         GATE of the gate driver, the VDD and VSS pins at the core
+                        cells' edges, the bias block's signal ports
 met3       70/5         the other signal ports of the drawn cells
 met4       71/5         MIM plates
 =========  ===========  =========================================
@@ -219,15 +232,13 @@ Port       Metal  Place (cell origin at the lower left)
 VREF       met3   top edge, x = 9.08 um
 TAP        met3   bottom edge, x = 45.71 um
 VOUT       met3   bottom edge, x = 12.41 um
-VSS        met1   n-tap ring
+VSS        met2   bottom edge, x = 29.06 um, down from the n-tap ring
 VSUB       met1   p-tap ring
 =========  =====  ======================================================
 
 The cell is 58.12 x 55.41 um (3220 um2, ``divider.area_um2``). Its extracted
 netlist carries 3.2 fF on TAP, 2.2 fF on VREF and 2.7 fF on VOUT, 400 fF of
-wiring in all, most of it the deep n-well from VSS to VSUB. The routes between
-the core's cells keep their estimates (6 fF on each divider net) in
-``spice/core.spice``.
+wiring in all, most of it the deep n-well from VSS to VSUB.
 
 Error amplifier
 ---------------
@@ -297,7 +308,7 @@ would not help the match that matters either, which is the tail against the
 bias cell's PBIAS device in another cell. ``TAIL_DUMMIES`` puts them back at
 the right end of each row. The units were W=16 L=16 until the VDD n-wells were
 halved. At W=8 L=8 the two tail wells hold 444 um2 (1342 um2 before) and
-VDD has 79.0 fF to VSUB (177.8 fF before). The unit in the bias block went to
+VDD has 79.9 fF to VSUB (177.8 fF before), with its pin. The unit in the bias block went to
 W=8 L=8 at the same time, so the ratio still rests on identical devices.
 With the smaller rows the tail cascode and its PCAS landing reach further
 down than the row's own gates, so the upper ring is placed for the deeper of
@@ -355,13 +366,14 @@ against a schematic of the same sizes.
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
-TAP        met3   left edge, y = 46.71 um
+TAP        met3   left edge, y = 46.49 um
 PCAS       met3   top edge, x = 45.58 um
 PBIAS      met3   top edge, x = 44.48 um
 IOUT       met3   bottom edge, x = 30.17 um
-NCAS       met3   bottom edge, x = 32.10 um
-VDD        met1   the upper tail well's n-tap ring
-VSS        met1   the deep n-well's n-tap ring
+NCAS       met3   bottom edge, x = 32.09 um
+VDD        met2   top edge, x = 46.58 um, up from the tail's ring
+VSS        met2   bottom edge, x = 21.53 um, down from the deep n-well's n-tap
+                  ring
 NWELL      met1   the pair's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
@@ -401,8 +413,8 @@ Net                     To VSUB    Where it comes from
 ======================  =========  ==============================================
 VSS                     225.0 fF   the deep n-well, its n-well ring and the VSS
                                    n-well of the resistor
-VDD                     79.0 fF    the two tail n-wells, the rings' and the bottom
-                                   plate's fringe
+VDD                     79.9 fF    the two tail n-wells, the rings' and the bottom
+                                   plate's fringe, the pin
 NWELL                   69.1 fF    the pair's n-well
 pbias_filtered          5.47 fF    mostly the top plate (notes/ccas-substrate.rst)
 PBIAS                   1.22 fF
@@ -422,7 +434,7 @@ areas out of its capacitance:
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
 NWELL n-well to VSUB   601 um2     109 um      69.1 fF
-VDD n-wells to VSUB    444 um2     about 90 um 79.0 fF, 243 um2 upper and 202 um2
+VDD n-wells to VSUB    444 um2     about 90 um 79.9 fF, 243 um2 upper and 202 um2
                                                lower
 VSS n-well to VSUB     911 um2     not taken   225.0 fF from VSS for these two and
 deep n-well to VSUB    856 um2     119 um      the deep n-well's n-well ring
@@ -509,8 +521,9 @@ VSS        met1   the deep n-well's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 161.38 x 92.48 um (14924 um2, ``bias.area_um2``), and the core
-places it between the error amplifier and the gate driver. The row of
+The cell is 161.38 x 92.48 um (14924 um2, ``bias.area_um2``). It is not
+part of the core, and its routes to the core's ports are estimates in
+``spice/ebewellbias.spice``. The row of
 seventeen units sets the width, so the deep n-well is larger than its
 contents need above the channel on the right. Its extracted netlist carries
 1719 fF of wiring in all, 1239 fF of it the deep n-well from VSS to VSUB.
@@ -623,7 +636,8 @@ PARK       met3   left edge, y = 24.04 um
 RUN        met3   left edge, y = 34.15 um
 BIAS_OK    met3   left edge, y = 35.15 um
 VOUT       met3   right edge, y = 5.53 um, 2 um wide
-VSS        met1   the deep n-well's n-tap ring
+VSS        met2   bottom edge, x = 22.45 um, down from the deep n-well's n-tap
+                  ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
@@ -837,15 +851,17 @@ Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
 IOUT       met3   left edge, y = 10.12 um
 PBIAS5     met3   left edge, y = 27.87 um
-PCAS5      met3   left edge, y = 113.45 um
+PCAS5      met3   left edge, y = 114.25 um
 GATE       met2   right edge, y = 8.45 um
-BIAS_OK    met3   right edge, y = 121.45 um
-VNEG       met3   right edge, y = 123.05 um
-ICAS       met3   right edge, y = 125.45 um
-RUN        met3   right edge, y = 127.05 um
-PARK       met3   right edge, y = 128.65 um
-VDD        met1   the strap over the diode cascode's guard ring
-VSS        met1   the deep n-well's n-tap ring
+BIAS_OK    met3   right edge, y = 122.25 um, between VDD tracks
+VNEG       met3   right edge, y = 123.85 um
+ICAS       met3   right edge, y = 126.25 um
+RUN        met3   right edge, y = 127.85 um
+PARK       met3   right edge, y = 129.45 um, each of the three between VNEG
+                  tracks
+VDD        met2   left edge, y = 60.00 um, from the strap's climb
+VSS        met2   bottom edge, x = 203.92 um, down from the deep n-well's n-tap
+                  ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
@@ -918,7 +934,7 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    1496 um2    420 um      198.9 fF from VDD, with the VDD
+VDD n-wells to VSUB    1496 um2    420 um      199.3 fF from VDD, with the VDD
                                                wiring over the substrate
 deep n-well to VSUB    19007 um2   570 um      4006 fF from VSS for all three
 VSS n-well to VSUB     7017 um2    1378 um
@@ -930,7 +946,7 @@ The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 520 um2
 for the logic row and 77 um2 for the output pair. With a tap ring round each
 well and the driver cells at W=32 L=2 they were 2653, 1109 and 146 um2
 (3908 um2 and 493.5 fF), and 11725 um2 and 1461 fF in a single n-well before
-that. Of the 198.9 fF, 180 fF is the wells' own junction at 120 aF/um2. Most
+that. Of the 199.3 fF, 180 fF is the wells' own junction at 120 aF/um2. Most
 of the rest is the fringe of the guard rings' li1 along the wells' edges,
 which lies 0.39 um inside them. A lone W=8 L=2 PMOS from the generator,
 extracted in Magic, has 6.59 fF from its ring to VSUB against 5.83 fF for its
@@ -982,6 +998,95 @@ The worst was 47.8 deg (ss_cold, 200 uA) with the W=32 L=2 cells. We take the
 gain to come from IOUT, whose gate capacitance the shorter cells cut to a
 quarter.
 
+Core
+----
+
+``layout/core.py`` reads the four cells back from their GDS and places them
+side by side over a 5 um routing channel, the divider, the error amplifier,
+the gate driver and the pass device, with 6, 6 and 10 um between them. The
+cells' bottom edges lie on one line, so one met1 bar along their outer p-tap
+rings joins VSUB, and each cell's VSS pin comes down onto a VSS met2 floor
+that fills the channel. The core is 520.46 x 137.57 um (71602 um2,
+``core.area_um2``). It is matched against ``spice/core.spice`` and extracted
+as one cell, and the whole regulator takes it from that extraction.
+
+=========  ==================================================================
+Net        Route
+=========  ==================================================================
+TAP        divider's bottom edge, the channel's upper track, then up the first
+           gap to the amplifier's left edge, on met3
+IOUT       amplifier's bottom edge, the upper track, then up the second gap
+           to the driver's left edge, on met3
+VOUT       divider's bottom edge, the channel's lower track (1 um wide) to the
+           pass device's right edge, on met3
+VDD        amplifier's top edge to the driver's left edge, on met2 above the
+           amplifier
+GATE       the driver's met2 line with its VNEG shields across the third gap,
+           then met3 down to the pass device over a VNEG met2 plate that
+           continues the pass device's own
+ICAS,      down the third gap from the driver's channel to the pass device's
+PARK, RUN, left edge, as met2 lines 0.4 um wide at a 0.8 um pitch, VNEG
+BIAS_OK,   between ICAS, RUN and PARK and VDD either side of BIAS_OK as in the
+VNEG       driver's channel, over a VSS met1 floor
+=========  ==================================================================
+
+Every route in the channel and in the first two gaps runs between VSS met3
+lines on vias to the floor, and each entry into the pass device has a line
+of its shield net beside it. Magic books most of a long line's fringe to the
+substrate unless neighbours on its own metal take it (notes/core-routes.rst).
+
+=========  =====  ==============================================================
+Port       Metal  Place (core origin at the lower left)
+=========  =====  ==============================================================
+VREF       met3   above the divider, x = 9.08 um
+PBIAS      met3   above the amplifier, x = 108.60 um
+PCAS       met3   above the amplifier, x = 109.70 um
+NCAS       met3   on the amplifier's NCAS pin at its bottom edge, x = 96.22 um
+PBIAS5     met3   left of the driver, y = 32.87 um
+PCAS5      met3   left of the driver, y = 119.25 um
+VDD        met2   the route above the amplifier
+VSS        met2   the channel's floor
+VSUB       met1   the bar along the cells' bottom rings
+VNEG       met3   the bundle's VNEG entry into the pass device
+GATE       met3   GATE's drop to the pass device
+VOUT       met3   the climb to the pass device's right edge
+=========  =====  ==============================================================
+
+These are the routes' shares, from ``signoff run
+signoff/ebewellbias_core.toml --only drc,lvs,pex`` (extracted), the core's
+extraction against the sum of its cells' own:
+
+=========  =======  =======  ===================================================
+Net        Core     Cells    What the routes add
+=========  =======  =======  ===================================================
+GATE       60.0 fF  58.2 fF  1.4 fF to VNEG, 0.3 fF to VSUB and VSS
+TAP        38.8 fF  24.5 fF  13.5 fF to VSS, 0.8 fF to VSUB
+IOUT       50.3 fF  28.6 fF  21.2 fF to VSS, 0.5 fF to VSUB
+VOUT       240 fF   73 fF    166 fF to VSS, 0.5 fF to VSUB
+ICAS       222 fF   190 fF   18 fF to VNEG, 14 fF to VSS, none to VSUB
+RUN        205 fF   178 fF   15 fF to VNEG, 12 fF to VSS, 0.1 fF to VSUB
+PARK       206 fF   175 fF   17 fF to VNEG, 13 fF to VSS, 0.1 fF to VSUB
+BIAS_OK    177 fF   151 fF   11 fF to VSS, 0.2 fF to VDD, 0.04 fF to VSUB
+=========  =======  =======  ===================================================
+
+GATE's share outside VNEG grows by 0.3 fF, far below the 8 fF of quiet
+wiring that xmirror_switch was sized against. The VDD route and the VDD lines
+beside BIAS_OK add 7.8 fF from VDD to VSUB, and the bundle 2.7 fF from VNEG
+to VSUB. The stability bench and the model's cut bench, which build the loop
+from the cells, carry the routes on TAP, IOUT and VOUT as capacitors of
+these sizes.
+
+``signoff run signoff/ebewellbias_core.toml`` runs core_vneg_rejection on the
+core's extraction at 200 uA:
+
+=======  ==========  ==========
+Corner   -1.2 V      -1.8 V
+=======  ==========  ==========
+tt       60.01 dB    55.99 dB
+ss_cold  70.81 dB    65.71 dB
+ff_hot   58.98 dB    55.27 dB
+=======  ==========  ==========
+
 Checking a cell
 ---------------
 
@@ -1004,7 +1109,8 @@ configuration. These are the times on this machine:
 ====================================================  ==========
 Run                                                   Time
 ====================================================  ==========
-``make layout``, all five cells                       3 s
+``make layout``, all five cells and the core          5 s
+``signoff extract CONFIG core``, with its four cells  4.8 s
 ``signoff extract CONFIG divider``                    1.2 s
 ``signoff extract CONFIG error_amp``                  1.5 s
 ``signoff extract CONFIG pass_device``                1.5 s

@@ -187,9 +187,10 @@ ff_hot   56.6 dB          55.0 dB
 The 58 dB target is now met at ss_cold and missed by up to 3.1 dB at tt and
 ff_hot with VNEG -1.8 V.
 
-On the extracted core GATE has 5.6 fF to nets other than VNEG in the gate
-driver and 0.4 fF in the pass device, against the 8 fF assumed above, and
-``signoff run signoff/ebewellbias_core.toml`` gives 52.0 dB worst for
-core_vneg_rejection (ff_hot, 200 uA, VNEG -1.8 V) and 60.7 dB best,
-extracted.
+On the wired core GATE has 6.0 fF to nets other than VNEG in the gate
+driver, 0.6 fF in the pass device beside its drain and 0.3 fF on the route
+between them, against the 8 fF assumed above, and ``signoff run
+signoff/ebewellbias_core.toml`` gives 55.3 dB worst for core_vneg_rejection
+(ff_hot, 200 uA, VNEG -1.8 V) and 70.8 dB best (ss_cold, VNEG -1.2 V), on
+the core's own extraction.
 

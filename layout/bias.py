@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from devices import (IMPLANT_MARGIN, TAP_WIDTH, bounds, centre, distance, finish, grow,
+from devices import (IMPLANT_MARGIN, TAP_WIDTH, bounds, build, centre, distance, finish, grow,
                      isolation, label, placed, rect, res_high_po, shapes, side, snap, square, stack,
                      tap_ring, tap_strip, tie, Unit)
 
@@ -466,3 +466,7 @@ def draw(devices):
     for net, box in (("VDD", low_tap), ("VSS", side(ntap, "left")), ("VSUB", side(outer, "left"))):
         label(cell, net, "met1", box[0] + 0.3, centre(box)[1])
     return finish(cell, PORTS, outline)
+
+
+if __name__ == "__main__":
+    build("bias", DEVICES, draw)

@@ -150,6 +150,14 @@ def write(path, cell):
     library.write_gds(str(path))
 
 
+def build(name, devices, draw, folder="build/layout"):
+    """Generate a leaf cell's devices, draw it and write folder/NAME.gds."""
+    folder = Path(folder)
+    cell = draw(generate(devices, folder / "devices" / name))
+    write(folder / f"{name}.gds", cell)
+    return cell
+
+
 # drawing
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -190,6 +198,18 @@ def stack(cell, box, bottom, top):
     for metal in levels[:-1]:
         layer, size, spacing, below, above = CUTS[metal]
         cuts(cell, layer, box, size, spacing, max(below, above))
+
+
+def ring_pin(cell, net, ring_side, x, edge):
+    """A tap ring's net out to a horizontal cell edge at x on met2, labelled at the edge.
+
+    ring_side is the ring's met1 side that faces the edge, and edge the edge's y.
+    """
+    x0, y0, x1, y1 = ring_side
+    stack(cell, (x - LANDING, y0, x + LANDING, y1), "met1", "met2")
+    rect(cell, "met2", x - LANDING / 2, min(y0, edge), x + LANDING / 2, max(y1, edge))
+    inward = LANDING / 2 if edge < y0 else -LANDING / 2
+    label(cell, net, "met2", x, edge + inward)
 
 
 def label(cell, text, layer, x, y):

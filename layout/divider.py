@@ -2,8 +2,8 @@
 
 import gdstk
 
-from devices import (TAP_WIDTH, finish, grow, isolation, label, rect, res_high_po, shapes, snap,
-                     stack)
+from devices import (TAP_WIDTH, build, centre, finish, grow, isolation, label, rect, res_high_po,
+                     ring_pin, shapes, side, snap, stack)
 
 UNIT_WIDTH = 2.85
 UNIT_LENGTH = 42.6
@@ -96,8 +96,8 @@ def draw(devices):
     # series links and TAP on met2 tracks over the pads
     for end in ("top", "bottom"):
         nets = {}
-        for (position, side), net in ends.items():
-            if side == end and net != "VSS":
+        for (position, which), net in ends.items():
+            if which == end and net != "VSS":
                 nets.setdefault(net, []).append(centres[position])
         spans = [(min(xs), max(xs), net) for net, xs in nets.items() if len(xs) > 1]
         assigned = tracks(spans)
@@ -107,8 +107,8 @@ def draw(devices):
         if width < 0.32:
             raise RuntimeError(f"{len(assigned)} met2 tracks do not fit over the {end} pads")
         for index, track in enumerate(assigned):
-            centre = y0 + (index + 0.5) * pitch
-            bottom, top = centre - width / 2, centre + width / 2
+            middle = y0 + (index + 0.5) * pitch
+            bottom, top = middle - width / 2, middle + width / 2
             for left, right, net in track:
                 rect(cell, "met2", left - VIA_REACH, bottom, right + VIA_REACH, top)
                 for x in nets[net]:
@@ -152,9 +152,14 @@ def draw(devices):
             label(cell, net, "met3", x, edge + STUB_WIDTH / 2)
         stack(cell, landing, "met1", "met3")
 
-    # ring labels on met1, left side
+    # VSS out to the bottom edge, VSUB labelled on its ring
     ntap, ptap = rings["ntap"], rings["ptap"]
-    label(cell, "VSS", "met1", ntap[0] + 0.3, ntap[1] + 0.6 * (ntap[3] - ntap[1]))
+    edge = side(ntap, "bottom")
+    ring_pin(cell, "VSS", edge, centre(edge)[0], outline[1])
     label(cell, "VSUB", "met1", ptap[0] + 0.3, ptap[1] + 0.4 * (ptap[3] - ptap[1]))
 
     return finish(cell, PORTS, outline)
+
+
+if __name__ == "__main__":
+    build("divider", DEVICES, draw)

@@ -5,10 +5,10 @@ import math
 import gdstk
 
 from devices import (IMPLANT_MARGIN, LANDING, PAD_WIDTH, RING_GAP, TAP_WIDTH, TRACK, UNIT_SPACE,
-                     Block, bounds, centre, common_centroid, connect, distance, finish, gate_pad,
-                     grow, interleave, isolation, label, placed, rect, res_high_po, ring_around,
-                     row, shapes, shifted, side, snap, square, stack, tap_ring, tap_strip, tie,
-                     tie_gate, track, Unit)
+                     Block, bounds, build, centre, common_centroid, connect, distance, finish,
+                     gate_pad, grow, interleave, isolation, label, placed, rect, res_high_po,
+                     ring_around, ring_pin, row, shapes, shifted, side, snap, square, stack,
+                     tap_ring, tap_strip, tie, tie_gate, track, Unit)
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -546,10 +546,19 @@ def draw(devices):
         rect(cell, "met3", x - STUB / 2, outline[1], x + STUB / 2, box[3])
         label(cell, net, "met3", x, outline[1] + STUB / 2)
 
+    # VDD up from the tail's ring beside the PCAS stub, VSS down from the deep n-well's ring
+    top = side(tail.boxes["ring"], "top")
+    ring_pin(cell, "VDD", top, centre(tail.boxes["PCAS"])[0] + STUB / 2 + LANDING, outline[3])
+    bottom = side(ntap, "bottom")
+    ring_pin(cell, "VSS", bottom, centre(bottom)[0], outline[1])
+
     # ring labels on met1, near each ring's lower left corner
-    for net, ring in (("VDD", tail.boxes["ring"]), ("VSS", ntap),
-                      ("NWELL", pair.boxes["ring"]), ("VSUB", outer)):
+    for net, ring in (("NWELL", pair.boxes["ring"]), ("VSUB", outer)):
         box = side(ring, "left")
         label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
     return finish(cell, PORTS, outline)
+
+
+if __name__ == "__main__":
+    build("error_amp", DEVICES, draw)

@@ -2,10 +2,10 @@
 
 import gdstk
 
-from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LAYERS, LICON, METALS, NWELL_INSIDE,
-                     NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, bounds, centre, cuts, distance,
-                     finish, grow, label, move, rect, res_high_po, ring, shapes, side, snap, square,
-                     stack, tap_ring, tap_strip)
+from devices import (CUTS, DNWELL_MARGIN, IMPLANT_MARGIN, LANDING, LAYERS, LICON, METALS,
+                     NWELL_INSIDE, NWELL_OUTSIDE, SUBSTRATE_GAP, TAP_WIDTH, bounds, build, centre,
+                     cuts, distance, finish, grow, label, move, rect, res_high_po, ring, ring_pin,
+                     shapes, side, snap, square, stack, tap_ring, tap_strip)
 
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -201,6 +201,9 @@ TRACK_END = 0.4
 JUNCTION = 0.38
 SPACING = {"met2": 0.14, "met4": 0.3}
 WIDE_SPACE = 0.3
+
+# height of the VDD pin on the left edge
+VDD_PIN = 60.0
 
 
 # drawing helpers
@@ -771,13 +774,13 @@ def vdd_region(devices):
 
     # the strap climbs past the logic row, and VDD leaves it for the channel on met4
     x, y = centre(strap)[0], logic_well[3] + WIDE_PAD / 2
-    rect(cell, "met1", strap[0], strap[1], strap[2], y)
+    climb = rect(cell, "met1", strap[0], strap[1], strap[2], y)
     rect(cell, "met1", min(strap[0], tie[0]), tie[1], max(strap[2], tie[2]), tie[3])
     via(cell, x, y, "met1", "met4")
     block.pins.append(("VDD", x, y, "met4"))
 
     block.logic_boxes = logic_boxes
-    boxes.update({"strap": strap, "logic_well": logic_well, "band": band,
+    boxes.update({"strap": strap, "climb": climb, "logic_well": logic_well, "band": band,
                   "wells": bounds([rows_well, output_well, logic_well])})
     return block
 
@@ -1255,11 +1258,26 @@ def draw(devices):
                  rings["ntap"], [wells.boxes["rz"], wells.boxes["sink_resistors"],
                                  wells.boxes["sink_ref_climb"], spine])
 
-    # ring labels on met1, near each ring's lower left corner
-    strap = vdd.boxes["strap"]
-    label(cell, "VDD", "met1", centre(strap)[0], strap[1] + 2 * TAP_WIDTH)
-    for net, ring in (("VSS", rings["ntap"]), ("VSUB", outer)):
-        box = side(ring, "left")
-        label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
+    # VDD from the strap out to the left edge, where the core's route arrives above the
+    # error amplifier
+    climb = vdd.boxes["climb"]
+    y = outline[1] + VDD_PIN
+    if not climb[1] + LANDING < y < climb[3] - LANDING:
+        raise RuntimeError("the VDD pin is off the strap's climb")
+    pad = (climb[2] - 2 * LANDING, y - LANDING / 2, climb[2], y + LANDING / 2)
+    rect(cell, "met1", *pad)
+    stack(cell, pad, "met1", "met2")
+    rect(cell, "met2", outline[0], pad[1], pad[2], pad[3])
+    label(cell, "VDD", "met2", outline[0] + LANDING / 2, y)
+
+    # VSS down to the bottom edge, VSUB labelled on its ring
+    bottom = side(rings["ntap"], "bottom")
+    ring_pin(cell, "VSS", bottom, centre(bottom)[0], outline[1])
+    box = side(outer, "left")
+    label(cell, "VSUB", "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
     return finish(cell, PORTS, outline)
+
+
+if __name__ == "__main__":
+    build("gate_driver", DEVICES, draw)

@@ -4,9 +4,9 @@ import math
 
 import gdstk
 
-from devices import (TAP_WIDTH, Block, bounds, centre, finish, grow, isolation, label, placed, rect,
-                     res_high_po, ring_around, row, shapes, shifted, side, snap, square, stack, tie,
-                     Unit)
+from devices import (TAP_WIDTH, Block, bounds, build, centre, finish, grow, isolation, label, placed,
+                     rect, res_high_po, ring_around, ring_pin, row, shapes, shifted, side, snap,
+                     square, stack, tie, Unit)
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -425,9 +425,14 @@ def draw(devices):
     rect(cell, "met3", outline[0], vneg[1], vneg[2], vneg[3])
     label(cell, "VNEG", "met3", outline[0] + LANDING / 2, centre(vneg)[1])
 
-    # ring labels on met1
-    for net, ring in (("VSS", ntap), ("VSUB", wells["ptap"])):
-        box = side(ring, "left")
-        label(cell, net, "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
+    # VSS out to the bottom edge, VSUB labelled on its ring
+    bottom = side(ntap, "bottom")
+    ring_pin(cell, "VSS", bottom, centre(bottom)[0], outline[1])
+    box = side(wells["ptap"], "left")
+    label(cell, "VSUB", "met1", centre(box)[0], box[1] + 2 * TAP_WIDTH)
 
     return finish(cell, PORTS, outline)
+
+
+if __name__ == "__main__":
+    build("pass_device", DEVICES, draw)

@@ -70,12 +70,24 @@ def printed(output, names, deck):
 
 
 def write_point(folder, iload, extra=""):
+    netlist = environment("SIGNOFF_NETLIST")
     with open(os.path.join(folder, "point.spice"), "w") as f:
         f.write(f'.include "{environment("SIGNOFF_HEADER")}"\n')
-        f.write(f'.include "{environment("SIGNOFF_NETLIST")}"\n')
-        f.write(f'.include "{os.path.join(ROOT, "spice", "core.spice")}"\n')
+        f.write(f'.include "{netlist}"\n')
+        if not defines(netlist, "core"):
+            f.write(f'.include "{os.path.join(ROOT, "spice", "core.spice")}"\n')
         f.write(f'.include "{os.path.join(ROOT, "spice", "ebewellbias.spice")}"\n')
         f.write(f".param iload={iload:g}\n{extra}")
+
+
+def defines(path, cell):
+    """Whether a netlist holds a subcircuit of this name, as signoff's does for a drawn core."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as error:
+        raise BenchError(f"{path} can't be read: {error}")
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE) is not None
 
 
 SCHEMATICS = ("bias", "error_amp", "gate_driver", "pass_device", "divider", "wells")
@@ -176,8 +188,17 @@ def device_nets(path):
             elif inside and words and words[0] == ".ends":
                 break
             elif inside and words and words[0] == hierarchy[-1]:
-                return {words[1], words[3]}
+                return {inner_net(words[1]), inner_net(words[3])}
     raise BenchError(f"no device {hierarchy[-1]} in the cell {cell}")
+
+
+def inner_net(net):
+    """A net by its name in its own cell; a flat extraction of the core prefixes it with
+    the cell's instance (xdriver_novdd)."""
+    for instance in instances():
+        if net.startswith(instance + "_"):
+            return net[len(instance) + 1:]
+    return net
 
 
 def check_noise(folder, densities, p):

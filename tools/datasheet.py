@@ -494,7 +494,7 @@ def gds_box(path):
 
 def areas(config, core_report, core_run, layout_folder, layout_label):
     lines = []
-    for cell in config["drawn"] + ["core"]:
+    for cell in dict.fromkeys(config["drawn"] + ["core"]):
         key = f"{cell}.area_um2"
         if key in core_report["figures"]:
             area = finite(core_report["figures"][key], f"{core_report['path']}: figure {key}")

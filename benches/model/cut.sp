@@ -15,10 +15,9 @@ xpass VOUT_P GATE VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
 xdivider VREF TAP VOUT_D 0 VSUB divider
 xwells VDD 0 VNEG VSUB GATE VOUT_P wells
 
-* route estimates of the divider nets, as in spice/core.spice
-cwire_ref VREF 0 6f
-cwire_tap TAP 0 6f
-cwire_out VOUT_D 0 6f
+* the drawn core's route on TAP, from the core's extraction, which the leaf
+* cells here leave out; the other routes end on held nodes
+cwire_tap TAP 0 14f
 
 vamp IOUT_A 0 dc {v_iout} ac 0
 vdrv IOUT_D 0 dc {v_iout} ac 0

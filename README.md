@@ -36,8 +36,10 @@ way has a short note in [doc/notes](doc/notes).
 ## Results
 
 Every analog block (bias, error_amp, gate_driver, pass_device, divider) is
-drawn, clean in Magic and KLayout DRC and in netgen LVS, and every row below
-runs on the extracted netlists of all five. The figures are from one `signoff
+drawn, and the core (error_amp, gate_driver, pass_device and divider with
+the routes between them) is wired and matched as one cell. Each is clean in
+Magic and KLayout DRC and in netgen LVS, and every row below runs on the
+core's own extraction and the bias block's. The figures are from one `signoff
 run signoff/ebewellbias.toml` and one `signoff run
 signoff/ebewellbias_core.toml`, as `make check` runs them, worst case over the
 corners tt, ss_cold and ff_hot and every load, line and temperature point the
@@ -126,7 +128,7 @@ step and the model's plots):
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
 
-The core as drawn by `make layout` (697.4 x 132.6 um):
+The core as drawn by `make layout` (520.5 x 137.6 um):
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -175,7 +177,7 @@ before the rows on the park's release were added, and has not been run since.
 | measure/ | rejection, load-step and start-up measurements run after the decks |
 | signoff/ | the sign-off configurations (ebewellbias of kind models, ebewellbias_core of kind analog), the locked limits and the pending list |
 | corners/ | the crossing corners that `make corners` runs outside CI |
-| layout/ | gdstk scripts of the drawn core: core.py, one file a leaf cell, and devices.py with the kit's generators and the ring and via helpers |
+| layout/ | gdstk scripts: one file a leaf cell, core.py, which places and wires the core's four cells, and devices.py with the kit's generators and the ring and via helpers |
 | tools/ | the gm/ID table builder, the datasheet generator and its plots, and the corners report |
 | model/ | the Python model of the regulator, its parameter extraction and the model bench ([doc/model.rst](doc/model.rst)) |
 | tests/ | pytest cases; tests/cases holds the generated inputs and their generator, and tests/cases/datasheet a small hand-written sign-off run; tests/faults the planted layout and circuit faults |
