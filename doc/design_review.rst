@@ -177,7 +177,7 @@ own extraction.
        devices slowed the sense's regenerative edge
        (doc/notes/substrate-shields.rst).
      - ``startup`` (substrate_current) and ``undriven``
-       (undriven_substrate), every block extracted. Met: 80.5 and 59.3 nA
+       (undriven_substrate), every block extracted. Met: 91.2 and 61.1 nA
        (see R4-1 to R4-3).
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
@@ -218,13 +218,15 @@ own extraction.
        VNEG sense's release, now the largest single term, was slowed with a
        capacitor on REQ in a scratch copy: tt fell to 61 nA, ff_hot stayed
        at 75.6 nA, and it was not drawn (doc/notes/sense-release-edge.rst).
-     - ``startup`` and ``undriven``, every block extracted. Met: 80.5 nA
-       (tt, 1000 us, VDD first, at the sense's release; 80.3 nA at ff_hot)
-       and 59.3 nA against 100. At the crossings of ``make corners``, before
-       R5-1, at most 75.6 nA except 104.5 nA at fs_cold_low (1000 us, VDD
-       first), the same release edge, 67.2 nA there since; listed as
-       pending. The 80 nA design target is missed at tt and ff_hot by less
-       than 0.5 nA.
+     - ``startup`` and ``undriven``, every block extracted. Met: 91.2 nA
+       (tt, 1000 us, VDD first, at the sense's release; 87.7 nA at ff_hot)
+       and 61.1 nA against 100. The release's peak moves with the ripple's
+       phase, 71.5 to 96.1 nA at tt on the cells alone
+       (doc/notes/core-routes.rst). At the crossings of ``make corners``,
+       before R5-1, at most 75.6 nA except 104.5 nA at fs_cold_low (1000 us,
+       VDD first), the same release edge, 60.1 nA there on the wired core;
+       listed as pending. The 80 nA design target is missed at tt and
+       ff_hot.
    * - R4-2
      - The row's figure was a single simulator step: at ff_hot, 1000 us,
        VDD first, 208.4 nA was about 100 nA for 60 ps, some 6 aC, whose

@@ -1072,9 +1072,9 @@ BIAS_OK    177 fF   151 fF   11 fF to VSS, 0.2 fF to VDD, 0.04 fF to VSUB
 GATE's share outside VNEG grows by 0.3 fF, far below the 8 fF of quiet
 wiring that xmirror_switch was sized against. The VDD route and the VDD lines
 beside BIAS_OK add 7.8 fF from VDD to VSUB, and the bundle 2.7 fF from VNEG
-to VSUB. The stability bench and the model's cut bench, which build the loop
-from the cells, carry the routes on TAP, IOUT and VOUT as capacitors of
-these sizes.
+to VSUB. The stability bench, which builds the loop from the cells, carries the
+routes on TAP, IOUT and VOUT as capacitors of these sizes, and the model's
+cut bench carries those and the routes on ICAS and GATE.
 
 ``signoff run signoff/ebewellbias_core.toml`` runs core_vneg_rejection on the
 core's extraction at 200 uA:

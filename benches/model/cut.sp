@@ -15,9 +15,14 @@ xpass VOUT_P GATE VNEG 0 VSUB ICAS PARK RUN BIAS_OK pass_device
 xdivider VREF TAP VOUT_D 0 VSUB divider
 xwells VDD 0 VNEG VSUB GATE VOUT_P wells
 
-* the drawn core's route on TAP, from the core's extraction, which the leaf
-* cells here leave out; the other routes end on held nodes
+* the drawn core's routes, from the core's extraction, which the leaf cells
+* here leave out (VSS and VSUB are both AC ground); GATE's to VNEG is held
 cwire_tap TAP 0 14f
+cwire_iout IOUT_D 0 22f
+cwire_out VOUT_P 0 167f
+cwire_icas ICAS 0 14f
+cwire_icas_vneg ICAS VNEG 18f
+cwire_gate GATE 0 0.3f
 
 vamp IOUT_A 0 dc {v_iout} ac 0
 vdrv IOUT_D 0 dc {v_iout} ac 0

@@ -26,7 +26,9 @@ alone (ngspice on signoff's run.sp, every net with more than 0.3 fF to VSUB
 saved) with VNEG's ripple started at other phases: -20, 0, +20 and +40
 degrees gave 71.5, 80.2, 90.5 and 96.1 nA. The release is set by VNEG's
 ramp plus its ripple, and the ripple's slope at that moment sets how sharply
-sense_mid, REQ and headroom_mid fall. The wired core moves the moment, not
-the current the edge can carry, so the figure on any netlist is one sample
-of a spread that reaches at least 96 nA at tt. The rows' benches keep the
-ripple at zero phase, and no bench sweeps it.
+sense_mid, REQ and headroom_mid fall. On the wired core the release comes 60
+ns later, and 91.2 nA lies inside the spread that the phase alone gives on
+the cells, so we take the change to come from the moment of the release. The
+figure on any netlist is one sample of that spread, which reaches at least
+96 nA at tt. The rows' benches start the ripple at zero phase, and no bench
+sweeps it.

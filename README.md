@@ -58,26 +58,26 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 |---|---|---|---|
 | Output in regulation with ripple, tt | -530 to -470 mV | -496.8 mV | tt, 200 uA |
 | Output in regulation with ripple, every corner | -530 to -470 mV | -493.5 mV | ff_hot, 200 uA |
-| VNEG rejection at 1 MHz | at least 45 dB | 55.2 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.2 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.2 dB (missed) | ff_hot, 200 uA |
-| VDD rejection at 100 kHz | at least 26 dB | 28.1 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -473.2 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -473.6 mV as signoff judges it (the lowest of its 24 values is -519.5 mV, ss_cold, -20 C) | ff_hot, -20 C |
-| Phase margin, 0 to 200 uA | at least 45 deg | 54.6 deg | ss_cold, 200 uA |
-| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.1 mV | ff_hot |
-| Load step settling to 10 mV | at most 5 us | 3.44 us | ss_cold |
-| Substrate current, start-up and power-down, both orders | at most 100 nA | 80.5 nA | tt, 1000 us ramps, VDD first |
-| Start-up to 10 mV, both orders | at most 50 us | 25.3 us | ss_cold, 20 us ramps, VNEG first |
+| VNEG rejection at 1 MHz | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.3 dB (missed) | ff_hot, 200 uA |
+| VDD rejection at 100 kHz | at least 26 dB | 28.0 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -478.7 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -479.0 mV as signoff judges it (the lowest of its 24 values is -520.3 mV, ss_cold, -20 C) | ff_hot, -20 C |
+| Phase margin, 0 to 200 uA | at least 45 deg | 53.9 deg | ss_cold, 200 uA |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.2 mV | ff_hot |
+| Load step settling to 10 mV | at most 5 us | 3.43 us | ss_cold |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 91.2 nA | tt, 1000 us ramps, VDD first |
+| Start-up to 10 mV, both orders | at most 50 us | 25.2 us | ss_cold, 20 us ramps, VNEG first |
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.6 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 59.3 nA | ff_hot |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 61.1 nA | ff_hot |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.7 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.9 to 84.1 mV | ff_hot, ss_cold |
-| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.1 mV (missed) | ss_cold, 1000 us, VDD first |
-| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 28.8 to 75.6 mV | ff_hot, ss_cold |
-| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1522.7 mV | ss_cold, VNEG -1.2 V |
-| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -515.6 to -486.1 mV | ss_cold |
-| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -512.3 to -486.3 mV | ss_cold |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 49.2 to 84.8 mV | ff_hot, ss_cold |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.8 mV (missed) | ss_cold, 1000 us, VDD first |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 28.9 to 75.5 mV | ff_hot, ss_cold |
+| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.2 mV | ss_cold, VNEG -1.2 V |
+| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -513.6 to -486.7 mV | ss_cold |
+| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -513.6 to -493.6 mV | ss_cold |
 | Model rejection at 1 MHz against the transistors | at most 3 dB | 0.84 dB (model against extracted) | ss_cold |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
 
@@ -92,8 +92,9 @@ headroom comparator was resized, and has not been run since; the benches
 re-run at the crossings after that are listed in the pending list. In that
 run every row was met except three, which stand in the pending list: the
 substrate row at fs_cold_low (104.5 nA, 1000 us ramps, VDD first, the VNEG
-sense's release; 67.2 nA there since the resizing), VDD rejection at
-sf_cold_low (24.8 dB, no load) and the start-up VOUT peak (up to 396.3 mV).
+sense's release; 60.1 nA there on the wired core), VDD rejection at
+sf_cold_low (24.6 dB on the wired core, no load) and the start-up VOUT peak
+(up to 397.0 mV on the wired core).
 Since the resizing the slow sweeps keep VOUT at or below 83.4 mV at every one
 of the 14 corners, and the park lets go at or below 1583.1 mV (mean + 3 sigma
 of 30 samples) at every one of them and at both ends of VNEG (`signoff sim
@@ -112,13 +113,17 @@ current, but its raw peak is printed beside the figure as
 `substrate_sample_na`, which no row judges.
 
 On a 20 us ramp of 1.98 V every 100 fF from VDD to VSUB carries about 10 nA,
-so the VDD side is drawn for the least n-well its devices allow: 356 fF over
-every block in the extraction (bias 78, error_amp 79, gate_driver 199 fF)
-against about 900 fF before, and Cnwell lifts the pair's n-well with the ramp
-so that it no longer steps when the tail starts (doc/layout.rst). The worst
-figure, 80.5 nA at tt with 1000 us ramps and VDD first, is the VNEG sense's
-release while VNEG ramps (at VNEG -0.94 V), on top of the ripple
-(doc/notes/sense-release-edge.rst).
+so the VDD side is drawn for the least n-well its devices allow: 365 fF over
+every block in the extraction (bias 78, error_amp 80, gate_driver 199 fF and
+8 fF on the core's routes) against about 900 fF before, and Cnwell lifts the
+pair's n-well with the ramp so that it no longer steps when the tail starts
+(doc/layout.rst). The worst figure, 91.2 nA at tt with 1000 us ramps and VDD
+first, is the VNEG sense's release while VNEG ramps (at VNEG -0.94 V), on
+top of the ripple (doc/notes/sense-release-edge.rst). How sharp that release
+is depends on the phase of VNEG's ripple at that moment, which no bench
+sweeps. On the cells joined without routes, the same case read 71.5, 80.2,
+90.5 and 96.1 nA with the ripple started at -20, 0, +20 and +40 degrees
+(doc/notes/core-routes.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
