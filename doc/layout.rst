@@ -430,15 +430,15 @@ Like the divider, the cell carries its wells' junctions as capacitors. Once
 error_amp is simulated from its layout, ``spice/wells.spice`` must leave these
 areas out of its capacitance:
 
-=====================  ==========  ==========  ======================================
-Junction               Area        Edge        Extracted
-=====================  ==========  ==========  ======================================
-NWELL n-well to VSUB   601 um2     109 um      69.1 fF
-VDD n-wells to VSUB    444 um2     about 90 um 79.9 fF, 243 um2 upper and 202 um2
-                                               lower
-VSS n-well to VSUB     911 um2     not taken   225.0 fF from VSS for these two and
-deep n-well to VSUB    856 um2     119 um      the deep n-well's n-well ring
-=====================  ==========  ==========  ======================================
+=====================  ==========  ===========  ======================================
+Junction               Area        Edge         Extracted
+=====================  ==========  ===========  ======================================
+NWELL n-well to VSUB   601 um2     109 um       69.1 fF
+VDD n-wells to VSUB    444 um2     about 90 um  79.9 fF, 243 um2 upper and 202 um2
+                                                lower
+VSS n-well to VSUB     911 um2     not taken    225.0 fF from VSS for these two and
+deep n-well to VSUB    856 um2     119 um       the deep n-well's n-well ring
+=====================  ==========  ===========  ======================================
 
 Bias
 ----
@@ -1024,10 +1024,11 @@ VDD        amplifier's top edge to the driver's left edge, on met2 above the
 GATE       the driver's met2 line with its VNEG shields across the third gap,
            then met3 down to the pass device over a VNEG met2 plate that
            continues the pass device's own
-ICAS,      down the third gap from the driver's channel to the pass device's
-PARK, RUN, left edge, as met2 lines 0.4 um wide at a 0.8 um pitch, VNEG
-BIAS_OK,   between ICAS, RUN and PARK and VDD either side of BIAS_OK as in the
-VNEG       driver's channel, over a VSS met1 floor
+bundle     ICAS, PARK, RUN, BIAS_OK and VNEG down the third gap from the
+           driver's channel to the pass device's left edge, as met2 lines 0.4
+           um wide at a 0.8 um pitch, VNEG between ICAS, RUN and PARK and VDD
+           either side of BIAS_OK as in the driver's channel, over a VSS met1
+           floor
 =========  ==================================================================
 
 Every route in the channel and in the first two gaps runs between VSS met3

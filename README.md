@@ -78,8 +78,8 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.2 mV | ss_cold, VNEG -1.2 V |
 | Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -513.6 to -486.7 mV | ss_cold |
 | Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -513.6 to -493.6 mV | ss_cold |
-| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.84 dB (model against extracted) | ss_cold |
-| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
+| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.75 dB (model against extracted) | tt |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.6 uV (model; missed) | ff_hot, 200 uA |
 
 The one row still missed, the start-up VOUT peak (a project
 row), stands in [signoff/pending](signoff/pending) with its analysis; by that
