@@ -8,7 +8,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import LABELS, LANDING, LAYERS, label, rect, snap, square, stack, write  # noqa: E402
+from devices import (IMPLANT_MARGIN, LABELS, LANDING, LAYERS, TAP_WIDTH, label, rect,  # noqa: E402
+                     snap, square, stack, write)
 
 BUILD = Path("build/layout")
 PICTURE = Path("doc/plots/core_layout.png")
@@ -91,10 +92,6 @@ class Placed:
     @property
     def right(self):
         return snap(self.x + self.width)
-
-    @property
-    def top(self):
-        return snap(self.y + self.height)
 
     def port(self, net, metal):
         found, x, y = self.ports[net]
@@ -193,11 +190,11 @@ def driver_to_pass(cell, driver, passing):
         stack(cell, square(x, bottom, SIGNAL), "met2", "met3")
         if net != "VNEG":
             horizontal(cell, "met3", bottom, x, right)
-    first = snap(left + BUNDLE_MARGIN)
+    first = min(columns["VNEG"])
     y = entries["VNEG"]
     rect(cell, "met3", first - SIGNAL / 2, y - VNEG_BAND / 2, right, y + VNEG_BAND / 2)
     label(cell, "VNEG", "met3", first, y)
-    last = left + BUNDLE_MARGIN + (len(BUNDLE) - 1) * BUNDLE_PITCH + SIGNAL / 2
+    last = max(max(xs) for xs in columns.values()) + SIGNAL / 2
     if last > right - BUNDLE_MARGIN / 2:
         raise RuntimeError("the bundle runs into the pass device")
 
@@ -291,12 +288,13 @@ def draw():
     label(core, "VSS", "met2", LANDING, CHANNEL / 2)
 
     # VSUB along the outer rings' bottom sides and across the gaps
-    ring_y = CHANNEL + 0.425
-    rect(core, "met1", 0.125, ring_y - 0.3, passing.right - 0.125, ring_y + 0.3)
-    label(core, "VSUB", "met1", snap(divider.right + GAPS["divider"] / 2), ring_y)
+    tap_x = snap(divider.right + GAPS["divider"] / 2)
+    ring_y = CHANNEL + IMPLANT_MARGIN + TAP_WIDTH / 2
+    rect(core, "met1", IMPLANT_MARGIN, ring_y - TAP_WIDTH / 2, passing.right - IMPLANT_MARGIN,
+         ring_y + TAP_WIDTH / 2)
+    label(core, "VSUB", "met1", tap_x, ring_y)
 
     # TAP and IOUT along the upper track into the next cell's side pin
-    tap_x = snap(divider.right + GAPS["divider"] / 2)
     channel_route(core, divider.port("TAP", "met3"), tap_x, (amp.x, amp.port("TAP", "met3")[1]))
     iout_x = snap(amp.right + GAPS["error_amp"] / 2)
     channel_route(core, amp.port("IOUT", "met3"), iout_x,
