@@ -32,3 +32,10 @@ the cells, so we take the change to come from the moment of the release. The
 figure on any netlist is one sample of that spread, which reaches at least
 96 nA at tt. The rows' benches start the ripple at zero phase, and no bench
 sweeps it.
+
+The model's cut bench builds the loop from the cells, so it needs the routes
+as capacitors. With only TAP's there, model_agreement read 2.62 dB at
+ss_cold in the clean-clone ``.ci/run`` of the wired core (68.1 dB from the
+model against 70.7 dB extracted). With the routes on IOUT, VOUT, ICAS and
+GATE's quiet share added, ``signoff sim signoff/ebewellbias.toml model
+--corner ss_cold`` read 0.70 dB.

@@ -121,9 +121,10 @@ pair's n-well with the ramp so that it no longer steps when the tail starts
 first, is the VNEG sense's release while VNEG ramps (at VNEG -0.94 V), on
 top of the ripple (doc/notes/sense-release-edge.rst). How sharp that release
 is depends on the phase of VNEG's ripple at that moment, which no bench
-sweeps. On the cells joined without routes, the same case read 71.5, 80.2,
-90.5 and 96.1 nA with the ripple started at -20, 0, +20 and +40 degrees
-(doc/notes/core-routes.rst).
+sweeps. On the extracted cells joined without routes, the same case read
+71.5, 80.2, 90.5 and 96.1 nA with the ripple started at -20, 0, +20 and +40
+degrees (ngspice on signoff's start-up deck with the phase changed,
+doc/notes/core-routes.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
