@@ -75,11 +75,7 @@ def supply_window(t, vdd, vneg, vdd_edge, vneg_edge):
 def startup(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
     """Returns (settle in s, final output in V)."""
     t_on, t_off = supply_window(t, vdd, vneg, vdd_edge, vneg_edge)
-    final = waveform.interp(t, out, t_off)
-    if not final_min <= final <= final_max:
-        raise MeasureError(
-            f"final output {final * 1e3:.3f} mV at t_off = {t_off * 1e6:.3f} us is outside "
-            f"[{final_min * 1e3:g}, {final_max * 1e3:g}] mV: the regulator did not reach regulation")
+    final = regulated(t, out, t_off, "t_off", final_min, final_max)
 
     # An output already at its final value before the supplies are in range
     # does not follow them: it is stuck, and must not read as settled.
@@ -89,16 +85,30 @@ def startup(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
             f"output stays within {band * 1e3:g} mV of its final {final * 1e3:.3f} mV from the record's start "
             f"to t_on = {t_on * 1e6:.3f} us: it does not follow the supplies (stuck output?)")
 
+    return settle_time(t, out, t_on, t_off, final, band), final
+
+
+def regulated(t, out, at, name, final_min, final_max,
+              what="final output", why="the regulator did not reach regulation"):
+    """The output at time `at`, which must lie in [final_min, final_max]."""
+    value = waveform.interp(t, out, at)
+    if not final_min <= value <= final_max:
+        raise MeasureError(
+            f"{what} {value * 1e3:.3f} mV at {name} = {at * 1e6:.3f} us is outside "
+            f"[{final_min * 1e3:g}, {final_max * 1e3:g}] mV: {why}")
+    return value
+
+
+def settle_time(t, out, t_on, t_off, final, band):
+    """Time from t_on after which the output stays within band of final up to t_off."""
     ts, vs = waveform.section(t, out, t_on, t_off)
     last = waveform.last_time_outside(ts, vs - final, band)
-    settle = 0.0 if last is None else last - t_on
-    return settle, final
+    return 0.0 if last is None else last - t_on
 
 
-def parse_args(argv):
-    parser = waveform.table_parser(PROG, __doc__)
+def add_arguments(parser):
+    """The columns, range edges, band and final range that start-up and restart share."""
     parser.add_argument("--output", required=True, help="column of the regulator output")
-    parser.add_argument("--substrate", required=True, help="column of the substrate current, A")
     parser.add_argument("--vdd", required=True, help="column of the programmed VDD ramp")
     parser.add_argument("--vneg", required=True, help="column of the programmed VNEG ramp")
     parser.add_argument("--vdd-edge", type=float, default=1.62, help="VDD range edge, V (default 1.62)")
@@ -106,13 +116,22 @@ def parse_args(argv):
     parser.add_argument("--band", type=waveform.positive, default=0.010, help="settling band, V (default 0.010)")
     parser.add_argument("--final-min", type=float, default=-0.530, help="lowest final output, V (default -0.530)")
     parser.add_argument("--final-max", type=float, default=-0.470, help="highest final output, V (default -0.470)")
-    args = parser.parse_args(argv)
+
+
+def check_arguments(parser, args):
     for name in ("vdd_edge", "vneg_edge", "final_min", "final_max"):
         if not math.isfinite(getattr(args, name)):
             parser.error(f"--{name.replace('_', '-')} must be a finite number")
     if args.final_min >= args.final_max:
         parser.error(f"--final-min ({args.final_min}) must be below --final-max ({args.final_max})")
     return args
+
+
+def parse_args(argv):
+    parser = waveform.table_parser(PROG, __doc__)
+    add_arguments(parser)
+    parser.add_argument("--substrate", required=True, help="column of the substrate current, A")
+    return check_arguments(parser, parser.parse_args(argv))
 
 
 def main(argv=None):

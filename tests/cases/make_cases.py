@@ -239,6 +239,54 @@ def startup_cases():
     return cases
 
 
+def restart_table(vdd, vneg, out, t_end=300.0):
+    """A restart record from PWL points in us (volts)."""
+    waves = [[(x * US, v) for x, v in points] for points in (vdd, vneg, out)]
+    supply_corners = corners_of(waves[0], waves[1])
+    t = uneven_grid(t_end * US, 0.5 * US, corners=corners_of(*waves), repeats=supply_corners[1:-1])
+    return table(["time", "v(vdd_prog)", "v(vneg_prog)", "v(out)"], [t] + [pwl(points, t) for points in waves])
+
+
+# VNEG 0 -> -1.5 V over 0-20 us and held; VDD 0 -> 1.8 V over 30-50 us, down over
+# 100-120 us (below 1.62 V from 102 us), off to 170 us, back over 170-190 us
+# (1.62 V at 188 us), down for good over 260-280 us (t_off 260.011 us).
+RESTART_VDD = [(0, 0), (30, 0), (50, 1.8), (100, 1.8), (120, 0), (170, 0), (190, 1.8), (260, 1.8), (280, 0), (300, 0)]
+RESTART_VNEG = [(0, 0), (20, -1.5), (300, -1.5)]
+
+
+def restart_cases():
+    cases = {}
+    # Regulates at -500 mV from 55 us; after the drop it rises to +8 mV, falls to
+    # -560 mV at 195 us and is back at -500 mV at 205 us: within 10 mV from
+    # 195 + 10 * 5/6 = 203.333 us, so 15.333 us after t_on = 188 us; final -500 mV.
+    good = [(0, 0), (40, 0), (55, -0.5), (105, -0.5), (125, 0.008), (185, 0.008),
+            (195, -0.56), (205, -0.5), (265, -0.5), (280, 0), (300, 0)]
+    cases["rs_good.txt"] = restart_table(RESTART_VDD, RESTART_VNEG, good)
+    # VNEG rises to -1.0 V while VDD is off.
+    cases["rs_vneg_lost.txt"] = restart_table(
+        RESTART_VDD, [(0, 0), (20, -1.5), (140, -1.5), (145, -1.0), (150, -1.5), (300, -1.5)], good)
+    # VDD never drops.
+    cases["rs_no_drop.txt"] = restart_table(
+        [(0, 0), (30, 0), (50, 1.8), (260, 1.8), (280, 0), (300, 0)], RESTART_VNEG,
+        [(0, 0), (55, -0.5), (265, -0.5), (280, 0), (300, 0)])
+    # The output is still at 0 V when VDD drops: the regulator never started.
+    cases["rs_not_regulating.txt"] = restart_table(
+        RESTART_VDD, RESTART_VNEG, [(0, 0), (185, 0), (195, -0.5), (265, -0.5), (280, 0), (300, 0)])
+    # VDD stays off.
+    cases["rs_no_return.txt"] = restart_table(
+        [(0, 0), (30, 0), (50, 1.8), (100, 1.8), (120, 0), (300, 0)], RESTART_VNEG,
+        [(0, 0), (55, -0.5), (105, -0.5), (125, 0.008), (300, 0.008)])
+    # VDD comes back and stays to the record's end: no t_off.
+    cases["rs_no_powerdown.txt"] = restart_table(
+        [(0, 0), (30, 0), (50, 1.8), (100, 1.8), (120, 0), (170, 0), (190, 1.8), (300, 1.8)], RESTART_VNEG, good)
+    # The output after the restart settles at -300 mV.
+    cases["rs_wrong_final.txt"] = restart_table(
+        RESTART_VDD, RESTART_VNEG,
+        [(0, 0), (55, -0.5), (105, -0.5), (125, 0.008), (185, 0.008), (195, -0.3), (265, -0.3), (280, 0), (300, 0)])
+    cases.update(garble(cases["rs_good.txt"], "rs"))
+    return cases
+
+
 def substrate_table(points, t_end, step, resample=None):
     """A substrate-current record from PWL points in s and A, on ngspice-like or even time points."""
     corners = corners_of(points)
@@ -281,7 +329,7 @@ def substrate_cases():
 
 def all_cases():
     cases = {"empty.txt": ""}
-    for make in (rejection_cases, loadstep_cases, startup_cases, substrate_cases):
+    for make in (rejection_cases, loadstep_cases, startup_cases, restart_cases, substrate_cases):
         cases.update(make())
     return cases
 
