@@ -11,6 +11,7 @@ from devices import (IMPLANT_MARGIN, TAP_WIDTH, bounds, build, centre, distance,
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET5 = "sky130_fd_pr__pfet_g5v0d10v5"
+NFET5 = "sky130_fd_pr__nfet_g5v0d10v5"
 
 RESISTOR_WIDTH = 0.35
 
@@ -75,6 +76,7 @@ DEVICES = {
     "bias_pbias5_cas": (PFET5, {"w": 8, "l": 1, "guard": 0, "botc": 0}),
     "bias_pcas5_replica": (PFET5, {"w": 8, "l": 1, "nf": 4, "guard": 0, "botc": 0}),
     "bias_start_pull": (PFET5, {"w": 0.42, "l": 8, "guard": 0, "botc": 0}),
+    "bias_ncas_reset": (NFET5, {"w": 0.42, "l": 20, "guard": 0, "botc": 0}),
 }
 DEVICES.update({f"bias_r_{name}": (res_high_po(RESISTOR_WIDTH),
                                    {"w": RESISTOR_WIDTH, "l": length, "nx": len(units),
@@ -111,6 +113,11 @@ STUB = 0.8
 SMALL_PIN_DROP = 0.7
 # the pull-up's gate rises between the PCAS5 replica's pins
 PULL_PIN = 2.4
+# NCAS reset beside the source resistor: its gap from that array, between its two devices
+# diffusions (their hvntm 0.7 apart), and from its p-tap
+RESET_GAP = 3.0
+RESET_SPACE = 1.2
+RESET_TAP_GAP = 0.6
 
 # NMOS strips: track levels from the row's centre, and the level of single pins
 PBIAS_LEVEL = 3.0
@@ -253,9 +260,10 @@ def tap_ring_around(cell, inner, kind, gap):
 # resistors
 
 def resistor_band(cell, devices, router, x0, y0, external):
-    """Arrays stacked upwards from (x0, y0), left ends in line; returns the band's box."""
+    """Arrays stacked upwards from (x0, y0), left ends in line; returns the band's box and
+    each array's box."""
     y = y0
-    boxes = []
+    boxes = {}
     pool = {"left": 0, "right": 0}
     ends_at = []
     for name, (length, units) in RESISTORS.items():
@@ -266,7 +274,7 @@ def resistor_band(cell, devices, router, x0, y0, external):
         cell.add(reference)
         (bx0, by0), (bx1, by1) = reference.bounding_box()
         box = tuple(snap(v) for v in (bx0, by0, bx1, by1))
-        boxes.append(box)
+        boxes[name] = box
         pads = placed(reference, "met1")
         middle = centre(box)[0]
         ends = {"left": sorted((p for p in pads if p[2] < middle), key=lambda p: p[1]),
@@ -286,7 +294,7 @@ def resistor_band(cell, devices, router, x0, y0, external):
                 rect(cell, "met1", a[0], min(a[1], b[1]), a[2], max(a[3], b[3]))
         y = box[3] + ARRAY_GAP
 
-    band = bounds(boxes)
+    band = bounds(boxes.values())
     for net, end, pad in ends_at:
         py = centre(pad)[1]
         if end == "left":
@@ -297,7 +305,42 @@ def resistor_band(cell, devices, router, x0, y0, external):
             rect(cell, "met1", pad[0], pad[1], x, pad[3])
         pool[end] += 1
         router.pin(net, x, py)
-    return band
+    return band, boxes
+
+
+def ncas_reset(cell, devices, router, x0, y0, top):
+    """The NCAS reset's two 5 V devices in series on a line from (x0, y0), VSS end first,
+    under a p-tap that runs along them and down their left end, all under one thick-oxide
+    marker below top. The tap keeps every n-diffusion within the LU.2.1 distance."""
+    device = devices["bias_ncas_reset"]
+    first = place(cell, device, x0 + TAP_WIDTH + RESET_TAP_GAP, y0)
+    second = place(cell, device, first.diff[2] + RESET_SPACE, y0)
+    low = first.diff[1]
+    strip_y = max(first.outline[3], second.outline[3]) + RESET_TAP_GAP
+    column = (x0, low - 0.2, x0 + TAP_WIDTH, strip_y)
+    strip = (x0, strip_y, second.outline[2], strip_y + TAP_WIDTH)
+    for box in (column, strip):
+        tap_strip(cell, box, "p")
+
+    # VSS: the first device's source to the tap; the link between the two on met1
+    source = first.strips[0]
+    rect(cell, "met1", column[0], source[1], source[2], source[3])
+    link = (first.strips[1][0], first.strips[1][1], second.strips[0][2], first.strips[1][3])
+    rect(cell, "met1", *link)
+    small_pin(cell, router, "VSS", source, low)
+    small_pin(cell, router, "NCAS", second.strips[1], low)
+
+    # PBIAS on both gates, joined over the link, its pin on the second gate, clear of the
+    # risers that come down from the PMOS wells over the first
+    gate = bounds(first.gates + second.gates)
+    rect(cell, "met1", *gate)
+    router.pin("PBIAS", centre(second.gates[0])[0], centre(gate)[1])
+
+    marker = grow(bounds([column, strip, first.outline, second.outline]), HVI_MARGIN)
+    if marker[3] > top:
+        raise RuntimeError(f"the NCAS reset reaches {marker[3]:.2f}, above {top:.2f}")
+    hvi(cell, marker)
+    return marker
 
 
 # PMOS wells
@@ -410,8 +453,10 @@ def draw(devices):
     levels = {net: snap(base + TRUNK_PITCH * (index + 0.5)) for index, net in enumerate(TRUNKS)}
     channel_top = base + TRUNK_PITCH * len(TRUNKS)
     external = set(TRUNKS)
-    band = resistor_band(cell, devices, router, ring_box[0] + 11.0, channel_top + BAND_GAP,
-                         external)
+    band, arrays = resistor_band(cell, devices, router, ring_box[0] + 11.0,
+                                 channel_top + BAND_GAP, external)
+    degen, above = arrays["degen"], arrays["ncas"]
+    ncas_reset(cell, devices, router, degen[2] + RESET_GAP, degen[1] + 0.6, above[1] - 0.6)
 
     # the deep n-well round all of it
     inner = bounds([ring_box, band, (ring_box[0], band[1], band[2] + 3.0, band[3])])

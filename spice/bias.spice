@@ -33,8 +33,15 @@ xr_degen4 degen3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.95
 
 * start-up
 * The pull-up's gate is on NCAS, which sits near 0 V until the loop runs and near 0.9 V after,
-* so its leakage once running stays in the nA range while it still pulls START high from cold.
+* so it leaks at most about 90 nA once running (ff_hot) while it still pulls START high from cold.
 xmp5_start_pull START NCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NCAS reset: a drop of VDD leaves NCAS near 0.4 V, where the pull-up is too weak to start the
+* loop quickly. While the loop is off PBIAS follows VDD, so these conduct and clear NCAS before
+* START rises; once running PBIAS sits a unit VSG below VDD (0.37 to 0.86 V) and they take
+* 17 nA of NCAS's 0.69 uA at ff_hot, 10 mV off NCAS (one device took 36 nA and 21 mV).
+* 5 V devices for their higher threshold, in series since L=20 is the kit's longest bin.
+xmn5_ncas_reset1 NCAS PBIAS ncas_reset VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn5_ncas_reset2 ncas_reset PBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sense, a copy of the unit so it outsinks the pull-up at every corner
 xmn_start_sense START NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * injector, PBIAS into NBIAS, reverse biased once START is low
