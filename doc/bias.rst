@@ -27,10 +27,21 @@ The start-up circuit finds the zero-current state with a sense device, a copy
 of the NMOS unit that pulls the node START low once current flows. A long
 5 V PMOS (W=0.42 L=8) pulls START up. Its gate is on NCAS, which stays near
 0 V while the loop is off and rises to about 0.9 V once it runs, so the
-pull-up is strong from cold and leaks only nanoamps afterwards. While START is
+pull-up is strong from cold and leaks at most about 90 nA afterwards (ff_hot,
+a few nanoamps at tt). While START is
 high, a small nfet_01v8 (W=0.42 L=2) passes current from PBIAS into the NMOS
 diode and kicks both halves of the loop. Once the loop runs, START sits within
 a few millivolts of VSS and the injector is reverse biased.
+
+A drop of VDD leaves NCAS charged near 0.4 V, where the NCAS replica stops
+discharging it, and there the pull-up would be too weak to start the loop
+quickly. Two nfet_g5v0d10v5 of W=0.42 L=20 in series clear NCAS to VSS with
+their gates on PBIAS. While the loop is off PBIAS follows VDD up, so they
+conduct before START rises; once it runs PBIAS sits a unit VSG below VDD
+(0.37 to 0.86 V), and they take 17 nA of NCAS's 0.69 uA at ff_hot, where NCAS
+is 10 mV lower for it, and nothing measurable at tt or ss_cold. The row
+restart_time holds the restart after a drop of 10 us to 1 ms
+(doc/notes/restart-ncas.rst).
 
 PBIAS5 comes from a third copy of the NMOS unit, cascoded by a W=8 L=1 on
 NCAS, into the ISINK cell: a pfet_g5v0d10v5 of W=16 L=2 over 200 kohm of
@@ -206,7 +217,10 @@ The bench loads PBIAS with W=8 L=8 units (the measuring unit, the tail and
 the two feed units), the same as the block's own unit and the error
 amplifier's tail. The figures in the table above were taken while the bench
 still held the older W=16 L=16 units, which carry about 3.5 % less at the same
-W/L, and are not rerun here. The extraction adds
+W/L, and are not rerun here. They also predate the NCAS reset, which in a
+scratch copy of the bench (schematic, ``.op``) leaves tt and ss_cold unchanged
+and at ff_hot lowers NCAS by 10 mV and raises the start-up current from 84
+to 89 nA. The extraction adds
 about 4 us to the start on the 20 us ramp at ss_cold (46.9 us as a
 schematic), because PBIAS now carries its drawn capacitance.
 

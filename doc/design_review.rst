@@ -6,12 +6,12 @@ the requirements and the plan. Each finding below came with a failing case
 worked through the plan; the plan was changed and no requirement was eased.
 A second pass over the plan and specification added cases R2-1 to R2-4, a
 review of the first cut on transistors added R3-1 to R3-7, and a review of
-the drawn core added R4-1 to R4-4, a mismatch run R5-1, and the wired core
-R5-2. The last column
+the drawn core added R4-1 to R4-4, a mismatch run R5-1, the wired core
+R5-2, and a restart after a VDD drop R5-3. The last column
 names the run that covers each finding and whether that run meets it today.
 Rows 1 to R2-4 give figures of the first cut from ``signoff run
 signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
-corners. Rows R3-1 to R5-2 give the run that made each figure and whether it
+corners. Rows R3-1 to R5-3 give the run that made each figure and whether it
 was the schematic or the extracted netlist. "Every block extracted" is
 ``signoff run signoff/ebewellbias.toml`` with bias, error_amp, gate_driver,
 pass_device and divider all drawn, since R5-2 with the core taken from its
@@ -177,7 +177,7 @@ own extraction.
        devices slowed the sense's regenerative edge
        (doc/notes/substrate-shields.rst).
      - ``startup`` (substrate_current) and ``undriven``
-       (undriven_substrate), every block extracted. Met: 91.2 and 61.1 nA
+       (undriven_substrate), every block extracted. Met: 91.2 and 66.6 nA
        (see R4-1 to R4-3).
    * - R3-5
      - A VNEG window in which GATE was parked and VOUT not clamped gave
@@ -220,7 +220,7 @@ own extraction.
        at 75.6 nA, and it was not drawn (doc/notes/sense-release-edge.rst).
      - ``startup`` and ``undriven``, every block extracted. Met: 91.2 nA
        (tt, 1000 us, VDD first, at the sense's release; 87.7 nA at ff_hot)
-       and 61.1 nA against 100. The release's peak moves with the ripple's
+       and 66.6 nA against 100. The release's peak moves with the ripple's
        phase, 71.5 to 96.1 nA at tt on the cells alone
        (doc/notes/core-routes.rst). At the crossings of ``make corners``,
        before R5-1, at most 75.6 nA except 104.5 nA at fs_cold_low (1000 us,
@@ -245,9 +245,9 @@ own extraction.
      - High
      - Driver cells W=16 L=1 in ringless wells on one row (gate_driver
        493.5 to 180.2 fF), tail units W=8 L=8 (error_amp 177.8 to 79.0 fF),
-       the bias block drawn with its PMOS in two small wells (78.0 fF).
+       the bias block drawn with its PMOS in two small wells (77.9 fF).
      - ``signoff extract signoff/ebewellbias_core.toml`` per block,
-       doc/layout.rst: 365.0 fF over every block and the core's routes
+       doc/layout.rst: 364.9 fF over every block and the core's routes
        against the 450 fF budget;
        ``signoff run signoff/ebewellbias_core.toml`` passes with bias among
        the drawn cells.
@@ -266,7 +266,8 @@ own extraction.
        extracted. Met: at most 75.6 mV at the locked corners and 83.4 mV
        over all 14 corners of ``make corners`` (fs_cold_low), so VOUT never
        sits above +100 mV in either sweep. The new crossing sf_cold_low
-       misses vdd_rejection (24.8 dB, no load), listed as pending.
+       misses vdd_rejection (24.3 dB on the wired core, no load), listed as
+       pending.
    * - R5-1
      - About 2 % of parts stayed parked at ss_cold, VDD 1.62 V.
      - High
@@ -281,3 +282,10 @@ own extraction.
      - Routes between shield lines, ports labelled (doc/layout.rst, Core).
      - ebewellbias_core lvs, pex and core_vneg_rejection on the core's
        extraction: met.
+   * - R5-3
+     - After a VDD drop with VNEG held, NCAS stayed near 0.4 V: the restart
+       took 50.9 us at ss_cold.
+     - Medium
+     - PBIAS-gated 5 V NMOS clear NCAS while the loop is off
+       (doc/notes/restart-ncas.rst).
+     - restart_time, extracted: met, 21.3 us.

@@ -28,7 +28,7 @@ drawn block.
 ============  ===============  ==============  =========================================
 Block         VDD n-well       VDD to VSUB     What holds it
 ============  ===============  ==============  =========================================
-bias          621 um2          78.0 fF         the PBIAS pair and cascode replicas
+bias          621 um2          77.9 fF         the PBIAS pair and cascode replicas
                                                (379 um2, 1.8 V) and the 5 V PMOS
                                                (242 um2)
 error_amp     444 um2          79.9 fF         four W=8 L=8 tail units in two small
@@ -39,7 +39,7 @@ pass_device   none             0
 divider       none             0
 core routes   none             7.8 fF          the VDD route above the amplifier and
                                                the VDD lines beside BIAS_OK
-total         2561 um2         365.0 fF        6400 um2 and about 900 fF before
+total         2561 um2         364.9 fF        6400 um2 and about 900 fF before
 ============  ===============  ==============  =========================================
 
 The pair's own n-well (NWELL, 69.4 fF to VSUB) steps when the tail starts near
@@ -454,7 +454,8 @@ bottom, with the two n-wells side by side::
     1.8 V n-well   xmp_ncas, xmp_diode | xmp_mirror, PCAS replica
     5 V n-well     PBIAS5 diode, its cascode, PCAS5 replica, start-up pull-up
     deep n-well    resistors lying along x: r5 (4 x 53.75), pcas5 (8 x 101),
-                   pcas (6 x 92), ncas (4 x 100), degen (4 x 17.95)
+                   pcas (6 x 92), ncas (4 x 100), degen (4 x 17.95) and
+                   beside it the NCAS reset (two 5 V NMOS W=0.42 L=20)
                    channel of 15 met2 trunks
                    NMOS row of 17 W=12 L=6 units, then the start injector,
                    the copy's cascode and the NCAS replica
@@ -489,6 +490,14 @@ the left. The poly lies over the p-well at VSS, so the body is VSS as in the
 schematic and no resistor sits over a VDD n-well. ``RESISTORS`` gives each
 unit's left and right net, and ``DEGEN_UNITS`` spells out the source
 resistor's chain.
+
+The NCAS reset's two devices lie end to end in the space right of the
+source resistor, under the NCAS resistor, 1.2 um apart so that their hvntm
+keep 0.7 um. A p-tap on VSS runs along their top and down their left end,
+which keeps every n-diffusion within 15 um of a tap (LU.2.1), and one
+thick-oxide marker covers the devices and the tap. Their gates join on met1
+and rise to the PBIAS trunk right of the risers that come down over them;
+NCAS leaves the far end and VSS the near end.
 
 Every net that leaves its row rises on met3 to its own met2 trunk in the
 channel between the NMOS row and the resistors, at a 0.8 um pitch. The
@@ -526,21 +535,21 @@ part of the core, and its routes to the core's ports are estimates in
 ``spice/ebewellbias.spice``. The row of
 seventeen units sets the width, so the deep n-well is larger than its
 contents need above the channel on the right. Its extracted netlist carries
-1719 fF of wiring in all, 1239 fF of it the deep n-well from VSS to VSUB.
+1739 fF of wiring in all, 1240 fF of it the deep n-well from VSS to VSUB.
 These are the nets that matter, extracted by ``signoff extract CONFIG bias``:
 
 =========  =========  =====================================================
 Net        Extracted  Largest parts
 =========  =========  =====================================================
-PBIAS      73.5 fF    16.9 fF to VDD, 15.8 fF to VSS, 14.3 fF to nbias,
-                      7.3 fF to degen, 5.7 fF to VSUB, 4.2 fF to PCAS
-nbias      105.0 fF   45.5 fF to VSS, 14.3 fF to PBIAS, 13.9 fF to degen,
+PBIAS      90.1 fF    29.9 fF to VSS, 17.3 fF to VDD, 14.4 fF to nbias,
+                      7.3 fF to degen, 6.1 fF to VSUB, 4.3 fF to PCAS
+nbias      105.1 fF   45.7 fF to VSS, 14.4 fF to PBIAS, 13.9 fF to degen,
                       8.8 fF to start, 6.7 fF to ncas_foot
-NCAS       46.0 fF    10.2 fF to ncas_foot, 9.6 fF to VSS, 7.7 fF to VDD
-PBIAS5     33.4 fF    9.2 fF to PCAS5, 5.2 fF to VSS, 4.4 fF to
+NCAS       47.5 fF    10.5 fF to VSS, 10.2 fF to ncas_foot, 7.7 fF to VDD
+PBIAS5     33.8 fF    9.2 fF to PCAS5, 5.2 fF to VSS, 4.4 fF to
                       pbias5_source, 3.8 fF to start
-PCAS5      29.8 fF    9.2 fF to PBIAS5, 5.9 fF to VSS, 2.6 fF to VSUB
-PCAS       29.4 fF    4.5 fF to VSS, 4.2 fF to PBIAS, 3.4 fF to nbias
+PCAS5      30.0 fF    9.2 fF to PBIAS5, 5.9 fF to VSS, 2.6 fF to VSUB
+PCAS       29.6 fF    4.6 fF to VSS, 4.3 fF to PBIAS, 3.4 fF to nbias
 =========  =========  =====================================================
 
 The trunks are sorted by the rail their nets follow: DEGEN, copy_drain,
@@ -548,7 +557,8 @@ START, NBIAS, NCAS_FOOT and NCAS below the VDD trunk, and PBIAS, PCAS, PBIAS5,
 PCAS5 and the resistor nodes above it. PBIAS's capacitance to the VSS side
 costs VDD rejection (notes/bias-pbias-coupling.rst). The rest of it lies in
 the NMOS row, where the wide units' drains are PBIAS, and under PBIAS's
-risers.
+risers; 14 fF of the 29.9 fF to VSS lies along the NCAS reset's gates,
+between their p-tap and the p-well.
 
 The n-wells on VDD charge from the substrate on every VDD ramp, so they are
 kept as small as the rules allow. Magic books 120 aF per um2 of n-well:
@@ -556,12 +566,12 @@ kept as small as the rules allow. Magic books 120 aF per um2 of n-well:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-1.8 V n-well to VSUB   379 um2     98 um       78.0 fF from VDD for both, 3.5 fF of
+1.8 V n-well to VSUB   379 um2     98 um       77.9 fF from VDD for both, 3.5 fF of
 5 V n-well to VSUB     242 um2     63 um       it VDD's wiring
-deep n-well to VSUB    9912 um2    436 um      1239 fF from VSS with its n-well ring
+deep n-well to VSUB    9912 um2    436 um      1240 fF from VSS with its n-well ring
 =====================  ==========  ==========  ======================================
 
-The 78.0 fF stays under the 80 fF that the bias block may add to the
+The 77.9 fF stays under the 80 fF that the bias block may add to the
 regulator's 450 fF from VDD to VSUB. The PBIAS pair at its earlier W=16 L=16
 would have been a 16 um tall row on its own, twice the 1.8 V row's height.
 

@@ -205,14 +205,25 @@ def test_configured_netlists_read_as_extracted(build):
     assert cells(spec_line(text, "vneg_rejection"))[6] == "extracted"
 
 
-def test_sample_case_in_words():
-    """A sample row's case ends in "sample N", which stays one phrase."""
+def import_datasheet():
     sys.path.insert(0, os.path.join(ROOT, "tools"))
     try:
         import datasheet
     finally:
         sys.path.pop(0)
+    return datasheet
+
+
+def test_sample_case_in_words():
+    """A sample row's case ends in "sample N", which stays one phrase."""
+    datasheet = import_datasheet()
     assert (datasheet.point("ss_cold power_down=0 ramp_us=20 vneg_first=0 sample 79")
             == "ss_cold, start-up only, 20 us ramps, VDD first, sample 79")
     assert (datasheet.point("ss_cold vneg=-1.2, 3sigma of 30 samples")
             == "ss_cold, VNEG -1.2 V, 3 sigma of 30 samples")
+
+
+def test_restart_case_in_words():
+    """The restart row's time off reads as words."""
+    assert (import_datasheet().point("ss_cold off_us=1000 vneg=-1.8")
+            == "ss_cold, VDD off 1000 us, VNEG -1.8 V")

@@ -209,6 +209,8 @@ def point(text):
             words.append("VNEG first" if number else "VDD first")
         elif key == "power_down":
             words.append("with power-down" if number else "start-up only")
+        elif key == "off_us":
+            words.append(f"VDD off {number:g} us")
         else:
             words.append(setting)
     if statistic:

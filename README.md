@@ -57,29 +57,30 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | Row | Limit | Result (extracted) | Worst at |
 |---|---|---|---|
 | Output in regulation with ripple, tt | -530 to -470 mV | -496.8 mV | tt, 200 uA |
-| Output in regulation with ripple, every corner | -530 to -470 mV | -493.5 mV | ff_hot, 200 uA |
+| Output in regulation with ripple, every corner | -530 to -470 mV | -493.6 mV | ff_hot, 200 uA |
 | VNEG rejection at 1 MHz | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
 | VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
 | VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.3 dB (missed) | ff_hot, 200 uA |
-| VDD rejection at 100 kHz | at least 26 dB | 28.0 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -478.7 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -479.0 mV as signoff judges it (the lowest of its 24 values is -520.3 mV, ss_cold, -20 C) | ff_hot, -20 C |
+| VDD rejection at 100 kHz | at least 26 dB | 27.6 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -477.4 mV | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -477.7 mV as signoff judges it (the lowest of its 24 values is -520.2 mV, ss_cold, -20 C) | ff_hot, -20 C |
 | Phase margin, 0 to 200 uA | at least 45 deg | 53.9 deg | ss_cold, 200 uA |
 | Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.2 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.43 us | ss_cold |
 | Substrate current, start-up and power-down, both orders | at most 100 nA | 91.2 nA | tt, 1000 us ramps, VDD first |
-| Start-up to 10 mV, both orders | at most 50 us | 25.2 us | ss_cold, 20 us ramps, VNEG first |
+| Start-up to 10 mV, both orders | at most 50 us | 23.7 us | ss_cold, 20 us ramps, VNEG first |
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.6 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 61.1 nA | ff_hot |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 66.6 nA | ff_hot |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.7 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 49.2 to 84.8 mV | ff_hot, ss_cold |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.4 to 84.5 mV | ff_hot, ss_cold |
 | VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.8 mV (missed) | ss_cold, 1000 us, VDD first |
+| Restart to 10 mV after VDD drops for 10 us to 1 ms, VNEG held (project row) | at most 50 us | 21.3 us | ss_cold, VDD off 1000 us, VNEG -1.8 V |
 | VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 28.9 to 75.5 mV | ff_hot, ss_cold |
-| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.2 mV | ss_cold, VNEG -1.2 V |
-| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -513.6 to -486.7 mV | ss_cold |
-| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -513.6 to -493.6 mV | ss_cold |
+| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.0 mV | ss_cold, VNEG -1.2 V |
+| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -515.2 to -485.3 mV | ss_cold |
+| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -515.2 to -485.3 mV | ss_cold |
 | Model rejection at 1 MHz against the transistors | at most 3 dB | 0.75 dB (model against extracted) | tt |
-| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.6 uV (model; missed) | ff_hot, 200 uA |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
 
 The one row still missed, the start-up VOUT peak (a project
 row), stands in [signoff/pending](signoff/pending) with its analysis; by that
@@ -93,13 +94,15 @@ re-run at the crossings after that are listed in the pending list. In that
 run every row was met except three, which stand in the pending list: the
 substrate row at fs_cold_low (104.5 nA, 1000 us ramps, VDD first, the VNEG
 sense's release; 60.1 nA there on the wired core), VDD rejection at
-sf_cold_low (24.6 dB on the wired core, no load) and the start-up VOUT peak
-(up to 397.0 mV on the wired core).
+sf_cold_low (24.3 dB on the wired core with the bias block's NCAS reset, no
+load) and the start-up VOUT peak (up to 397.0 mV on the wired core).
 Since the resizing the slow sweeps keep VOUT at or below 83.4 mV at every one
 of the 14 corners, and the park lets go at or below 1583.1 mV (mean + 3 sigma
 of 30 samples) at every one of them and at both ends of VNEG (`signoff sim
 corners/crossings.toml` of the sweep, start-up, supply and release benches,
-every block extracted; doc/notes/park-release-mismatch.rst).
+every block extracted; doc/notes/park-release-mismatch.rst). The restart
+after a VDD drop settles within 21.3 us at ss_cold_vneg_deep, ss_cold_rc_low,
+sf_cold_low and fs_cold_low (`signoff sim corners/crossings.toml restart`).
 
 ### Substrate current
 

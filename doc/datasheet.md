@@ -57,27 +57,28 @@ gate nothing.
 | Row | Limit | Figure | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|
 | `function_typical` Output in regulation with VNEG ripple, whole regulator on transistors, typical corner | -530 to -470 | -496.8 | mV | tt, 200 uA | met | extracted |
-| `function_corners` Output in regulation with VNEG ripple, whole regulator on transistors, every corner | -530 to -470 | -493.5 | mV | ff_hot, 200 uA | met | extracted |
+| `function_corners` Output in regulation with VNEG ripple, whole regulator on transistors, every corner | -530 to -470 | -493.6 | mV | ff_hot, 200 uA | met | extracted |
 | `vneg_rejection` VNEG ripple rejection at 1 MHz | at least 45 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
 | `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | missed (stretch) | extracted |
-| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 28.0 | dB | ss_cold, no load | met | extracted |
-| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -478.7 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -479.0 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 27.6 | dB | ss_cold, no load | met | extracted |
+| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -477.4 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -477.7 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
 | `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 53.9 | deg | ss_cold, 200 uA | met | extracted |
 | `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.2 | mV | ff_hot | met | extracted |
 | `load_step_settling` Time to within 10 mV of the final output after each load step | at most 5 | 3.43 | us | ss_cold | met | extracted |
 | `substrate_current` Current into the substrate during start-up in both supply orders and in steady state | at most 100 | 91.2 | nA | tt, 1000 us ramps, VDD first | met | extracted |
-| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 25.2 | us | ss_cold, 20 us ramps, VNEG first | met | extracted |
+| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 23.7 | us | ss_cold, 20 us ramps, VNEG first | met | extracted |
 | `quiescent` Quiescent current, VDD plus VNEG, no load | at most 60 | 55.6 | uA | tt | met | extracted |
 | `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 0.748 | dB | tt | met | model against extracted |
-| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 247.6 | uV | ff_hot | missed (stretch) | model |
-| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 61.1 | nA | ff_hot | met | extracted |
+| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 247.3 | uV | ff_hot | missed (stretch) | model |
+| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 66.6 | nA | ff_hot | met | extracted |
 | `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.75 | mV | ff_hot | met | extracted |
-| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 49.2 | mV | ff_hot | met | extracted |
+| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 48.4 | mV | ff_hot | met | extracted |
 | `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.8 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
-| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.2 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples | -530 to -470 | -513.6 | mV | ss_cold, start-up only, 20 us ramps, VDD first, sample 30 | met | extracted |
-| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples | -530 to -470 | -513.6 | mV | ss_cold, start-up only, 1000 us ramps, VDD first, sample 30 | met | extracted |
+| `restart_time` Output within 10 mV of its final value after VDD drops to 0 V for a time and comes back, VNEG held | at most 50 | 21.3 | us | ss_cold, VDD off 1000 us, VNEG -1.8 V | met | extracted |
+| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.0 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples | -530 to -470 | -515.2 | mV | ss_cold, start-up only, 20 us ramps, VDD first, sample 19 | met | extracted |
+| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples | -530 to -470 | -515.2 | mV | ss_cold, start-up only, 1000 us ramps, VDD first, sample 19 | met | extracted |
 | `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 28.9 | mV | ff_hot | met | extracted |
 | `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
 
@@ -110,9 +111,9 @@ largest gap is taken from 10 kHz to 10 MHz, and the noise is integrated from
 
 | Corner | VNEG rejection at 1 MHz, model (dB) | Transistors (dB) | Gap (dB) | Largest gap (dB) | Noise, model (uVrms) | Noise, transistors (uVrms) | Phase margin, model (deg) | Systematic offset and sigma at VOUT, model (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 56.6 | 57.3 | 0.748 | 1.34 at 1.58 MHz | 245.8 | 248.6 | 54.8 | 3.18 (sigma 4.6) |
-| ss_cold | 70.6 | 70.7 | 0.701 | 3.46 at 794 kHz | 234.2 | 236.2 | 52.3 | 0.952 (sigma 4.93) |
-| ff_hot | 55.1 | 55.3 | 0.171 | 0.835 at 10 MHz | 247.6 | 250.3 | 58.1 | 4.86 (sigma 4.02) |
+| tt | 56.6 | 57.3 | 0.748 | 1.35 at 1.58 MHz | 245.8 | 248.6 | 54.8 | 3.18 (sigma 4.6) |
+| ss_cold | 70.7 | 70.8 | 0.705 | 3.48 at 794 kHz | 234.2 | 236.2 | 52.3 | 0.952 (sigma 4.93) |
+| ff_hot | 55.2 | 55.3 | 0.169 | 0.838 at 10 MHz | 247.3 | 250.0 | 58.1 | 4.73 (sigma 4.02) |
 
 ## Plots
 
