@@ -50,6 +50,14 @@ def restart(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
     startup.regulated(t, out, t_drop, "t_drop", final_min, final_max,
                       what="output before the drop", why="the regulator was not regulating when VDD dropped")
     final = startup.regulated(t, out, t_off, "t_off", final_min, final_max)
+
+    # An output that stays at its final value through the drop did not restart,
+    # and must not read as settled.
+    ts, vs = waveform.section(t, out, t_drop, t_on)
+    if np.max(np.abs(vs - final)) <= band:
+        raise MeasureError(
+            f"output stays within {band * 1e3:g} mV of its final {final * 1e3:.3f} mV from t_drop = "
+            f"{t_drop * 1e6:.3f} us to t_on = {t_on * 1e6:.3f} us: it does not follow VDD (stuck output?)")
     return startup.settle_time(t, out, t_on, t_off, final, band), final
 
 

@@ -39,6 +39,7 @@ def test_window():
     ("rs_no_return.txt", "no restart"),
     ("rs_no_powerdown.txt", "no power-down"),
     ("rs_wrong_final.txt", "final output -300.000 mV"),
+    ("rs_stuck.txt", "stuck output"),
     ("rs_missing.txt", "no such file"),
     ("empty.txt", "empty"),
     ("rs_header_only.txt", "no data rows"),

@@ -279,6 +279,8 @@ def restart_cases():
     # VDD comes back and stays to the record's end: no t_off.
     cases["rs_no_powerdown.txt"] = restart_table(
         [(0, 0), (30, 0), (50, 1.8), (100, 1.8), (120, 0), (170, 0), (190, 1.8), (300, 1.8)], RESTART_VNEG, good)
+    # The output stays at -500 mV through the drop: no restart to time.
+    cases["rs_stuck.txt"] = restart_table(RESTART_VDD, RESTART_VNEG, [(0, 0), (55, -0.5), (300, -0.5)])
     # The output after the restart settles at -300 mV.
     cases["rs_wrong_final.txt"] = restart_table(
         RESTART_VDD, RESTART_VNEG,
