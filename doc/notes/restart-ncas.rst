@@ -38,7 +38,12 @@ restart takes 15.8 us and the cold start 14.7 us.
 Whole regulator, every block extracted (``signoff sim
 signoff/ebewellbias.toml restart --corner tt,ss_cold,ff_hot``): restart_time
 worst 21.31 us (ss_cold, 1000 us off, VNEG -1.8 V). From the start-up bench at
-the same corners, startup_time is 23.70 us.
+the same corners, startup_time is 23.70 us. Against the cold start in the
+same order (VNEG first, 20 us ramps: 23.7, 13.3 and 7.6 us at ss_cold, tt
+and ff_hot in the clean-clone ``.ci/run`` of 9abca8c), every restart is
+quicker at ss_cold and tt. At ff_hot the restarts after 100 us to 1 ms off
+take 7.6 to 7.8 us. After 10 us off the output leaves 0 V about 1 us sooner
+than from cold, but it undershoots to -524 mV and settles at 8.2 us.
 
 **Cost.** In the clean-clone ``.ci/run`` of commit 9abca8c, every block
 extracted, the other rows moved as follows. VDD rejection at ss_cold fell

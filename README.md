@@ -183,7 +183,7 @@ before the rows on the park's release were added, and has not been run since.
 |---|---|
 | spice/ | one block a file: bias, error_amp, gate_driver, pass_device, divider, wells, and the levels core and ebewellbias |
 | benches/ | plain ngspice decks: dc, ripple, supply, stability, loadstep, startup, restart, quiescent, sweep, undriven, release; benches/blocks for block benches (bias, the VNEG feedthrough decomposition) |
-| measure/ | rejection, load-step and start-up measurements run after the decks |
+| measure/ | rejection, load-step, start-up, restart and substrate measurements run after the decks |
 | signoff/ | the sign-off configurations (ebewellbias of kind models, ebewellbias_core of kind analog), the locked limits and the pending list |
 | corners/ | the crossing corners that `make corners` runs outside CI |
 | layout/ | gdstk scripts: one file a leaf cell, core.py, which places and wires the core's four cells, and devices.py with the kit's generators and the ring and via helpers |
