@@ -32,9 +32,7 @@ def restart_window(t, vdd, vneg, vdd_edge, vneg_edge):
     if t_on is None:
         raise MeasureError(f"VDD leaves its range at {t_drop * 1e6:.3f} us and never comes back to {vdd_edge:g} V: "
                            "no restart in the record")
-    from_plateau = (np.max(vdd[i_on:]) - startup.POWER_DOWN_STEP) - vdd
-    i_top = i_on + int(np.argmax(vdd[i_on:]))
-    t_off, i_off = startup.first_time(t, from_plateau, i_top, strict=True)
+    t_off, i_off = startup.fall_from_plateau(t, vdd, np.max(vdd[i_on:]), i_on)
     if t_off is None:
         raise MeasureError(f"VDD does not fall from its plateau after t_on = {t_on * 1e6:.3f} us: no power-down in the record")
     out_of_range = np.nonzero(in_vneg[i_up:i_off] < 0)[0]
@@ -53,11 +51,8 @@ def restart(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
 
     # An output that stays at its final value through the drop did not restart,
     # and must not read as settled.
-    ts, vs = waveform.section(t, out, t_drop, t_on)
-    if np.max(np.abs(vs - final)) <= band:
-        raise MeasureError(
-            f"output stays within {band * 1e3:g} mV of its final {final * 1e3:.3f} mV from t_drop = "
-            f"{t_drop * 1e6:.3f} us to t_on = {t_on * 1e6:.3f} us: it does not follow VDD (stuck output?)")
+    startup.moves(t, out, t_drop, t_on, final, band,
+                  f"t_drop = {t_drop * 1e6:.3f} us to t_on = {t_on * 1e6:.3f} us", "VDD")
     return startup.settle_time(t, out, t_on, t_off, final, band), final
 
 

@@ -57,12 +57,8 @@ def supply_window(t, vdd, vneg, vdd_edge, vneg_edge):
 
     # Power-down starts when either programmed supply first falls from its
     # plateau. The output is judged there, since VREF follows VDD down.
-    from_vdd_plateau = (np.max(vdd) - POWER_DOWN_STEP) - vdd
-    from_vneg_plateau = vneg - (np.min(vneg) + POWER_DOWN_STEP)
-    i_vdd_top = i_on + int(np.argmax(vdd[i_on:]))
-    i_vneg_top = i_on + int(np.argmin(vneg[i_on:]))
-    t_off_vdd, _ = first_time(t, from_vdd_plateau, i_vdd_top, strict=True)
-    t_off_vneg, _ = first_time(t, from_vneg_plateau, i_vneg_top, strict=True)
+    t_off_vdd, _ = fall_from_plateau(t, vdd, np.max(vdd), i_on)
+    t_off_vneg, _ = fall_from_plateau(t, -vneg, -np.min(vneg), i_on)
     offs = [x for x in (t_off_vdd, t_off_vneg) if x is not None]
     if not offs:
         raise MeasureError(f"no supply falls from its plateau after t_on = {t_on * 1e6:.3f} us: no power-down in the record")
@@ -72,6 +68,13 @@ def supply_window(t, vdd, vneg, vdd_edge, vneg_edge):
     return t_on, t_off
 
 
+def fall_from_plateau(t, x, top, start):
+    """First moment after x's highest point from sample `start` on at which x is more than
+    POWER_DOWN_STEP below top. Returns (time, index) as first_time does."""
+    i_top = start + int(np.argmax(x[start:]))
+    return first_time(t, (top - POWER_DOWN_STEP) - x, i_top, strict=True)
+
+
 def startup(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
     """Returns (settle in s, final output in V)."""
     t_on, t_off = supply_window(t, vdd, vneg, vdd_edge, vneg_edge)
@@ -79,12 +82,8 @@ def startup(t, out, vdd, vneg, vdd_edge, vneg_edge, band, final_min, final_max):
 
     # An output already at its final value before the supplies are in range
     # does not follow them: it is stuck, and must not read as settled.
-    ts, vs = waveform.section(t, out, t[0], t_on)
-    if np.max(np.abs(vs - final)) <= band:
-        raise MeasureError(
-            f"output stays within {band * 1e3:g} mV of its final {final * 1e3:.3f} mV from the record's start "
-            f"to t_on = {t_on * 1e6:.3f} us: it does not follow the supplies (stuck output?)")
-
+    moves(t, out, t[0], t_on, final, band,
+          f"the record's start to t_on = {t_on * 1e6:.3f} us", "the supplies")
     return settle_time(t, out, t_on, t_off, final, band), final
 
 
@@ -97,6 +96,15 @@ def regulated(t, out, at, name, final_min, final_max,
             f"{what} {value * 1e3:.3f} mV at {name} = {at * 1e6:.3f} us is outside "
             f"[{final_min * 1e3:g}, {final_max * 1e3:g}] mV: {why}")
     return value
+
+
+def moves(t, out, start, stop, final, band, span, cause):
+    """Fails if the output stays within band of final from start to stop: a stuck output."""
+    _, vs = waveform.section(t, out, start, stop)
+    if np.max(np.abs(vs - final)) <= band:
+        raise MeasureError(
+            f"output stays within {band * 1e3:g} mV of its final {final * 1e3:.3f} mV from {span}: "
+            f"it does not follow {cause} (stuck output?)")
 
 
 def settle_time(t, out, t_on, t_off, final, band):
