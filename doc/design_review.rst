@@ -7,11 +7,12 @@ worked through the plan; the plan was changed and no requirement was eased.
 A second pass over the plan and specification added cases R2-1 to R2-4, a
 review of the first cut on transistors added R3-1 to R3-7, and a review of
 the drawn core added R4-1 to R4-4, a mismatch run R5-1, the wired core
-R5-2, and a restart after a VDD drop R5-3. The last column
+R5-2, a restart after a VDD drop R5-3, and the datasheet's output and
+supply-ramp statements R5-4. The last column
 names the run that covers each finding and whether that run meets it today.
 Rows 1 to R2-4 give figures of the first cut from ``signoff run
 signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
-corners. Rows R3-1 to R5-3 give the run that made each figure and whether it
+corners. Rows R3-1 to R5-4 give the run that made each figure and whether it
 was the schematic or the extracted netlist. "Every block extracted" is
 ``signoff run signoff/ebewellbias.toml`` with bias, error_amp, gate_driver,
 pass_device and divider all drawn, since R5-2 with the core taken from its
@@ -289,3 +290,8 @@ own extraction.
      - PBIAS-gated 5 V NMOS clear NCAS while the loop is off
        (doc/notes/restart-ncas.rst).
      - restart_time, extracted: met, 21.3 us.
+   * - R5-4
+     - The datasheet gave output_low as -477.7 mV and no supply ramp limit.
+     - Low
+     - Lowest mean minus 3 sigma; ramps of 20 us or slower.
+     - tests/test_datasheet.py; run of c4dea5d, extracted: -520.2 mV, ss_cold.

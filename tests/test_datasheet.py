@@ -81,6 +81,27 @@ def test_source_of_a_model_row_a_core_row_and_an_extracted_row(build):
     assert cells(spec_line(text, "vneg_rejection"))[6] == "extracted core, bias schematic"
 
 
+def test_output_rows_give_the_end_that_they_name(build):
+    """output_low gives the lowest mean - 3 sigma, not the -477.0 mV that signoff judges nearest a limit."""
+    proc, text = generate(build)
+    assert proc.returncode == 0, proc.stderr
+    assert cells(spec_line(text, "output_low"))[1:6] == [
+        "-530 to -470", "-521.2", "mV", "tt, -20 C, 3 sigma of 30 samples", "met"]
+    assert cells(spec_line(text, "output_high"))[1:6] == [
+        "-530 to -470", "-476.6", "mV", "ff_hot, -20 C, 3 sigma of 30 samples", "met"]
+    words = " ".join(text.split())
+    assert ("The exceptions are `output_high`, which gives the highest mean plus 3 sigma, and `output_low`, "
+            "which gives the lowest mean minus 3 sigma, over every point") in words
+
+
+def test_supply_ramps_from_the_substrate_rows(build):
+    """The fastest ramp on which a substrate row runs is an operating condition."""
+    proc, text = generate(build)
+    assert proc.returncode == 0, proc.stderr
+    conditions = text.split("## Operating conditions")[1].split("## Specification")[0]
+    assert "| Supply ramps | VDD and VNEG each 20 us or slower from 0 V to the final value |" in conditions
+
+
 def test_area_from_the_report_and_from_the_layout(build):
     proc, text = generate(build)
     assert proc.returncode == 0, proc.stderr
@@ -130,8 +151,8 @@ def test_model_figures_without_the_model_folder_fail(build):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB\n", "line 19 is garbled"),
-    ("vneg_rejection,tt iload=0.0 vneg=-1.2,7o.2,dB,schematic\n", "line 19, vneg_rejection at tt iload=0.0"),
+    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB\n", "line 37 is garbled"),
+    ("vneg_rejection,tt iload=0.0 vneg=-1.2,7o.2,dB,schematic\n", "line 37, vneg_rejection at tt iload=0.0"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,nan,dB,schematic\n", "nan is not a number"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB,spice\n", "is not schematic, layout or configured"),
 ])

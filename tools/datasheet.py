@@ -139,6 +139,7 @@ def read_report(folder):
 
 
 def read_values(folder):
+    """Each row's netlists, and each row's values with the case that made them."""
     path = folder / "spec" / "values.csv"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make check first")
@@ -146,7 +147,7 @@ def read_values(folder):
         lines = list(csv.reader(handle))
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise DatasheetError(f"{path} does not start with the header row,where,value,unit,netlist")
-    netlists = {}
+    netlists, values = {}, {}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != 5 or not all(fields):
             raise DatasheetError(f"{path} line {number} is garbled: {','.join(fields)!r}")
@@ -160,7 +161,8 @@ def read_values(folder):
             raise DatasheetError(f"{path} line {number}: netlist {netlist!r} is not schematic, layout or "
                                  "configured")
         netlists.setdefault(name, set()).add(netlist)
-    return netlists
+        values.setdefault(name, []).append((value, where))
+    return netlists, values
 
 
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
@@ -232,8 +234,16 @@ def figure_text(value):
     return f"{value:.3g}"
 
 
-def spec_rows(config, report, netlists):
+# Rows whose statistic gives mean - 3 sigma and mean + 3 sigma at each point, and whose name speaks of
+# one end. signoff judges the value nearest either limit, which for output_low can be its highest
+# mean + 3 sigma; the datasheet gives the end that the row names, over every point, with its case.
+NAMED_END = {"output_high": (max, "gives the highest mean plus 3 sigma"),
+             "output_low": (min, "gives the lowest mean minus 3 sigma")}
+
+
+def spec_rows(config, report, read):
     """One entry a row of the configuration, joined with its result."""
+    netlists, values = read
     notes = stretch_notes(report)
     rows = []
     for row in config["rows"]:
@@ -266,7 +276,10 @@ def spec_rows(config, report, netlists):
         elif name not in netlists:
             raise DatasheetError(f"row {name} has a figure in {report['path']} but no line in values.csv")
         where = None
-        if value is not None:
+        if value is not None and name in NAMED_END:
+            value, case = NAMED_END[name][0](values[name], key=lambda pair: pair[0])
+            where = point(case)
+        elif value is not None:
             match = WORST_AT.search(text)
             if not match:
                 raise DatasheetError(f"{report['path']}: no worst case in the text of row {name}: {text!r}")
@@ -432,6 +445,18 @@ def typical(config, key):
     raise DatasheetError(f"{config['path']} has no corner tt")
 
 
+def fastest_ramp(config):
+    """The fastest supply ramp, in us, on which a substrate row is run, or None if none is.
+
+    The VDD n-wells charge from the substrate at C dV/dt, so the substrate rows hold for that ramp or
+    slower, and the datasheet gives it as an operating condition.
+    """
+    ramps = [finite(ramp, f"{config['path']}: ramp_us of row {row['name']}") for row in config["rows"]
+             if row["figure"].partition(".")[2] == SUBSTRATE_FIGURE
+             for ramp in row.get("at", {}).get("ramp_us", [])]
+    return min(ramps) if ramps else None
+
+
 def conditions(config, bench):
     vdd, vneg, temp = (spread(config, key, lambda corner, key=key: corner_setting(config, corner, key))
                        for key in ("vdd", "vneg", "temp"))
@@ -446,6 +471,9 @@ def conditions(config, bench):
         ("Output capacitor", f"{bench['cload'] * 1e9:g} nF"),
         ("VREF", f"{bench['vref']:g} V through {bench['rref'] / 1e3:g} kohm"),
     ]
+    ramp = fastest_ramp(config)
+    if ramp is not None:
+        lines.append(("Supply ramps", f"VDD and VNEG each {ramp:g} us or slower from 0 V to the final value"))
     corners = [(corner["name"], corner.get("process", "tt"),
                 *(f"{corner_setting(config, corner, key):g} {unit}"
                   for key, unit in (("vdd", "V"), ("vneg", "V"), ("temp", "C"))),
@@ -566,6 +594,12 @@ def draw(runs, model, plots_folder, layout_picture, transistors):
 def spec_intro(config):
     text = ("Each figure is the worst case that signoff found over the corners and the points that the row "
             "names, and the source says which netlist made it.")
+    ends = [f"`{row['name']}`, which {NAMED_END[row['name']][1]}" for row in config["rows"]
+            if row["name"] in NAMED_END]
+    if ends:
+        text += (f" The {'exception is' if len(ends) == 1 else 'exceptions are'} {', and '.join(ends)}, over "
+                 "every point that the row names. signoff judges whichever end of such a row's spread lies "
+                 "nearer a limit, and its status stands.")
     if config["drawn"] and config["undrawn"]:
         undrawn = words(config["undrawn"]) + (" block is" if len(config["undrawn"]) == 1 else " blocks are")
         text += (f" signoff's own table calls the rows of {config['path']} \"on the schematic\" because the "

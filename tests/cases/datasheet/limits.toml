@@ -57,3 +57,34 @@ figure = "model.noise_uvrms"
 max = 200
 unit = "uV"
 stretch = true
+
+[[spec]]
+name = "output_high"
+about = "Highest output over temperature, mean plus 3 sigma of mismatch"
+figure = "dc.vout_high_mv"
+min = -530
+max = -470
+unit = "mV"
+samples = 30
+statistic = "3sigma"
+at = {temp = [-20.0, 105.0]}
+
+[[spec]]
+name = "output_low"
+about = "Lowest output over temperature, mean minus 3 sigma of mismatch"
+figure = "dc.vout_low_mv"
+min = -530
+max = -470
+unit = "mV"
+samples = 30
+statistic = "3sigma"
+at = {temp = [-20.0, 105.0]}
+
+[[spec]]
+name = "substrate_current"
+about = "Current into the substrate during start-up in both supply orders"
+figure = "startup.substrate_na"
+max = 100
+unit = "nA"
+corners = ["tt"]
+at = {vneg_first = [0, 1], ramp_us = [20]}

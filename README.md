@@ -63,7 +63,7 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.3 dB (missed) | ff_hot, 200 uA |
 | VDD rejection at 100 kHz | at least 26 dB | 27.6 dB | ss_cold, no load |
 | Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -477.4 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -477.7 mV as signoff judges it (the lowest of its 24 values is -520.2 mV, ss_cold, -20 C) | ff_hot, -20 C |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -520.2 mV, the lowest of its 24 values (signoff judges -477.7 mV at ff_hot, -20 C, the value nearest a limit) | ss_cold, -20 C, VNEG -1.8 V |
 | Phase margin, 0 to 200 uA | at least 45 deg | 53.9 deg | ss_cold, 200 uA |
 | Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.2 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.43 us | ss_cold |
@@ -120,13 +120,15 @@ so the VDD side is drawn for the least n-well its devices allow: 365 fF over
 every block in the extraction (bias 78, error_amp 80, gate_driver 199 fF and
 8 fF on the core's routes) against about 900 fF before, and Cnwell lifts the
 pair's n-well with the ramp so that it no longer steps when the tail starts
-(doc/layout.rst). The worst figure, 91.2 nA at tt with 1000 us ramps and VDD
-first, is the VNEG sense's release while VNEG ramps (at VNEG -0.94 V), on
-top of the ripple (doc/notes/sense-release-edge.rst). How sharp that release
-is depends on the phase of VNEG's ripple at that moment, which no bench
-sweeps. On the extracted cells joined without routes, the same case read
-71.5, 80.2, 90.5 and 96.1 nA with the ripple started at -20, 0, +20 and +40
-degrees (ngspice on signoff's start-up deck with the phase changed,
+(doc/layout.rst). The substrate rows hold for supply ramps of 20 us or slower,
+an operating condition of the datasheet, since a faster ramp charges the VDD
+n-wells with proportionally more current. The worst figure, 91.2 nA at tt with
+1000 us ramps and VDD first, is the VNEG sense's release while VNEG ramps (at
+VNEG -0.94 V), on top of the ripple (doc/notes/sense-release-edge.rst). How
+sharp that release is depends on the phase of VNEG's ripple at that moment,
+which no bench sweeps. On the extracted cells joined without routes, the same
+case read 71.5, 80.2, 90.5 and 96.1 nA with the ripple started at -20, 0, +20
+and +40 degrees (ngspice on signoff's start-up deck with the phase changed,
 doc/notes/core-routes.rst).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate

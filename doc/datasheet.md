@@ -36,6 +36,7 @@ rejection of VNEG ripple at 1 MHz.
 | Load current | 0 to 200 uA |
 | Output capacitor | 1 nF |
 | VREF | 0.6 V through 1 kohm |
+| Supply ramps | VDD and VNEG each 20 us or slower from 0 V to the final value |
 
 Every row is run at each of these corners, except `function_typical` and
 `quiescent` at tt alone, `startup_output` and `startup_output_slow` at ss_cold
@@ -50,9 +51,12 @@ alone.
 ## Specification
 
 Each figure is the worst case that signoff found over the corners and the
-points that the row names, and the source says which netlist made it. Rows
-marked pending stand in signoff/pending with their analysis, and stretch rows
-gate nothing.
+points that the row names, and the source says which netlist made it. The
+exceptions are `output_high`, which gives the highest mean plus 3 sigma, and
+`output_low`, which gives the lowest mean minus 3 sigma, over every point that
+the row names. signoff judges whichever end of such a row's spread lies nearer
+a limit, and its status stands. Rows marked pending stand in signoff/pending
+with their analysis, and stretch rows gate nothing.
 
 | Row | Limit | Figure | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|
@@ -62,7 +66,7 @@ gate nothing.
 | `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | missed (stretch) | extracted |
 | `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 27.6 | dB | ss_cold, no load | met | extracted |
 | `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -477.4 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -477.7 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -520.2 | mV | ss_cold, -20 C, VNEG -1.8 V, 3 sigma of 30 samples | met | extracted |
 | `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 53.9 | deg | ss_cold, 200 uA | met | extracted |
 | `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.2 | mV | ff_hot | met | extracted |
 | `load_step_settling` Time to within 10 mV of the final output after each load step | at most 5 | 3.43 | us | ss_cold | met | extracted |
