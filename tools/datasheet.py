@@ -54,6 +54,10 @@ rejection of VNEG ripple at 1 MHz."""
 SUBSTRATE_FIGURE = "substrate_na"
 SUBSTRATE_SAMPLE = "substrate_sample_na"
 
+
+def judges_substrate(row):
+    return row["figure"].partition(".")[2] == SUBSTRATE_FIGURE
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -241,9 +245,8 @@ NAMED_END = {"output_high": (max, "gives the highest mean plus 3 sigma"),
              "output_low": (min, "gives the lowest mean minus 3 sigma")}
 
 
-def spec_rows(config, report, read):
+def spec_rows(config, report, netlists, values):
     """One entry a row of the configuration, joined with its result."""
-    netlists, values = read
     notes = stretch_notes(report)
     rows = []
     for row in config["rows"]:
@@ -299,7 +302,7 @@ def substrate_samples(spec_folder, rows):
     Returns (value in nA, bench and run), or None when no such row ran.
     """
     benches = sorted({row["figure"].partition(".")[0] for row in rows
-                      if row["figure"].partition(".")[2] == SUBSTRATE_FIGURE and row["value"] is not None})
+                      if judges_substrate(row) and row["value"] is not None})
     found = []
     for bench in benches:
         folder = spec_folder / bench
@@ -452,7 +455,7 @@ def fastest_ramp(config):
     slower, and the datasheet gives it as an operating condition.
     """
     ramps = [finite(ramp, f"{config['path']}: ramp_us of row {row['name']}") for row in config["rows"]
-             if row["figure"].partition(".")[2] == SUBSTRATE_FIGURE
+             if judges_substrate(row)
              for ramp in row.get("at", {}).get("ramp_us", [])]
     return min(ramps) if ramps else None
 
@@ -619,8 +622,8 @@ def write(args):
     # inputs, all read before anything is drawn
     report = read_report(main_folder)
     core_report = read_report(core_folder)
-    rows = spec_rows(config, report, read_values(main_folder))
-    rows += spec_rows(core_config, core_report, read_values(core_folder))
+    rows = spec_rows(config, report, *read_values(main_folder))
+    rows += spec_rows(core_config, core_report, *read_values(core_folder))
     model = read_model(main_folder, [corner["name"] for corner in config["corners"]])
     model_rows = [row for row in rows if row["figure"].partition(".")[0] == MODEL_BENCH]
     if model is None and any(row["value"] is not None for row in model_rows):
