@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/ebewellbias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout typical model corners test check datasheet clean
+.PHONY: all gmid layout typical model corners substrate-phase test check datasheet clean
 
 all: check
 
@@ -48,6 +48,37 @@ corners: layout
 		--run-command "$(CORNERS_RUN)" --mismatch-command "$(CORNERS_MISMATCH)" \
 		--bias-command "$(CORNERS_BIAS)" > build/corners/corners.rst
 	cp build/corners/corners.rst doc/corners.rst
+
+# substrate current of the start-up bench over the ripple's phase, outside CI, into
+# doc/substrate-phase.rst: 20 us ramps at 0 to 330 degrees at ff_hot and at ff, -20 C,
+# and 1000 us ramps at 0 and 180 degrees at tt, ff_hot and ff, -20 C, both supply orders.
+# The rows substrate_phase* in CI hold the worst phases that it finds.
+# The runs may miss rows; their figures are reported all the same, and the report
+# fails on any point that is missing.
+PHASES_FAST := 0,30,60,90,120,150,180,210,240,270,300,330
+PHASES_SLOW := 0,180
+PHASE_STEP := 2.5
+PHASE_STEP_SLOW := 5
+PHASE_JOBS := 7
+PHASE_RUN = signoff sim $(CONFIG) startup -j $(PHASE_JOBS)
+
+substrate-phase: layout
+	mkdir -p build/substrate-phase
+	for case in ff_hot:105 ff_hot:-20; do corner=$${case%%:*}; temp=$${case##*:}; \
+		$(PHASE_RUN) --corner $$corner --at temp=$$temp --at ramp_us=20 --at phase=$(PHASES_FAST) \
+			--at step_ns=$(PHASE_STEP) \
+			--out build/substrate-phase/$${corner}_$${temp}_20 > /dev/null || true; \
+	done
+	for case in tt:27 ff_hot:105 ff_hot:-20; do corner=$${case%%:*}; temp=$${case##*:}; \
+		$(PHASE_RUN) --corner $$corner --at temp=$$temp --at ramp_us=1000 --at phase=$(PHASES_SLOW) \
+			--at step_ns=$(PHASE_STEP_SLOW) \
+			--out build/substrate-phase/$${corner}_$${temp}_1000 > /dev/null || true; \
+	done
+	$(PYTHON) tools/phase_report.py build/substrate-phase --phases 20=$(PHASES_FAST) \
+		--phases 1000=$(PHASES_SLOW) \
+		--command "$(PHASE_RUN) --corner CORNER --at temp=TEMP --at ramp_us=RAMP --at phase=PHASES --at step_ns=STEP" \
+		> build/substrate-phase/substrate-phase.rst
+	cp build/substrate-phase/substrate-phase.rst doc/substrate-phase.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 ebewellbias startup: both supply orders, up and down again in reverse
 .include spice/core.spice
 .include spice/ebewellbias.spice
-.param vneg_first=0 ramp_us=20 power_down=1
+.param vneg_first=0 ramp_us=20 power_down=1 phase=0 step_ns=20
 
 * timing
 * The second supply starts 50 us after the first has ramped. The output is
@@ -23,7 +23,8 @@ ebewellbias startup: both supply orders, up and down again in reverse
 * (1.62 V), as a reference that regulates before its supply is in range
 vvdd VDD 0 pwl(0 0 {vdd_up} 0 {vdd_up+ramp} {vdd} {vdd_down} {vdd} {vdd_down+ramp} 0 {stop} 0)
 vvneg vneg_ramp 0 pwl(0 0 {vneg_up} 0 {vneg_up+ramp} {vneg} {vneg_down} {vneg} {vneg_down+ramp} 0 {stop} 0)
-vripple vneg_source vneg_ramp sin(0 0.05 1meg)
+* a charge pump's ripple has no fixed phase against the ramps: phase in degrees
+vripple vneg_source vneg_ramp sin(0 0.05 1meg 0 0 {phase})
 rvneg vneg_source VNEG 10
 vvref vref_source 0 pwl(0 0 {vdd_up} 0 {vdd_up+vref_rise} 0.6 {vdd_down+ramp-vref_rise} 0.6 {vdd_down+ramp} 0 {stop} 0)
 rvref vref_source VREF 1k
@@ -40,9 +41,12 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 
 .csparam held_end={second_down}
 
-* Gear integration: trapezoidal steps make capacitor currents into VSUB ring
+* Gear integration: trapezoidal steps make capacitor currents into VSUB ring.
+* step_ns is the largest time step; the VNEG sense's release edge needs 2.5 ns
+* or less for a substrate figure within 1 % of its converged value.
+.param step={step_ns*1n}
 .option method=gear
-.tran 20n {stop} 0 20n
+.tran {step} {stop} 0 {step}
 
 .control
 set num_threads=1
