@@ -42,8 +42,11 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 .csparam held_end={second_down}
 
 * Gear integration: trapezoidal steps make capacitor currents into VSUB ring.
-* step_ns is the largest time step; the VNEG sense's release edge needs 2.5 ns
-* or less for a substrate figure within 1 % of its converged value.
+* step_ns is the largest time step. 20 ns smoothed the VNEG sense's release
+* when it was sharper (148 against 174 nA at 2.5 ns). With the ripple from
+* 0 deg at ff, -20 C, VNEG first, where the park's edge as VDD falls is the
+* peak as in the highest case of make substrate-phase, 1.25, 2.5 and 5 ns
+* read 95.46, 95.46 and 95.50 nA.
 .param step={step_ns*1n}
 .option method=gear
 .tran {step} {stop} 0 {step}

@@ -31,15 +31,16 @@ Block         VDD n-well       VDD to VSUB     What holds it
 bias          621 um2          77.9 fF         the PBIAS pair and cascode replicas
                                                (379 um2, 1.8 V) and the 5 V PMOS
                                                (242 um2)
-error_amp     444 um2          79.9 fF         four W=8 L=8 tail units in two small
-                                               wells and the tail cascode
-gate_driver   1496 um2         199.3 fF        the driver and PBIAS5 row, the VDD
+error_amp     444 um2          106.3 fF        four W=8 L=8 tail units in two small
+                                               wells and the tail cascode, and
+                                               Cbias's bottom plate on VDD
+gate_driver   1603 um2         213.8 fF        the driver and PBIAS5 row, the VDD
                                                logic row and the output pair
 pass_device   none             0
 divider       none             0
-core routes   none             7.8 fF          the VDD route above the amplifier and
+core routes   none             6.6 fF          the VDD route above the amplifier and
                                                the VDD lines beside BIAS_OK
-total         2561 um2         364.9 fF        6400 um2 and about 900 fF before
+total         2668 um2         404.6 fF        6400 um2 and about 900 fF before
 ============  ===============  ==============  =========================================
 
 The pair's own n-well (NWELL, 69.4 fF to VSUB) steps when the tail starts near
@@ -156,7 +157,7 @@ resistors as ``res_high_po_0p35`` or ``_2p85`` and they match the schematic's
 ``sky130_fd_pr__res_high_po`` with its w.
 
 The MIM generator's menu limits w and l to 30 um, but its draw procedure
-draws 45 um and that passes drc and lvs. Its bottom plate is met3, brought up
+draws 45 and 64 um, and both pass drc and lvs. Its bottom plate is met3, brought up
 to a met4 strip along one side, and its top plate is met4. Magic adds 175 fF
 of plate to plate wiring capacitance beside the 45 x 45 um device.
 
@@ -249,7 +250,7 @@ NMOS cascodes sit at the lower left in a p-well at VSS inside a deep n-well,
 which ``isolation`` draws with its n-tap ring on VSS and its p-tap ring on
 VSUB. The tail and its cascode are at the right in two small n-wells on VDD,
 one a row, with the PBIAS filter resistor (xrpbias) between them on an n-well
-at VSS. The 45 x 45 um capacitor (xcbias) lies over all three. A p-tap ring on
+at VSS. The 64 x 64 um capacitor (xcbias) lies over all three. A p-tap ring on
 VSUB surrounds the cell and is joined to the deep n-well's own p-tap ring on
 met1. The tail's n-wells and the VSS n-well keep 4.5 um from the deep n-well
 (nwell.7), and it is this spacing, not the pair's 1.5 um, that sets how far
@@ -366,7 +367,7 @@ against a schematic of the same sizes.
 =========  =====  ======================================================
 Port       Metal  Place (cell origin at the lower left)
 =========  =====  ======================================================
-TAP        met3   left edge, y = 46.49 um
+TAP        met3   left edge, y = 48.66 um
 PCAS       met3   top edge, x = 45.58 um
 PBIAS      met3   top edge, x = 44.48 um
 IOUT       met3   bottom edge, x = 30.17 um
@@ -378,8 +379,8 @@ NWELL      met1   the pair's n-tap ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 95.87 x 56.19 um (5386 um2, ``error_amp.area_um2``). Its
-extracted netlist carries 758 fF of wiring in all. Of that, 199 fF lies from
+The cell is 114.87 x 67.85 um (7794 um2, ``error_amp.area_um2``). Its
+extracted netlist carries 1041 fF of wiring in all. Of that, 375 fF lies from
 pbias_filtered to VDD, most of it the capacitor's own plate to plate wiring
 (see Devices). These are the signal nets that matter, extracted by
 ``signoff extract signoff/ebewellbias_core.toml error_amp``:
@@ -389,7 +390,7 @@ Net        Extracted  Largest parts
 =========  =========  =====================================================
 TAP        21.3 fF    13.1 fF to NWELL, 6.1 fF to load_tap, 0.8 fF to VSUB,
                       0.6 fF to load_ground, 0.6 fF to VSS
-IOUT       7.9 fF     2.4 fF to VSS, 2.1 fF to NCAS, 1.6 fF to iout_source
+IOUT       8.2 fF     2.4 fF to VSS, 2.2 fF to NCAS, 1.6 fF to iout_source
 NWELL      152.5 fF   69.1 fF to VSUB (the n-well junction), 23.0 fF to
                       load_tap, 21.8 fF to load_ground, 12.1 fF to VSS,
                       besides Cnwell itself
@@ -744,7 +745,8 @@ resistor band         the cells' source resistors and xreq_load (40 units of
                       53.75 um), with Cpark (xcpark) over the driver resistors
                       and Crun (xcrun) over xreq_load, 22 x 22 um each
 VDD side, top         the VDD logic row: headroom replica and copy, Schmitt PMOS,
-                      xpark_p, xready_load, the ISINK and ICAS cascodes and switches
+                      xpark_p, xready_load, the READY inverter's pull-up,
+                      xmirror_keep, the ISINK and ICAS cascodes and switches
 deep n-well, left     the sink row under Cf (64 x 64 um), and xrz (2 units of 43 um)
                       between Cf and Cc
 deep n-well, right    Cc (100 x 100 um) over xrsense_hyst (2 units of 37.5 um),
@@ -863,20 +865,20 @@ IOUT       met3   left edge, y = 10.12 um
 PBIAS5     met3   left edge, y = 27.87 um
 PCAS5      met3   left edge, y = 114.25 um
 GATE       met2   right edge, y = 8.45 um
-BIAS_OK    met3   right edge, y = 122.25 um, between VDD tracks
-VNEG       met3   right edge, y = 123.85 um
-ICAS       met3   right edge, y = 126.25 um
-RUN        met3   right edge, y = 127.85 um
-PARK       met3   right edge, y = 129.45 um, each of the three between VNEG
+BIAS_OK    met3   right edge, y = 123.05 um, between VDD tracks
+VNEG       met3   right edge, y = 124.65 um
+ICAS       met3   right edge, y = 127.05 um
+RUN        met3   right edge, y = 128.65 um
+PARK       met3   right edge, y = 130.25 um, each of the three between VNEG
                   tracks
 VDD        met2   left edge, y = 60.00 um, from the strap's climb
-VSS        met2   bottom edge, x = 203.92 um, down from the deep n-well's n-tap
+VSS        met2   bottom edge, x = 243.84 um, down from the deep n-well's n-tap
                   ring
 VSUB       met1   outer p-tap ring
 =========  =====  ======================================================
 
-The cell is 297.09 x 132.58 um (39387 um2, ``gate_driver.area_um2``), nearly
-two fifths of it the five capacitors. Its extracted netlist carries 9871 fF of
+The cell is 341.76 x 133.38 um (45582 um2, ``gate_driver.area_um2``), about
+a third of it the five capacitors. Its extracted netlist carries 10673 fF of
 wiring in all, most of it the well junctions below and the capacitors' own
 plate to plate wiring (855 fF beside Cc and much of the 416 fF from SINK_REF
 to VNEG beside Cf). These are the nets that matter, extracted by
@@ -885,24 +887,24 @@ to VNEG beside Cf). These are the nets that matter, extracted by
 =========  =========  =====================================================
 Net        Extracted  Parts
 =========  =========  =====================================================
-GATE       45.4 fF    39.4 fF to VNEG, 1.33 fF to VSUB, 1.30 fF to SINK_REF,
-                      0.72 fF to VDD, 0.56 fF to VSS, 0.46 fF to
+GATE       49.7 fF    43.2 fF to VNEG, 2.06 fF to VSUB, 1.30 fF to SINK_REF,
+                      0.72 fF to VDD, 0.40 fF to VSS, 0.46 fF to
                       mirror_switch, 0.44 fF to PCAS5, 0.32 fF to zero,
                       0.64 fF to the four sink sources, 0.2 fF to others
-SINK_REF   436.9 fF   419.5 fF to VNEG, 5.98 fF to VSS, 1.67 fF to
-                      isink_switch, 1.50 fF to PARK, 1.34 fF to VDD, 1.33 fF
-                      to READY, 1.30 fF to GATE, 4.2 fF to others
+SINK_REF   442.4 fF   424.5 fF to VNEG, 6.24 fF to VSS, 1.67 fF to
+                      isink_switch, 1.53 fF to PARK, 1.33 fF to VDD, 1.43 fF
+                      to READY, 1.30 fF to GATE, 4.4 fF to others
 IOUT       20.7 fF    4.9 fF to VDD, 4.2 fF to mirror_drain, 3.4 fF to
                       diode_drain, 0.9 to 1.2 fF to each driver source,
                       1.2 fF to VSUB, 1.0 fF to PCAS5
-ICAS       48.0 fF    41.6 fF to VNEG, 6.4 fF to others
+ICAS       50.3 fF    43.6 fF to VNEG, 6.7 fF to others
 =========  =========  =====================================================
 
-So GATE has 6.0 fF to nets other than VNEG. Its way from the output pair
-into the deep n-well is 25 um longer since the long headroom replica and copy
-made the VDD logic row the widest on the VDD side, which added 0.5 fF to VSUB
-and 1.9 fF to VNEG. Of the 6.0 fF, VDD,
-VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (3.5 fF),
+So GATE has 6.5 fF to nets other than VNEG. Its way from the output pair
+into the deep n-well grows with the VDD logic row, the widest part of the VDD
+side, which the READY inverter and the mirror keeper lengthened by 44 um, and
+that added 0.7 fF to VSUB and 3.8 fF to VNEG. Of the 6.5 fF, VDD,
+VSUB, VSS, PCAS5 and mirror_switch hold still against VNEG's ripple (4.1 fF),
 while SINK_REF, the sink sources, zero, PARK and NOVDD follow it. Without the
 output pair's tap ring GATE leaves the cascode's n-well 1.4 um sooner, which
 moved 0.2 fF from VDD to VSUB. Both are below the 8 fF of quiet
@@ -910,7 +912,7 @@ wiring that xmirror_switch was sized against (doc/rejection.rst), and most of
 what is left lies inside the devices, where the output cascode's drain strip
 runs beside its source and gate and the sinks' drains end near their gate bar.
 SINK_REF gained 1.7 fF to VSS from the met1 under Cf, which Magic couples to
-the top plate through the bottom plate. The 39.4 fF to VNEG is more than the
+the top plate through the bottom plate. The 43.2 fF to VNEG is more than the
 8 fF the schematic assumed, mostly the shields and the bottom plates above,
 and far below the 0.5 pF that made the loop peak
 (notes/gate-vneg-capacitor.rst). Most of IOUT's capacitance lies along the
@@ -923,9 +925,9 @@ capacitance to VSUB into the substrate. Their extracted figures are:
 =========  ==========  ==========  =============================================
 Net        To VSUB     To VNEG     Of the VSUB share
 =========  ==========  ==========  =============================================
-RUN        2.07 fF     120.7 fF    risers over the VNEG p-well
-PARK       2.68 fF     136.5 fF    risers over the VNEG p-well
-BIAS_OK    2.38 fF     5.91 fF     risers over the VNEG p-well and beside
+RUN        2.06 fF     135.5 fF    risers over the VNEG p-well
+PARK       2.99 fF     147.9 fF    risers over the VNEG p-well
+BIAS_OK    2.40 fF     7.3 fF      risers over the VNEG p-well and beside
                                    Cbias_ok's top plate
 =========  ==========  ==========  =============================================
 
@@ -944,7 +946,7 @@ its capacitance:
 =====================  ==========  ==========  ======================================
 Junction               Area        Edge        Extracted
 =====================  ==========  ==========  ======================================
-VDD n-wells to VSUB    1496 um2    420 um      199.3 fF from VDD, with the VDD
+VDD n-wells to VSUB    1603 um2    490 um      213.8 fF from VDD, with the VDD
                                                wiring over the substrate
 deep n-well to VSUB    19007 um2   570 um      4006 fF from VSS for all three
 VSS n-well to VSUB     7017 um2    1378 um
@@ -952,11 +954,11 @@ channel n-well         6601 um2    669 um
 VNEG p-well to VSS     16503 um2   562 um      2865 fF with the VSS met1
 =====================  ==========  ==========  ======================================
 
-The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 520 um2
+The VDD n-wells are 899 um2 for the row of driver and PBIAS5 cells, 627 um2
 for the logic row and 77 um2 for the output pair. With a tap ring round each
 well and the driver cells at W=32 L=2 they were 2653, 1109 and 146 um2
 (3908 um2 and 493.5 fF), and 11725 um2 and 1461 fF in a single n-well before
-that. Of the 199.3 fF, 180 fF is the wells' own junction at 120 aF/um2. Most
+that. Of the 213.8 fF, 192 fF is the wells' own junction at 120 aF/um2. Most
 of the rest is the fringe of the guard rings' li1 along the wells' edges,
 which lies 0.39 um inside them. A lone W=8 L=2 PMOS from the generator,
 extracted in Magic, has 6.59 fF from its ring to VSUB against 5.83 fF for its
@@ -1016,7 +1018,7 @@ side by side over a 5 um routing channel, the divider, the error amplifier,
 the gate driver and the pass device, with 6, 6 and 10 um between them. The
 cells' bottom edges lie on one line, so one met1 bar along their outer p-tap
 rings joins VSUB, and each cell's VSS pin comes down onto a VSS met2 floor
-that fills the channel. The core is 520.46 x 137.57 um (71602 um2,
+that fills the channel. The core is 584.13 x 138.38 um (80829 um2,
 ``core.area_um2``). It is matched against ``spice/core.spice`` and extracted
 as one cell, and the whole regulator takes it from that extraction.
 
@@ -1063,26 +1065,26 @@ GATE       met3   GATE's drop to the pass device
 VOUT       met3   the climb to the pass device's right edge
 =========  =====  ==============================================================
 
-These are the routes' shares, from ``signoff run
-signoff/ebewellbias_core.toml --only drc,lvs,pex`` (extracted), the core's
+These are the routes' shares, from ``signoff extract signoff/ebewellbias.toml
+core divider error_amp gate_driver pass_device`` (extracted), the core's
 extraction against the sum of its cells' own:
 
 =========  =======  =======  ===================================================
 Net        Core     Cells    What the routes add
 =========  =======  =======  ===================================================
-GATE       60.0 fF  58.2 fF  1.4 fF to VNEG, 0.3 fF to VSUB and VSS
-TAP        38.8 fF  24.5 fF  13.5 fF to VSS, 0.8 fF to VSUB
-IOUT       50.3 fF  28.6 fF  21.2 fF to VSS, 0.5 fF to VSUB
-VOUT       240 fF   73 fF    166 fF to VSS, 0.5 fF to VSUB
-ICAS       222 fF   190 fF   18 fF to VNEG, 14 fF to VSS, none to VSUB
-RUN        205 fF   178 fF   15 fF to VNEG, 12 fF to VSS, 0.1 fF to VSUB
-PARK       206 fF   175 fF   17 fF to VNEG, 13 fF to VSS, 0.1 fF to VSUB
-BIAS_OK    177 fF   151 fF   11 fF to VSS, 0.2 fF to VDD, 0.04 fF to VSUB
+GATE       64.3 fF  62.5 fF  1.5 fF to VNEG, 0.3 fF to VSUB
+TAP        39.2 fF  24.5 fF  13.9 fF to VSS, 0.9 fF to VSUB
+IOUT       55.8 fF  28.9 fF  26.4 fF to VSS, 0.5 fF to VSUB
+VOUT       261 fF   73 fF    187 fF to VSS, 0.5 fF to VSUB
+ICAS       225 fF   192 fF   18 fF to VNEG, 14 fF to VSS, none to VSUB
+RUN        223 fF   195 fF   15 fF to VNEG, 12 fF to VSS, 0.1 fF to VSUB
+PARK       210 fF   179 fF   17 fF to VNEG, 14 fF to VSS, 0.1 fF to VSUB
+BIAS_OK    189 fF   163 fF   14 fF to VDD, 11 fF to VSS, 0.04 fF to VSUB
 =========  =======  =======  ===================================================
 
 GATE's share outside VNEG grows by 0.3 fF, far below the 8 fF of quiet
 wiring that xmirror_switch was sized against. The VDD route and the VDD lines
-beside BIAS_OK add 7.8 fF from VDD to VSUB, and the bundle 2.7 fF from VNEG
+beside BIAS_OK add 6.6 fF from VDD to VSUB, and the bundle 2.6 fF from VNEG
 to VSUB. The stability bench, which builds the loop from the cells, carries the
 routes on TAP, IOUT and VOUT as capacitors of these sizes, and the model's
 cut bench carries those and the routes on ICAS and GATE.

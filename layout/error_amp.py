@@ -40,7 +40,7 @@ RPBIAS_WIDTH = 0.35
 RPBIAS_LENGTH = 161
 RPBIAS_UNITS = 4
 
-CBIAS_SIDE = 45
+CBIAS_SIDE = 64
 CNWELL_SIDE = 10
 
 # The IOUT cascode is split into load-cascode units, one above each IOUT copy.

@@ -73,18 +73,21 @@ SINGLES = {
     "schmitt_pf": ("p", 0.42, 1, ("VNEG", "RUN", "schmitt_p")),
     "park_p": ("p", 0.42, 8, ("PARK", "RUN", "VDD")),
     "ready_load": ("p", 0.42, 20, ("READY", "VSS", "VDD")),
+    "ready_invert_p": ("p", 0.42, 20, ("NREADY", "READY", "VDD")),
+    "mirror_keep": ("p", 0.42, 8, ("mirror_drain", "NREADY", "VDD")),
     "invert_p": ("p", 1, 0.5, ("NOVDD", "BIAS_OK", "VSS")),
     "headroom_ok": ("n", 4, 4, ("REQ", "headroom_gate", "sense_mid")),
     "headroom_diode1": ("n", 16, 4, ("headroom_gate", "headroom_gate", "HEADROOM")),
     "headroom_diode2": ("n", 16, 4, ("headroom_gate", "headroom_gate", "HEADROOM")),
     "sense": ("n", 8, 1, ("sense_mid", "VSS", "sense_source")),
-    "sense_hyst": ("n", 1, 0.5, ("sense_source", "RUN", "VNEG")),
+    "sense_hyst": ("n", 0.42, 4, ("sense_source", "RUN", "VNEG")),
     "headroom_hyst": ("n", 0.42, 1, ("headroom_mid", "RUN", "sense_mid")),
     "schmitt_n1": ("n", 1, 1, ("schmitt_n", "REQ", "VNEG")),
     "schmitt_n2": ("n", 0.42, 4, ("RUN", "REQ", "schmitt_n")),
     "schmitt_nf": ("n", 0.42, 1, ("VDD", "RUN", "schmitt_n")),
-    "park_n": ("n", 0.42, 8, ("PARK", "RUN", "VNEG")),
+    "park_n": ("n", 0.42, 20, ("PARK", "RUN", "VNEG")),
     "ready": ("n", 1, 1, ("READY", "SINK_REF", "VNEG")),
+    "ready_invert_n": ("n", 0.42, 8, ("NREADY", "READY", "VNEG")),
     "bias_weak1": ("n", 0.42, 20, ("BIAS_OK", "VSS", "weak_mid")),
     "bias_weak2": ("n", 0.42, 20, ("weak_mid", "VSS", "VNEG")),
     "invert_n": ("n", 0.42, 0.5, ("NOVDD", "BIAS_OK", "VNEG")),
@@ -94,12 +97,14 @@ SINGLES = {
 
 # rows of single transistors under the channel, left to right
 VDD_LOGIC = ["headroom_replica", "headroom_copy", "schmitt_p1", "schmitt_p2", "schmitt_pf",
-             "park_p", "ready_load", "isink_cas", "isink_switch", "icas_cas", "icas_switch"]
+             "park_p", "ready_load", "ready_invert_p", "mirror_keep", "isink_cas", "isink_switch",
+             "icas_cas", "icas_switch"]
 VNEG_LOGIC = ["headroom_diode1", "headroom_diode2", "headroom_ok", "sense", "sense_hyst",
               "headroom_hyst", "schmitt_n1", "schmitt_n2", "schmitt_nf", "park_n", "ready",
-              "invert_n", "bias_weak1", "bias_weak2"]
+              "ready_invert_n", "invert_n", "bias_weak1", "bias_weak2"]
 # sources on VNEG tied to their guard rings, which holds the p-well to VNEG on metal
-VNEG_TIES = ["sense_hyst", "schmitt_n1", "park_n", "ready", "invert_n", "bias_weak2"]
+VNEG_TIES = ["sense_hyst", "schmitt_n1", "park_n", "ready", "ready_invert_n", "invert_n",
+             "bias_weak2"]
 
 
 def resistor(length, units):
@@ -655,6 +660,12 @@ def vdd_region(devices):
         via(cell, x, y, "met3", "met4")
         block.pins.append((net, x, y, "met4"))
         climbs[net] = (x, y)
+
+    # mirror_drain climbs to its keeper in the logic row from its track, between the ISINK and
+    # ICAS climbs, the one stretch of the track with no MIM or climb above it
+    x = snap((climbs["isink_drain"][0] + climbs["icas_drain"][0]) / 2)
+    via(cell, x, mirror_y, "met3", "met4")
+    block.pins.append(("mirror_drain", x, mirror_y, "met4"))
 
     # switch drain to cascode source beside it; GATE leaves the cascode's drain on met2 at
     # mid-height, clear of the ring's bottom side

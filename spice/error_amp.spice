@@ -14,14 +14,18 @@ xtail3 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32
 xtail4 tail_drain pbias_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PBIAS filter, 150 kohm and 4 pF to VDD
+* PBIAS filter, 150 kohm and 8.2 pF to VDD
 * It slows the tail's turn-on when the bias starts, so the pair's n-well
-* charges over about 2 us (with the tail's own gates) and its junction to the
-* substrate injects little. A larger resistor costs VDD rejection: 500 kohm
-* left 26.9 dB at ss_cold against 30.1 dB with 150 kohm. Its body is VSS, so
-* it lies over a VSS n-well between the tail's two VDD n-wells.
+* charges slowly and its 69 fF junction to the substrate injects little. With
+* fast transistors at -20 C the bias starts near the top of a 20 us ramp, and
+* with 4 pF the n-well then rose 0.5 V in 1 us, 43 nA on top of the ramp's
+* own 37 nA; 8.2 pF takes that case from 110 to 72 nA and VDD rejection at
+* ss_cold from 27.6 to 27.9 dB. 16 pF gave 77 nA and 26.4 dB, and a larger
+* resistor costs VDD rejection too: 500 kohm left 26.9 dB at ss_cold against
+* 30.1 dB with 150 kohm. Its body is VSS, so it lies over a VSS n-well between
+* the tail's two VDD n-wells.
 xrpbias PBIAS pbias_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=161
-xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * NWELL lifted with VDD
 * The tail starts near the top of a fast VDD ramp, and the pair's n-well then

@@ -95,11 +95,17 @@ xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2
 
 * VNEG hysteresis
 * While parked, 70 kohm under the sense lifts its threshold, so VNEG must go
-* 135 to 185 mV deeper to release (-0.99 V at ss_cold in the sweep bench).
+* 125 to 180 mV deeper to release than to park again (release at -1.00 V at
+* ss_cold with VNEG swept slowly).
 * The start-up's 50 mV of ripple would otherwise toggle PARK at 1 MHz while
 * VNEG ramps through the threshold. RUN shorts the resistor once running.
+* The short is weak, W=0.42 L=4 (about 40 kohm with RUN at VDD), so it
+* closes as RUN slews up rather than at its first volt: a W=1 L=0.5 switch
+* stepped the sense's current tenfold, and sense_mid, REQ and the headroom
+* chain fell 0.6 V in 50 ns, 174 nA into the substrate at ff, -20 C. The
+* resistor left in parallel keeps 25 to 37 mV of the lift while running.
 xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
-xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * driver headroom
 * The replica is a 5 V PMOS diode, so HEADROOM_REF follows VDD less a 5 V
@@ -162,8 +168,12 @@ xcrun RUN VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcpark PARK VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PARK buffer
+* The pull-down releases the park, and at L=8 it took PARK down at 8 V/us
+* at ff, -20 C, with ISINK's and ICAS's switches and their drains after it:
+* 92 nA into the substrate at the release. L=20 halves that slope; the
+* pull-up, which parks, keeps L=8.
 xpark_p PARK RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sink-ready gate for the mirror
 * The mirror may only push GATE once the sink holds it. Cf takes about 4 us
@@ -172,6 +182,19 @@ xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.
 * SINK_REF is a threshold above VNEG.
 xready_load READY VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xready READY SINK_REF VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper on the mirror's drain
+* While the output switch is off, nothing holds mirror_drain: on a VDD ramp
+* it lags 0.2 V behind VDD, and when the error amplifier first pulls IOUT
+* down near the top of the ramp the mirror lifts it 0.3 V in 20 ns, 55 nA
+* into its 2.4 fF to the substrate at ff, -20 C, in either supply order. A
+* long PMOS holds it at VDD while READY is high, through an inverter on
+* READY. The inverter is long too (pull-up L=20), since NREADY swings from
+* VNEG to VDD when the sink is ready: at L=1 that edge took 40 ns and put
+* 78 nA into NREADY's 1 fF to the substrate.
+xready_invert_p NREADY READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_invert_n NREADY READY VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmirror_keep mirror_drain NREADY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias-present detector, powered from VSS and VNEG once VDD is gone
 * An ISINK cell pulls BIAS_OK up to VDD only while the bias runs; two long

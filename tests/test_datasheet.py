@@ -90,8 +90,23 @@ def test_output_rows_give_the_end_that_they_name(build):
     assert cells(spec_line(text, "output_high"))[1:6] == [
         "-530 to -470", "-476.6", "mV", "ff_hot, -20 C, 3 sigma of 30 samples", "met"]
     words = " ".join(text.split())
-    assert ("The exceptions are `output_high`, which gives the highest mean plus 3 sigma, and `output_low`, "
-            "which gives the lowest mean minus 3 sigma, over every point") in words
+    assert ("The exceptions are `output_high`, which gives the highest mean plus 3 sigma; `output_low`, "
+            "which gives the lowest mean minus 3 sigma; and `substrate_current`, which gives the highest "
+            "substrate current of every row that judges the start-up bench's, over the ripple's phase as well, "
+            "and is met only when all of them are, over every point") in words
+
+
+def test_substrate_row_gives_the_highest_over_phase(build):
+    """substrate_current takes the highest figure of every row on the start-up bench's substrate
+    current, with its case, and is missed when one of them is."""
+    proc, text = generate(build)
+    assert proc.returncode == 0, proc.stderr
+    assert cells(spec_line(text, "substrate_current"))[1:6] == [
+        "at most 100", "104.6", "nA",
+        "tt, ripple from 150 deg, 20 us ramps, 2.5 ns steps, VDD first (row substrate_phase)", "missed, pending"]
+    assert cells(spec_line(text, "substrate_phase"))[1:6] == [
+        "at most 100", "104.6", "nA", "tt, ripple from 150 deg, 20 us ramps, 2.5 ns steps, VDD first",
+        "missed, pending"]
 
 
 def test_supply_ramps_from_the_substrate_rows(build):
@@ -151,8 +166,8 @@ def test_model_figures_without_the_model_folder_fail(build):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB\n", "line 37 is garbled"),
-    ("vneg_rejection,tt iload=0.0 vneg=-1.2,7o.2,dB,schematic\n", "line 37, vneg_rejection at tt iload=0.0"),
+    ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB\n", "line 39 is garbled"),
+    ("vneg_rejection,tt iload=0.0 vneg=-1.2,7o.2,dB,schematic\n", "line 39, vneg_rejection at tt iload=0.0"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,nan,dB,schematic\n", "nan is not a number"),
     ("vneg_rejection,tt iload=0.0 vneg=-1.2,70.2,dB,spice\n", "is not schematic, layout or configured"),
 ])

@@ -217,6 +217,10 @@ def point(text):
             words.append("with power-down" if number else "start-up only")
         elif key == "off_us":
             words.append(f"VDD off {number:g} us")
+        elif key == "phase":
+            words.append(f"ripple from {number:g} deg")
+        elif key == "step_ns":
+            words.append(f"{number:g} ns steps")
         else:
             words.append(setting)
     if statistic:
@@ -243,6 +247,13 @@ def figure_text(value):
 # mean + 3 sigma; the datasheet gives the end that the row names, over every point, with its case.
 NAMED_END = {"output_high": (max, "gives the highest mean plus 3 sigma"),
              "output_low": (min, "gives the lowest mean minus 3 sigma")}
+
+# A row that gives the highest figure of every row judging the same bench figure: the locked
+# substrate_current starts VNEG's ripple at one phase, and the substrate_phase rows hold the worst
+# phases that make substrate-phase found. Its status is met only when every such row is met.
+HIGHEST_OF = {"substrate_current": "gives the highest substrate current of every row that judges the "
+                                   "start-up bench's, over the ripple's phase as well, and is met only "
+                                   "when all of them are"}
 
 
 def spec_rows(config, report, netlists, values):
@@ -293,6 +304,23 @@ def spec_rows(config, report, netlists, values):
             "reason": text if value is None else None, "figure": row["figure"],
             "source": source(config, row, netlists.get(name, set())),
         })
+    return highest_of(rows, values)
+
+
+def highest_of(rows, values):
+    """Gives each HIGHEST_OF row the highest value, and its case, of the rows that share its figure."""
+    for row in rows:
+        if row["name"] not in HIGHEST_OF or row["value"] is None:
+            continue
+        group = [other for other in rows if other["figure"] == row["figure"] and not other["stretch"]
+                 and other["value"] is not None]
+        value, case, name = max((value, case, other["name"]) for other in group
+                                for value, case in values[other["name"]])
+        where = point(case)
+        row.update({"value": value,
+                    "where": where if name == row["name"] else f"{where} (row {name})",
+                    "status": "met" if all(other["status"] == "met" for other in group) else "missed",
+                    "pending": any(other["pending"] for other in group)})
     return rows
 
 
@@ -599,8 +627,11 @@ def spec_intro(config):
             "names, and the source says which netlist made it.")
     ends = [f"`{row['name']}`, which {NAMED_END[row['name']][1]}" for row in config["rows"]
             if row["name"] in NAMED_END]
+    ends += [f"`{row['name']}`, which {HIGHEST_OF[row['name']]}" for row in config["rows"]
+             if row["name"] in HIGHEST_OF]
     if ends:
-        text += (f" The {'exception is' if len(ends) == 1 else 'exceptions are'} {', and '.join(ends)}, over "
+        listed = ends[0] if len(ends) == 1 else "; ".join(ends[:-1]) + "; and " + ends[-1]
+        text += (f" The {'exception is' if len(ends) == 1 else 'exceptions are'} {listed}, over "
                  "every point that the row names. signoff judges whichever end of such a row's spread lies "
                  "nearer a limit, and its status stands.")
     if config["drawn"] and config["undrawn"]:

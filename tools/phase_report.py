@@ -92,10 +92,8 @@ def report(folder, command, phases, limit=100.0):
         "with the extracted core and bias block (the models configuration), 50 mV of 1 MHz",
         "ripple through 10 ohm starting at the phase given, and the start-up bench's",
         f"power-down included. The figure is substrate_current in nA, against {limit:g} nA;",
-        "a * marks a figure above it. Each table lists the phases that ran for it. On",
-        "1000 us ramps VNEG moves about 1.8 mV in each ripple period, so the VNEG sense lets",
-        "go near a trough of the ripple whatever the starting phase, and those cases ran at",
-        "fewer phases.",
+        "a * marks a figure above it. Each table lists the phases that ran for it, and a",
+        "phase that is not listed was not run.",
         "",
     ]
     summary = []

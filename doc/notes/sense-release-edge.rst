@@ -39,8 +39,7 @@ the VDD ramp's n-well current and VNEG's ripple on REQ, sense_mid and
 headroom_mid. A smaller edge in the park decision cannot bring that case
 below 75 nA.
 
-The capacitor is not in the cell yet. It still needs a place in the layout.
-The free space over the deep n-well between Cf and the VNEG logic row is
-crossed by the climbs above Cf, and the resistor band on the VDD side has no
-22 um gap between Cpark and Crun. An 11 x 11 um MIM would fit in either
-place.
+The capacitor was never drawn. With the ripple's phase swept, even 2 pF
+on REQ and sense_mid together left 86 nA at the release at ff, -20 C, and a
+weaker hysteresis switch now slows the edge instead
+(ripple-phase-substrate.rst).

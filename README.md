@@ -71,6 +71,9 @@ form of the same run; the [datasheet](doc/datasheet.md) is the full record.
 | Start-up to 10 mV, both orders | at most 50 us | 23.7 us | ss_cold, 20 us ramps, VNEG first |
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.6 uA | tt |
 | Substrate current, VNEG source open (project row) | at most 100 nA | 66.6 nA | ff_hot |
+| Substrate current, 20 us ramps, ripple from 240 and 300 deg, 2.5 ns steps (project row) | at most 100 nA | 99.4 nA | ff, -20 C, 300 deg, VNEG first |
+| Substrate current, 1000 us ramps, ripple from 0 and 180 deg, 5 ns steps (project row) | at most 100 nA | 74.9 nA | ff, -20 C, 180 deg, VDD first |
+| Substrate current, 1000 us ramps at tt, ripple from 180 deg, 5 ns steps (project row) | at most 100 nA | 54.0 nA | tt, VDD first |
 | VNEG with its source open (project row) | -100 to 50 mV | 2.7 mV | ff_hot |
 | VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.4 to 84.5 mV | ff_hot, ss_cold |
 | VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.8 mV (missed) | ss_cold, 1000 us, VDD first |
@@ -109,27 +112,39 @@ sf_cold_low and fs_cold_low (`signoff sim corners/crossings.toml restart`).
 The substrate rows judge the current into VSUB averaged over 1 ns windows,
 that is the charge that crosses in each nanosecond, taken from the
 trapezoidal integral of the record (measure/substrate.py). That bandwidth
-keeps the supply ramps, VNEG's ripple and every edge the circuit makes, the
-fastest of which (the VNEG sense's release) lasts about 40 ns. A single
-simulator step of some tens of picoseconds carries a few electrons and is no
-current, but its raw peak is printed beside the figure as
+keeps the supply ramps, VNEG's ripple and every edge the circuit makes. A
+single simulator step of some tens of picoseconds carries a few electrons and
+is no current, but its raw peak is printed beside the figure as
 `substrate_sample_na`, which no row judges.
 
 On a 20 us ramp of 1.98 V every 100 fF from VDD to VSUB carries about 10 nA,
-so the VDD side is drawn for the least n-well its devices allow: 365 fF over
-every block in the extraction (bias 78, error_amp 80, gate_driver 199 fF and
-8 fF on the core's routes) against about 900 fF before, and Cnwell lifts the
-pair's n-well with the ramp so that it no longer steps when the tail starts
-(doc/layout.rst). The substrate rows hold for supply ramps of 20 us or slower,
-an operating condition of the datasheet, since a faster ramp charges the VDD
-n-wells with proportionally more current. The worst figure, 91.2 nA at tt with
-1000 us ramps and VDD first, is the VNEG sense's release while VNEG ramps (at
-VNEG -0.94 V), on top of the ripple (doc/notes/sense-release-edge.rst). How
-sharp that release is depends on the phase of VNEG's ripple at that moment,
-which no bench sweeps. On the extracted cells joined without routes, the same
-case read 71.5, 80.2, 90.5 and 96.1 nA with the ripple started at -20, 0, +20
-and +40 degrees (ngspice on signoff's start-up deck with the phase changed,
-doc/notes/core-routes.rst).
+so the VDD side is drawn for the least n-well its devices allow: 405 fF over
+every block in the extraction (bias 78, error_amp 106, gate_driver 214 fF and
+7 fF on the core's routes) against about 900 fF before. Cnwell lifts the
+pair's n-well with the ramp, and the PBIAS filter's 8.2 pF slows the tail's
+start, so that the n-well does not step when the bias starts near the top of
+a ramp (doc/layout.rst, spice/error_amp.spice). The substrate rows hold for
+supply ramps of 20 us or slower, an operating condition of the datasheet,
+since a faster ramp charges the VDD n-wells with proportionally more current.
+
+A charge pump's ripple has no fixed phase against the supply ramps, so the
+start-up bench takes the ripple's starting phase and its largest time step as
+parameters, and `make substrate-phase` sweeps the phase in both supply orders
+([doc/substrate-phase.rst](doc/substrate-phase.rst), every block extracted):
+0 to 330 degrees on 20 us ramps at ff_hot and at ff, -20 C, with 2.5 ns
+steps, and 0 and 180 degrees on 1000 us ramps at tt, ff_hot and ff, -20 C,
+with 5 ns steps. The other ten phases on 1000 us ramps were not run, and the
+two that ran differ by up to 21 nA there, so they stand in the pending list.
+The highest figure over phase and corner is 99.4 nA at ff, -20 C, 20 us
+ramps, VNEG first, ripple from 300 degrees, 2.5 ns steps: the park's edge as
+VDD falls through 1.32 V in power-down, with the VDD n-wells discharging. On
+1000 us ramps it is 74.9 nA (ff, -20 C, VDD first, 180 degrees), the VNEG
+sense's release, and 54.0 nA at tt. The rows substrate_phase,
+substrate_phase_slow and substrate_phase_typical hold those phases in CI, and
+the datasheet's substrate_current row gives the highest of them. The VNEG
+sense's release is slowed by a weak hysteresis switch, and the mirror's drain
+is held at VDD until the sink is ready
+([doc/notes/ripple-phase-substrate.rst](doc/notes/ripple-phase-substrate.rst)).
 
 The start-up at tt with 20 us ramps in both orders (VOUT and the substrate
 current), and the ripple at tt, 200 uA and VNEG -1.2 V, are plotted from the
