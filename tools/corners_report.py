@@ -40,17 +40,23 @@ def read_table(folder):
     return header, [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[2:]]
 
 
+def row_value(row, where):
+    """The row's value as a finite float; where names the place for the error."""
+    try:
+        value = float(row["value"])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: value {row['value']!r} is not a number")
+    return value
+
+
 def spread(rows):
     """Least and greatest value of each row at each corner, in order of appearance."""
     table = OrderedDict()
     for row in rows:
         corner = row["where"].split()[0]
-        try:
-            value = float(row["value"])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ReportError(f"row {row['row']} at {row['where']}: value {row['value']!r} is not a number")
+        value = row_value(row, f"row {row['row']} at {row['where']}")
         key = (row["row"], corner)
         least, greatest, unit, netlists = table.get(key, (value, value, row["unit"], set()))
         netlists.add(row["netlist"])

@@ -7,12 +7,11 @@ point, and for each case its worst phase. Every folder must hold every phase in 
 """
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corners_report import ReportError, read_values  # noqa: E402
+from corners_report import ReportError, read_values, row_value  # noqa: E402
 
 ROW = "substrate_current"
 ORDERS = ((0, "VDD first"), (1, "VNEG first"))
@@ -43,12 +42,7 @@ def read_case(folder, phases):
         for name in ("phase", "vneg_first", "ramp_us", "temp", "step_ns"):
             if name not in at:
                 raise ReportError(f"{folder}: {ROW} at {row['where']!r} names no {name}")
-        try:
-            value = float(row["value"])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise ReportError(f"{folder}: {ROW} at {row['where']!r}: value {row['value']!r} is not a number")
+        value = row_value(row, f"{folder}: {ROW} at {row['where']!r}")
         keys.add((corner, at["temp"], at["ramp_us"], at["step_ns"]))
         points[(int(at["vneg_first"]), at["phase"])] = value
     if not keys:

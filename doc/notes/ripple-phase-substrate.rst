@@ -80,3 +80,15 @@ VSUB and its fall carried 35 nA of a 98 nA peak; it now has 2.1 fF). ff_hot read
 VDD first, 180 degrees, the VNEG sense's release) and 54.0 nA at tt, where
 the locked substrate_current had read 91.2 nA. On 1000 us ramps only 0 and
 180 degrees ran, and they differ by up to 21 nA.
+
+Open: a slower start-up
+-----------------------
+
+The clean-clone ``.ci/run`` of the change read startup_time 33.7 us at
+ss_cold (23.7 us before), restart_time 31.7 us (21.3 us) and
+model_agreement 2.24 dB (0.75 dB), all still met, and output_high missed at
+-468.3 mV (ss_cold, -20 C, VNEG -1.2 V, mean + 3 sigma of 30 samples): sample
+22 had not finished its start-up at 38 us, where the dc bench reads the
+no-load output (-464.0 mV, and -496.4 mV with the readings 100 us later in a
+scratch copy of the deck). Which of the changes slows the start-up is not yet
+known; the new devices also change every sample's mismatch draw.

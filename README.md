@@ -51,43 +51,51 @@ The datasheet, doc/datasheet.md, is written by `make datasheet` from what
 the last `make check` left in build/signoff, and runs no simulation. It holds
 the pins, the operating conditions, every row with its worst case and its
 source (model or extracted), the area of each drawn block and of the core,
-the model's figures per corner and the plots. The table below is the short
-form of the same run; the [datasheet](doc/datasheet.md) is the full record.
+the model's figures per corner and the plots. The [datasheet](doc/datasheet.md)
+in the repository comes from the clean-clone run of 8519c64, before the
+ripple-phase changes, and has not been regenerated: the run of 9d7e82f
+stopped when output_high missed, so ebewellbias_core did not run and
+`make datasheet` has no report of it. The table below gives the figures of
+the clean-clone `.ci/run` of 9d7e82f (signoff/ebewellbias.toml, every block
+extracted).
 
 | Row | Limit | Result (extracted) | Worst at |
 |---|---|---|---|
 | Output in regulation with ripple, tt | -530 to -470 mV | -496.8 mV | tt, 200 uA |
 | Output in regulation with ripple, every corner | -530 to -470 mV | -493.6 mV | ff_hot, 200 uA |
-| VNEG rejection at 1 MHz | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz | at least 45 dB | 55.2 dB | ff_hot, 200 uA, VNEG -1.8 V |
 | VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.3 dB (missed) | ff_hot, 200 uA |
-| VDD rejection at 100 kHz | at least 26 dB | 27.6 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -477.4 mV | ff_hot, -20 C |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -520.2 mV, the lowest of its 24 values (signoff judges -477.7 mV at ff_hot, -20 C, the value nearest a limit) | ss_cold, -20 C, VNEG -1.8 V |
-| Phase margin, 0 to 200 uA | at least 45 deg | 53.9 deg | ss_cold, 200 uA |
-| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.2 mV | ff_hot |
+| VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.2 dB (missed) | ff_hot, 200 uA |
+| VDD rejection at 100 kHz | at least 26 dB | 27.9 dB | ss_cold, no load |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -468.3 mV (missed; pending) | ss_cold, -20 C, VNEG -1.2 V |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.9 mV, the lowest of its 24 values (signoff judges -473.5 mV at ff_hot, -20 C, VNEG -1.2 V, the value nearest a limit) | ss_cold, -20 C, VNEG -1.8 V |
+| Phase margin, 0 to 200 uA | at least 45 deg | 53.6 deg | ss_cold, 200 uA |
+| Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.3 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.43 us | ss_cold |
-| Substrate current, start-up and power-down, both orders | at most 100 nA | 91.2 nA | tt, 1000 us ramps, VDD first |
-| Start-up to 10 mV, both orders | at most 50 us | 23.7 us | ss_cold, 20 us ramps, VNEG first |
+| Substrate current, start-up and power-down, both orders | at most 100 nA | 88.2 nA with the ripple from 0 deg and 20 ns steps; 99.4 nA over the ripple's phase (the project rows below) | ff_hot, 20 us ramps, VNEG first |
+| Start-up to 10 mV, both orders | at most 50 us | 33.7 us | ss_cold, 20 us ramps, VNEG first |
 | Quiescent current, VDD + VNEG, no load, tt | at most 60 uA | 55.6 uA | tt |
-| Substrate current, VNEG source open (project row) | at most 100 nA | 66.6 nA | ff_hot |
+| Substrate current, VNEG source open (project row) | at most 100 nA | 58.6 nA | ff_hot |
 | Substrate current, 20 us ramps, ripple from 240 and 300 deg, 2.5 ns steps (project row) | at most 100 nA | 99.4 nA | ff, -20 C, 300 deg, VNEG first |
 | Substrate current, 1000 us ramps, ripple from 0 and 180 deg, 5 ns steps (project row) | at most 100 nA | 74.9 nA | ff, -20 C, 180 deg, VDD first |
 | Substrate current, 1000 us ramps at tt, ripple from 180 deg, 5 ns steps (project row) | at most 100 nA | 54.0 nA | tt, VDD first |
-| VNEG with its source open (project row) | -100 to 50 mV | 2.7 mV | ff_hot |
-| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.4 to 84.5 mV | ff_hot, ss_cold |
-| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.8 mV (missed) | ss_cold, 1000 us, VDD first |
-| Restart to 10 mV after VDD drops for 10 us to 1 ms, VNEG held (project row) | at most 50 us | 21.3 us | ss_cold, VDD off 1000 us, VNEG -1.8 V |
-| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 28.9 to 75.5 mV | ff_hot, ss_cold |
-| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.0 mV | ss_cold, VNEG -1.2 V |
-| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -515.2 to -485.3 mV | ss_cold |
-| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -515.2 to -485.3 mV | ss_cold |
-| Model rejection at 1 MHz against the transistors | at most 3 dB | 0.75 dB (model against extracted) | tt |
-| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 247.3 uV (model; missed) | ff_hot, 200 uA |
+| VNEG with its source open (project row) | -100 to 50 mV | 2.9 mV | ff_hot |
+| VOUT with VNEG's source open (project row) | -100 to 300 mV | 48.8 to 84.5 mV | ff_hot, ss_cold |
+| VOUT peak in start-up and power-down (project row) | -100 to 300 mV | 388.9 mV (missed) | ss_cold, 1000 us, VDD first |
+| Restart to 10 mV after VDD drops for 10 us to 1 ms, VNEG held (project row) | at most 50 us | 31.7 us | ss_cold, VDD off 100 us, VNEG -1.8 V |
+| VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 35.0 to 82.6 mV | ff_hot, ss_cold |
+| VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.2 mV | ss_cold, VNEG -1.2 V |
+| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -516.9 to -483.5 mV | ss_cold |
+| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -512.2 to -483.5 mV | ss_cold |
+| Model rejection at 1 MHz against the transistors | at most 3 dB | 2.24 dB (model against extracted) | ss_cold |
+| Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 248.1 uV (model; missed) | ff_hot, 200 uA |
 
-The one row still missed, the start-up VOUT peak (a project
-row), stands in [signoff/pending](signoff/pending) with its analysis; by that
-analysis it is out of reach for a clamp gated from VDD.
+Two rows are missed and stand in [signoff/pending](signoff/pending) with their
+analysis. The start-up VOUT peak (a project row) is out of reach for a clamp
+gated from VDD by that analysis. output_high missed in the run of 9d7e82f:
+one part at ss_cold, VDD 1.62 V, had not finished its start-up when the dc
+bench reads its no-load output, and start-up at ss_cold took 33.7 us against
+23.7 us before that change; the cause among its parts is not yet found.
 
 `make corners` ran every bench at 14 corners, the locked three and eleven
 crossings (sf and fs among them), with 300 mismatch samples at ff_hot
