@@ -90,5 +90,9 @@ model_agreement 2.24 dB (0.75 dB), all still met, and output_high missed at
 -468.3 mV (ss_cold, -20 C, VNEG -1.2 V, mean + 3 sigma of 30 samples): sample
 22 had not finished its start-up at 38 us, where the dc bench reads the
 no-load output (-464.0 mV, and -496.4 mV with the readings 100 us later in a
-scratch copy of the deck). Which of the changes slows the start-up is not yet
-known; the new devices also change every sample's mismatch draw.
+scratch copy of the deck). The 8.2 pF PBIAS filter slows it. In scratch
+copies of that run's extracted core the start-up at ss_cold (20 us ramps,
+VNEG first) reads 24.3 us with xcbias back at 45 um and 33.7 us with xpark_n
+or xsense_hyst put back, and with xcbias at 45 um the dc bench's row at that
+point reads -478.5 mV. The mend, a smaller filter or another way to slow the
+tail's start only when the bias starts, is not made yet.

@@ -95,7 +95,8 @@ analysis. The start-up VOUT peak (a project row) is out of reach for a clamp
 gated from VDD by that analysis. output_high missed in the run of 9d7e82f:
 one part at ss_cold, VDD 1.62 V, had not finished its start-up when the dc
 bench reads its no-load output, and start-up at ss_cold took 33.7 us against
-23.7 us before that change; the cause among its parts is not yet found.
+23.7 us before that change. The 8.2 pF PBIAS filter slows it (24.3 us with
+4 pF in a scratch copy); the mend is not made yet.
 
 `make corners` ran every bench at 14 corners, the locked three and eleven
 crossings (sf and fs among them), with 300 mismatch samples at ff_hot
