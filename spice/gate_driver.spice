@@ -99,11 +99,11 @@ xsense sense_mid VSS sense_source VNEG sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2
 * ss_cold with VNEG swept slowly).
 * The start-up's 50 mV of ripple would otherwise toggle PARK at 1 MHz while
 * VNEG ramps through the threshold. RUN shorts the resistor once running.
-* The short is weak, W=0.42 L=4 (about 40 kohm with RUN at VDD), so it
-* closes as RUN slews up rather than at its first volt: a W=1 L=0.5 switch
-* stepped the sense's current tenfold, and sense_mid, REQ and the headroom
-* chain fell 0.6 V in 50 ns, 174 nA into the substrate at ff, -20 C. The
-* resistor left in parallel keeps 25 to 37 mV of the lift while running.
+* The short is weak, W=0.42 L=4, so it closes as RUN slews up rather than
+* at its first volt: with a W=1 L=0.5 switch the sense's current stepped up
+* at once, and sense_mid, REQ and the headroom chain fell 0.6 V in 50 ns,
+* 174 nA into the substrate at ff, -20 C. The switch leaves 25 to 37 mV of
+* the lift while running.
 xrsense_hyst sense_source VNEG VNEG sky130_fd_pr__res_high_po w=0.35 l=75
 xsense_hyst sense_source RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -170,8 +170,8 @@ xcpark PARK VNEG sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * PARK buffer
 * The pull-down releases the park, and at L=8 it took PARK down at 8 V/us
 * at ff, -20 C, with ISINK's and ICAS's switches and their drains after it:
-* 92 nA into the substrate at the release. L=20 halves that slope; the
-* pull-up, which parks, keeps L=8.
+* 92 nA into the substrate at the release, 87 nA with L=20; the pull-up,
+* which parks, keeps L=8.
 xpark_p PARK RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_n PARK RUN VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
