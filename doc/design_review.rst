@@ -8,12 +8,13 @@ A second pass over the plan and specification added cases R2-1 to R2-4, a
 review of the first cut on transistors added R3-1 to R3-7, and a review of
 the drawn core added R4-1 to R4-4, a mismatch run R5-1, the wired core
 R5-2, a restart after a VDD drop R5-3, the datasheet's output and
-supply-ramp statements R5-4, and the ripple's phase in start-up R5-5. The
+supply-ramp statements R5-4, the ripple's phase in start-up R5-5, and the
+dc bench's reading time R5-6. The
 last column
 names the run that covers each finding and whether that run meets it today.
 Rows 1 to R2-4 give figures of the first cut from ``signoff run
 signoff/ebewellbias.toml`` on the schematic netlists, worst over the three
-corners. Rows R3-1 to R5-5 give the run that made each figure and whether it
+corners. Rows R3-1 to R5-6 give the run that made each figure and whether it
 was the schematic or the extracted netlist. "Every block extracted" is
 ``signoff run signoff/ebewellbias.toml`` with bias, error_amp, gate_driver,
 pass_device and divider all drawn, since R5-2 with the core taken from its
@@ -303,3 +304,9 @@ own extraction.
      - Weak hysteresis switch, mirror keeper, 8.2 pF PBIAS filter
        (doc/notes/ripple-phase-substrate.rst).
      - substrate_phase rows, extracted: met, 99.4 nA.
+   * - R5-6
+     - output_high read a part still starting (-468.3 mV at ss_cold).
+     - Medium
+     - dc bench reads 114 us after the ramps, only once VOUT has settled
+       (doc/notes/ripple-phase-substrate.rst).
+     - output_high, extracted: see the README's table.

@@ -21,10 +21,10 @@ xtail_cas NWELL PCAS tail_drain VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2
 * with 4 pF the n-well then rose 0.5 V in 1 us, 43 nA on top of the ramp's
 * own 37 nA; 8.2 pF takes that case from 110 to 72 nA and VDD rejection at
 * ss_cold from 27.6 to 27.9 dB, but it slows the start-up at ss_cold from
-* 24.3 to 33.7 us, which output_high misses (signoff/pending). 5.8 pF gave
-* 28.2 us and 97.4 nA; 16 pF gave 77 nA and 26.4 dB, and a larger
-* resistor costs VDD rejection too: 500 kohm left 26.9 dB at ss_cold against
-* 30.1 dB with 150 kohm. Its body is VSS, so it lies over a VSS n-well between
+* 24.3 to 33.7 us, inside the 50 us limit. 5.8 pF gave 28.2 us and
+* 97.4 nA; 16 pF gave 77 nA and 26.4 dB, and a larger resistor costs VDD
+* rejection too: 500 kohm left 26.9 dB at ss_cold against 30.1 dB with
+* 150 kohm. Its body is VSS, so it lies over a VSS n-well between
 * the tail's two VDD n-wells.
 xrpbias PBIAS pbias_filtered VSS sky130_fd_pr__res_high_po w=0.35 l=161
 xcbias pbias_filtered VDD sky130_fd_pr__cap_mim_m3_1 w=64 l=64

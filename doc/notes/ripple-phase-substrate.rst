@@ -81,18 +81,32 @@ VDD first, 180 degrees, the VNEG sense's release) and 54.0 nA at tt, where
 the locked substrate_current had read 91.2 nA. On 1000 us ramps only 0 and
 180 degrees ran, and they differ by up to 21 nA.
 
-Open: a slower start-up
------------------------
+A slower start-up, and a dc reading taken during it
+---------------------------------------------------
 
 The clean-clone ``.ci/run`` of the change read startup_time 33.7 us at
 ss_cold (23.7 us before), restart_time 31.7 us (21.3 us) and
 model_agreement 2.24 dB (0.75 dB), all still met, and output_high missed at
--468.3 mV (ss_cold, -20 C, VNEG -1.2 V, mean + 3 sigma of 30 samples): sample
-22 had not finished its start-up at 38 us, where the dc bench reads the
-no-load output (-464.0 mV, and -496.4 mV with the readings 100 us later in a
-scratch copy of the deck). The 8.2 pF PBIAS filter slows it. In scratch
-copies of that run's extracted core the start-up at ss_cold (20 us ramps,
-VNEG first) reads 24.3 us with xcbias back at 45 um and 33.7 us with xpark_n
-or xsense_hyst put back, and with xcbias at 45 um the dc bench's row at that
-point reads -478.5 mV. The mend, a smaller filter or another way to slow the
-tail's start only when the bias starts, is not made yet.
+-468.3 mV (ss_cold, -20 C, VNEG -1.2 V, mean + 3 sigma of 30 samples).
+
+Cause: the dc bench brought VDD up in 2 us and VNEG from 2 to 4 us and read
+the no-load output from 38 to 40 us, and sample 22 had not finished its
+start-up there (-464.0 mV; -496.4 mV with the readings 100 us later in a
+scratch copy of the deck). The 8.2 pF PBIAS filter slows the start-up: in
+scratch copies of that run's extracted core the start-up at ss_cold (20 us
+ramps, VNEG first) reads 24.3 us with xcbias back at 45 um and 33.7 us with
+xpark_n or xsense_hyst put back. A 5.8 pF filter (54 um) gave 28.2 us but
+97.4 nA at ff, -20 C, 20 us ramps, VDD first, 120 degrees, too near the
+substrate limit, and was not drawn.
+
+Fix: output_high is a figure of the output in regulation, and the start-up
+has its own row, so the bench changed and the circuit did not. benches/dc.sp
+now reads the no-load output from 118 to 120 us, 114 us after both supplies
+are up, steps the load at 120 us and reads the loaded output from 158 to
+160 us. A reading counts only if VOUT moved by at most 1 mV over the 10 us
+before the end of its window; otherwise the deck prints no output figure, so
+the rows get no reading from it. With the load step moved into the no-load window in
+a copy of the deck, it printed a 3.7 mV move and no figure (tt, extracted).
+``signoff sim signoff/ebewellbias.toml dc --corner ss_cold --at temp=-20 --at
+vneg=-1.2 --samples 30`` then read output_high -478.5 mV, every reading
+settled to within 0.1 uV.

@@ -163,7 +163,7 @@ step and the model's plots):
 ![start-up at tt](doc/plots/startup_tt.png)
 ![ripple at tt](doc/plots/ripple_tt.png)
 
-The core as drawn by `make layout` (520.5 x 137.6 um):
+The core as drawn by `make layout` (584.13 x 138.38 um):
 
 ![core layout](doc/plots/core_layout.png)
 
