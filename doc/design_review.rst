@@ -309,4 +309,4 @@ own extraction.
      - Medium
      - dc bench reads 114 us after the ramps, only once VOUT has settled
        (doc/notes/ripple-phase-substrate.rst).
-     - output_high, extracted: see the README's table.
+     - output_high, run of 5c5dcb2, extracted: met, -473.2 mV, ff_hot.

@@ -1090,14 +1090,15 @@ routes on TAP, IOUT and VOUT as capacitors of these sizes, and the model's
 cut bench carries those and the routes on ICAS and GATE.
 
 ``signoff run signoff/ebewellbias_core.toml`` runs core_vneg_rejection on the
-core's extraction at 200 uA:
+core's extraction at 200 uA. In the clean-clone ``.ci/run`` of 5c5dcb2 it
+gave:
 
 =======  ==========  ==========
 Corner   -1.2 V      -1.8 V
 =======  ==========  ==========
-tt       60.01 dB    55.99 dB
-ss_cold  70.81 dB    65.71 dB
-ff_hot   58.98 dB    55.27 dB
+tt       59.98 dB    55.97 dB
+ss_cold  70.72 dB    67.26 dB
+ff_hot   58.80 dB    55.17 dB
 =======  ==========  ==========
 
 Checking a cell

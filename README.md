@@ -52,11 +52,8 @@ the last `make check` left in build/signoff, and runs no simulation. It holds
 the pins, the operating conditions, every row with its worst case and its
 source (model or extracted), the area of each drawn block and of the core,
 the model's figures per corner and the plots. The [datasheet](doc/datasheet.md)
-in the repository comes from the clean-clone run of 8519c64, before the
-ripple-phase changes, and has not been regenerated: the run of 9d7e82f
-stopped when output_high missed, so ebewellbias_core did not run and
-`make datasheet` has no report of it. The table below gives the figures of
-the clean-clone `.ci/run` of 9d7e82f (signoff/ebewellbias.toml, every block
+and the table below come from the clean-clone `.ci/run` of 5c5dcb2
+(signoff/ebewellbias.toml and signoff/ebewellbias_core.toml, every block
 extracted).
 
 | Row | Limit | Result (extracted) | Worst at |
@@ -64,11 +61,11 @@ extracted).
 | Output in regulation with ripple, tt | -530 to -470 mV | -496.8 mV | tt, 200 uA |
 | Output in regulation with ripple, every corner | -530 to -470 mV | -493.6 mV | ff_hot, 200 uA |
 | VNEG rejection at 1 MHz | at least 45 dB | 55.2 dB | ff_hot, 200 uA, VNEG -1.8 V |
-| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.3 dB | ff_hot, 200 uA, VNEG -1.8 V |
+| VNEG rejection at 1 MHz, drawn core | at least 45 dB | 55.2 dB | ff_hot, 200 uA, VNEG -1.8 V |
 | VNEG rejection at 1 MHz, stretch | at least 60 dB | 55.2 dB (missed) | ff_hot, 200 uA |
 | VDD rejection at 100 kHz | at least 26 dB | 27.9 dB | ss_cold, no load |
-| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -468.3 mV (missed; pending) | ss_cold, -20 C, VNEG -1.2 V |
-| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -521.9 mV, the lowest of its 24 values (signoff judges -473.5 mV at ff_hot, -20 C, VNEG -1.2 V, the value nearest a limit) | ss_cold, -20 C, VNEG -1.8 V |
+| Output, mean + 3 sigma, 30 samples | -530 to -470 mV | -473.2 mV | ff_hot, -20 C, VNEG -1.2 V |
+| Output, mean - 3 sigma, 30 samples | -530 to -470 mV | -522.2 mV, the lowest of its 24 values (signoff judges -473.5 mV at ff_hot, -20 C, VNEG -1.2 V, the value nearest a limit) | ss_cold, -20 C, VNEG -1.8 V |
 | Phase margin, 0 to 200 uA | at least 45 deg | 53.6 deg | ss_cold, 200 uA |
 | Load step 10 to 200 uA and back, deviation | at most 100 mV | 42.3 mV | ff_hot |
 | Load step settling to 10 mV | at most 5 us | 3.43 us | ss_cold |
@@ -90,13 +87,12 @@ extracted).
 | Model rejection at 1 MHz against the transistors | at most 3 dB | 2.24 dB (model against extracted) | ss_cold |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 248.1 uV (model; missed) | ff_hot, 200 uA |
 
-Two rows are missed and stand in [signoff/pending](signoff/pending) with their
-analysis. The start-up VOUT peak (a project row) is out of reach for a clamp
-gated from VDD by that analysis. output_high missed in the run of 9d7e82f:
-one part at ss_cold, VDD 1.62 V, had not finished its start-up when the dc
-bench reads its no-load output, and start-up at ss_cold took 33.7 us against
-23.7 us before that change. The 8.2 pF PBIAS filter slows it (24.3 us with
-4 pF in a scratch copy); the mend is not made yet.
+Besides the two stretch goals, one row is missed and stands in
+[signoff/pending](signoff/pending) with its analysis: the start-up VOUT peak (a project row), out of reach for a clamp
+gated from VDD by that analysis. The dc bench, which gives output_high and
+output_low, reads the no-load output 114 us after both supplies are up and
+the loaded output 40 us after the load step, and only once VOUT has settled
+to within 1 mV over the 10 us before each reading.
 
 `make corners` ran every bench at 14 corners, the locked three and eleven
 crossings (sf and fs among them), with 300 mismatch samples at ff_hot

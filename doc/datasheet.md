@@ -39,8 +39,9 @@ rejection of VNEG ripple at 1 MHz.
 | Supply ramps | VDD and VNEG each 20 us or slower from 0 V to the final value |
 
 Every row is run at each of these corners, except `function_typical` and
-`quiescent` at tt alone, `startup_output` and `startup_output_slow` at ss_cold
-alone.
+`quiescent` and `substrate_phase_typical` at tt alone, `startup_output` and
+`startup_output_slow` at ss_cold alone, `substrate_phase` and
+`substrate_phase_slow` at ff_hot alone.
 
 | Corner | Process | VDD | VNEG | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -52,58 +53,64 @@ alone.
 
 Each figure is the worst case that signoff found over the corners and the
 points that the row names, and the source says which netlist made it. The
-exceptions are `output_high`, which gives the highest mean plus 3 sigma, and
-`output_low`, which gives the lowest mean minus 3 sigma, over every point that
-the row names. signoff judges whichever end of such a row's spread lies nearer
-a limit, and its status stands. Rows marked pending stand in signoff/pending
-with their analysis, and stretch rows gate nothing.
+exceptions are `output_high`, which gives the highest mean plus 3 sigma;
+`output_low`, which gives the lowest mean minus 3 sigma; and
+`substrate_current`, which gives the highest substrate current of every row
+that judges the start-up bench's, over the ripple's phase as well, and is met
+only when all of them are, over every point that the row names. signoff judges
+whichever end of such a row's spread lies nearer a limit, and its status
+stands. Rows marked pending stand in signoff/pending with their analysis, and
+stretch rows gate nothing.
 
 | Row | Limit | Figure | Unit | Worst at | Status | Source |
 |---|---|---|---|---|---|---|
 | `function_typical` Output in regulation with VNEG ripple, whole regulator on transistors, typical corner | -530 to -470 | -496.8 | mV | tt, 200 uA | met | extracted |
 | `function_corners` Output in regulation with VNEG ripple, whole regulator on transistors, every corner | -530 to -470 | -493.6 | mV | ff_hot, 200 uA | met | extracted |
-| `vneg_rejection` VNEG ripple rejection at 1 MHz | at least 45 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
-| `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | missed (stretch) | extracted |
-| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 27.6 | dB | ss_cold, no load | met | extracted |
-| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -477.4 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -520.2 | mV | ss_cold, -20 C, VNEG -1.8 V, 3 sigma of 30 samples | met | extracted |
-| `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 53.9 | deg | ss_cold, 200 uA | met | extracted |
-| `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.2 | mV | ff_hot | met | extracted |
+| `vneg_rejection` VNEG ripple rejection at 1 MHz | at least 45 | 55.2 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
+| `vneg_rejection_stretch` VNEG ripple rejection at 1 MHz, stretch goal | at least 60 | 55.2 | dB | ff_hot, 200 uA, VNEG -1.8 V | missed (stretch) | extracted |
+| `vdd_rejection` VDD ripple rejection at 100 kHz | at least 26 | 27.9 | dB | ss_cold, no load | met | extracted |
+| `output_high` Highest output over line, load and temperature, mean plus 3 sigma of mismatch | -530 to -470 | -473.2 | mV | ff_hot, -20 C, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `output_low` Lowest output over line, load and temperature, mean minus 3 sigma of mismatch | -530 to -470 | -522.2 | mV | ss_cold, -20 C, VNEG -1.8 V, 3 sigma of 30 samples | met | extracted |
+| `phase_margin` Loop phase margin, 0 to 200 uA | at least 45 | 53.6 | deg | ss_cold, 200 uA | met | extracted |
+| `load_step_deviation` Output deviation on load steps of 10 to 200 uA and back in 100 ns | at most 100 | 42.3 | mV | ff_hot | met | extracted |
 | `load_step_settling` Time to within 10 mV of the final output after each load step | at most 5 | 3.43 | us | ss_cold | met | extracted |
-| `substrate_current` Current into the substrate during start-up in both supply orders and in steady state | at most 100 | 91.2 | nA | tt, 1000 us ramps, VDD first | met | extracted |
-| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 23.7 | us | ss_cold, 20 us ramps, VNEG first | met | extracted |
+| `substrate_current` Current into the substrate during start-up in both supply orders and in steady state | at most 100 | 99.4 | nA | ff_hot, ripple from 300 deg, 20 us ramps, 2.5 ns steps, -20 C, VNEG first (row substrate_phase) | met | extracted |
+| `startup_time` Output within 10 mV of its final value after both supplies are in range | at most 50 | 33.7 | us | ss_cold, 20 us ramps, VNEG first | met | extracted |
 | `quiescent` Quiescent current, VDD plus VNEG, no load | at most 60 | 55.6 | uA | tt | met | extracted |
-| `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 0.748 | dB | tt | met | model against extracted |
-| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 247.3 | uV | ff_hot | missed (stretch) | model |
-| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 66.6 | nA | ff_hot | met | extracted |
-| `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.75 | mV | ff_hot | met | extracted |
-| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 48.4 | mV | ff_hot | met | extracted |
-| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.8 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
-| `restart_time` Output within 10 mV of its final value after VDD drops to 0 V for a time and comes back, VNEG held | at most 50 | 21.3 | us | ss_cold, VDD off 1000 us, VNEG -1.8 V | met | extracted |
-| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.0 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples | -530 to -470 | -515.2 | mV | ss_cold, start-up only, 20 us ramps, VDD first, sample 19 | met | extracted |
-| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples | -530 to -470 | -515.2 | mV | ss_cold, start-up only, 1000 us ramps, VDD first, sample 19 | met | extracted |
-| `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 28.9 | mV | ff_hot | met | extracted |
-| `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 55.3 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
+| `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 2.24 | dB | ss_cold | met | model against extracted |
+| `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 248.1 | uV | ff_hot | missed (stretch) | model |
+| `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 58.6 | nA | ff_hot | met | extracted |
+| `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.88 | mV | ff_hot | met | extracted |
+| `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 48.8 | mV | ff_hot | met | extracted |
+| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.9 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
+| `restart_time` Output within 10 mV of its final value after VDD drops to 0 V for a time and comes back, VNEG held | at most 50 | 31.7 | us | ss_cold, VDD off 100 us, VNEG -1.8 V | met | extracted |
+| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.2 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples | -530 to -470 | -516.9 | mV | ss_cold, start-up only, 20 us ramps, VDD first, sample 72 | met | extracted |
+| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples | -530 to -470 | -483.5 | mV | ss_cold, start-up only, 1000 us ramps, VDD first, sample 18 | met | extracted |
+| `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 35.0 | mV | ff_hot | met | extracted |
+| `substrate_phase` Current into the substrate during start-up and power-down in both supply orders on 20 us ramps, VNEG's ripple started at the two phases where the sweep found it highest, 2.5 ns steps | at most 100 | 99.4 | nA | ff_hot, ripple from 300 deg, 20 us ramps, 2.5 ns steps, -20 C, VNEG first | met | extracted |
+| `substrate_phase_slow` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps, VNEG's ripple started at 0 and 180 degrees, the two phases swept, 5 ns steps | at most 100 | 74.9 | nA | ff_hot, ripple from 180 deg, 1000 us ramps, 5 ns steps, -20 C, VDD first | met | extracted |
+| `substrate_phase_typical` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps at tt, VNEG's ripple started at 180 degrees, the higher of the two phases swept, 5 ns steps | at most 100 | 54.0 | nA | tt, ripple from 180 deg, 1000 us ramps, 5 ns steps, VDD first | met | extracted |
+| `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 55.2 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
 
 The substrate rows judge the current into VSUB averaged over 1 ns windows,
 which is the charge that crosses in each nanosecond. That keeps the supply
 ramps, the ripple and every edge the circuit makes, the fastest of which lasts
 about 40 ns. A single simulator step carries a few electrons and is not a
-current, so the largest raw sample of the same records, 91.2 nA (startup
-tt_ramp_us_1000_vneg_first_0), is logged by the benches as
-`substrate_sample_na` and judged by no row.
+current, so the largest raw sample of the same records, 99.4 nA (startup
+ff_hot_phase_300.0_ramp_us_20_step_ns_2.5_temp_-20.0_vneg_first_1), is logged
+by the benches as `substrate_sample_na` and judged by no row.
 
 ## Area
 
 | Block | Area (um2) | Taken from |
 |---|---|---|
-| error_amp | 5386 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| error_amp | 7794 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 | bias | 14924 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 | divider | 3220 | LVS in `signoff run signoff/ebewellbias_core.toml` |
-| gate_driver | 39387 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| gate_driver | 45582 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 | pass_device | 1728 | LVS in `signoff run signoff/ebewellbias_core.toml` |
-| core | 71602 | LVS in `signoff run signoff/ebewellbias_core.toml` |
+| core | 80829 | LVS in `signoff run signoff/ebewellbias_core.toml` |
 
 ## Model
 
@@ -115,9 +122,9 @@ largest gap is taken from 10 kHz to 10 MHz, and the noise is integrated from
 
 | Corner | VNEG rejection at 1 MHz, model (dB) | Transistors (dB) | Gap (dB) | Largest gap (dB) | Noise, model (uVrms) | Noise, transistors (uVrms) | Phase margin, model (deg) | Systematic offset and sigma at VOUT, model (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 56.6 | 57.3 | 0.748 | 1.35 at 1.58 MHz | 245.8 | 248.6 | 54.8 | 3.18 (sigma 4.6) |
-| ss_cold | 70.7 | 70.8 | 0.705 | 3.48 at 794 kHz | 234.2 | 236.2 | 52.3 | 0.952 (sigma 4.93) |
-| ff_hot | 55.2 | 55.3 | 0.169 | 0.838 at 10 MHz | 247.3 | 250.0 | 58.1 | 4.73 (sigma 4.02) |
+| tt | 56.6 | 57.3 | 0.731 | 1.15 at 1.58 MHz | 246.0 | 249.0 | 54.6 | 3.18 (sigma 4.6) |
+| ss_cold | 72.8 | 70.6 | 2.24 | 4.9 at 794 kHz | 233.7 | 235.7 | 52.0 | 0.952 (sigma 4.91) |
+| ff_hot | 55.0 | 55.2 | 0.228 | 0.648 at 2 MHz | 248.1 | 250.8 | 58.0 | 4.73 (sigma 4.02) |
 
 ## Plots
 
