@@ -33,18 +33,17 @@ meas tran ivdd_avg avg i(vvdd) from=118u to=120u
 meas tran vout_idle avg v(VOUT) from=118u to=120u
 meas tran vout_loaded avg v(VOUT) from=158u to=160u
 * Each reading counts only if VOUT has settled: it may move by no more
-* than 1 mV over the 10 us before the end of its window. A part still
-* starting, or ringing, prints no output figure, so the rows get no
-* reading from it rather than a figure taken during the start-up.
+* than 1 mV between two points 10 us apart, at the end of its window and
+* 10 us before. A part whose output is still moving there prints no output
+* figure, so the rows get no reading from it rather than one taken during
+* the start-up.
 meas tran idle_before find v(VOUT) at=110u
 meas tran idle_after find v(VOUT) at=120u
 meas tran loaded_before find v(VOUT) at=150u
 meas tran loaded_after find v(VOUT) at=160u
-let idle_drift_mv = abs(idle_after - idle_before)*1000
-let loaded_drift_mv = abs(loaded_after - loaded_before)*1000
 let drift_mv = vector(2)
-let drift_mv[0] = idle_drift_mv
-let drift_mv[1] = loaded_drift_mv
+let drift_mv[0] = abs(idle_after - idle_before)*1000
+let drift_mv[1] = abs(loaded_after - loaded_before)*1000
 let vout_drift = vecmax(drift_mv)
 let bias_ua = -ivdd_avg*1e6
 let idle_mv = vout_idle*1000

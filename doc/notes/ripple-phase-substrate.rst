@@ -103,10 +103,11 @@ Fix: output_high is a figure of the output in regulation, and the start-up
 has its own row, so the bench changed and the circuit did not. benches/dc.sp
 now reads the no-load output from 118 to 120 us, 114 us after both supplies
 are up, steps the load at 120 us and reads the loaded output from 158 to
-160 us. A reading counts only if VOUT moved by at most 1 mV over the 10 us
-before the end of its window; otherwise the deck prints no output figure, so
-the rows get no reading from it. With the load step moved into the no-load window in
-a copy of the deck, it printed a 3.7 mV move and no figure (tt, extracted).
+160 us. A reading counts only if VOUT moved by at most 1 mV between the end
+of its window and 10 us before; otherwise the deck prints no output figure,
+so the rows get no reading from it. With the load step moved into the
+no-load window in a copy of the deck, it printed a 3.7 mV move and no figure
+(tt, every block extracted).
 ``signoff sim signoff/ebewellbias.toml dc --corner ss_cold --at temp=-20 --at
 vneg=-1.2 --samples 30`` then read output_high -478.5 mV, every reading
 settled to within 0.1 uV.

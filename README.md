@@ -88,11 +88,12 @@ extracted).
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 248.1 uV (model; missed) | ff_hot, 200 uA |
 
 Besides the two stretch goals, one row is missed and stands in
-[signoff/pending](signoff/pending) with its analysis: the start-up VOUT peak (a project row), out of reach for a clamp
-gated from VDD by that analysis. The dc bench, which gives output_high and
-output_low, reads the no-load output 114 us after both supplies are up and
-the loaded output 40 us after the load step, and only once VOUT has settled
-to within 1 mV over the 10 us before each reading.
+[signoff/pending](signoff/pending) with its analysis: the start-up VOUT peak
+(a project row), out of reach for a clamp gated from VDD by that analysis. The
+dc bench, which gives output_high and output_low, reads the no-load output 114
+us after both supplies are up and the loaded output 40 us after the load step,
+and takes a reading only if VOUT at its end lies within 1 mV of VOUT 10 us
+earlier.
 
 `make corners` ran every bench at 14 corners, the locked three and eleven
 crossings (sf and fs among them), with 300 mismatch samples at ff_hot
