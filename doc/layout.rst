@@ -1094,7 +1094,8 @@ routes on TAP, IOUT and VOUT as capacitors of these sizes, and the model's
 cut bench carries those and the routes on ICAS and GATE.
 
 ``signoff run signoff/ebewellbias_core.toml`` runs core_vneg_rejection on the
-core's extraction at 200 uA. In the clean-clone ``.ci/run`` of 5c5dcb2 it
+core's extraction at 200 uA. In the clean-clone ``.ci/run`` of 5c5dcb2, and
+again in that of ac2ad08 with the pass device's hvi marker as it is now, it
 gave:
 
 =======  ==========  ==========

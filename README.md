@@ -54,7 +54,9 @@ source (model or extracted), the area of each drawn block and of the core,
 the model's figures per corner and the plots. The [datasheet](doc/datasheet.md)
 and the table below come from the clean-clone `.ci/run` of 5c5dcb2
 (signoff/ebewellbias.toml and signoff/ebewellbias_core.toml, every block
-extracted).
+extracted). The clean-clone `.ci/run` of ac2ad08, whose pass device draws its
+hvi marker as it does now, gave the same figures and wrote the same datasheet,
+apart from the path of the layout picture.
 
 | Row | Limit | Result (extracted) | Worst at |
 |---|---|---|---|
