@@ -593,7 +593,7 @@ n-tap ring, so they need no ring of their own and their drains rise straight
 into it. Every device is a 5 V one, so a thick-oxide marker (hvi, 75/20)
 covers the deep n-well and its n-well ring, 0.2 um past the ring, and every
 tap inside it counts as 5 V diffusion. The marker stops in the 1 um gap to the
-substrate's p-tap ring, 0.8 um short of that tap, which stays a 1.8 V tap as
+substrate's p-tap ring, 0.8 um short of that tap, which is a 1.8 V tap as
 in the bias block and the gate driver; the kit's rule hvdifftap.22 wants the
 marker 0.18 um past any tap that it covers::
 

@@ -85,8 +85,6 @@ DEVICES.update({f"bias_r_{name}": (res_high_po(RESISTOR_WIDTH),
 
 PORTS = ["VDD", "VSS", "VSUB", "PBIAS", "PCAS", "NCAS", "PBIAS5", "PCAS5"]
 
-HVI = (75, 20)
-
 # spacings in um
 NMOS_SPACE = 1.0
 PMOS_SPACE = 0.4
@@ -339,7 +337,7 @@ def ncas_reset(cell, devices, router, x0, y0, top):
     marker = grow(bounds([column, strip, first.outline, second.outline]), HVI_MARGIN)
     if marker[3] > top:
         raise RuntimeError(f"the NCAS reset reaches {marker[3]:.2f}, above {top:.2f}")
-    hvi(cell, marker)
+    rect(cell, "hvi", *marker)
     return marker
 
 
@@ -349,11 +347,6 @@ def place(cell, device, x, y):
     """Unit with its diffusion's lower left corner at (x, y)."""
     diff = shapes(device, "diff")[0]
     return Unit(cell, device, x + (diff[2] - diff[0]) / 2, y + (diff[3] - diff[1]) / 2)
-
-
-def hvi(cell, box):
-    x0, y0, x1, y1 = (snap(value) for value in box)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=HVI[0], datatype=HVI[1]))
 
 
 def low_well(cell, devices, router, x0, y0):
@@ -435,7 +428,7 @@ def high_well(cell, devices, router, x0, y0):
 
     outlines = [grow(unit.outline, NWELL_MARGIN5) for unit in (diode, cas, replica, pull)]
     nwell = rect(cell, "nwell", *bounds(outlines + [grow(tap, TAP_ENCLOSURE5)]))
-    hvi(cell, grow(nwell, HVI_MARGIN))
+    rect(cell, "hvi", *grow(nwell, HVI_MARGIN))
     rect(cell, "psdm", *grow(bounds([diode.diff, cas.diff, replica.diff, pull.diff]),
                              IMPLANT_MARGIN))
     router.pin("VDD", centre(tap)[0], tap[1] + 1.0)

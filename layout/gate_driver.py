@@ -144,7 +144,6 @@ DEVICES.update({"gate_driver_" + name: transistor(kind, width, length)
 PORTS = ["VDD", "VNEG", "VSS", "VSUB", "PBIAS5", "PCAS5", "IOUT", "GATE", "ICAS", "PARK", "RUN",
          "BIAS_OK"]
 
-HVI = (75, 20)
 CAPM = (89, 44)
 RPM = (86, 20)
 
@@ -233,11 +232,6 @@ def width_of(device):
 
 def layer_boxes(device, layer):
     return [(*p.bounding_box()[0], *p.bounding_box()[1]) for p in polygons(device, layer)]
-
-
-def hvi(cell, box):
-    x0, y0, x1, y1 = (snap(value) for value in box)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=HVI[0], datatype=HVI[1]))
 
 
 def cut_size(bottom, top):
@@ -577,7 +571,7 @@ def nwell_over(cell, units):
         low, high = max(a.outline[1], b.outline[1]), min(a.outline[3], b.outline[3])
         if b.outline[0] > a.outline[2]:
             boxes.append(rect(cell, "nwell", a.outline[2], low, b.outline[0], high))
-    hvi(cell, grow(bounds(boxes), HVI_MARGIN))
+    rect(cell, "hvi", *grow(bounds(boxes), HVI_MARGIN))
     return boxes
 
 
@@ -773,7 +767,7 @@ def vdd_region(devices):
     foot = grow(cap["plate"], NWELL_MARGIN)
     foot = rect(cell, "nwell", foot[0], foot[1], max(foot[2], output_well[2]), band[1] + 0.01)
     for box in (band, foot):
-        hvi(cell, grow(box, HVI_MARGIN))
+        rect(cell, "hvi", *grow(box, HVI_MARGIN))
     if band[1] < rows_well[3] + WELL_SPACE or foot[1] < output_well[3] + WELL_SPACE:
         raise RuntimeError("the resistor band is too close to the rows' n-wells")
 
@@ -1157,11 +1151,11 @@ def draw(devices):
     rings = deep_well(cell, wells.boxes["inner"], (band[1], band[3]))
     vss = wells.boxes["band"]
     rect(cell, "nwell", vss[0], vss[1], rings["dnwell"][2], rings["dnwell"][3])
-    hvi(cell, grow(rings["nwell"], HVI_MARGIN))
+    rect(cell, "hvi", *grow(rings["nwell"], HVI_MARGIN))
 
     # the resistor band runs on into the deep n-well's ring, which carries VSS
     rect(cell, "nwell", band[2] - 0.01, band[1], rings["dnwell"][0], band[3])
-    hvi(cell, (band[2], band[1] - HVI_MARGIN, rings["nwell"][0], band[3] + HVI_MARGIN))
+    rect(cell, "hvi", band[2], band[1] - HVI_MARGIN, rings["nwell"][0], band[3] + HVI_MARGIN)
 
     # GATE: from the output cascode into the p-well, down beside the sink row and along the
     # bottom to the right edge, between two VNEG lines on met2. Magic gives a lone met2 line
@@ -1216,7 +1210,7 @@ def draw(devices):
     low = (split, low, inside[1] - CHANNEL_WELL_INSET, top)
     for box in (well, low):
         rect(cell, "nwell", *box)
-        hvi(cell, grow(box, HVI_MARGIN))
+        rect(cell, "hvi", *grow(box, HVI_MARGIN))
 
     # The same n-well reaches down round the VDD logic row, to the space from its devices'
     # own wells, so the risers from the lower devices do not cross bare substrate.
@@ -1229,7 +1223,7 @@ def draw(devices):
         finger.layer, finger.datatype = LAYERS["nwell"]
         cell.add(finger)
         marker = gdstk.offset(finger, HVI_MARGIN, join="miter")[0]
-        marker.layer, marker.datatype = HVI
+        marker.layer, marker.datatype = LAYERS["hvi"]
         cell.add(marker)
     floor = max(well[1], low[1]) + CHANNEL_TAP_INSET
     tap = (well[0] + CHANNEL_TAP_INSET, floor, low[2] - CHANNEL_TAP_INSET, floor + TAP_WIDTH)

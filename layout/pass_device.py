@@ -60,12 +60,11 @@ DEVICES = {
 
 PORTS = ["VOUT", "GATE", "VNEG", "VSS", "VSUB", "ICAS", "PARK", "RUN", "BIAS_OK"]
 
-HVI = (75, 20)
 HVNTM = (125, 20)
 NSDM = (93, 44)
 HVNTM_MARGIN = 0.185
 NSDM_MARGIN = 0.125
-# HVI covers the deep n-well's n-well ring and all inside it, and stops in the 1 um gap
+# hvi covers the deep n-well's n-well ring and all inside it, and stops in the 1 um gap
 # to the substrate's p-tap ring: 0.8 um clear of that tap (at least 0.18 um).
 HVI_MARGIN = 0.2
 CAPM = (89, 44)
@@ -321,9 +320,7 @@ def draw(devices):
     y = (lower[3] + upper[1]) / 2
     rect(cell, "nwell", nwell[0], y - SPLIT_WELL / 2, nwell[2], y + SPLIT_WELL / 2)
     rect(cell, "nwell", nwell[0], clamps.boxes["diff"][1] - PCLAMP_NWELL, nwell[2], nwell[3])
-    number, datatype = HVI
-    x0, y0, x1, y1 = grow(nwell, HVI_MARGIN)
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    rect(cell, "hvi", *grow(nwell, HVI_MARGIN))
 
     # PMOS drains up to the n-tap ring
     top = side(ntap, "top")
