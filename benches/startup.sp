@@ -49,6 +49,9 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 * read 95.46, 95.46 and 95.50 nA.
 .param step={step_ns*1n}
 .option method=gear
+* KLU factors this deck's matrix faster than the default sparse solver, with
+* the same figures; it would break .noise, which this deck does not run.
+.option klu
 .tran {step} {stop} 0 {step}
 
 .control

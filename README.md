@@ -84,8 +84,8 @@ apart from the path of the layout picture.
 | Restart to 10 mV after VDD drops for 10 us to 1 ms, VNEG held (project row) | at most 50 us | 31.7 us | ss_cold, VDD off 100 us, VNEG -1.8 V |
 | VOUT peak, VNEG and VDD swept slowly (project row) | -100 to 300 mV | 35.0 to 82.6 mV | ff_hot, ss_cold |
 | VDD at which the park lets go, 1 V/ms, mean + 3 sigma, 30 samples (project row) | at most 1620 mV | 1528.2 mV | ss_cold, VNEG -1.2 V |
-| Output after start-up, 20 us ramps, both orders, 90 samples (project row) | -530 to -470 mV | -516.9 to -483.5 mV | ss_cold |
-| Output after start-up, 1000 us ramps, both orders, 30 samples (project row) | -530 to -470 mV | -512.2 to -483.5 mV | ss_cold |
+| Output after start-up, 20 us ramps, both orders, 90 samples, 50 ns steps (project row) | -530 to -470 mV | -516.9 to -483.5 mV | ss_cold |
+| Output after start-up, 1000 us ramps, both orders, 30 samples, 50 ns steps (project row) | -530 to -470 mV | -512.2 to -483.5 mV | ss_cold |
 | Model rejection at 1 MHz against the transistors | at most 3 dB | 2.24 dB (model against extracted) | ss_cold |
 | Output noise 10 Hz to 1 MHz, model, stretch | at most 200 uV | 248.1 uV (model; missed) | ff_hot, 200 uA |
 
