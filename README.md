@@ -52,11 +52,10 @@ the last `make check` left in build/signoff, and runs no simulation. It holds
 the pins, the operating conditions, every row with its worst case and its
 source (model or extracted), the area of each drawn block and of the core,
 the model's figures per corner and the plots. The [datasheet](doc/datasheet.md)
-and the table below come from the clean-clone `.ci/run` of 5c5dcb2
+and the table below come from the clean-clone `.ci/run` of 8425dbc
 (signoff/ebewellbias.toml and signoff/ebewellbias_core.toml, every block
-extracted). The clean-clone `.ci/run` of ac2ad08, whose pass device draws its
-hvi marker as it does now, gave the same figures and wrote the same datasheet,
-apart from the path of the layout picture.
+extracted). Its figures are those of the earlier clean-clone runs of 5c5dcb2
+and of ac2ad08, whose pass device first drew its hvi marker as it does now.
 
 | Row | Limit | Result (extracted) | Worst at |
 |---|---|---|---|
@@ -188,7 +187,11 @@ them), and `signoff`, the sign-off tool that
 judges every row against the locked limits in `signoff/*.limits.toml`.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the last
 line reads `SIGNOFF OPEN`, because rows on the pending list are still open.
-`.ci/run` installs what is missing and runs `make check`.
+`.ci/run` installs what is missing and runs `make check`. The clean-clone
+run of 8425dbc took 69 minutes on 8 cores, 66 of them in `signoff run
+signoff/ebewellbias.toml`. The longest runs there are the ten start-ups on
+1000 us ramps at 5 ns steps, about 22 minutes each, which signoff queues
+first.
 
 `make gmid` builds the gm/ID tables that the sizes come from
 ([doc/gmid.rst](doc/gmid.rst)), `make layout` draws every block and the core into

@@ -39,9 +39,9 @@ rejection of VNEG ripple at 1 MHz.
 | Supply ramps | VDD and VNEG each 20 us or slower from 0 V to the final value |
 
 Every row is run at each of these corners, except `function_typical` and
-`quiescent` and `substrate_phase_typical` at tt alone, `startup_output` and
-`startup_output_slow` at ss_cold alone, `substrate_phase` and
-`substrate_phase_slow` at ff_hot alone.
+`quiescent` and `substrate_phase_typical` at tt alone, `substrate_phase_slow`
+and `substrate_phase` at ff_hot alone, `startup_output_slow` and
+`startup_output` at ss_cold alone.
 
 | Corner | Process | VDD | VNEG | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -79,18 +79,18 @@ stretch rows gate nothing.
 | `quiescent` Quiescent current, VDD plus VNEG, no load | at most 60 | 55.6 | uA | tt | met | extracted |
 | `model_agreement` Model VNEG rejection at 1 MHz against the transistor netlist at the same corner | at most 3 | 2.24 | dB | ss_cold | met | model against extracted |
 | `noise_stretch` Output noise, 10 Hz to 1 MHz, rms, from the model | at most 200 | 248.1 | uV | ff_hot | missed (stretch) | model |
+| `substrate_phase_slow` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps, VNEG's ripple started at 0 and 180 degrees, the two phases swept, 5 ns steps | at most 100 | 74.9 | nA | ff_hot, ripple from 180 deg, 1000 us ramps, 5 ns steps, -20 C, VDD first | met | extracted |
+| `substrate_phase_typical` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps at tt, VNEG's ripple started at 180 degrees, the higher of the two phases swept, 5 ns steps | at most 100 | 54.0 | nA | tt, ripple from 180 deg, 1000 us ramps, 5 ns steps, VDD first | met | extracted |
+| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples, 50 ns steps | -530 to -470 | -483.5 | mV | ss_cold, start-up only, 1000 us ramps, 50 ns steps, VDD first, sample 18 | met | extracted |
+| `restart_time` Output within 10 mV of its final value after VDD drops to 0 V for a time and comes back, VNEG held | at most 50 | 31.7 | us | ss_cold, VDD off 100 us, VNEG -1.8 V | met | extracted |
+| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples, 50 ns steps | -530 to -470 | -516.9 | mV | ss_cold, start-up only, 20 us ramps, 50 ns steps, VDD first, sample 72 | met | extracted |
+| `substrate_phase` Current into the substrate during start-up and power-down in both supply orders on 20 us ramps, VNEG's ripple started at the two phases where the sweep found it highest, 2.5 ns steps | at most 100 | 99.4 | nA | ff_hot, ripple from 300 deg, 20 us ramps, 2.5 ns steps, -20 C, VNEG first | met | extracted |
+| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.2 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
+| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.9 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
 | `undriven_substrate` Substrate current with VDD up and VNEG's source open (1 Mohm and 1 nF to VSS) | at most 100 | 58.6 | nA | ff_hot | met | extracted |
 | `undriven_vneg` Highest VNEG with its source open; nothing may pull it above VSS | -100 to 50 | 2.88 | mV | ff_hot | met | extracted |
 | `undriven_vout` Highest output with VNEG's source open | -100 to 300 | 48.8 | mV | ff_hot | met | extracted |
-| `startup_vout_peak` Highest output during start-up and power-down in both orders | -100 to 300 | 388.9 | mV | ss_cold, 1000 us ramps, VDD first | missed, pending | extracted |
-| `restart_time` Output within 10 mV of its final value after VDD drops to 0 V for a time and comes back, VNEG held | at most 50 | 31.7 | us | ss_cold, VDD off 100 us, VNEG -1.8 V | met | extracted |
-| `park_release_vdd` VDD at which the park lets go, VDD raised at 1 V/ms with VNEG at -1.2 V, mean plus 3 sigma of mismatch | at most 1620 | 1528.2 | mV | ss_cold, VNEG -1.2 V, 3 sigma of 30 samples | met | extracted |
-| `startup_output` Output at the end of a start-up in each order on 20 us ramps, every one of 90 mismatch samples | -530 to -470 | -516.9 | mV | ss_cold, start-up only, 20 us ramps, VDD first, sample 72 | met | extracted |
-| `startup_output_slow` Output at the end of a start-up in each order on 1000 us ramps, every one of 30 mismatch samples | -530 to -470 | -483.5 | mV | ss_cold, start-up only, 1000 us ramps, VDD first, sample 18 | met | extracted |
 | `sweep_vout_peak` Highest output with VNEG swept slowly without ripple (VDD up), and with VDD swept (VNEG up), at no load | -100 to 300 | 35.0 | mV | ff_hot | met | extracted |
-| `substrate_phase` Current into the substrate during start-up and power-down in both supply orders on 20 us ramps, VNEG's ripple started at the two phases where the sweep found it highest, 2.5 ns steps | at most 100 | 99.4 | nA | ff_hot, ripple from 300 deg, 20 us ramps, 2.5 ns steps, -20 C, VNEG first | met | extracted |
-| `substrate_phase_slow` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps, VNEG's ripple started at 0 and 180 degrees, the two phases swept, 5 ns steps | at most 100 | 74.9 | nA | ff_hot, ripple from 180 deg, 1000 us ramps, 5 ns steps, -20 C, VDD first | met | extracted |
-| `substrate_phase_typical` Current into the substrate during start-up and power-down in both supply orders on 1000 us ramps at tt, VNEG's ripple started at 180 degrees, the higher of the two phases swept, 5 ns steps | at most 100 | 54.0 | nA | tt, ripple from 180 deg, 1000 us ramps, 5 ns steps, VDD first | met | extracted |
 | `core_vneg_rejection` VNEG ripple rejection at 1 MHz with the extracted core, full load | at least 45 | 55.2 | dB | ff_hot, 200 uA, VNEG -1.8 V | met | extracted |
 
 The substrate rows judge the current into VSUB averaged over 1 ns windows,
