@@ -23,8 +23,7 @@ iload 0 VOUT pwl(0 0 120u 0 120.1u 200u)
 xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 
 .option method=gear
-* KLU factors this deck's matrix faster than the default sparse solver, with
-* the same figures; it would break .noise, which this deck does not run.
+* KLU, as in the start-up bench
 .option klu
 .tran 50n 160u 0 50n
 

@@ -21,8 +21,7 @@ cload VOUT 0 1n
 xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 
 .option method=gear
-* KLU factors this deck's matrix faster than the default sparse solver, with
-* the same figures; it would break .noise, which this deck does not run.
+* KLU, as in the start-up bench
 .option klu
 .tran 0.5u {stop} 0 0.5u
 

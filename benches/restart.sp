@@ -40,8 +40,7 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 
 * Gear integration, as in the start-up bench
 .option method=gear
-* KLU factors this deck's matrix faster than the default sparse solver, with
-* the same figures; it would break .noise, which this deck does not run.
+* KLU, as in the start-up bench
 .option klu
 .tran 20n {stop} 0 20n
 

@@ -49,8 +49,9 @@ xdut VDD 0 VSUB VNEG VREF VOUT ebewellbias
 * read 95.46, 95.46 and 95.50 nA.
 .param step={step_ns*1n}
 .option method=gear
-* KLU factors this deck's matrix faster than the default sparse solver, with
-* the same figures; it would break .noise, which this deck does not run.
+* KLU factors the matrix faster than the default sparse solver, and the figures
+* agree within one unit of their last printed digit. It breaks .noise, which these
+* transient decks do not run.
 .option klu
 .tran {step} {stop} 0 {step}
 
